@@ -1,0 +1,45 @@
+"""The library's sized cells and the command that builds their layouts."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import devices
+from .layout import new_layout, write_gds
+from .pair import pair
+
+SIZES = {
+    "pair_s": (pair, {"w": 2.0, "l": 0.15, "nf": 4}),
+    "pair_m": (pair, {"w": 4.0, "l": 0.15, "nf": 8}),
+    "pair_l": (pair, {"w": 4.0, "l": 0.15, "nf": 16}),
+    "pair_split_s": (pair, {"w": 2.0, "l": 0.15, "nf": 4, "split": True}),
+    "pair_split_m": (pair, {"w": 4.0, "l": 0.15, "nf": 8, "split": True}),
+    "pair_split_l": (pair, {"w": 4.0, "l": 0.15, "nf": 16, "split": True}),
+}
+
+
+def build(name, out_dir="build/gds", device_dir=devices.DEVICE_DIR, kit=None):
+    function, params = SIZES[name]
+    layout = new_layout()
+    primitive = function(name=name, layout=layout, kit=kit, device_dir=device_dir, **params)
+    return write_gds(layout, primitive.cell, Path(out_dir) / f"{name}.gds")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="alnrfcells", description="build the library's layouts")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--devices", default=str(devices.DEVICE_DIR))
+    parser.add_argument("--kit", default=None)
+    args = parser.parse_args(argv)
+    names = args.cells or list(SIZES)
+    unknown = [n for n in names if n not in SIZES]
+    if unknown:
+        parser.error(f"unknown cells: {' '.join(unknown)}")
+    try:
+        for name in names:
+            print(build(name, args.out, args.devices, args.kit))
+    except (devices.DeviceError, ValueError) as error:
+        print(f"alnrfcells: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,168 @@
+"""Drawing helpers on klayout.db: micrometres at the API, 1 nm units inside."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+DBU = 0.001
+GRID = 5  # manufacturing grid in database units
+
+LAYERS = {
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "nwell": (64, 20),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "li.pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.pin": (68, 16),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "met2.pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.pin": (70, 16),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "npc": (95, 20),
+}
+
+# sky130 rules used by the routing, in um
+RULES = {
+    "licon": 0.17, "licon.space": 0.17,
+    "mcon": 0.17, "mcon.space": 0.19, "met1.mcon": 0.03, "met1.mcon.end": 0.06,
+    "met1.width": 0.14, "met1.space": 0.14,
+    "via1": 0.15, "via1.space": 0.17, "met1.via1": 0.055, "met1.via1.end": 0.085,
+    "met2.via1": 0.055, "met2.via1.end": 0.085,
+    "met2.width": 0.14, "met2.space": 0.14,
+    "via2": 0.2, "via2.space": 0.2, "met2.via2": 0.04, "met2.via2.end": 0.085, "met3.via2": 0.065,
+    "met3.width": 0.3, "met3.space": 0.3,
+    "tap.licon": 0.06, "psdm.tap": 0.125,
+}
+
+
+def to_dbu(value):
+    """Micrometres to database units, on the 5 nm grid."""
+    units = round(value / DBU)
+    return GRID * round(units / GRID)
+
+
+def snap(value):
+    return to_dbu(value) * DBU
+
+
+class Sketch:
+    """One cell being drawn, with its layout's layer indexes."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def layer(self, name):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, datatype)
+
+    def rect(self, name, x1, y1, x2, y2):
+        box = db.Box(to_dbu(min(x1, x2)), to_dbu(min(y1, y2)), to_dbu(max(x1, x2)), to_dbu(max(y1, y2)))
+        if box.width() <= 0 or box.height() <= 0:
+            raise ValueError(f"empty {name} box {x1},{y1} {x2},{y2}")
+        self.cell.shapes(self.layer(name)).insert(box)
+        return box
+
+    def cuts(self, name, x1, y1, x2, y2, size, space, margin=0.0):
+        """An array of square cuts centred in a box, at least one."""
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        count = []
+        for low, high in ((x1, x2), (y1, y2)):
+            room = high - low - 2 * margin
+            count.append(max(1, int((room + space + 1e-9) // (size + space))))
+        pitch = size + space
+        xs = (x1 + x2) / 2 - ((count[0] - 1) * pitch) / 2
+        ys = (y1 + y2) / 2 - ((count[1] - 1) * pitch) / 2
+        for i in range(count[0]):
+            for j in range(count[1]):
+                cx, cy = snap(xs + i * pitch), snap(ys + j * pitch)
+                half = size / 2
+                self.rect(name, cx - half, cy - half, cx + half, cy + half)
+        return count[0] * count[1]
+
+    def via1(self, x1, y1, x2, y2):
+        """via1 cuts in a box, with met1 and met2 enclosing them."""
+        self.rect("met1", x1, y1, x2, y2)
+        self.rect("met2", x1, y1, x2, y2)
+        return self.cuts("via1", x1, y1, x2, y2, RULES["via1"], RULES["via1.space"], RULES["met1.via1.end"])
+
+    def via2(self, x1, y1, x2, y2):
+        """via2 cuts in a box, with met2 and met3 enclosing them."""
+        self.rect("met2", x1, y1, x2, y2)
+        self.rect("met3", x1, y1, x2, y2)
+        return self.cuts("via2", x1, y1, x2, y2, RULES["via2"], RULES["via2.space"], RULES["met2.via2.end"])
+
+    def pin(self, metal, text, x1, y1, x2, y2):
+        """A port: pin shape and label on the metal's pin purpose."""
+        box = self.rect(metal + ".pin", x1, y1, x2, y2)
+        label = db.Text(text, db.Trans(box.center()))
+        self.cell.shapes(self.layer(metal + ".pin")).insert(label)
+
+    def place(self, child, x, y, mirror=False):
+        trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, db.Vector(to_dbu(x), to_dbu(y)))
+        self.cell.insert(db.CellInstArray(child.cell_index(), trans))
+
+    def bbox(self, *names):
+        """Bounding box in um over some layers of the whole hierarchy, or every layer."""
+        region = db.Region()
+        indexes = [self.layer(n) for n in names] if names else list(self.layout.layer_indexes())
+        for index in indexes:
+            region += db.Region(self.cell.begin_shapes_rec(index))
+        box = region.bbox()
+        return box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = DBU
+    return layout
+
+
+def import_cell(layout, gds):
+    """Copy the top cell of a GDS file into a layout once, by its name."""
+    source = db.Layout()
+    source.read(str(gds))
+    top = source.top_cell()
+    existing = layout.cell(top.name)
+    if existing is not None:
+        return existing
+    if abs(source.dbu - layout.dbu) > 1e-12:
+        raise ValueError(f"{gds}: database unit {source.dbu} differs from {layout.dbu}")
+    target = layout.create_cell(top.name)
+    target.copy_tree(top)
+    return target
+
+
+def shapes_of(cell, layout, name):
+    """Boxes of one layer in a cell (not its children), in um."""
+    number, datatype = LAYERS[name]
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return []
+    boxes = []
+    for shape in cell.shapes(index).each():
+        box = shape.bbox()
+        boxes.append((box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU))
+    return boxes
+
+
+def write_gds(layout, cell, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    options.write_context_info = False
+    options.select_cell(cell.cell_index())
+    layout.write(str(path), options)
+    return path

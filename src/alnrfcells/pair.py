@@ -1,0 +1,241 @@
+"""Interdigitated nfet pair with dummies, common-source or split-source."""
+
+from dataclasses import dataclass, field
+
+from . import devices
+from .layout import DBU, Sketch, import_cell, new_layout, snap
+from .rings import RING_WIDTH, substrate_ring
+
+DEVICE = "nfet_01v8_lvt"
+PORTS = {
+    "common": ("D1", "D2", "G1", "G2", "S", "VSS"),
+    "split": ("D1", "D2", "G1", "G2", "S1", "S2", "VSS"),
+}
+
+DIFF_SPACE = 0.27
+TRACK_EDGE = 0.1
+TRACK_GAP = 0.2
+MIN_TRACK = 0.26
+GATE_TRACK = 0.3
+GATE_TRACK_SPACE = 0.3
+GATE_STUB = 0.29
+SPINE_WIDTH = 0.4
+SPINE_END = 0.1
+STUB_REACH = 0.165
+RING_CLEARANCE = 0.5
+
+
+@dataclass
+class Primitive:
+    cell: object
+    ports: tuple
+    params: dict = field(default_factory=dict)
+
+
+@dataclass
+class Island:
+    """One diffusion of the row: its device cell, fingers and strip nets."""
+    cell: object
+    x: float
+    fingers: list
+    strips: list
+
+
+def unit_order(nf):
+    """Two-finger units of A and B in common-centroid order (ABBA ...)."""
+    if nf % 4:
+        raise ValueError(f"nf = {nf}: a device needs a multiple of 4 fingers for an ABBA row")
+    return list("ABBA" * (nf // 4))
+
+
+def _geometry(layout, cell, w):
+    """Strip centres, finger centres and gate-pad sides of a generated device."""
+    strips, pads = [], []
+    index = layout.find_layer(68, 20)
+    for shape in cell.shapes(index).each():
+        box = shape.bbox()
+        x = (box.left + box.right) / 2 * DBU
+        y = (box.bottom + box.top) / 2 * DBU
+        if box.height() * DBU > 0.5 * w:
+            strips.append(x)
+        else:
+            pads.append((x, y))
+    strips.sort()
+    fingers = [(a + b) / 2 for a, b in zip(strips, strips[1:])]
+    sides = {}
+    for x, y in pads:
+        finger = min(range(len(fingers)), key=lambda i: abs(fingers[i] - x))
+        sides.setdefault(finger, set()).add("top" if y > 0 else "bottom")
+    pad_box = cell.bbox_per_layer(index)
+    diff = cell.bbox_per_layer(layout.find_layer(65, 20))
+    return {
+        "strips": strips,
+        "fingers": fingers,
+        "sides": sides,
+        "diff": (diff.left * DBU, diff.right * DBU),
+        "pad_top": pad_box.top * DBU,
+        "pad_bottom": pad_box.bottom * DBU,
+    }
+
+
+def pair(w=2.0, l=0.15, nf=4, split=False, name=None, layout=None, kit=None, device_dir=devices.DEVICE_DIR):
+    """Draw the pair: nf fingers of width w for each device, in one ABBA row.
+
+    The common-source form shares one diffusion; the split form breaks the
+    diffusion wherever an A unit meets a B unit and puts a dummy in the gap,
+    so the sources S1 and S2 stay apart.  A dummy finger closes each end and
+    a substrate ring encloses the whole.
+    """
+    order = unit_order(nf)
+    form = "split" if split else "common"
+    name = name or devices.cell_name(f"pair_{form}", {"w": w, "l": l, "nf": nf})
+    layout = layout or new_layout()
+    top = layout.create_cell(name)
+    sketch = Sketch(layout, top)
+
+    def device(fingers):
+        gds = devices.generate(DEVICE, device_dir, kit, w=w, l=l, nf=fingers, guard=0)
+        cell = import_cell(layout, gds)
+        return cell, _geometry(layout, cell, w)
+
+    # islands of the row: runs of one device, or the whole row when sources are shared
+    if split:
+        runs = []
+        for unit in order:
+            if runs and runs[-1][0] == unit:
+                runs[-1][1] += 1
+            else:
+                runs.append([unit, 1])
+        groups = [("dummy", 0)]
+        for position, (unit, count) in enumerate(runs):
+            if position:
+                groups.append(("dummy", 0))
+            groups.append((unit, count))
+        groups.append(("dummy", 0))
+    else:
+        groups = [("dummy", 0), ("row", len(order)), ("dummy", 0)]
+
+    islands = []
+    cursor = None
+    for kind, count in groups:
+        if kind == "dummy":
+            cell, geo = device(1)
+            strip_nets = ["VSS", "VSS"]
+            finger_nets = ["VSS"]
+        else:
+            units = order if kind == "row" else [kind] * count
+            cell, geo = device(2 * len(units))
+            strip_nets, finger_nets = [], []
+            for unit in units:
+                source = "S" if kind == "row" else ("S1" if unit == "A" else "S2")
+                drain = "D1" if unit == "A" else "D2"
+                gate = "G1" if unit == "A" else "G2"
+                strip_nets += [source, drain]
+                finger_nets += [gate, gate]
+            strip_nets.append(strip_nets[0])
+        left, right = geo["diff"]
+        x = snap(-left) if cursor is None else snap(cursor + DIFF_SPACE - left)
+        sketch.place(cell, x, 0)
+        cursor = x + right
+        islands.append((Island(cell, x, finger_nets, strip_nets), geo))
+
+    row_left = islands[0][1]["diff"][0] + islands[0][0].x
+    row_right = cursor
+    pad_top = max(geo["pad_top"] for _, geo in islands)
+    pad_bottom = min(geo["pad_bottom"] for _, geo in islands)
+
+    # one implant and one threshold layer over the whole row
+    for layer in ("nsdm", "lvtn"):
+        x1, y1, x2, y2 = sketch.bbox(layer)
+        sketch.rect(layer, x1, y1, x2, y2)
+
+    # source and drain tracks in met2 over the channel, mirrored about the row's axis
+    half = w / 2
+    names = ["D1", "S", "D2"] if not split else ["D1", "S1", "S2", "D2"]
+    track = (w - 2 * TRACK_EDGE - (len(names) - 1) * TRACK_GAP) / len(names)
+    if track < MIN_TRACK - 1e-9:
+        raise ValueError(f"w = {w} um is too narrow for {len(names)} tracks over the channel")
+    rows = {net: half - TRACK_EDGE - track / 2 - i * (track + TRACK_GAP) for i, net in enumerate(names)}
+    spine = {"G1": row_left - 1.2, "G2": row_right + 1.2}
+    track_left = spine["G1"] - 0.6
+    track_right = spine["G2"] + 0.6
+
+    for island, geo in islands:
+        for strip, net in zip(geo["strips"], island.strips):
+            if net == "VSS":
+                continue
+            x = island.x + strip
+            y = rows[net]
+            # the pad must enclose the via by itself: Magic checks it apart from the strip below
+            sketch.rect("met1", x - 0.13, y - max(track, 0.32) / 2, x + 0.13, y + max(track, 0.32) / 2)
+            sketch.via1(x - 0.13, y - track / 2, x + 0.13, y + track / 2)
+    for net, y in rows.items():
+        sketch.rect("met2", track_left, y - track / 2, track_right, y + track / 2)
+
+    # gate tracks: G1 inside above and outside below, G2 the other way round
+    inner = GATE_STUB / 2 + 0.4
+    gate_rows = {
+        ("top", "G1"): pad_top + inner,
+        ("top", "G2"): pad_top + inner + GATE_TRACK + GATE_TRACK_SPACE,
+        ("bottom", "G2"): pad_bottom - inner,
+        ("bottom", "G1"): pad_bottom - inner - GATE_TRACK - GATE_TRACK_SPACE,
+    }
+    for (side, net), y in gate_rows.items():
+        sketch.rect("met2", track_left, y - GATE_TRACK / 2, track_right, y + GATE_TRACK / 2)
+    for island, geo in islands:
+        for finger, net in enumerate(island.fingers):
+            if net == "VSS":
+                continue
+            x = island.x + geo["fingers"][finger]
+            for side in geo["sides"].get(finger, ()):
+                y = gate_rows[(side, net)]
+                pad = geo["pad_top"] if side == "top" else geo["pad_bottom"]
+                reach = y + STUB_REACH if side == "top" else y - STUB_REACH
+                near = pad - 0.23 if side == "top" else pad + 0.23
+                sketch.rect("met1", x - GATE_STUB / 2, near, x + GATE_STUB / 2, reach)
+                sketch.via1(x - GATE_STUB / 2, y - GATE_TRACK / 2, x + GATE_STUB / 2, y + GATE_TRACK / 2)
+
+    # met3 spines join the gate tracks above and below, G1 on the left, G2 on the right
+    spine_low = gate_rows[("bottom", "G1")] - GATE_TRACK / 2 - SPINE_END
+    spine_high = gate_rows[("top", "G2")] + GATE_TRACK / 2 + SPINE_END
+    for net, x in spine.items():
+        sketch.rect("met3", x - SPINE_WIDTH / 2, spine_low, x + SPINE_WIDTH / 2, spine_high)
+        for side in ("top", "bottom"):
+            y = gate_rows[(side, net)]
+            sketch.via2(x - SPINE_WIDTH / 2, y - GATE_TRACK / 2, x + SPINE_WIDTH / 2, y + GATE_TRACK / 2)
+
+    # dummies: gate, source and drain under one met1 plate
+    plates = []
+    for island, geo in islands:
+        if island.fingers != ["VSS"]:
+            continue
+        x1 = island.x + geo["strips"][0] - 0.115
+        x2 = island.x + geo["strips"][-1] + 0.115
+        sketch.rect("met1", x1, geo["pad_bottom"], x2, geo["pad_top"])
+        plates.append((x1, x2))
+
+    # ring around everything drawn so far
+    bx1, by1, bx2, by2 = sketch.bbox()
+    inner_box = (bx1 - RING_CLEARANCE, by1 - RING_CLEARANCE, bx2 + RING_CLEARANCE, by2 + RING_CLEARANCE)
+    inner_box = tuple(snap(v) for v in inner_box)
+    substrate_ring(sketch, inner_box, "VSS")
+
+    # dummy plates to the ring: the end ones sideways, the inner ones up and down
+    rx1, ry1, rx2, ry2 = inner_box
+    for position, (x1, x2) in enumerate(plates):
+        if position == 0:
+            sketch.rect("met1", rx1, -half, x2, half)
+        elif position == len(plates) - 1:
+            sketch.rect("met1", x1, -half, rx2, half)
+        else:
+            sketch.rect("met1", x1, ry1, x2, ry2)
+
+    # ports
+    ports = PORTS[form]
+    for net, y in rows.items():
+        sketch.pin("met2", net, track_left, y - track / 2, track_left + 0.5, y + track / 2)
+    for net, x in spine.items():
+        sketch.pin("met3", net, x - SPINE_WIDTH / 2, -0.5, x + SPINE_WIDTH / 2, 0.5)
+
+    return Primitive(top, ports, {"w": w, "l": l, "nf": nf, "split": split})
+
