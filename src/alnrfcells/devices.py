@@ -115,7 +115,7 @@ load {cell} -silent
 box 0 0 0 0
 set params [dict merge [sky130::sky130_fd_pr__{device}_defaults] {{{pairs}}}]
 sky130::sky130_fd_pr__{device}_draw $params
-gds write {gds_path}
+gds write {{{gds_path}}}
 quit -noprompt
 """
 

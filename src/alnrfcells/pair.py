@@ -43,7 +43,7 @@ class Island:
 
 def unit_order(nf):
     """Two-finger units of A and B in common-centroid order (ABBA ...)."""
-    if nf % 4:
+    if nf < 4 or nf % 4:
         raise ValueError(f"nf = {nf}: a device needs a multiple of 4 fingers for an ABBA row")
     return list("ABBA" * (nf // 4))
 
@@ -88,6 +88,10 @@ def pair(w=2.0, l=0.15, nf=4, split=False, name=None, layout=None, kit=None, dev
     """
     order = unit_order(nf)
     form = "split" if split else "common"
+    names = ["D1", "S", "D2"] if not split else ["D1", "S1", "S2", "D2"]
+    track = (w - 2 * TRACK_EDGE - (len(names) - 1) * TRACK_GAP) / len(names)
+    if track < MIN_TRACK - 1e-9:
+        raise ValueError(f"w = {w} um is too narrow for {len(names)} tracks over the channel")
     name = name or devices.cell_name(f"pair_{form}", {"w": w, "l": l, "nf": nf})
     layout = layout or new_layout()
     top = layout.create_cell(name)
@@ -151,10 +155,6 @@ def pair(w=2.0, l=0.15, nf=4, split=False, name=None, layout=None, kit=None, dev
 
     # source and drain tracks in met2 over the channel, mirrored about the row's axis
     half = w / 2
-    names = ["D1", "S", "D2"] if not split else ["D1", "S1", "S2", "D2"]
-    track = (w - 2 * TRACK_EDGE - (len(names) - 1) * TRACK_GAP) / len(names)
-    if track < MIN_TRACK - 1e-9:
-        raise ValueError(f"w = {w} um is too narrow for {len(names)} tracks over the channel")
     rows = {net: half - TRACK_EDGE - track / 2 - i * (track + TRACK_GAP) for i, net in enumerate(names)}
     spine = {"G1": row_left - 1.2, "G2": row_right + 1.2}
     track_left = spine["G1"] - 0.6

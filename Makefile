@@ -1,0 +1,35 @@
+PYTHON ?= python3
+PDK ?= sky130A
+export PDK
+
+CONFIGS := signoff/primitives.toml
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
+
+.PHONY: all install layouts netlists views signoff test pytest clean
+
+all: install views signoff
+
+install:
+	$(PYTHON) -m pip install -q -e '.[test]'
+
+views: layouts netlists
+
+layouts:
+	$(PYTHON) -m alnrfcells --out build/gds --devices build/devices
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+netlists:
+	mkdir -p build/xschem "$(HOME)/.xschem"
+	$(XSCHEM) -o build/xschem xschem/primitives/primitives.sch
+	test -s build/xschem/primitives.spice
+
+signoff: views
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+pytest: views
+	$(PYTHON) -m pytest -q
+
+test: install views pytest signoff
+
+clean:
+	rm -rf build
