@@ -1,0 +1,385 @@
+Design review
+=============
+
+rf_vga is the 315 MHz low-noise variable-gain amplifier at the front of an OOK
+wake-up receiver. It is a DC-coupled cascade of five differential common-source
+stages, each with res_xhigh_po loads, a split tail closed by a MIM capacitor and a
+switched-PMOS gain ladder, and it is assembled only from the library's SKY130
+primitives.
+
+This document keeps every finding against the plan with its fix and the test or run
+that will show it. Rows R1 to R11 are the findings of the design review of the plan,
+and the figures in them are that review's own. Rows I7-1 to I7-3 are the three cases
+of a second review (issue 7), each probed with a short ngspice deck in
+benches/probes, and every figure in them names its deck. A test or run that belongs
+to a later part of the work names that part, numbered as in the architecture,
+section Order of work.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - RSH was returned to VB1, so the VB1 decoupling capacitor sat in series with
+       the termination and S11 reached -7.7 dB at the worst corner.
+     - high
+     - RSH goes from RFIN to VSS. The input gate is coupled through CC of at least
+       4 pF and biased from VB1 through RB of at least 20 kohm, and the S11 budget
+       includes the CC branch.
+     - spec:s11 on the schematic (part 4), and spec:s11 after the amplifier's
+       layout at every corner (part 5).
+   * - R2
+     - The ladder's PMOS on-resistance grows about 2.3 times at ss_cold and 1.4
+       times at sf_cold, so a ladder sized at tt leaves far too little span at the
+       cold corners.
+     - high
+     - The ladders are sized at ss_cold with 3 dB of margin, which puts the span
+       near 35 to 40 dB at tt. Every step must be positive at every corner.
+     - The per-corner span table of the sizing study (part 3). spec:span and
+       spec:monotonic after the layout (part 5), spec:span_mc and
+       spec:monotonic_mc (part 6).
+   * - R3
+     - The first gain budget took too high a gm/ID at 85 C and left out the
+       output conductance and the node capacitance, so a four-stage chain fell
+       short of 28 dB at ff_hot.
+     - high
+     - Every gain budget is taken at ff_hot with res low, counting gds, the kit's
+       capacitances and 15 to 20 fF of wiring a node. Five stages are kept, and
+       the margin before mismatch is 3 dB. I7-1 raises the budget further.
+     - The schematic gain check of the sizing study (part 3). spec:gain_max after
+       the layout (part 5), spec:gain_max_mc (part 6).
+   * - R4
+     - At ss_cold the lvt pairs need 0.57 to 0.70 V of VGS while the outputs fall
+       to about 0.84 V, which left the sink and the switch of stages 2 to 4 with
+       too little voltage.
+     - high
+     - Headroom is budgeted at ss_cold. The nominal load drop is 0.2 to 0.25 V,
+       the sinks are sized for a saturation voltage of 0.1 V there, and the diode
+       branch carries a replica switch.
+     - The operating-point table of the sizing study at ss_cold (part 3). Every
+       row at ss_cold after the layout (part 5).
+   * - R5
+     - The nf row cannot pass at 300 uA, and a third less input width barely moves
+       the gain at a fixed tail current, so input_pair_shrunk cannot fail the rows
+       named for it.
+     - high
+     - The fault keeps its entries. Once the amplifier is signed off, its worst nf
+       and gain_max become held goals (nf_held, gain_held) with a tolerance of half
+       the fault's measured effect. An entry that nothing can catch without
+       narrowing a margin stays in as a listed miss.
+     - The fault on the schematic, with the figures it moved recorded in this
+       document (part 4). The faults check against the held goals (part 6).
+   * - R6
+     - A shorted load segment raises one output, which gives the ladder more gate
+       drive, so the span moves by less than its own margin and
+       load_segment_shorted cannot fail it.
+     - high
+     - A dc_balance row (50 mV on the DC difference of every stage's outputs) is
+       added, which the short breaks, and the stage outputs are labelled in the
+       top cell. The span entry stays.
+     - The fault on the schematic (part 4). spec:dc_balance after the layout
+       (part 5), spec:dc_balance_mc and the fault on the layout (part 6).
+   * - R7
+     - An interleaved pair with a common source joins both sources at every A-B
+       boundary and shorts C_J. Each stage then has DC differential gain, and a
+       one-sigma offset in stage 1 reaches the output as about 1.6 V.
+     - medium
+     - A split-source form of the pair keeps the sources apart with a diffusion
+       break and dummies between the A and B groups.
+     - LVS of pair_split_s, pair_split_m and pair_split_l, and spec:pair_offset on
+       them (part 2).
+   * - R8
+     - With the switch under the sink, the sink sources float high while
+       disabled, and their fall at the ENCLK edge pulls charge from VBN that only
+       IBIAS restores.
+     - medium
+     - The switch sits between the pair's source and the sink's drain, the diode
+       branch has a replica switch, and VBN has no decoupling. The VBN recovery is
+       the first item of the settling budget, and the nominal total is held near
+       275 uA for the mirror spread.
+     - spec:settle on the schematic (part 4) and after the layout (part 5).
+       spec:settle_mc and spec:idd_on_mc (part 6).
+   * - R9
+     - One enable run of a layout-sized proxy took 83 s, so the enable runs alone
+       would have used more than half of what CI allows.
+     - high
+     - The enable bench starts from the operating point with ENCLK low, with the
+       edge at 5 ns and a 360 ns window. A table of core-minutes per check is
+       kept, and the whole must stay under 100 core-minutes.
+     - The core-minute table of the CI budget, measured with signoff run on the
+       extracted netlist (part 5), and the CI run time of every submission.
+   * - R10
+     - ngspice gives the res_xhigh_po body neither its temperature coefficient
+       nor thermal noise, so the corners miss the loads' drift (-14 % at 85 C,
+       +17 % at -40 C) and .noise leaves the loads out.
+     - medium
+     - The gain margin must cover the drift, and the sizing study reports the
+       gain with and without it (I7-1 sets how it is applied). The datasheet
+       gives NF from .noise and, beside it, with the loads' noise added by hand.
+     - The sizing study (part 3), with a test that compares the hand-added load
+       noise against a .noise run on ideal resistors (part 3).
+   * - R11
+     - A generator call with a bad parameter wrote no GDS while Magic still
+       exited 0.
+     - low
+     - The device step fails unless the GDS it asked for exists and is new.
+     - tests/test_devices.py, where a parameter that passes the Python checks but
+       makes Magic's generator fail leaves no GDS and fails the step.
+   * - I7-1
+     - On silicon the loads fall 14 % at 85 C, which ngspice does not show. On
+       the proxy chain at ff_hot this costs 3.2 dB of 32.3 dB (0.58 dB in a
+       middle stage), more than the 3 dB margin before mismatch, and no run after
+       layout applies it (load_drift.spice).
+     - high
+     - The ff_hot budget is raised to cover drift and mismatch, and a drift check
+       holds the extracted amplifier to the gain, span and step limits (Changes to
+       the plan).
+     - The sizing study with the drift applied (part 3). The gain_drift check on
+       the extracted netlist (part 5), with its mismatch samples (part 6).
+   * - I7-2
+     - At ff_cold the proxy chain has 48.6 dB, and the enable bench's -50 dBm
+       compresses it by 1.6 dB, so only 81 % of a gain error reaches the
+       envelope and settle_ns reads early by about 0.2 time constants
+       (enable_limiting.spice).
+     - low
+     - The enable bench drives -75 dBm, takes the fundamental over each carrier
+       period as the envelope, and checks its settled gain against the ac bench
+       (Changes to the plan).
+     - The enable bench on the schematic (part 4). spec:settle after the layout
+       (part 5).
+   * - I7-3
+     - At code 000 and ss_cold a tail error moves a stage's gain 2.9 times as
+       much as at code 111, so the 1 dB band needs the tails within 1.0 % rather
+       than 2.9 %, about one time constant later (settle_low_gain_code.spice).
+       The settle row is measured at code 111 only.
+     - medium
+     - The enable bench runs at codes 111 and 000, settle_ns is the larger, and
+       the settling budget is taken at code 000 (Changes to the plan).
+     - The enable bench at both codes on the schematic (part 4). spec:settle
+       after the layout (part 5), spec:settle_mc (part 6).
+
+Probes of the second review
+---------------------------
+
+Each deck loads the kit's combined models with the process section written out and
+the res and cap cards of the corner put in its place, as signoff does, and runs with
+one thread. The decks print ``name = value`` lines and were run with
+``ngspice -b``, each in its own folder.
+
+The sizing study has not been run, so the three decks share a proxy of the
+amplifier sized to the first-cut budget of the architecture, section Budgets. It
+draws 260 uA in its tails. Every stage has ideal split sinks joined by 1 pF, 15 fF
+of wiring on each output, a ladder of three pfet_01v8_lvt segments (0.42, 0.84 and
+1.68 um wide, L 0.35 um) and the next stage's gates as its load. The loads are ideal
+resistors scaled by the sheet resistance of the res corner (0.85 at res low, 1.15 at
+res high), because the kit's res_xhigh_po does not move with temperature in ngspice
+anyway. Gains are taken from the input gate. The shunt match in front would add
+about 1 dB.
+
+.. list-table:: Proxy stages
+   :header-rows: 1
+
+   * - Stage
+     - Pair, each side (nfet_01v8_lvt, L 0.15 um)
+     - Tail, each side
+     - Load at nominal res
+     - Other load
+   * - 1
+     - 16 fingers of 4 um
+     - 55 uA
+     - 4.12 kohm
+     - input on one gate
+   * - 2 to 4
+     - 4 fingers of 4 um
+     - 17.5 uA
+     - 12.8 kohm
+     -
+   * - 5
+     - 4 fingers of 4 um
+     - 22.5 uA
+     - 9.76 kohm
+     - 50 fF on each output
+
+Not run: a mismatch sample, the input network, the tail switches and mirrors, and
+the enable transient of a whole amplifier. The proxy is not the sized design, so its
+figures show the size of each effect and not the amplifier's final values.
+
+Case 1, load drift at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Deck benches/probes/load_drift.spice, ff_hot (ff, res and cap low, 85 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - sky130_fd_pr__res_xhigh_po_0p35 segment (l 2 um) at -40, 27 and 85 C
+     - 12.357, 12.362 and 12.348 kohm
+   * - ideal resistor with the segment card's own coefficients (tc1 -2.32e-3/K,
+       tc2 2.7e-6/K^2, res low), relative to 27 C
+     - +16.8 % at -40 C, -12.5 % at 85 C
+   * - sw_sky130_fd_pr__res_xhigh_po_rs after ``.param`` of 1462 written after the
+       models
+     - 1700 (the card's value)
+   * - stage-2 device at 17.5 uA
+     - gm 335 uS, gds 28.9 uS, gm/ID 19.1 /V
+   * - gain with the loads at the corner value (chain, stage 1, 2, 5)
+     - 32.3, 7.65, 6.29, 5.71 dB
+   * - gain with the loads 12.5 % low
+     - 29.5 dB (-2.8 dB)
+   * - gain with the loads 14 % low (chain, stage 1, 2, 5)
+     - 29.1 dB (-3.2), -0.84, -0.58, -0.57 dB
+
+The case holds. The probe gives the claimed 0.6 dB a stage and 3 dB in all, and the
+drift alone takes the whole 3 dB margin that the plan keeps before mismatch. With
+the case's mismatch allowance of 1.6 dB, which was not simulated here, signoff would
+read about 30.7 dB on this proxy while silicon would give about 27.5 dB. No run
+after layout applies the drift.
+
+Case 2, enable level at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Deck benches/probes/enable_limiting.spice, ff_cold (ff, res and cap high, -40 C),
+with one run at ff_hot for the gain ratio. The carrier's fundamental is taken from
+sine and cosine integrals over 12 whole periods from 62 ns. An input of 1 mV peak at
+the gate stands for -50 dBm and 56 uV for -75 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - gm/ID of the stage-2 device at 17.5 uA, -40 and 85 C
+     - 27.2 and 19.1 /V
+   * - small-signal gain at ff_hot and ff_cold (chain, stage 2)
+     - 32.3 and 48.6 dB, 6.28 and 9.46 dB
+   * - chain gain at -50 dBm, ff_cold
+     - 47.0 dB, 1.57 dB below small signal, with 94 mV peak across the stage-5
+       gates
+   * - stage 5 alone with 100 mV peak across its gates
+     - 7.36 dB against 9.07 dB small signal (-1.72 dB)
+   * - effect of all tails 6 % low, small signal
+     - -1.67 dB
+   * - effect of all tails 6 % low, at -50 dBm
+     - -1.35 dB (81 %)
+   * - at -75 dBm, compression and effect of tails 6 % low
+     - 0.006 dB and -1.665 dB
+
+The case holds in part. gm/ID rises by 1.43 times from 85 C to -40 C, near the
+claimed 20 to 30 /V, and -50 dBm is not small signal at ff_cold. The compression is
+1.6 dB rather than nearly 4 dB, because the real pair is less steep than a tanh of
+2/(gm/ID), and a gain error reaches the envelope at 81 % rather than halved. The
+envelope then enters the 1 dB band when the small-signal gain is 1.24 dB off, which
+for an exponential recovery reads early by 0.21 time constants (6 ns at 30 ns), not
+20 ns. The input network and the cold drift of the loads would raise the level, and
+the fix costs nothing, so it is taken.
+
+Case 3, settling at code 000
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Deck benches/probes/settle_low_gain_code.spice, ss_cold (ss, res and cap high,
+-40 C). The segment has its gate at 0 V, its n-well at 1.2 V and 1 mV across it. The
+stage under test is driven at the previous stage's common mode and loaded by an
+identical stage. A load of 20.6 kohm drops 0.36 V, which puts the outputs at the
+0.84 V of the architecture. A load of 16.6 kohm puts them at 0.91 V, the level that
+ngspice gives at ss_cold for a 0.25 V nominal drop without the cold drift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - segment (0.42 um by 0.35 um) at 0.84 and 0.8436 V
+     - 75.46 and 73.77 kohm (-2.24 %), threshold magnitude 0.591 V
+
+.. list-table:: Stage gain at 315 MHz and its change for tails 1 % low
+   :header-rows: 1
+
+   * - Code
+     - Gain, 0.84 V
+     - Change, 0.84 V
+     - Gain, 0.91 V
+     - Change, 0.91 V
+   * - 111
+     - 9.86 dB
+     - -0.068 dB
+     - 9.69 dB
+     - -0.068 dB
+   * - 011
+     - 9.36 dB
+     - -0.091 dB
+     - 8.73 dB
+     - -0.089 dB
+   * - 001
+     - 7.80 dB
+     - -0.138 dB
+     - 6.24 dB
+     - -0.125 dB
+   * - 000
+     - 4.50 dB
+     - -0.195 dB
+     - 2.03 dB
+     - -0.158 dB
+
+The case holds and is worse than stated. The segment's threshold is near 0.59 V
+rather than 0.5 V, so the 3.6 mV from a 1 % tail error lowers the segment by 2.2 %,
+and code 000 is 2.9 times as sensitive as code 111 at 0.84 V (2.3 times at 0.91 V).
+Over five stages, code 111 gives 0.34 dB for each percent of tail error, which
+matches the factor of four of the architecture, and code 000 gives 0.98 dB. The 1 dB
+band therefore needs the tails within 1.0 % (1.3 % at 0.91 V) instead of 2.9 %. For
+an exponential recovery this is 1.05 time constants later, 32 ns at 30 ns. The
+ladder here costs 5.4 dB a stage at code 000, close to the plan's sizing at ss_cold.
+
+Changes to the plan
+-------------------
+
+The rules below apply to the parts that build the amplifier. None of them eases a
+limit of the specification.
+
+Gain budget at ff_hot (I7-1, sizing study, part 3)
+   The chain is sized so that gain_max_db at ff_hot (res low) is at least 28 dB in
+   the worst of 40 mismatch samples with every res_xhigh_po body scaled by its
+   silicon drift at 85 C (0.86). Without drift and mismatch this is about 33 dB,
+   which replaces the 31 dB of the architecture, section Budgets. The study also
+   reports the gain, the span and the smallest step at the -40 C corners with the
+   bodies scaled by 1.17.
+
+Applying the drift (I7-1, parts 3 and 5)
+   A ``.param`` of sw_sky130_fd_pr__res_xhigh_po_rs written after the models,
+   where a signoff corner's params go, is ignored by ngspice (load_drift.spice), so
+   the drift must be applied another way. Every run that applies it first measures
+   one segment at 27 C with and without the drift and stops unless the ratio is
+   the intended factor within 1 %.
+
+Drift check after layout (I7-1, part 5, samples in part 6)
+   A row of the project's configuration, gain_drift, runs the ac bench on the
+   extracted netlist with the bodies scaled by 0.86 at the four 85 C corners and
+   by 1.17 at the four -40 C corners, and with 40 mismatch samples at ff_hot. It
+   holds gain_max_db to at least 28 dB, span_db to at least 20 dB and step_min_db to
+   at least 0.1 dB, the limits of the specification.
+
+Enable bench level and envelope (I7-2, part 4)
+   The enable bench drives -75 dBm (56 uV peak at a matched input). Its envelope is
+   the amplitude of the carrier's fundamental over each whole period, from sine and
+   cosine integrals, in place of the peak-to-peak. The bench compares its settled
+   gain (the final envelope over the input) with the ac bench's gain at the same
+   corner and code, and reports an error instead of a figure when they differ by
+   more than 0.2 dB, so a level that takes a stage out of small signal cannot pass.
+
+Settling codes (I7-3, part 4)
+   The enable bench runs at codes 111 and 000 at every corner of the settle row and
+   in every sample of the settle_mc row, and settle_ns is the larger of the two.
+   Code 000 bounds 011 and 001, whose sensitivity lies between
+   (settle_low_gain_code.spice). The settling budget of the architecture, section
+   Budgets, is taken at code 000 and ss_cold, where the tails must be within 1 % of
+   their final value when the envelope enters the 1 dB band. The CI budget counts
+   the enable bench at both codes.
