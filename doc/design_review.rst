@@ -10,7 +10,7 @@ primitives.
 This document keeps every finding against the plan with its fix and the test or run
 that will show it. Rows R1 to R11 are the findings of the design review of the plan,
 and the figures in them are that review's own. Rows I7-1 to I7-3 are the three cases
-of a second review (issue 7), each probed with a short ngspice deck in
+of a second review of the plan, each probed with a short ngspice deck in
 benches/probes, and every figure in them names its deck. A test or run that belongs
 to a later part of the work names that part, numbered as in the architecture,
 section Order of work.
