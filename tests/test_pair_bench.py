@@ -1,0 +1,96 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "pair.sp"
+NETLIST = ROOT / "build" / "xschem" / "primitives.spice"
+CASES = ROOT / "tests" / "cases"
+CELLS = ["pair_s", "pair_m", "pair_l", "pair_split_s", "pair_split_m", "pair_split_l"]
+GATE_INDEX = {"G1": 2, "G2": 3}
+
+
+def models():
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def in_series(deck, cell, gate, volts):
+    """The deck with a source of volts between the bench's gate node and the cell's pin, positive at the pin."""
+    found = list(re.finditer(rf"(?m)^(x\S+)[ \t]+(.*?)[ \t]+{cell}[ \t]*$", deck))
+    assert len(found) == 1, f"the bench instantiates {cell} {len(found)} times"
+    name, nodes = found[0][1], found[0][2].split()
+    driven = nodes[GATE_INDEX[gate]]
+    nodes[GATE_INDEX[gate]] = pin = f"{driven}_{cell}_series"
+    lines = f"{name} {' '.join(nodes)} {cell}\nvseries_{cell} {pin} {driven} {volts}"
+    return deck[:found[0].start()] + lines + deck[found[0].end():]
+
+
+def simulate(folder, deck, netlist=NETLIST):
+    """Run the deck at tt on the given netlist. Returns (exit code, log, {cell: signed offset in uV})."""
+    folder.mkdir(parents=True, exist_ok=True)
+    title, body = deck.split("\n", 1)
+    header = [f".lib {models()} tt", f".include {netlist}", ".param vdd=1.2"]
+    (folder / "pair.sp").write_text("\n".join([title, *header, body]))
+    shutil.copy(CASES / "spiceinit", folder / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "pair.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    log = done.stdout + done.stderr
+    magnitudes = [float(value) for value in re.findall(r"(?m)^offset_uv = (\S+)", done.stdout)]
+    signed = [float(value) for value in re.findall(r"(?m)^offset_signed_uv = (\S+)", done.stdout)]
+    assert len(magnitudes) == len(signed)
+    assert magnitudes == pytest.approx([abs(value) for value in signed], rel=1e-6)
+    return done.returncode, log, dict(zip(CELLS, signed))
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    assert NETLIST.is_file(), f"{NETLIST} is missing; run make netlists"
+    return NETLIST
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory, netlist):
+    code, log, offsets = simulate(tmp_path_factory.mktemp("nominal"), DECK.read_text())
+    assert code == 0, log
+    assert list(offsets) == CELLS, log
+    return offsets
+
+
+def test_schematic_has_no_offset(nominal):
+    for cell, offset in nominal.items():
+        assert abs(offset) < 0.1, cell
+
+
+@pytest.mark.parametrize("cell", ["pair_m", "pair_split_s"])
+@pytest.mark.parametrize("gate, expected", [("G1", 1000.0), ("G2", -1000.0)])
+def test_series_source_reads_back(tmp_path, nominal, cell, gate, expected):
+    code, log, offsets = simulate(tmp_path, in_series(DECK.read_text(), cell, gate, "1m"))
+    assert code == 0, log
+    assert list(offsets) == CELLS, log
+    assert offsets[cell] == pytest.approx(expected, rel=0.05)
+    for other in CELLS:
+        if other != cell:
+            assert offsets[other] == pytest.approx(nominal[other], abs=0.01), other
+
+
+def test_null_outside_sweep_fails(tmp_path, netlist):
+    code, log, offsets = simulate(tmp_path, in_series(DECK.read_text(), "pair_l", "G1", "1"))
+    assert code != 0
+    assert list(offsets) == ["pair_s", "pair_m"], log
+    assert "pair_l has no null" in log
+
+
+def test_missing_netlist_fails(tmp_path):
+    code, log, offsets = simulate(tmp_path, DECK.read_text(), tmp_path / "primitives.spice")
+    assert code != 0
+    assert not offsets, log
+
+
+def test_cut_netlist_fails(tmp_path):
+    code, log, offsets = simulate(tmp_path, DECK.read_text(), CASES / "pair_cut.spice")
+    assert code != 0
+    assert not offsets, log
