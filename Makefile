@@ -23,8 +23,10 @@ netlists:
 	$(XSCHEM) -o build/xschem xschem/primitives/primitives.sch
 	test -s build/xschem/primitives.spice
 
+# signoff takes one value a sample for a statistic, so the pair's offset sigma is worked out here
 signoff: views
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(PYTHON) benches/pair_sigma.py build/signoff/primitives/spec/pair
 
 pytest: views
 	$(PYTHON) -m pytest -q
