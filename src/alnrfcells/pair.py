@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from . import devices
 from .layout import DBU, Sketch, import_cell, new_layout, snap
-from .rings import RING_WIDTH, substrate_ring
+from .rings import ring_around
 
 DEVICE = "nfet_01v8_lvt"
 PORTS = {
@@ -214,11 +214,7 @@ def pair(w=2.0, l=0.15, nf=4, split=False, name=None, layout=None, kit=None, dev
         sketch.rect("met1", x1, geo["pad_bottom"], x2, geo["pad_top"])
         plates.append((x1, x2))
 
-    # ring around everything drawn so far
-    bx1, by1, bx2, by2 = sketch.bbox()
-    inner_box = (bx1 - RING_CLEARANCE, by1 - RING_CLEARANCE, bx2 + RING_CLEARANCE, by2 + RING_CLEARANCE)
-    inner_box = tuple(snap(v) for v in inner_box)
-    substrate_ring(sketch, inner_box, "VSS")
+    inner_box = ring_around(sketch, RING_CLEARANCE, "VSS")
 
     # dummy plates to the ring: the end ones sideways, the inner ones up and down
     rx1, ry1, rx2, ry2 = inner_box

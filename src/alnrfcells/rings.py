@@ -46,3 +46,14 @@ def substrate_ring(sketch, inner, net="VSS", width=RING_WIDTH, pin=True):
         middle = (bx1 + bx2) / 2
         sketch.pin("met1", net, middle - 0.5, by1, middle + 0.5, by2)
     return (x1 - width - grow, y1 - width - grow, x2 + width + grow, y2 + width + grow)
+
+
+def ring_around(sketch, clearance=0.5, net="VSS", pin=True):
+    """Draw a substrate ring around everything the cell holds so far.
+
+    Returns the inner box of the ring's tap, where routing to the ring can end.
+    """
+    x1, y1, x2, y2 = sketch.bbox()
+    inner = tuple(snap(v) for v in (x1 - clearance, y1 - clearance, x2 + clearance, y2 + clearance))
+    substrate_ring(sketch, inner, net, pin=pin)
+    return inner
