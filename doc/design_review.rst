@@ -353,12 +353,16 @@ Gain budget at ff_hot (I7-1, sizing study, part 3)
    reports the gain, the span and the smallest step at the -40 C corners with the
    bodies scaled by 1.17.
 
-Applying the drift (I7-1, parts 3 and 5)
-   A ``.param`` of sw_sky130_fd_pr__res_xhigh_po_rs written after the models,
-   where a signoff corner's params go, is ignored by ngspice (load_drift.spice), so
-   the drift must be applied another way. Every run that applies it first measures
-   one segment at 27 C with and without the drift and stops unless the ratio is
-   the intended factor within 1 %.
+Applying the drift (I7-1, C1, parts 3 and 5)
+   A constant ``.param`` of sw_sky130_fd_pr__res_xhigh_po_rs written after the
+   models is ignored by ngspice (load_drift.spice), while an override in the kit's
+   own form, with its random term kept, takes effect. The drift is therefore
+   written as that expression scaled by the factor, for example
+   ``{0.86*(2000.0+corner_factor*-300.0)} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)``
+   for res_xhigh_po, and likewise for res_high_po. Every run that applies it first
+   measures one long reference segment and stops unless its resistance is the
+   nominal value times the res corner's factor times the drift, within 1 %. A
+   long segment is used because the heads are not scaled.
 
 Drift check after layout (I7-1, part 5, samples in part 6)
    A row of the project's configuration, gain_drift, runs the ac bench on the
@@ -367,19 +371,103 @@ Drift check after layout (I7-1, part 5, samples in part 6)
    holds gain_max_db to at least 28 dB, span_db to at least 20 dB and step_min_db to
    at least 0.1 dB, the limits of the specification.
 
-Enable bench level and envelope (I7-2, part 4)
-   The enable bench drives -75 dBm (56 uV peak at a matched input). Its envelope is
-   the amplitude of the carrier's fundamental over each whole period, from sine and
-   cosine integrals, in place of the peak-to-peak. The bench compares its settled
-   gain (the final envelope over the input) with the ac bench's gain at the same
-   corner and code, and reports an error instead of a figure when they differ by
-   more than 0.2 dB, so a level that takes a stage out of small signal cannot pass.
+Enable bench level and envelope (I7-2, C3, C4, part 4)
+   The enable bench drives -75 dBm, that is 112.4 uV of source EMF and 56.2 uV
+   available. Its envelope is the amplitude of the carrier's fundamental over each
+   whole period, from a least-squares fit of offset, slope, cosine and sine, so
+   the outputs' DC recovery is not read as carrier, and each value is stamped at
+   the end of its period. The same deck then sets ENCLK high, finds the operating
+   point and runs ac at 315 MHz, so the comparison uses the same mismatch sample.
+   The settled gain (final envelope over 56.2 uV) must agree with that ac gain
+   within 0.2 dB, or the bench prints no figure and the settle row fails.
 
-Settling codes (I7-3, part 4)
-   The enable bench runs at codes 111 and 000 at every corner of the settle row and
-   in every sample of the settle_mc row, and settle_ns is the larger of the two.
-   Code 000 bounds 011 and 001, whose sensitivity lies between
-   (settle_low_gain_code.spice). The settling budget of the architecture, section
-   Budgets, is taken at code 000 and ss_cold, where the tails must be within 1 % of
-   their final value when the envelope enters the 1 dB band. The CI budget counts
-   the enable bench at both codes.
+Settling codes (I7-3, C2, part 4)
+   The enable bench runs at codes 111 and 000 at every corner of the settle row,
+   and settle_ns is the larger of the two. Code 000 bounds 011 and 001, whose
+   sensitivity lies between (settle_low_gain_code.spice). The settling budget of
+   the architecture, section Budgets, is taken at code 000 and ss_cold, where the
+   tails must be within 1 % of their final value when the envelope enters the 1 dB
+   band. Both codes run in every settle_mc sample only when the core-minute table,
+   measured with one extracted enable run at a 50 ps step, shows the whole CI run
+   under 100 core-minutes. Otherwise the code-000 samples run outside CI with the
+   crossings (part 6), and the table records the choice.
+
+Headroom with the cold drift (C5, parts 3 and 5)
+   At ss_cold the load drop is taken as 1.35 times nominal (res high and the
+   +17 % drift), and every sink and switch must stay in saturation there. The
+   project's configuration adds rows at ss_cold with the loads scaled by 1.17 for
+   the supply bench (dc_balance and a printed saturation margin of every sink)
+   and for the enable bench at both codes, held to the specification's limits.
+
+Review of the changes
+---------------------
+
+The changes above were given, with the specification and the architecture, to one
+reviewer who had no part in them. The reviewer worked concrete cases by hand and
+with four ngspice probes on the combined models (a long res_xhigh_po segment under
+each form of override, a mismatch sample with the instance order changed, a
+three-stage chain with a full enable transient and a post script, and a
+res_high_po segment over temperature). The amplifier, its extracted netlist and
+any Monte Carlo run of a chain were not run. Each finding has been taken into the
+rules above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - A constant override of the res_xhigh_po sheet parameter leaves a
+       17.3 um segment at 25.6 kohm at ff with no warning, and the proposed 1 %
+       check compared only runs with and without the drift, so a dropped corner
+       or drift would pass unseen.
+     - high
+     - The drift is applied in the kit's expression form, and the guard checks
+       the absolute value of a long reference segment against nominal, corner
+       and drift within 1 %.
+     - A test of the guard in the sizing study (part 3) that reads 1.000, 0.850,
+       1.150, 0.731 and 1.346 at tt, ff_hot, ss_cold, ff_hot with drift and
+       ss_cold with drift, and stops a run given a constant override.
+   * - C2
+     - At about 100 s an enable run on the layout-sized proxy (50 ps step), both
+       codes at 9 corners and 40 samples come to about 163 core-minutes, over
+       the 100 of the budget and the 120 that 60 minutes on 2 cores hold.
+     - high
+     - Code 000 runs at every corner, and in the samples only where the measured
+       table leaves room. The table is measured before the bench is adopted.
+     - The core-minute table of the CI budget, measured with signoff run on the
+       extracted netlist (part 5).
+   * - C3
+     - A plain sine and cosine envelope reads a DC ramp as carrier (3.1 mV at
+       9.5 ns, 4 uV at 40 ns against a code-000 band of about 2.3 uV), which
+       moved settle_ns from 7.7 to 20.4 ns in the probe chain. Stamping each
+       period at its start reads up to 3.2 ns early.
+     - medium
+     - Fit offset, slope, cosine and sine over each period, and stamp at the
+       period's end.
+     - A test of the post script with an RC-enveloped burst on a 10 mV DC
+       exponential (10 ns), within one period of the analytic time (part 4).
+   * - C4
+     - A separate ac deck with one more kit device draws another mismatch sample
+       (25 749 against 25 624 ohm for the same seed), and a gain taken over
+       v(RFIN) instead of half the EMF is off by up to 2.4 dB at S11 of -10 dB.
+     - medium
+     - The ac point runs in the enable deck after the transient, the gain is
+       taken over half the EMF, and a missing figure fails the row.
+     - A test in which a reordered bench agrees within 0.2 dB and a -50 dBm run
+       fails (part 4).
+   * - C5
+     - With res high and the +17 % drift at ss_cold, a 0.25 V load drop becomes
+       0.34 V, the sources of stages 2 to 5 fall to 0.10 to 0.20 V, and a sink
+       out of saturation gives each stage DC differential gain, which threatens
+       dc_balance and settling. The changes applied the drift to the ac bench
+       only.
+     - medium
+     - Headroom at 1.35 times the nominal drop, and rows at ss_cold with the
+       drift for the supply and enable benches.
+     - The operating-point table of the sizing study at ss_cold with the drift
+       (part 3), and those rows after the layout (part 5).
