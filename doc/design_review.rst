@@ -95,7 +95,9 @@ Findings
      - A split-source form of the pair keeps the sources apart with a diffusion
        break and dummies between the A and B groups.
      - LVS of pair_split_s, pair_split_m and pair_split_l, and spec:pair_offset on
-       them (part 2).
+       them, in the signoff run of the primitives configuration (part 1). Both
+       passed in that run of .ci/run, the worst offset of the six pair cells
+       being 26.3 uV at fs_cold.
    * - R8
      - With the switch under the sink, the sink sources float high while
        disabled, and their fall at the ENCLK edge pulls charge from VBN that only
