@@ -30,17 +30,13 @@ LAYERS = {
     "npc": (95, 20),
 }
 
-# sky130 rules used by the routing, in um
+# sky130 rules used by the drawing, in um
 RULES = {
     "licon": 0.17, "licon.space": 0.17,
-    "mcon": 0.17, "mcon.space": 0.19, "met1.mcon": 0.03, "met1.mcon.end": 0.06,
-    "met1.width": 0.14, "met1.space": 0.14,
-    "via1": 0.15, "via1.space": 0.17, "met1.via1": 0.055, "met1.via1.end": 0.085,
-    "met2.via1": 0.055, "met2.via1.end": 0.085,
-    "met2.width": 0.14, "met2.space": 0.14,
-    "via2": 0.2, "via2.space": 0.2, "met2.via2": 0.04, "met2.via2.end": 0.085, "met3.via2": 0.065,
-    "met3.width": 0.3, "met3.space": 0.3,
-    "tap.licon": 0.06, "psdm.tap": 0.125,
+    "mcon": 0.17, "mcon.space": 0.19,
+    "via1": 0.15, "via1.space": 0.17, "met1.via1.end": 0.085,
+    "via2": 0.2, "via2.space": 0.2, "met2.via2.end": 0.085,
+    "psdm.tap": 0.125,
 }
 
 
@@ -141,19 +137,6 @@ def import_cell(layout, gds):
     target = layout.create_cell(top.name)
     target.copy_tree(top)
     return target
-
-
-def shapes_of(cell, layout, name):
-    """Boxes of one layer in a cell (not its children), in um."""
-    number, datatype = LAYERS[name]
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return []
-    boxes = []
-    for shape in cell.shapes(index).each():
-        box = shape.bbox()
-        boxes.append((box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU))
-    return boxes
 
 
 def write_gds(layout, cell, path):

@@ -34,8 +34,7 @@ class Primitive:
 
 @dataclass
 class Island:
-    """One diffusion of the row: its device cell, fingers and strip nets."""
-    cell: object
+    """One diffusion of the row: its place, finger gates and strip nets."""
     x: float
     fingers: list
     strips: list
@@ -141,7 +140,7 @@ def pair(w=2.0, l=0.15, nf=4, split=False, name=None, layout=None, kit=None, dev
         x = snap(-left) if cursor is None else snap(cursor + DIFF_SPACE - left)
         sketch.place(cell, x, 0)
         cursor = x + right
-        islands.append((Island(cell, x, finger_nets, strip_nets), geo))
+        islands.append((Island(x, finger_nets, strip_nets), geo))
 
     row_left = islands[0][1]["diff"][0] + islands[0][0].x
     row_right = cursor
@@ -180,7 +179,7 @@ def pair(w=2.0, l=0.15, nf=4, split=False, name=None, layout=None, kit=None, dev
         ("bottom", "G2"): pad_bottom - inner,
         ("bottom", "G1"): pad_bottom - inner - GATE_TRACK - GATE_TRACK_SPACE,
     }
-    for (side, net), y in gate_rows.items():
+    for y in gate_rows.values():
         sketch.rect("met2", track_left, y - GATE_TRACK / 2, track_right, y + GATE_TRACK / 2)
     for island, geo in islands:
         for finger, net in enumerate(island.fingers):
