@@ -13,6 +13,10 @@ DEVICE_DIR = Path("build/devices")
 
 # parameters checked here before Magic runs; anything else goes to the generator as given
 MOSFETS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
+RESISTOR_WIDTHS = ("0p35", "0p69", "1p41", "2p85", "5p73")
+RESISTORS = ("res_generic_po",) + tuple(
+    f"{kind}_{width}" for kind in ("res_high_po", "res_xhigh_po") for width in RESISTOR_WIDTHS)
+CAPACITORS = ("cap_mim_m3_1",)
 
 
 class DeviceError(RuntimeError):
@@ -94,8 +98,50 @@ def check_mosfet(device, params, kit=None):
     if int(nf) != nf or nf < 1:
         raise DeviceError(f"{device}: nf = {nf} must be a whole number of at least 1")
     for key in ("w", "l"):
-        if round(float(params[key]) * 1000) % 5:
-            raise DeviceError(f"{device}: {key} = {params[key]} um is off the 5 nm grid")
+        _on_grid(device, key, params[key])
+
+
+def _on_grid(device, key, value):
+    if round(float(value) * 1000) % 5:
+        raise DeviceError(f"{device}: {key} = {value} um is off the 5 nm grid")
+
+
+def check_bounds(device, params, keys, kit=None):
+    """Hold w and l within the generator's own wmin, wmax, lmin and lmax.
+
+    Magic's generators clamp an out-of-range size with no more than a message,
+    so the size is refused here instead.
+    """
+    defaults = kit_defaults(device, kit)
+    for key in keys:
+        value = params.get(key)
+        if value is None:
+            raise DeviceError(f"{device}: {key} is required")
+        low, high = defaults.get(f"{key}min"), defaults.get(f"{key}max")
+        if low is not None and float(value) < float(low) - 1e-9:
+            raise DeviceError(f"{device}: {key} = {value} um is under the kit's minimum of {float(low):g} um")
+        if high is not None and float(value) > float(high) + 1e-9:
+            raise DeviceError(f"{device}: {key} = {value} um is over the kit's maximum of {float(high):g} um")
+        _on_grid(device, key, value)
+
+
+def _single(device, params, keys):
+    for key in keys:
+        if key in params and params[key] != 1:
+            raise DeviceError(f"{device}: {key} = {params[key]}, but a primitive places each unit itself")
+
+
+def check_resistor(device, params, kit=None):
+    _single(device, params, ("nx", "m"))
+    # the fixed-width types take l only, their width is in the name
+    if device != "res_generic_po" and "w" in params:
+        raise DeviceError(f"{device}: the width is fixed by the type, so w is not taken")
+    check_bounds(device, params, ("w", "l") if device == "res_generic_po" else ("l",), kit)
+
+
+def check_capacitor(device, params, kit=None):
+    _single(device, params, ("nx", "ny"))
+    check_bounds(device, params, ("w", "l"), kit)
 
 
 def cell_name(device, params):
@@ -128,6 +174,10 @@ def generate(device, directory=DEVICE_DIR, kit=None, **params):
     """
     if device in MOSFETS:
         check_mosfet(device, params, kit)
+    elif device in RESISTORS:
+        check_resistor(device, params, kit)
+    elif device in CAPACITORS:
+        check_capacitor(device, params, kit)
     magicrc, _ = kit_paths(kit)
     magic = shutil.which("magic")
     if not magic:

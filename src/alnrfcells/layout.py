@@ -1,5 +1,6 @@
 """Drawing helpers on klayout.db: micrometres at the API, 1 nm units inside."""
 
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -38,6 +39,14 @@ RULES = {
     "via2": 0.2, "via2.space": 0.2, "met2.via2.end": 0.085,
     "psdm.tap": 0.125,
 }
+
+
+@dataclass
+class Primitive:
+    """A drawn primitive: its top cell, its SPICE port order and its parameters."""
+    cell: object
+    ports: tuple
+    params: dict = field(default_factory=dict)
 
 
 def to_dbu(value):
@@ -149,3 +158,33 @@ def write_gds(layout, cell, path):
     options.select_cell(cell.cell_index())
     layout.write(str(path), options)
     return path
+
+
+def finger_geometry(layout, cell, w):
+    """Strip centres, finger centres and gate-pad sides of a MOSFET drawn by Magic."""
+    strips, pads = [], []
+    index = layout.find_layer(68, 20)
+    for shape in cell.shapes(index).each():
+        box = shape.bbox()
+        x = (box.left + box.right) / 2 * DBU
+        y = (box.bottom + box.top) / 2 * DBU
+        if box.height() * DBU > 0.5 * w:
+            strips.append(x)
+        else:
+            pads.append((x, y))
+    strips.sort()
+    fingers = [(a + b) / 2 for a, b in zip(strips, strips[1:])]
+    sides = {}
+    for x, y in pads:
+        finger = min(range(len(fingers)), key=lambda i: abs(fingers[i] - x))
+        sides.setdefault(finger, set()).add("top" if y > 0 else "bottom")
+    pad_box = cell.bbox_per_layer(index)
+    diff = cell.bbox_per_layer(layout.find_layer(65, 20))
+    return {
+        "strips": strips,
+        "fingers": fingers,
+        "sides": sides,
+        "diff": (diff.left * DBU, diff.right * DBU),
+        "pad_top": pad_box.top * DBU,
+        "pad_bottom": pad_box.bottom * DBU,
+    }

@@ -1,9 +1,9 @@
 """Interdigitated nfet pair with dummies, common-source or split-source."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from . import devices
-from .layout import DBU, Sketch, import_cell, new_layout, snap
+from .layout import Primitive, Sketch, finger_geometry, import_cell, new_layout, snap
 from .rings import ring_around
 
 DEVICE = "nfet_01v8_lvt"
@@ -26,13 +26,6 @@ RING_CLEARANCE = 0.5
 
 
 @dataclass
-class Primitive:
-    cell: object
-    ports: tuple
-    params: dict = field(default_factory=dict)
-
-
-@dataclass
 class Island:
     """One diffusion of the row: its place, finger gates and strip nets."""
     x: float
@@ -45,36 +38,6 @@ def unit_order(nf):
     if nf < 4 or nf % 4:
         raise ValueError(f"nf = {nf}: a device needs a multiple of 4 fingers for an ABBA row")
     return list("ABBA" * (nf // 4))
-
-
-def _geometry(layout, cell, w):
-    """Strip centres, finger centres and gate-pad sides of a generated device."""
-    strips, pads = [], []
-    index = layout.find_layer(68, 20)
-    for shape in cell.shapes(index).each():
-        box = shape.bbox()
-        x = (box.left + box.right) / 2 * DBU
-        y = (box.bottom + box.top) / 2 * DBU
-        if box.height() * DBU > 0.5 * w:
-            strips.append(x)
-        else:
-            pads.append((x, y))
-    strips.sort()
-    fingers = [(a + b) / 2 for a, b in zip(strips, strips[1:])]
-    sides = {}
-    for x, y in pads:
-        finger = min(range(len(fingers)), key=lambda i: abs(fingers[i] - x))
-        sides.setdefault(finger, set()).add("top" if y > 0 else "bottom")
-    pad_box = cell.bbox_per_layer(index)
-    diff = cell.bbox_per_layer(layout.find_layer(65, 20))
-    return {
-        "strips": strips,
-        "fingers": fingers,
-        "sides": sides,
-        "diff": (diff.left * DBU, diff.right * DBU),
-        "pad_top": pad_box.top * DBU,
-        "pad_bottom": pad_box.bottom * DBU,
-    }
 
 
 def pair(w=2.0, l=0.15, nf=4, split=False, name=None, layout=None, kit=None, device_dir=devices.DEVICE_DIR):
@@ -99,7 +62,7 @@ def pair(w=2.0, l=0.15, nf=4, split=False, name=None, layout=None, kit=None, dev
     def device(fingers):
         gds = devices.generate(DEVICE, device_dir, kit, w=w, l=l, nf=fingers, guard=0)
         cell = import_cell(layout, gds)
-        return cell, _geometry(layout, cell, w)
+        return cell, finger_geometry(layout, cell, w)
 
     # islands of the row: runs of one device, or the whole row when sources are shared
     if split:
