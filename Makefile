@@ -23,10 +23,14 @@ netlists:
 	$(XSCHEM) -o build/xschem xschem/primitives/primitives.sch
 	test -s build/xschem/primitives.spice
 
-# signoff takes one value a sample for a statistic, so the pair's offset sigma is worked out here
+PAIRS := pair_s pair_m pair_l pair_split_s pair_split_m pair_split_l
+SPEC := build/signoff/primitives/spec
+
+# signoff takes one value a sample for a statistic, so the sigma rows of benches
+# that hold several cells are worked out here
 signoff: views
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	$(PYTHON) benches/pair_sigma.py build/signoff/primitives/spec/pair
+	$(PYTHON) benches/sigma.py $(SPEC)/pair offset_signed_uv $(PAIRS)
 
 pytest: views
 	$(PYTHON) -m pytest -q
