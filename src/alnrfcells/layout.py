@@ -40,6 +40,20 @@ RULES = {
     "psdm.tap": 0.125,
 }
 
+# met2 tracks over a row of fingers, gate tracks above and below, met3 spines at the side
+TRACK_EDGE = 0.1
+TRACK_GAP = 0.2
+MIN_TRACK = 0.26
+GATE_TRACK = 0.3
+GATE_TRACK_SPACE = 0.3
+GATE_STUB = 0.29
+GATE_ROW = GATE_STUB / 2 + 0.4
+STUB_REACH = 0.165
+SPINE_WIDTH = 0.4
+SPINE_END = 0.1
+SPINE_OFFSET = 1.2
+TRACK_OVERHANG = 0.6
+
 
 @dataclass
 class Primitive:
@@ -113,6 +127,19 @@ class Sketch:
         label = db.Text(text, db.Trans(box.center()))
         self.cell.shapes(self.layer(metal + ".pin")).insert(label)
 
+    def strip_tap(self, x, y, track):
+        """A source or drain strip at x joined to the met2 track centred at y."""
+        # the pad must enclose the via by itself: Magic checks it apart from the strip below
+        self.rect("met1", x - 0.13, y - max(track, 0.32) / 2, x + 0.13, y + max(track, 0.32) / 2)
+        self.via1(x - 0.13, y - track / 2, x + 0.13, y + track / 2)
+
+    def gate_stub(self, x, side, pad, y):
+        """A finger's gate pad edge at pad, on the top or bottom side, joined to the gate track at y."""
+        reach = y + STUB_REACH if side == "top" else y - STUB_REACH
+        near = pad - 0.23 if side == "top" else pad + 0.23
+        self.rect("met1", x - GATE_STUB / 2, near, x + GATE_STUB / 2, reach)
+        self.via1(x - GATE_STUB / 2, y - GATE_TRACK / 2, x + GATE_STUB / 2, y + GATE_TRACK / 2)
+
     def place(self, child, x, y, mirror=False):
         trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, db.Vector(to_dbu(x), to_dbu(y)))
         self.cell.insert(db.CellInstArray(child.cell_index(), trans))
@@ -125,6 +152,15 @@ class Sketch:
             region += db.Region(self.cell.begin_shapes_rec(index))
         box = region.bbox()
         return box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU
+
+
+def channel_tracks(w, names):
+    """Width and centre of one met2 track a net over a channel w wide, the first net on top."""
+    track = (w - 2 * TRACK_EDGE - (len(names) - 1) * TRACK_GAP) / len(names)
+    if track < MIN_TRACK - 1e-9:
+        raise ValueError(f"w = {w} um is too narrow for {len(names)} tracks over the channel")
+    half = w / 2
+    return track, {net: half - TRACK_EDGE - track / 2 - i * (track + TRACK_GAP) for i, net in enumerate(names)}
 
 
 def new_layout():

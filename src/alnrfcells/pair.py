@@ -3,7 +3,9 @@
 from dataclasses import dataclass
 
 from . import devices
-from .layout import Primitive, Sketch, finger_geometry, import_cell, new_layout, snap
+from .layout import (GATE_ROW, GATE_TRACK, GATE_TRACK_SPACE, SPINE_END, SPINE_OFFSET, SPINE_WIDTH,
+                     TRACK_OVERHANG, Primitive, Sketch, channel_tracks, finger_geometry, import_cell,
+                     new_layout, snap)
 from .rings import ring_around
 
 DEVICE = "nfet_01v8_lvt"
@@ -13,15 +15,6 @@ PORTS = {
 }
 
 DIFF_SPACE = 0.27
-TRACK_EDGE = 0.1
-TRACK_GAP = 0.2
-MIN_TRACK = 0.26
-GATE_TRACK = 0.3
-GATE_TRACK_SPACE = 0.3
-GATE_STUB = 0.29
-SPINE_WIDTH = 0.4
-SPINE_END = 0.1
-STUB_REACH = 0.165
 RING_CLEARANCE = 0.5
 
 
@@ -51,9 +44,7 @@ def pair(w=2.0, l=0.15, nf=4, split=False, name=None, layout=None, kit=None, dev
     order = unit_order(nf)
     form = "split" if split else "common"
     names = ["D1", "S", "D2"] if not split else ["D1", "S1", "S2", "D2"]
-    track = (w - 2 * TRACK_EDGE - (len(names) - 1) * TRACK_GAP) / len(names)
-    if track < MIN_TRACK - 1e-9:
-        raise ValueError(f"w = {w} um is too narrow for {len(names)} tracks over the channel")
+    track, rows = channel_tracks(w, names)
     name = name or devices.cell_name(f"pair_{form}", {"w": w, "l": l, "nf": nf})
     layout = layout or new_layout()
     top = layout.create_cell(name)
@@ -117,30 +108,24 @@ def pair(w=2.0, l=0.15, nf=4, split=False, name=None, layout=None, kit=None, dev
 
     # source and drain tracks in met2 over the channel, mirrored about the row's axis
     half = w / 2
-    rows = {net: half - TRACK_EDGE - track / 2 - i * (track + TRACK_GAP) for i, net in enumerate(names)}
-    spine = {"G1": row_left - 1.2, "G2": row_right + 1.2}
-    track_left = spine["G1"] - 0.6
-    track_right = spine["G2"] + 0.6
+    spine = {"G1": row_left - SPINE_OFFSET, "G2": row_right + SPINE_OFFSET}
+    track_left = spine["G1"] - TRACK_OVERHANG
+    track_right = spine["G2"] + TRACK_OVERHANG
 
     for island, geo in islands:
         for strip, net in zip(geo["strips"], island.strips):
             if net == "VSS":
                 continue
-            x = island.x + strip
-            y = rows[net]
-            # the pad must enclose the via by itself: Magic checks it apart from the strip below
-            sketch.rect("met1", x - 0.13, y - max(track, 0.32) / 2, x + 0.13, y + max(track, 0.32) / 2)
-            sketch.via1(x - 0.13, y - track / 2, x + 0.13, y + track / 2)
+            sketch.strip_tap(island.x + strip, rows[net], track)
     for net, y in rows.items():
         sketch.rect("met2", track_left, y - track / 2, track_right, y + track / 2)
 
     # gate tracks: G1 inside above and outside below, G2 the other way round
-    inner = GATE_STUB / 2 + 0.4
     gate_rows = {
-        ("top", "G1"): pad_top + inner,
-        ("top", "G2"): pad_top + inner + GATE_TRACK + GATE_TRACK_SPACE,
-        ("bottom", "G2"): pad_bottom - inner,
-        ("bottom", "G1"): pad_bottom - inner - GATE_TRACK - GATE_TRACK_SPACE,
+        ("top", "G1"): pad_top + GATE_ROW,
+        ("top", "G2"): pad_top + GATE_ROW + GATE_TRACK + GATE_TRACK_SPACE,
+        ("bottom", "G2"): pad_bottom - GATE_ROW,
+        ("bottom", "G1"): pad_bottom - GATE_ROW - GATE_TRACK - GATE_TRACK_SPACE,
     }
     for y in gate_rows.values():
         sketch.rect("met2", track_left, y - GATE_TRACK / 2, track_right, y + GATE_TRACK / 2)
@@ -150,12 +135,7 @@ def pair(w=2.0, l=0.15, nf=4, split=False, name=None, layout=None, kit=None, dev
                 continue
             x = island.x + geo["fingers"][finger]
             for side in geo["sides"].get(finger, ()):
-                y = gate_rows[(side, net)]
-                pad = geo["pad_top"] if side == "top" else geo["pad_bottom"]
-                reach = y + STUB_REACH if side == "top" else y - STUB_REACH
-                near = pad - 0.23 if side == "top" else pad + 0.23
-                sketch.rect("met1", x - GATE_STUB / 2, near, x + GATE_STUB / 2, reach)
-                sketch.via1(x - GATE_STUB / 2, y - GATE_TRACK / 2, x + GATE_STUB / 2, y + GATE_TRACK / 2)
+                sketch.gate_stub(x, side, geo["pad_" + side], gate_rows[(side, net)])
 
     # met3 spines join the gate tracks above and below, G1 on the left, G2 on the right
     spine_low = gate_rows[("bottom", "G1")] - GATE_TRACK / 2 - SPINE_END
