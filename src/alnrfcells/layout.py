@@ -154,10 +154,10 @@ class Sketch:
         return box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU
 
 
-def channel_tracks(w, names):
+def channel_tracks(w, names, least=MIN_TRACK):
     """Width and centre of one met2 track a net over a channel w wide, the first net on top."""
     track = (w - 2 * TRACK_EDGE - (len(names) - 1) * TRACK_GAP) / len(names)
-    if track < MIN_TRACK - 1e-9:
+    if track < least - 1e-9:
         raise ValueError(f"w = {w} um is too narrow for {len(names)} tracks over the channel")
     half = w / 2
     return track, {net: half - TRACK_EDGE - track / 2 - i * (track + TRACK_GAP) for i, net in enumerate(names)}
