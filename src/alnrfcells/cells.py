@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import devices
 from .layout import new_layout, write_gds
+from .mirror import mirror
 from .pair import pair
 
 SIZES = {
@@ -15,6 +16,10 @@ SIZES = {
     "pair_split_s": (pair, {"w": 2.0, "l": 0.15, "nf": 4, "split": True}),
     "pair_split_m": (pair, {"w": 4.0, "l": 0.15, "nf": 8, "split": True}),
     "pair_split_l": (pair, {"w": 4.0, "l": 0.15, "nf": 16, "split": True}),
+    "mirror_s": (mirror, {"w": 2.0, "l": 0.5, "diode": 2, "ratios": (1, 1), "device": "nfet_01v8_lvt"}),
+    "mirror_m": (mirror, {"w": 2.0, "l": 1.0, "diode": 2, "ratios": (2, 2), "device": "nfet_01v8",
+                          "switch": {"w": 2.0, "l": 0.15, "nf": 2}}),
+    "mirror_l": (mirror, {"w": 2.0, "l": 2.0, "diode": 1, "ratios": (8,), "device": "nfet_01v8"}),
 }
 
 
