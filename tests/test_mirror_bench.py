@@ -1,0 +1,147 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "mirror.sp"
+NETLIST = ROOT / "build" / "xschem" / "primitives.spice"
+CASES = ROOT / "tests" / "cases"
+CELLS = ["mirror_s", "mirror_m", "mirror_l"]
+
+
+def models():
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def widened(netlist, cell, device, factor):
+    """The netlist with one device of a cell's subcircuit made wider by factor."""
+    block = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends", netlist)
+    assert block, f"no subcircuit {cell}"
+    line = re.search(rf"(?m)^X{device} .* W=(\S+) ", block[0])
+    assert line, f"no device X{device} in {cell}"
+    width = float(line[1]) * factor
+    text = block[0][:line.start(1)] + f"{width:.6g}" + block[0][line.end(1):]
+    return netlist[:block.start()] + text + netlist[block.end():]
+
+
+def simulate(folder, deck, netlist=None):
+    """Run the deck at tt. Returns (exit code, log, {cell: (ratio_error_pct, ratio_error_signed_pct)})."""
+    folder.mkdir(parents=True, exist_ok=True)
+    if netlist is None:
+        netlist = NETLIST
+    elif isinstance(netlist, str):
+        (folder / "primitives.spice").write_text(netlist)
+        netlist = folder / "primitives.spice"
+    title, body = deck.split("\n", 1)
+    header = [f".lib {models()} tt", f".include {netlist}", ".param vdd=1.2"]
+    (folder / "mirror.sp").write_text("\n".join([title, *header, body]))
+    shutil.copy(CASES / "spiceinit", folder / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "mirror.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    log = done.stdout + done.stderr
+    magnitudes = [float(value) for value in re.findall(r"(?m)^ratio_error_pct = (\S+)", done.stdout)]
+    signed = [float(value) for value in re.findall(r"(?m)^ratio_error_signed_pct = (\S+)", done.stdout)]
+    assert len(magnitudes) == len(signed), log
+    return done.returncode, log, dict(zip(CELLS, zip(magnitudes, signed)))
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    assert NETLIST.is_file(), f"{NETLIST} is missing; run make netlists"
+    return NETLIST.read_text()
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory, netlist):
+    code, log, errors = simulate(tmp_path_factory.mktemp("nominal"), DECK.read_text())
+    assert code == 0, log
+    assert list(errors) == CELLS, log
+    return errors
+
+
+def test_schematic_has_no_ratio_error(nominal):
+    for cell, (magnitude, signed) in nominal.items():
+        assert magnitude < 1e-3, cell
+        assert abs(signed) < 1e-3, cell
+
+
+# the current of a saturated device at a fixed gate and drain scales with its width, so a
+# 2 % wider output reads +2 % and a 2 % wider diode 1/1.02 - 1 = -1.96 %; the lvt model's
+# threshold also falls a little with width, which adds about 0.2 % in mirror_s
+@pytest.mark.parametrize("cell, device, expected", [
+    ("mirror_s", "M1", 2.0),
+    ("mirror_s", "MD", -1.96),
+    ("mirror_l", "M1", 2.0),
+    ("mirror_m", "MD", -1.96),
+])
+def test_wider_device_reads_back(tmp_path, netlist, nominal, cell, device, expected):
+    code, log, errors = simulate(tmp_path, DECK.read_text(), widened(netlist, cell, device, 1.02))
+    assert code == 0, log
+    assert list(errors) == CELLS, log
+    magnitude, signed = errors[cell]
+    assert signed == pytest.approx(expected, abs=0.3)
+    assert magnitude == pytest.approx(abs(expected), abs=0.3)
+    for other in CELLS:
+        if other != cell:
+            assert errors[other] == pytest.approx(nominal[other], abs=1e-3), other
+
+
+@pytest.mark.parametrize("first, second", [(1.02, 1.01), (1.01, 1.02)])
+def test_worst_output_is_picked(tmp_path, netlist, first, second):
+    changed = widened(widened(netlist, "mirror_s", "M1", first), "mirror_s", "M2", second)
+    code, log, errors = simulate(tmp_path, DECK.read_text(), changed)
+    assert code == 0, log
+    magnitude, signed = errors["mirror_s"]
+    assert magnitude == pytest.approx(100 * (max(first, second) - 1), abs=0.3)
+    assert signed == pytest.approx(100 * (first - 1), abs=0.3)
+
+
+def test_open_output_fails(tmp_path, netlist):
+    deck = DECK.read_text()
+    line = "vout2_mirror_m hold_mirror_m switch2_mirror_m 0"
+    assert line in deck
+    code, log, errors = simulate(tmp_path, deck.replace(line, "vout2_mirror_m hold_mirror_m open_mirror_m 0"))
+    assert code != 0
+    assert list(errors) == ["mirror_s"], log
+    assert "OUT2 of mirror_m carries no current" in log
+
+
+# an output is taken as measured from 1 % of its nominal current; mirror_l gives 8 Iin, so a
+# ratio of 790 in the deck puts it at 1.013 % of that and a ratio of 810 at 0.988 %
+@pytest.mark.parametrize("ratio, measured", [(790, True), (810, False)])
+def test_current_floor(tmp_path, netlist, ratio, measured):
+    deck = DECK.read_text()
+    assert "let ratio_mirror_l = 8\n" in deck
+    code, log, errors = simulate(tmp_path, deck.replace("let ratio_mirror_l = 8\n", f"let ratio_mirror_l = {ratio}\n"))
+    if measured:
+        assert code == 0, log
+        assert errors["mirror_l"][1] == pytest.approx(100 * (8 / ratio - 1), abs=0.01)
+    else:
+        assert code != 0
+        assert list(errors) == ["mirror_s", "mirror_m"], log
+        assert "OUT1 of mirror_l carries no current" in log
+
+
+def test_open_input_fails(tmp_path, netlist):
+    deck = DECK.read_text()
+    line = "vin_mirror_l feed_mirror_l in_mirror_l 0"
+    assert line in deck
+    code, log, errors = simulate(tmp_path, deck.replace(line, "vin_mirror_l feed_mirror_l open_mirror_l 0"))
+    assert code != 0
+    assert "mirror_l" not in errors, log
+
+
+def test_missing_netlist_fails(tmp_path):
+    code, log, errors = simulate(tmp_path, DECK.read_text(), tmp_path / "missing.spice")
+    assert code != 0
+    assert not errors, log
+
+
+def test_cut_netlist_fails(tmp_path):
+    code, log, errors = simulate(tmp_path, DECK.read_text(), CASES / "mirror_cut.spice")
+    assert code != 0
+    assert not errors, log
