@@ -132,7 +132,8 @@ def test_open_input_fails(tmp_path, netlist):
     assert line in deck
     code, log, errors = simulate(tmp_path, deck.replace(line, "vin_mirror_l feed_mirror_l open_mirror_l 0"))
     assert code != 0
-    assert "mirror_l" not in errors, log
+    assert not errors, log
+    assert "no operating point" in log
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -8,12 +8,21 @@ alnrfcells is a library of SKY130 layout primitives for low-power RF front ends,
 | --- | --- | --- |
 | pair_s, pair_m, pair_l | interdigitated nfet_01v8_lvt pair, common source, ABBA order, one dummy at each end, in a substrate ring | D1 D2 G1 G2 S VSS |
 | pair_split_s, pair_split_m, pair_split_l | the same pair with split sources: a diffusion break and a dummy wherever an A unit meets a B unit | D1 D2 G1 G2 S1 S2 VSS |
+| mirror_s, mirror_m, mirror_l | nfet current mirror: a diode and outputs of whole-unit ratios interleaved in one diffusion about a common centroid, one dummy at each end, in a substrate ring; mirror_m adds an always-on replica switch from IN to the diode's drain | IN OUT1 OUT2 VSS (s), IN OUT1 OUT2 VDD VSS (m), IN OUT1 VSS (l) |
 
 | size | finger width | fingers a device | length |
 | --- | --- | --- | --- |
 | s | 2 um | 4 | 0.15 um |
 | m | 4 um | 8 | 0.15 um |
 | l | 4 um | 16 | 0.15 um |
+
+| mirror size | device | finger width | length | diode units | outputs | replica switch |
+| --- | --- | --- | --- | --- | --- | --- |
+| s | nfet_01v8_lvt | 2 um | 0.5 um | 2 | 2 of ratio 1 | none |
+| m | nfet_01v8 | 2 um | 1 um | 2 | 2 of ratio 2 | nfet_01v8_lvt, 2 fingers of 2 um, 0.15 um |
+| l | nfet_01v8 | 2 um | 2 um | 1 | 1 of ratio 8 | none |
+
+A mirror unit is two fingers around one drain strip, and the units are ordered as a palindrome, so every device has its centroid at the middle of the row. The sources leave through a met3 plate over the row whose VSS pin is at the plate's centre, and the level above must join VSS there to keep the source resistance of the diode and of every output alike. The gates and the diode's drain meet at the IN spine on the left, and the outputs are pinned at the right.
 
 Each primitive is a Python function (`alnrfcells.pair.pair`) that takes its sizes in micrometres and returns the layout cell with its ports labelled on metal and the port order of its SPICE subcircuit. Device cells are written once per build to build/devices/, named by their parameters.
 
