@@ -24,6 +24,7 @@ netlists:
 	test -s build/xschem/primitives.spice
 
 PAIRS := pair_s pair_m pair_l pair_split_s pair_split_m pair_split_l
+MIRRORS := mirror_s mirror_m mirror_l
 SPEC := build/signoff/primitives/spec
 
 # signoff takes one value a sample for a statistic, so the sigma rows of benches
@@ -31,6 +32,7 @@ SPEC := build/signoff/primitives/spec
 signoff: views
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	$(PYTHON) benches/sigma.py $(SPEC)/pair offset_signed_uv $(PAIRS)
+	$(PYTHON) benches/sigma.py $(SPEC)/mirror ratio_error_signed_pct $(MIRRORS)
 
 pytest: views
 	$(PYTHON) -m pytest -q
