@@ -49,6 +49,11 @@ class Primitive:
     params: dict = field(default_factory=dict)
 
 
+def abba(units):
+    """Units of two devices A and B in common-centroid order, ABBA repeated; units is a device's count."""
+    return list("ABBA" * (units // 2))
+
+
 def to_dbu(value):
     """Micrometres to database units, on the 5 nm grid."""
     units = round(value / DBU)

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from . import devices
-from .layout import Primitive, Sketch, finger_geometry, import_cell, new_layout, snap
+from .layout import Primitive, Sketch, abba, finger_geometry, import_cell, new_layout, snap
 from .rings import ring_around
 
 DEVICE = "nfet_01v8_lvt"
@@ -37,7 +37,7 @@ def unit_order(nf):
     """Two-finger units of A and B in common-centroid order (ABBA ...)."""
     if nf < 4 or nf % 4:
         raise ValueError(f"nf = {nf}: a device needs a multiple of 4 fingers for an ABBA row")
-    return list("ABBA" * (nf // 4))
+    return abba(nf // 2)
 
 
 def pair(w=2.0, l=0.15, nf=4, split=False, name=None, layout=None, kit=None, device_dir=devices.DEVICE_DIR):
