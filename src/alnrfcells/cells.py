@@ -7,6 +7,7 @@ from pathlib import Path
 from . import devices
 from .layout import new_layout, write_gds
 from .pair import pair
+from .resistors import resistors
 
 SIZES = {
     "pair_s": (pair, {"w": 2.0, "l": 0.15, "nf": 4}),
@@ -15,6 +16,9 @@ SIZES = {
     "pair_split_s": (pair, {"w": 2.0, "l": 0.15, "nf": 4, "split": True}),
     "pair_split_m": (pair, {"w": 4.0, "l": 0.15, "nf": 8, "split": True}),
     "pair_split_l": (pair, {"w": 4.0, "l": 0.15, "nf": 16, "split": True}),
+    "resistors_s": (resistors, {"kind": "res_xhigh_po_0p35", "l": 0.71, "segments": 2, "join": "series"}),
+    "resistors_m": (resistors, {"kind": "res_xhigh_po_0p35", "l": 7.1, "segments": 4, "join": "parallel"}),
+    "resistors_l": (resistors, {"kind": "res_high_po_2p85", "l": 3.66, "segments": 4, "join": "parallel"}),
 }
 
 
