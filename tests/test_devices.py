@@ -82,3 +82,50 @@ def test_kit_not_installed_is_an_error(tmp_path, magic_forbidden):
     with pytest.raises(DeviceError, match="'nokit' is not installed"):
         devices.generate(DEVICE, tmp_path, "nokit", **LIMITS)
     assert not list(tmp_path.rglob("*.gds"))
+
+
+@pytest.mark.parametrize(
+    "device, params, message",
+    [
+        ("res_generic_po", {"w": 0.325, "l": 1.65}, "w = 0.325 um is under"),
+        ("res_generic_po", {"w": 0.33, "l": 1.645}, "l = 1.645 um is under"),
+        ("res_xhigh_po_0p35", {"l": 0.495}, "l = 0.495 um is under"),
+        ("res_high_po_2p85", {"l": 0.495}, "l = 0.495 um is under"),
+        ("res_high_po_2p85", {"l": 0.5, "w": 2.85}, "w is not taken"),
+        ("res_generic_po", {"l": 1.65}, "w is required"),
+    ],
+)
+def test_resistor_past_a_bound_is_refused(kit, magic_forbidden, device, params, message):
+    with pytest.raises(DeviceError, match=message):
+        devices.check_resistor(device, params, kit)
+
+
+@pytest.mark.parametrize(
+    "device, params",
+    [
+        ("res_generic_po", {"w": 0.33, "l": 1.65}),
+        ("res_xhigh_po_0p35", {"l": 0.5}),
+        ("res_high_po_2p85", {"l": 0.5}),
+    ],
+)
+def test_resistor_at_a_bound_passes(kit, magic_forbidden, device, params):
+    devices.check_resistor(device, params, kit)
+
+
+@pytest.mark.parametrize(
+    "params, message",
+    [
+        ({"w": 1.995, "l": 2.0}, "w = 1.995 um is under"),
+        ({"w": 2.0, "l": 1.995}, "l = 1.995 um is under"),
+        ({"w": 30.005, "l": 30.0}, "w = 30.005 um is over"),
+        ({"w": 30.0, "l": 30.005}, "l = 30.005 um is over"),
+    ],
+)
+def test_capacitor_past_a_bound_is_refused(kit, magic_forbidden, params, message):
+    with pytest.raises(DeviceError, match=message):
+        devices.check_capacitor("cap_mim_m3_1", params, kit)
+
+
+@pytest.mark.parametrize("params", [{"w": 2.0, "l": 2.0}, {"w": 30.0, "l": 30.0}, {"w": 2.0, "l": 30.0}])
+def test_capacitor_at_a_bound_passes(kit, magic_forbidden, params):
+    devices.check_capacitor("cap_mim_m3_1", params, kit)

@@ -1,0 +1,122 @@
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from alnrfcells import cells
+from alnrfcells.devices import DeviceError
+from alnrfcells.layout import new_layout, write_gds
+from alnrfcells.resistors import resistors, segment_order
+
+SYMBOLS = Path(__file__).resolve().parents[1] / "xschem" / "primitives"
+PIN_LAYERS = {(68, 16), (69, 16), (70, 16)}
+NAMES = ["resistors_s", "resistors_m", "resistors_l"]
+
+
+def symbol(name):
+    """Template parameters, schematic and pin names of a cell's xschem symbol."""
+    text = (SYMBOLS / f"{name}.sym").read_text()
+    template = re.search(r'template="([^"]*)"', text).group(1)
+    params = dict(item.split("=", 1) for item in template.split())
+    schematic = re.search(r"^schematic=(\S+)", text, re.M)
+    pins = re.findall(r"^B 5 .*\{name=(\S+) dir=", text, re.M)
+    return params, schematic.group(1) if schematic else None, pins
+
+
+def labels(layout, cell):
+    """Every label of a cell (not its children) with its layer and the pin shape under it."""
+    found = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        shapes = list(cell.shapes(index).each())
+        boxes = [shape.bbox() for shape in shapes if not shape.is_text()]
+        for shape in shapes:
+            if shape.is_text():
+                point = shape.text.position()
+                under = [box for box in boxes if box.contains(point)]
+                found.append((shape.text_string, (info.layer, info.datatype), under))
+    return found
+
+
+def segments_drawn(layout, top):
+    """Resistor bodies in the whole hierarchy, counted by the poly resistor marker."""
+    return db.Region(top.begin_shapes_rec(layout.layer(66, 13))).merged().count()
+
+
+@pytest.mark.parametrize(
+    "change, error, message",
+    [
+        ({"l": 0.495}, DeviceError, r"l = 0\.495 um is under the kit's minimum"),
+        ({"kind": "res_nokind_po"}, ValueError, "unknown resistor type 'res_nokind_po'"),
+        ({"w": 0.35}, DeviceError, "the width is fixed by the type"),
+        ({"kind": "res_generic_po"}, DeviceError, "w is required"),
+        ({"segments": 0}, ValueError, r"segments = 0\b"),
+        ({"segments": 1}, ValueError, r"segments = 1\b"),
+        ({"segments": 3}, ValueError, r"segments = 3\b"),
+        ({"segments": 2.0}, ValueError, r"segments = 2\.0\b"),
+        ({"join": "star"}, ValueError, "unknown join 'star'"),
+    ],
+)
+def test_illegal_parameter_is_refused(kit, tmp_path, magic_forbidden, change, error, message):
+    params = {"kind": "res_xhigh_po_0p35", "l": 0.5, "segments": 2, "join": "parallel", **change}
+    with pytest.raises(error, match=message):
+        resistors(**params, kit=kit, device_dir=tmp_path)
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("join", ["series", "parallel"])
+def test_minimum_length_is_drawn(kit, tmp_path, join):
+    layout = new_layout()
+    primitive = resistors(l=0.5, segments=2, join=join, layout=layout, kit=kit, device_dir=tmp_path / "devices")
+    gds = write_gds(layout, primitive.cell, tmp_path / "array.gds")
+
+    drawn = db.Layout()
+    drawn.read(str(gds))
+    top = drawn.top_cell()
+    assert segments_drawn(drawn, top) == 6
+    bodies = db.Region(top.begin_shapes_rec(drawn.layer(66, 13))).merged()
+    assert {(box.width(), box.height()) for box in (polygon.bbox() for polygon in bodies.each())} == {(350, 500)}
+    assert sorted(text for text, _, _ in labels(drawn, top)) == sorted(primitive.ports)
+
+
+@pytest.mark.parametrize("segments, order", [(2, "ABBA"), (4, "ABBAABBA"), (6, "ABBAABBAABBA")])
+def test_halves_share_one_centroid(segments, order):
+    units = segment_order(segments)
+    assert "".join(units) == order
+    centroids = [sum(i for i, unit in enumerate(units) if unit == half) / segments for half in "AB"]
+    assert centroids[0] == centroids[1]
+
+
+def test_rebuild_gives_same_bytes(kit, tmp_path):
+    builds = [
+        cells.build("resistors_l", tmp_path / run / "gds", tmp_path / run / "devices", kit)
+        for run in ("first", "second")
+    ]
+    assert builds[0].read_bytes() == builds[1].read_bytes()
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_cell_matches_symbol(kit, tmp_path, name):
+    params, schematic, pins = symbol(name)
+    sizes = cells.SIZES[name][1]
+    assert f"{params['kind']}_{float(params['w']):.2f}".replace(".", "p") == sizes["kind"]
+    assert float(params["l"]) == pytest.approx(sizes["l"])
+    assert int(params["segments"]) == sizes["segments"]
+    assert int(params["dummies"]) == 2
+    assert schematic == {"series": "resistors_series.sch", "parallel": "resistors.sch"}[sizes["join"]]
+
+    gds = cells.build(name, tmp_path / "gds", tmp_path / "devices", kit)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    assert top.name == name
+
+    # one label per port, on a pin shape of a metal pin layer
+    found = labels(layout, top)
+    assert sorted(text for text, _, _ in found) == sorted(pins)
+    for text, layer, under in found:
+        assert layer in PIN_LAYERS, f"{text} is on {layer}"
+        assert under, f"{text} has no pin shape under it"
+
+    assert segments_drawn(layout, top) == 2 * sizes["segments"] + int(params["dummies"])
