@@ -48,6 +48,10 @@ def segments_drawn(layout, top):
     "change, error, message",
     [
         ({"l": 0.495}, DeviceError, r"l = 0\.495 um is under the kit's minimum"),
+        ({"l": 0.5}, ValueError, r"l = 0\.5 um: a res_xhigh_po_0p35 segment must be at least 0\.51 um"),
+        ({"kind": "res_high_po_2p85", "l": 0.5}, ValueError, r"must be at least 0\.51 um"),
+        ({"l": 0.515}, ValueError, r"l = 0\.515 um: a segment's size must be a multiple of 10 nm"),
+        ({"kind": "res_generic_po", "w": 0.335, "l": 1.65}, ValueError, r"w = 0\.335 um: .* multiple of 10 nm"),
         ({"kind": "res_nokind_po"}, ValueError, "unknown resistor type 'res_nokind_po'"),
         ({"w": 0.35}, DeviceError, "the width is fixed by the type"),
         ({"kind": "res_generic_po"}, DeviceError, "w is required"),
@@ -59,7 +63,7 @@ def segments_drawn(layout, top):
     ],
 )
 def test_illegal_parameter_is_refused(kit, tmp_path, magic_forbidden, change, error, message):
-    params = {"kind": "res_xhigh_po_0p35", "l": 0.5, "segments": 2, "join": "parallel", **change}
+    params = {"kind": "res_xhigh_po_0p35", "l": 0.51, "segments": 2, "join": "parallel", **change}
     with pytest.raises(error, match=message):
         resistors(**params, kit=kit, device_dir=tmp_path)
     assert not any(tmp_path.iterdir())
@@ -68,7 +72,7 @@ def test_illegal_parameter_is_refused(kit, tmp_path, magic_forbidden, change, er
 @pytest.mark.parametrize("join", ["series", "parallel"])
 def test_minimum_length_is_drawn(kit, tmp_path, join):
     layout = new_layout()
-    primitive = resistors(l=0.5, segments=2, join=join, layout=layout, kit=kit, device_dir=tmp_path / "devices")
+    primitive = resistors(l=0.51, segments=2, join=join, layout=layout, kit=kit, device_dir=tmp_path / "devices")
     gds = write_gds(layout, primitive.cell, tmp_path / "array.gds")
 
     drawn = db.Layout()
@@ -76,7 +80,7 @@ def test_minimum_length_is_drawn(kit, tmp_path, join):
     top = drawn.top_cell()
     assert segments_drawn(drawn, top) == 6
     bodies = db.Region(top.begin_shapes_rec(drawn.layer(66, 13))).merged()
-    assert {(box.width(), box.height()) for box in (polygon.bbox() for polygon in bodies.each())} == {(350, 500)}
+    assert {(box.width(), box.height()) for box in (polygon.bbox() for polygon in bodies.each())} == {(350, 510)}
     assert sorted(text for text, _, _ in labels(drawn, top)) == sorted(primitive.ports)
 
 

@@ -40,6 +40,18 @@ def check(kind, l, w, segments, join, kit=None):
     segment_order(segments)
     params = {"l": l} if w is None else {"l": l, "w": w}
     devices.check_resistor(kind, params, kit)
+
+    # Magic draws a segment centred on its origin, so a size that is an odd multiple of 5 nm comes out 5 nm larger
+    for key, value in params.items():
+        if round(value * 1000) % (2 * GRID):
+            raise ValueError(f"{key} = {value} um: a segment's size must be a multiple of 10 nm")
+
+    # Magic's P+poly.1a check finds a 10 nm sliver in a fixed-width resistor of exactly the kit's
+    # minimum length once it is read back from GDS, so the array starts one step above it
+    if kind != "res_generic_po":
+        floor = float(devices.kit_defaults(kind, kit)["lmin"]) + 2 * GRID * DBU
+        if l < floor - 1e-9:
+            raise ValueError(f"l = {l} um: a {kind} segment must be at least {floor:g} um long to pass Magic's DRC")
     return params
 
 
