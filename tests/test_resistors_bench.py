@@ -1,0 +1,180 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "resistors.sp"
+NETLIST = ROOT / "build" / "xschem" / "primitives.spice"
+CASES = ROOT / "tests" / "cases"
+CELLS = ["resistors_s", "resistors_m", "resistors_l"]
+TEMP = 27.0
+
+
+def models():
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def segment_ohms(kind, w, l):
+    """One segment at tt and 27 C from the kit's resistor model equations, voltage coefficients left out."""
+    crowding = 0.0672 * max(0.69 - w, 0.0)
+    if kind == "res_xhigh_po":
+        # two heads of 188.2 / (weff + 1.41), body 2000 ohm/sq over l - 0.0592; ngspice applies no tc here
+        weff = w - 0.056 - crowding
+        return 2 * 188.2 / (weff + 1.41) + 2000.0 * (l - 0.0592) / weff
+    if kind == "res_high_po":
+        # one head of 345.8312 ohm/sq over weff + 0.1558, body 325 ohm/sq over l + 0.247 with tc from 30 C
+        weff = w - 0.001 - crowding
+        tc = 1 + 0.514e-3 * (TEMP - 30) + 0.122e-5 * (TEMP - 30) ** 2
+        return 345.8312 / (weff + 0.1558) + 325.0 * (l + 0.247) / weff * tc
+    raise ValueError(kind)
+
+
+def subckt(netlist, cell):
+    found = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends$", netlist)
+    assert found, f"{cell} is not in the netlist"
+    return found
+
+
+def lengthen(netlist, cell, half, extra):
+    """The netlist with one segment of a half made longer by extra um, and the expected R_A / R_B - 1."""
+    block = subckt(netlist, cell)
+    text = block.group(0)
+    lines = re.findall(rf"(?m)^(XR{half}\d?) (\S+) (\S+) (\S+) (sky130_fd_pr__(\S+) W=(\S+)) L=(\S+) mult=(\d+) m=\d+$",
+                       text)
+    assert lines, f"{cell} has no segment of half {half}"
+    name, node1, node2, body, model, kind, width, length, mult = lines[0]
+    width, length, mult = float(width), float(length), int(mult)
+    unit, long = segment_ohms(kind, width, length), segment_ohms(kind, width, length + extra)
+
+    old = re.search(rf"(?m)^{re.escape(name)} .*$", text).group(0)
+    if mult > 1:
+        new = (f"{name} {node1} {node2} {body} {model} L={length} mult={mult - 1} m={mult - 1}\n"
+               f"{name}long {node1} {node2} {body} {model} L={length + extra} mult=1 m=1")
+        changed = 1 / ((mult - 1) / unit + 1 / long)
+        same = unit / mult
+    else:
+        new = f"{name} {node1} {node2} {body} {model} L={length + extra} mult=1 m=1"
+        count = len(lines)
+        changed = (count - 1) * unit + long
+        same = count * unit
+    ratio = changed / same if half == "A" else same / changed
+    patched = netlist[:block.start()] + text.replace(old, new) + netlist[block.end():]
+    return patched, 100 * (ratio - 1)
+
+
+def open_half(netlist, cell, half):
+    """The netlist with port 2 of one half cut from its segments."""
+    block = subckt(netlist, cell)
+    text = re.sub(rf"(?m)^(XR{half}\d?) {half}2 ", r"\1 cut ", block.group(0))
+    text = re.sub(rf"(?m)^(XR{half}\d?) (\S+) {half}2 ", r"\1 \2 cut ", text)
+    assert text != block.group(0)
+    return netlist[:block.start()] + text + netlist[block.end():]
+
+
+def simulate(folder, netlist_text=None, netlist=None):
+    """Run the deck at tt. Returns (exit code, log, {cell: signed mismatch in %}, {cell: (R_A, R_B)})."""
+    folder.mkdir(parents=True, exist_ok=True)
+    if netlist is None:
+        netlist = folder / "primitives.spice"
+        netlist.write_text(netlist_text)
+    title, body = DECK.read_text().split("\n", 1)
+    header = [f".lib {models()} tt", f".include {netlist}", ".param vdd=1.2"]
+    (folder / "resistors.sp").write_text("\n".join([title, *header, body]))
+    shutil.copy(CASES / "spiceinit", folder / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "resistors.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    log = done.stdout + done.stderr
+    magnitudes = [float(value) for value in re.findall(r"(?m)^mismatch_pct = (\S+)", done.stdout)]
+    signed = [float(value) for value in re.findall(r"(?m)^mismatch_signed_pct = (\S+)", done.stdout)]
+    assert len(magnitudes) == len(signed)
+    assert magnitudes == pytest.approx([abs(value) for value in signed], rel=1e-5)
+    halves = [(float(a), float(b)) for a, b in
+              re.findall(r"(?m)^half_a_ohm = (\S+)\nhalf_b_ohm = (\S+)$", done.stdout)]
+    assert len(halves) == len(signed), log
+    return done.returncode, log, dict(zip(CELLS, signed)), dict(zip(CELLS, halves))
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    assert NETLIST.is_file(), f"{NETLIST} is missing; run make netlists"
+    return NETLIST.read_text()
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory, netlist):
+    code, log, mismatch, halves = simulate(tmp_path_factory.mktemp("nominal"), netlist)
+    assert code == 0, log
+    assert list(mismatch) == CELLS, log
+    return mismatch, halves
+
+
+def test_schematic_halves_match(nominal):
+    for cell, value in nominal[0].items():
+        assert abs(value) < 1e-6, cell
+
+
+# every segment of a parallel half, or both of a series half, must count
+@pytest.mark.parametrize("cell, kind, width, length, scale", [
+    ("resistors_s", "res_xhigh_po", 0.35, 0.71, 2.0),
+    ("resistors_m", "res_xhigh_po", 0.35, 7.1, 0.25),
+    ("resistors_l", "res_high_po", 2.85, 3.66, 0.25),
+])
+def test_half_resistance_against_hand_value(nominal, cell, kind, width, length, scale):
+    expected = scale * segment_ohms(kind, width, length)
+    assert nominal[1][cell][0] == pytest.approx(expected, rel=0.01)
+    assert nominal[1][cell][1] == pytest.approx(expected, rel=0.01)
+
+
+# a tenth of the segment's length in every case
+@pytest.mark.parametrize("cell, extra", [("resistors_s", 0.07), ("resistors_m", 0.71), ("resistors_l", 0.366)])
+@pytest.mark.parametrize("half", ["A", "B"])
+def test_longer_segment_reads_back(tmp_path, netlist, nominal, cell, half, extra):
+    patched, expected = lengthen(netlist, cell, half, extra)
+    assert (expected > 0) == (half == "A")
+
+    code, log, mismatch, _ = simulate(tmp_path, patched)
+    assert code == 0, log
+    assert list(mismatch) == CELLS, log
+    assert mismatch[cell] == pytest.approx(expected, rel=0.02)
+    for other in CELLS:
+        if other != cell:
+            assert mismatch[other] == pytest.approx(nominal[0][other], abs=1e-6), other
+
+
+@pytest.mark.parametrize("cell, half", [("resistors_s", "A"), ("resistors_m", "B"), ("resistors_l", "A")])
+def test_open_half_fails(tmp_path, netlist, cell, half):
+    code, log, mismatch, _ = simulate(tmp_path, open_half(netlist, cell, half))
+    assert code != 0
+    assert not mismatch, log
+    assert f"{cell} half {half} carries no current" in log
+
+
+# a half of about 0.25 V / 1 nA, so its current lies just either side of the floor
+@pytest.mark.parametrize("extra, fails", [(37000.0, True), (31000.0, False)])
+def test_current_floor(tmp_path, netlist, extra, fails):
+    patched, _ = lengthen(netlist, "resistors_s", "B", extra)
+    code, log, mismatch, _ = simulate(tmp_path, patched)
+    if fails:
+        assert code != 0
+        assert not mismatch, log
+        assert "resistors_s half B carries no current" in log
+    else:
+        assert code == 0, log
+        assert mismatch["resistors_s"] < -90
+
+
+def test_missing_netlist_fails(tmp_path):
+    code, log, mismatch, _ = simulate(tmp_path, netlist=tmp_path / "primitives.spice")
+    assert code != 0
+    assert not mismatch, log
+
+
+def test_cut_netlist_fails(tmp_path, netlist):
+    cut = netlist[:subckt(netlist, "resistors_m").start() + 120]
+    code, log, mismatch, _ = simulate(tmp_path, cut)
+    assert code != 0
+    assert not mismatch, log

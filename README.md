@@ -8,12 +8,27 @@ alnrfcells is a library of SKY130 layout primitives for low-power RF front ends,
 | --- | --- | --- |
 | pair_s, pair_m, pair_l | interdigitated nfet_01v8_lvt pair, common source, ABBA order, one dummy at each end, in a substrate ring | D1 D2 G1 G2 S VSS |
 | pair_split_s, pair_split_m, pair_split_l | the same pair with split sources: a diffusion break and a dummy wherever an A unit meets a B unit | D1 D2 G1 G2 S1 S2 VSS |
+| resistors_s, resistors_m, resistors_l | segmented resistor array: two halves of equal poly resistor segments in ABBA order, joined in series or in parallel by metal, one dummy segment at each end, in a substrate ring | A1 A2 B1 B2 VSS |
 
 | size | finger width | fingers a device | length |
 | --- | --- | --- | --- |
 | s | 2 um | 4 | 0.15 um |
 | m | 4 um | 8 | 0.15 um |
 | l | 4 um | 16 | 0.15 um |
+
+| size | resistor type | join | segments a half | segment length | a half at tt |
+| --- | --- | --- | --- | --- | --- |
+| s | res_xhigh_po_0p35 | series | 2 | 0.71 um | 10.0 kohm |
+| m | res_xhigh_po_0p35 | parallel | 4 | 7.1 um | 13.0 kohm |
+| l | res_high_po_2p85 | parallel | 4 | 3.66 um | 140 ohm |
+
+The array's half A runs from A1 to A2 and half B from B1 to B2. The segments, the dummies' ends and the resistor bodies' substrate are on VSS through the ring. In the parallel join both halves' tracks have the same length and width, and the ports sit at the middle of the row on metal3. In the series join each half is a chain whose links lie alternately below and above the row, with both of its ports above.
+
+resistors_m is a stage load of the amplifier (10 to 13 kohm a side). resistors_l is the input shunt RSH from RFIN to VSS: A1 and B1 join at RFIN, A2 and B2 at VSS, and the two halves in parallel give 70 ohm. resistors_s is a series load of 10 kohm a side. The resistances are from the schematic netlist in `signoff sim signoff/primitives.toml resistors --corner tt --schematic`. The extracted netlist of resistors_l reads 143 ohm a half at tt in `signoff sim signoff/primitives.toml resistors --corner tt`, because Magic's extraction adds about 5.5 ohm at each end of every segment for its poly contacts, local interconnect and metal1 pad.
+
+Segment sizes must be multiples of 10 nm, because Magic draws a segment centred on its origin and an odd multiple of 5 nm comes out 5 nm larger. The fixed-width types start at 0.51 um, because at exactly the kit's minimum of 0.5 um Magic's P+poly.1a check finds a 10 nm sliver in the segment read back from GDS.
+
+The schematic draws each half with the kit's scalable res_xhigh_po or res_high_po symbol and its width, not the fixed-width symbol. ngspice 45 multiplies a nested subcircuit by m only where some line instantiates that subcircuit with m itself, and the kit's fixed-width subcircuits pass mult, not m, to the scalable model, so m=4 on a fixed-width symbol simulates as one segment.
 
 Each primitive is a Python function (`alnrfcells.pair.pair`) that takes its sizes in micrometres and returns the layout cell with its ports labelled on metal and the port order of its SPICE subcircuit. Device cells are written once per build to build/devices/, named by their parameters.
 
