@@ -92,9 +92,10 @@ def test_halves_share_one_centroid(segments, order):
     assert centroids[0] == centroids[1]
 
 
-def test_rebuild_gives_same_bytes(kit, tmp_path):
+@pytest.mark.parametrize("name", ["resistors_s", "resistors_l"])
+def test_rebuild_gives_same_bytes(kit, tmp_path, name):
     builds = [
-        cells.build("resistors_l", tmp_path / run / "gds", tmp_path / run / "devices", kit)
+        cells.build(name, tmp_path / run / "gds", tmp_path / run / "devices", kit)
         for run in ("first", "second")
     ]
     assert builds[0].read_bytes() == builds[1].read_bytes()
