@@ -14,6 +14,13 @@ def symbol(name):
     return params, pins
 
 
+def symbol_schematic(name):
+    """The schematic that a cell's xschem symbol names, or None."""
+    text = (SYMBOLS / f"{name}.sym").read_text()
+    found = re.search(r"^schematic=(\S+)", text, re.M)
+    return found.group(1) if found else None
+
+
 def labels(layout, cell):
     """Every label of a cell (not its children) with its layer and the pin shape under it."""
     found = []

@@ -8,6 +8,7 @@ from . import devices
 from .layout import new_layout, write_gds
 from .mirror import mirror
 from .pair import pair
+from .resistors import resistors
 
 SIZES = {
     "pair_s": (pair, {"w": 2.0, "l": 0.15, "nf": 4}),
@@ -20,6 +21,9 @@ SIZES = {
     "mirror_m": (mirror, {"w": 2.0, "l": 1.0, "diode": 2, "ratios": (2, 2), "device": "nfet_01v8",
                           "switch": {"w": 2.0, "l": 0.15, "nf": 2}}),
     "mirror_l": (mirror, {"w": 2.0, "l": 2.0, "diode": 1, "ratios": (8,), "device": "nfet_01v8"}),
+    "resistors_s": (resistors, {"kind": "res_xhigh_po_0p35", "l": 0.71, "segments": 2, "join": "series"}),
+    "resistors_m": (resistors, {"kind": "res_xhigh_po_0p35", "l": 7.1, "segments": 4, "join": "parallel"}),
+    "resistors_l": (resistors, {"kind": "res_high_po_2p85", "l": 3.66, "segments": 4, "join": "parallel"}),
 }
 
 

@@ -14,3 +14,6 @@ C {pair_split_l.sym} 500 300 0 0 {name=x6}
 C {mirror_s.sym} 100 600 0 0 {name=x7}
 C {mirror_m.sym} 300 600 0 0 {name=x8}
 C {mirror_l.sym} 500 600 0 0 {name=x9}
+C {resistors_s.sym} 100 900 0 0 {name=x10}
+C {resistors_m.sym} 300 900 0 0 {name=x11}
+C {resistors_l.sym} 500 900 0 0 {name=x12}
