@@ -25,6 +25,11 @@ LAYERS = {
     "via2": (69, 44),
     "met3": (70, 20),
     "met3.pin": (70, 16),
+    "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "met5.pin": (72, 16),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "lvtn": (125, 44),
@@ -37,6 +42,7 @@ RULES = {
     "mcon": 0.17, "mcon.space": 0.19,
     "via1": 0.15, "via1.space": 0.17, "met1.via1.end": 0.085,
     "via2": 0.2, "via2.space": 0.2, "met2.via2.end": 0.085,
+    "via4": 0.8, "via4.space": 0.8, "met5.via4": 0.31,
     "psdm.tap": 0.125,
 }
 
@@ -106,6 +112,12 @@ class Sketch:
         self.rect("met2", x1, y1, x2, y2)
         self.rect("met3", x1, y1, x2, y2)
         return self.cuts("via2", x1, y1, x2, y2, RULES["via2"], RULES["via2.space"], RULES["met2.via2.end"])
+
+    def via4(self, x1, y1, x2, y2):
+        """via4 cuts in a box, with met4 and met5 enclosing them."""
+        self.rect("met4", x1, y1, x2, y2)
+        self.rect("met5", x1, y1, x2, y2)
+        return self.cuts("via4", x1, y1, x2, y2, RULES["via4"], RULES["via4.space"], RULES["met5.via4"])
 
     def pin(self, metal, text, x1, y1, x2, y2):
         """A port: pin shape and label on the metal's pin purpose."""
