@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import devices
 from .layout import new_layout, write_gds
+from .mim import mim
 from .pair import pair
 
 SIZES = {
@@ -15,6 +16,9 @@ SIZES = {
     "pair_split_s": (pair, {"w": 2.0, "l": 0.15, "nf": 4, "split": True}),
     "pair_split_m": (pair, {"w": 4.0, "l": 0.15, "nf": 8, "split": True}),
     "pair_split_l": (pair, {"w": 4.0, "l": 0.15, "nf": 16, "split": True}),
+    "mim_s": (mim, {"w": 5.0, "l": 5.0, "counts": (2, 2)}),
+    "mim_m": (mim, {"w": 10.0, "l": 10.0, "counts": (4, 8)}),
+    "mim_l": (mim, {"w": 11.0, "l": 11.0, "counts": (16, 8, 4), "columns": 7}),
 }
 
 
