@@ -11,3 +11,6 @@ C {pair_l.sym} 500 0 0 0 {name=x3}
 C {pair_split_s.sym} 100 300 0 0 {name=x4}
 C {pair_split_m.sym} 300 300 0 0 {name=x5}
 C {pair_split_l.sym} 500 300 0 0 {name=x6}
+C {mim_s.sym} 100 600 0 0 {name=xmim_s}
+C {mim_m.sym} 300 600 0 0 {name=xmim_m}
+C {mim_l.sym} 500 600 0 0 {name=xmim_l}
