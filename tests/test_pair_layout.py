@@ -58,7 +58,7 @@ def test_rebuild_gives_same_bytes(kit, tmp_path):
     assert builds[0].read_bytes() == builds[1].read_bytes()
 
 
-@pytest.mark.parametrize("name", sorted(cells.SIZES))
+@pytest.mark.parametrize("name", sorted(name for name, (function, _) in cells.SIZES.items() if function is pair))
 def test_cell_matches_symbol(kit, tmp_path, name):
     params, pins = symbol(name)
     sizes = cells.SIZES[name][1]
