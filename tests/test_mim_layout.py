@@ -24,6 +24,13 @@ def capm_boxes(gds):
     return [item.shape().bbox().transformed(item.trans()) for item in layout.top_cell().begin_shapes_rec(index).each()]
 
 
+def met5_areas(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    region = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*LAYERS["met5"]))).merged()
+    return [polygon.area() * 1e-6 for polygon in region.each()]
+
+
 def centroid(pattern, cap):
     places = [(r, c) for r, row in enumerate(pattern) for c, unit in enumerate(row) if unit == cap]
     return (sum(r for r, _ in places) / len(places) - (len(pattern) - 1) / 2,
@@ -68,6 +75,8 @@ def test_units_inside_limits_are_drawn(kit, tmp_path, params):
     for box in boxes:
         assert (box.width(), box.height()) == (round(params["w"] * 1000), round(params["l"] * 1000))
     assert primitive.ports == ports(len(params["counts"]))
+    # a capacitor with a single trunk once left a met5 spine under met5.4's 4 um2
+    assert min(met5_areas(gds)) >= 4.0
 
 
 @pytest.mark.parametrize("name", MIM_CELLS)

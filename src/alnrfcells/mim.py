@@ -22,6 +22,7 @@ VIA_WIDTH = 0.8
 TIE = 1.0
 SPINE_EDGE = 0.5
 TOP_SPINE = 1.6
+TOP_SPINE_LENGTH = 2.5
 BOTTOM_SPINE = 1.0
 BOTTOM_SPINE_SPACE = 0.4
 
@@ -471,6 +472,8 @@ def mim(w=5.0, l=5.0, counts=(2, 2), columns=None, rows=None, name=None, layout=
             raise ValueError(f"capacitor {k + 1} has no trunk")
         x2 = spine_x[k]
         low, high = min(reach[k]), max(reach[k])
+        # a spine of one trunk is stretched to met5's minimum area
+        high = max(high, low + TOP_SPINE_LENGTH)
         sketch.rect("met5", x2 - TOP_SPINE, low, x2, high)
         sketch.pin("met5", f"T{k + 1}", x2 - TOP_SPINE, low, x2, low + TOP_SPINE)
 
