@@ -12,6 +12,8 @@ DEVICE = "cap_mim_m3_1"
 # surrounds capm by 0.2 um, so plates of neighbouring units stand 1.14 um apart
 PLATE_GAP = 1.14
 MET4_SPACE = 0.3
+# top-plate trunks 0.1 um over met4's minimum: on mim_l's 4 pF capacitor they took the series
+# resistance at 315 MHz from 3.5 to 3.0 ohm (rc extraction, tt) for 0.2 um more a row
 TRUNK = 0.4
 STUB = 0.4
 BOTTOM_TRUNK_MIN = 0.4
