@@ -7,6 +7,7 @@ from pathlib import Path
 from . import devices
 from .layout import new_layout, write_gds
 from .mirror import mirror
+from .mim import mim
 from .pair import pair
 from .resistors import resistors
 
@@ -24,6 +25,9 @@ SIZES = {
     "resistors_s": (resistors, {"kind": "res_xhigh_po_0p35", "l": 0.71, "segments": 2, "join": "series"}),
     "resistors_m": (resistors, {"kind": "res_xhigh_po_0p35", "l": 7.1, "segments": 4, "join": "parallel"}),
     "resistors_l": (resistors, {"kind": "res_high_po_2p85", "l": 3.66, "segments": 4, "join": "parallel"}),
+    "mim_s": (mim, {"w": 5.0, "l": 5.0, "counts": (2, 2)}),
+    "mim_m": (mim, {"w": 10.0, "l": 10.0, "counts": (4, 8)}),
+    "mim_l": (mim, {"w": 11.0, "l": 11.0, "counts": (16, 8, 4), "columns": 7}),
 }
 
 

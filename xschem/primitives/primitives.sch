@@ -17,3 +17,6 @@ C {mirror_l.sym} 500 600 0 0 {name=x9}
 C {resistors_s.sym} 100 900 0 0 {name=x10}
 C {resistors_m.sym} 300 900 0 0 {name=x11}
 C {resistors_l.sym} 500 900 0 0 {name=x12}
+C {mim_s.sym} 100 1200 0 0 {name=x13}
+C {mim_m.sym} 300 1200 0 0 {name=x14}
+C {mim_l.sym} 500 1200 0 0 {name=x15}

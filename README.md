@@ -10,6 +10,7 @@ alnrfcells is a library of SKY130 layout primitives for low-power RF front ends,
 | pair_split_s, pair_split_m, pair_split_l | the same pair with split sources: a diffusion break and a dummy wherever an A unit meets a B unit | D1 D2 G1 G2 S1 S2 VSS |
 | mirror_s, mirror_m, mirror_l | nfet current mirror: a diode and outputs of whole-unit ratios interleaved in one diffusion about a common centroid, one dummy at each end, in a substrate ring; mirror_m adds an always-on replica switch from IN to the diode's drain | IN OUT1 OUT2 VSS (s), IN OUT1 OUT2 VDD VSS (m), IN OUT1 VSS (l) |
 | resistors_s, resistors_m, resistors_l | segmented resistor array: two halves of equal poly resistor segments in ABBA order, joined in series or in parallel by metal, one dummy segment at each end, in a substrate ring | A1 A2 B1 B2 VSS |
+| mim_s, mim_m, mim_l | cap_mim_m3_1 units in a common-centroid grid, split into two or three capacitors, in a ring of dummy units whose plates are tied to VSS | T1 B1 T2 B2 (T3 B3) VSS |
 
 | size | finger width | fingers a device | length |
 | --- | --- | --- | --- |
@@ -38,6 +39,14 @@ resistors_m is a stage load of the amplifier (10 to 13 kohm a side). resistors_l
 Segment sizes must be multiples of 10 nm, because Magic draws a segment centred on its origin and an odd multiple of 5 nm comes out 5 nm larger. The fixed-width types start at 0.51 um, because at exactly the kit's minimum of 0.5 um Magic's P+poly.1a check finds a 10 nm sliver in the segment read back from GDS.
 
 The schematic draws each half with the kit's scalable res_xhigh_po or res_high_po symbol and its width, not the fixed-width symbol. ngspice 45 multiplies a nested subcircuit by m only where some line instantiates that subcircuit with m itself, and the kit's fixed-width subcircuits pass mult, not m, to the scalable model, so m=4 on a fixed-width symbol simulates as one segment.
+
+| size | MIM unit | units a capacitor | active grid | units with dummies | capacitors at tt |
+| --- | --- | --- | --- | --- | --- |
+| s | 5 x 5 um | 2, 2 | 2 x 2 | 16 | 106 fF, 106 fF |
+| m | 10 x 10 um | 4, 8 | 3 x 4 | 30 | 0.82 pF, 1.65 pF |
+| l | 11 x 11 um | 16, 8, 4 | 4 x 7 | 54 | 3.98 pF, 1.99 pF, 0.99 pF |
+
+The MIM capacitances are the kit's model at tt, 2 fF/um2 over the unit grown by 0.15 um on each axis. mim_l holds a 4 pF capacitor, the size of the first stage's split-tail capacitor or input coupling capacitor, beside 2 pF and 1 pF ones for the later stages' split tails. Each capacitor's top plate (Tk) is its port on met5 at the left side of the array and its bottom plate (Bk) is on met3 at the right, with VSS beside the bottom plates.
 
 Each primitive is a Python function (`alnrfcells.pair.pair`) that takes its sizes in micrometres and returns the layout cell with its ports labelled on metal and the port order of its SPICE subcircuit. Device cells are written once per build to build/devices/, named by their parameters.
 
