@@ -11,7 +11,8 @@ This document keeps every finding against the plan with its fix and the test or 
 that will show it. Rows R1 to R11 are the findings of the design review of the plan,
 and the figures in them are that review's own. Rows I7-1 to I7-3 are the three cases
 of a second review of the plan, each probed with a short ngspice deck in
-benches/probes, and every figure in them names its deck. A test or run that belongs
+benches/probes, and every figure in them names its deck. Rows P2-1 to P2-5 came up
+while the primitives were built. A test or run that belongs
 to a later part of the work names that part, numbered as in the architecture,
 section Order of work.
 
@@ -473,3 +474,75 @@ rules above.
        drift for the supply and enable benches.
      - The operating-point table of the sizing study at ss_cold with the drift
        (part 3), and those rows after the layout (part 5).
+
+Findings of the primitives
+--------------------------
+
+Building the mirror, the segmented resistor array and the MIM array (part 2) turned
+up the points below. None of them fails a row of the primitives, and none changes a
+limit. Each is left to the part that sizes or assembles the amplifier, and that
+part's run covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Case
+     - Severity
+     - Action
+     - Test or run
+   * - P2-1
+     - The replica switch of mirror_m (nfet_01v8_lvt, 4 um, gate at VDD) has its
+       source at the diode's drain, so its gate drive is small. At 10 uA it drops
+       0.166 V at tt, 0.308 V at ss and -40 C and 0.055 V at ff and 85 C, which
+       leaves the diode's drain at 0.42 to 0.57 V. A tail switch of twice the
+       width under a pair source at 0.2 V drops 4.4 mV, so a sink's drain sits
+       near 0.2 V, and at tt the sink then gives 18.7 uA where an output held at
+       the level of IN gives 20.4 uA (benches/probes/mirror_replica_drop.spice).
+       The mirror testbench holds every output at the level of IN, so its
+       figure does not show this.
+     - high
+     - The sizing study sizes the replica and the sink length so the diode's
+       drain sits at the sinks' drain level at ss_cold, and counts what remains
+       in the current and headroom budgets.
+     - The operating-point table of the sizing study at ss_cold (part 3).
+       spec:idd_on after the layout (part 5).
+   * - P2-2
+     - Over 40 mismatch samples at tt the ratio error of one output has a sigma
+       of 6.97 % in mirror_s, 2.89 % in mirror_m and 1.39 % in mirror_l
+       (benches/sigma.py on the signoff run of the primitives configuration in
+       .ci/run on 2026-12-20), against the 2 % that the current budget takes
+       for a small, fast mirror.
+     - medium
+     - The sinks are sized from the gm/ID table for their share of the
+       idd_on_mc row, larger than mirror_m where the recovery time allows.
+     - The sizing study (part 3). spec:idd_on_mc (part 6).
+   * - P2-3
+     - A MIM array with a ring of dummy units holds 0.66 fF/um2 (mim_l,
+       6.96 pF in 10,610 um2 in the same signoff run) against 2 fF/um2 for bare
+       units, so 15 to 20 pF need 23,000 to 30,000 um2 rather than the 7,500
+       to 10,000 um2 of the area budget. That is still under the 0.05 mm2
+       stretch row.
+     - low
+     - The amplifier's capacitors are gathered in as few arrays as the floor
+       plan allows, so one dummy ring serves many units.
+     - The amplifier's area figure in its signoff run (part 5).
+   * - P2-4
+     - ngspice 45 multiplies a nested subcircuit by m only where some line
+       instantiates that subcircuit with m itself, and the kit's fixed-width
+       resistor subcircuits pass mult to the scalable model, so m=4 on a
+       fixed-width symbol simulates as one segment.
+     - medium
+     - Every schematic draws resistors with the kit's scalable res_xhigh_po or
+       res_high_po symbol and its width.
+     - tests/test_resistors_bench.py, which holds each half of every array to
+       its resistance from the kit's model equations.
+   * - P2-5
+     - The extracted resistors_l reads 143 ohm a half at tt against 140 ohm in
+       the schematic, because the extraction adds about 5.5 ohm at each end of
+       every segment, so RSH built from it is 71.6 ohm.
+     - low
+     - None needed for the match, whose S11 row tolerates 26 to 96 ohm. The
+       amplifier's RSH is sized on the extracted value.
+     - spec:s11 after the layout (part 5).

@@ -4,6 +4,7 @@ import shutil
 import pytest
 
 from alnrfcells import devices
+from decks import NETLIST
 
 
 @pytest.fixture(scope="session")
@@ -25,3 +26,10 @@ def magic_forbidden(monkeypatch):
         raise AssertionError(f"Magic was started: {command}")
 
     monkeypatch.setattr(devices.subprocess, "run", refuse)
+
+
+@pytest.fixture(scope="session")
+def netlist():
+    """The schematic netlist of every sized cell, as text."""
+    assert NETLIST.is_file(), f"{NETLIST} is missing; run make netlists"
+    return NETLIST.read_text()

@@ -1,18 +1,13 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from decks import CASES, NETLIST, figures, run_deck, subcircuit
 
 from alnrfcells import cells
-from test_pair_bench import models
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "mim.sp"
-NETLIST = ROOT / "build" / "xschem" / "primitives.spice"
-CASES = ROOT / "tests" / "cases"
 CELLS = ["mim_s", "mim_m", "mim_l"]
 SIZES = {cell: (cells.SIZES[cell][1]["w"], cells.SIZES[cell][1]["l"], cells.SIZES[cell][1]["counts"]) for cell in CELLS}
 # kit's MIM at tt: 2 fF/um2 over the drawn size grown by sw_cap_mim_dw = 0.15 um
@@ -28,7 +23,7 @@ def unit_ff(w, l):
 def edited(cell, changes):
     """The schematic netlist with parameters of devices of one cell changed: {device: {key: value}}."""
     text = NETLIST.read_text()
-    block = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends", text)
+    block = subcircuit(text, cell)
     body = block.group(0)
     for device, values in changes.items():
         line = re.search(rf"(?m)^{device} .*$", body).group(0)
@@ -42,29 +37,13 @@ def edited(cell, changes):
 
 def simulate(folder, deck, netlist=NETLIST):
     """Run the deck at tt. Returns (exit code, log, {cell: figure}, {cell: (signed worst, capacitances in fF)})."""
-    folder.mkdir(parents=True, exist_ok=True)
-    if isinstance(netlist, str):
-        (folder / "netlist.spice").write_text(netlist)
-        netlist = folder / "netlist.spice"
-    title, body = deck.split("\n", 1)
-    header = [f".lib {models()} tt", f".include {netlist}", ".param vdd=1.2"]
-    (folder / "mim.sp").write_text("\n".join([title, *header, body]))
-    shutil.copy(CASES / "spiceinit", folder / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "mim.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    log = done.stdout + done.stderr
-    figures = [float(value) for value in re.findall(r"(?m)^ratio_error_pct = (\S+)$", done.stdout)]
-    summaries = SUMMARY.findall(done.stdout)
+    code, stdout, log = run_deck(folder, deck, netlist)
+    errors = figures(stdout, "ratio_error_pct")
+    summaries = SUMMARY.findall(stdout)
     assert [cell for cell, *_ in summaries] == CELLS[:len(summaries)]
-    assert len(figures) == len(summaries), log
+    assert len(errors) == len(summaries), log
     details = {cell: (float(signed), [float(c1), float(c2), float(c3)]) for cell, c1, c2, c3, signed in summaries}
-    return done.returncode, log, dict(zip(CELLS, figures)), details
-
-
-@pytest.fixture(scope="module")
-def netlist():
-    assert NETLIST.is_file(), f"{NETLIST} is missing; run make netlists"
-    return NETLIST
+    return code, log, dict(zip(CELLS, errors)), details
 
 
 @pytest.fixture(scope="module")

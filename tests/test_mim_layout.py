@@ -4,7 +4,7 @@ import pytest
 from alnrfcells import cells, devices
 from alnrfcells.layout import LAYERS, new_layout, write_gds
 from alnrfcells.mim import directions, mim, plan, ports
-from test_pair_layout import labels, symbol
+from symbols import port_pins, read_top, symbol
 
 MIM_CELLS = sorted(name for name, (function, _) in cells.SIZES.items() if function is mim)
 PIN_LAYERS = {"T": (72, 16), "B": (70, 16), "V": (70, 16)}
@@ -98,15 +98,8 @@ def test_cell_matches_symbol(kit, tmp_path, name):
     gds = write_gds(layout, primitive.cell, tmp_path / f"{name}.gds")
 
     # one label per port, on a pin shape of the layer that carries its spine
-    read = db.Layout()
-    read.read(str(gds))
-    top = read.top_cell()
-    assert top.name == name
-    found = labels(read, top)
-    assert sorted(text for text, _, _ in found) == sorted(pins)
-    for text, layer, under in found:
-        assert layer == PIN_LAYERS[text[0]], f"{text} is on {layer}"
-        assert under, f"{text} has no pin shape under it"
+    read, top = read_top(gds, name)
+    port_pins(read, top, pins, lambda text: {PIN_LAYERS[text[0]]})
 
     # every unit drawn: the capacitors' units and the dummies
     boxes = capm_boxes(gds)

@@ -1,26 +1,17 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from decks import CASES, NETLIST, figures, run_deck, subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "mirror.sp"
-NETLIST = ROOT / "build" / "xschem" / "primitives.spice"
-CASES = ROOT / "tests" / "cases"
 CELLS = ["mirror_s", "mirror_m", "mirror_l"]
-
-
-def models():
-    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 def widened(netlist, cell, device, factor):
     """The netlist with one device of a cell's subcircuit made wider by factor."""
-    block = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends", netlist)
-    assert block, f"no subcircuit {cell}"
+    block = subcircuit(netlist, cell)
     line = re.search(rf"(?m)^X{device} .* W=(\S+) ", block[0])
     assert line, f"no device X{device} in {cell}"
     width = float(line[1]) * factor
@@ -30,29 +21,11 @@ def widened(netlist, cell, device, factor):
 
 def simulate(folder, deck, netlist=None):
     """Run the deck at tt. Returns (exit code, log, {cell: (ratio_error_pct, ratio_error_signed_pct)})."""
-    folder.mkdir(parents=True, exist_ok=True)
-    if netlist is None:
-        netlist = NETLIST
-    elif isinstance(netlist, str):
-        (folder / "primitives.spice").write_text(netlist)
-        netlist = folder / "primitives.spice"
-    title, body = deck.split("\n", 1)
-    header = [f".lib {models()} tt", f".include {netlist}", ".param vdd=1.2"]
-    (folder / "mirror.sp").write_text("\n".join([title, *header, body]))
-    shutil.copy(CASES / "spiceinit", folder / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "mirror.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    log = done.stdout + done.stderr
-    magnitudes = [float(value) for value in re.findall(r"(?m)^ratio_error_pct = (\S+)", done.stdout)]
-    signed = [float(value) for value in re.findall(r"(?m)^ratio_error_signed_pct = (\S+)", done.stdout)]
+    code, stdout, log = run_deck(folder, deck, NETLIST if netlist is None else netlist)
+    magnitudes = figures(stdout, "ratio_error_pct")
+    signed = figures(stdout, "ratio_error_signed_pct")
     assert len(magnitudes) == len(signed), log
-    return done.returncode, log, dict(zip(CELLS, zip(magnitudes, signed)))
-
-
-@pytest.fixture(scope="module")
-def netlist():
-    assert NETLIST.is_file(), f"{NETLIST} is missing; run make netlists"
-    return NETLIST.read_text()
+    return code, log, dict(zip(CELLS, zip(magnitudes, signed)))
 
 
 @pytest.fixture(scope="module")

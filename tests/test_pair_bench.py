@@ -1,21 +1,13 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from decks import CASES, NETLIST, figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "pair.sp"
-NETLIST = ROOT / "build" / "xschem" / "primitives.spice"
-CASES = ROOT / "tests" / "cases"
 CELLS = ["pair_s", "pair_m", "pair_l", "pair_split_s", "pair_split_m", "pair_split_l"]
 GATE_INDEX = {"G1": 2, "G2": 3}
-
-
-def models():
-    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 def in_series(deck, cell, gate, volts):
@@ -31,25 +23,12 @@ def in_series(deck, cell, gate, volts):
 
 def simulate(folder, deck, netlist=NETLIST):
     """Run the deck at tt on the given netlist. Returns (exit code, log, {cell: signed offset in uV})."""
-    folder.mkdir(parents=True, exist_ok=True)
-    title, body = deck.split("\n", 1)
-    header = [f".lib {models()} tt", f".include {netlist}", ".param vdd=1.2"]
-    (folder / "pair.sp").write_text("\n".join([title, *header, body]))
-    shutil.copy(CASES / "spiceinit", folder / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "pair.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    log = done.stdout + done.stderr
-    magnitudes = [float(value) for value in re.findall(r"(?m)^offset_uv = (\S+)", done.stdout)]
-    signed = [float(value) for value in re.findall(r"(?m)^offset_signed_uv = (\S+)", done.stdout)]
+    code, stdout, log = run_deck(folder, deck, netlist)
+    magnitudes = figures(stdout, "offset_uv")
+    signed = figures(stdout, "offset_signed_uv")
     assert len(magnitudes) == len(signed)
     assert magnitudes == pytest.approx([abs(value) for value in signed], rel=1e-6)
-    return done.returncode, log, dict(zip(CELLS, signed))
-
-
-@pytest.fixture(scope="module")
-def netlist():
-    assert NETLIST.is_file(), f"{NETLIST} is missing; run make netlists"
-    return NETLIST
+    return code, log, dict(zip(CELLS, signed))
 
 
 @pytest.fixture(scope="module")

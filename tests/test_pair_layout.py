@@ -1,6 +1,6 @@
 import klayout.db as db
 import pytest
-from symbols import PIN_LAYERS, labels, symbol
+from symbols import port_pins, read_top, symbol
 
 from alnrfcells import cells
 from alnrfcells.pair import pair
@@ -37,19 +37,8 @@ def test_cell_matches_symbol(kit, tmp_path, name):
     assert int(params["fingers"]) == sizes["nf"]
 
     gds = cells.build(name, tmp_path / "gds", tmp_path / "devices", kit)
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    assert top.name == name
-
-    # one label per port, on a pin shape of a metal pin layer
-    found = labels(layout, top)
-    assert sorted(text for text, _, _ in found) == sorted(pins)
-    pin_boxes = {}
-    for text, layer, under in found:
-        assert layer in PIN_LAYERS, f"{text} is on {layer}"
-        assert under, f"{text} has no pin shape under it"
-        pin_boxes[text] = under[0]
+    layout, top = read_top(gds, name)
+    pin_boxes = port_pins(layout, top, pins)
     if "S1" in pins:
         assert not pin_boxes["S1"].touches(pin_boxes["S2"])
 

@@ -1,21 +1,13 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from decks import CASES, figures, run_deck, subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "resistors.sp"
-NETLIST = ROOT / "build" / "xschem" / "primitives.spice"
-CASES = ROOT / "tests" / "cases"
 CELLS = ["resistors_s", "resistors_m", "resistors_l"]
 TEMP = 27.0
-
-
-def models():
-    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 def segment_ohms(kind, w, l):
@@ -33,15 +25,9 @@ def segment_ohms(kind, w, l):
     raise ValueError(kind)
 
 
-def subckt(netlist, cell):
-    found = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends$", netlist)
-    assert found, f"{cell} is not in the netlist"
-    return found
-
-
 def lengthen(netlist, cell, half, extra):
     """The netlist with one segment of a half made longer by extra um, and the expected R_A / R_B - 1."""
-    block = subckt(netlist, cell)
+    block = subcircuit(netlist, cell)
     text = block.group(0)
     lines = re.findall(rf"(?m)^(XR{half}\d?) (\S+) (\S+) (\S+) (sky130_fd_pr__(\S+) W=(\S+)) L=(\S+) mult=(\d+) m=\d+$",
                        text)
@@ -68,7 +54,7 @@ def lengthen(netlist, cell, half, extra):
 
 def open_half(netlist, cell, half):
     """The netlist with port 2 of one half cut from its segments."""
-    block = subckt(netlist, cell)
+    block = subcircuit(netlist, cell)
     text = re.sub(rf"(?m)^(XR{half}\d?) {half}2 ", r"\1 cut ", block.group(0))
     text = re.sub(rf"(?m)^(XR{half}\d?) (\S+) {half}2 ", r"\1 \2 cut ", text)
     assert text != block.group(0)
@@ -77,31 +63,15 @@ def open_half(netlist, cell, half):
 
 def simulate(folder, netlist_text=None, netlist=None):
     """Run the deck at tt. Returns (exit code, log, {cell: signed mismatch in %}, {cell: (R_A, R_B)})."""
-    folder.mkdir(parents=True, exist_ok=True)
-    if netlist is None:
-        netlist = folder / "primitives.spice"
-        netlist.write_text(netlist_text)
-    title, body = DECK.read_text().split("\n", 1)
-    header = [f".lib {models()} tt", f".include {netlist}", ".param vdd=1.2"]
-    (folder / "resistors.sp").write_text("\n".join([title, *header, body]))
-    shutil.copy(CASES / "spiceinit", folder / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "resistors.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    log = done.stdout + done.stderr
-    magnitudes = [float(value) for value in re.findall(r"(?m)^mismatch_pct = (\S+)", done.stdout)]
-    signed = [float(value) for value in re.findall(r"(?m)^mismatch_signed_pct = (\S+)", done.stdout)]
+    code, stdout, log = run_deck(folder, DECK.read_text(), netlist_text if netlist is None else netlist)
+    magnitudes = figures(stdout, "mismatch_pct")
+    signed = figures(stdout, "mismatch_signed_pct")
     assert len(magnitudes) == len(signed)
     assert magnitudes == pytest.approx([abs(value) for value in signed], rel=1e-5)
     halves = [(float(a), float(b)) for a, b in
-              re.findall(r"(?m)^half_a_ohm = (\S+)\nhalf_b_ohm = (\S+)$", done.stdout)]
+              re.findall(r"(?m)^half_a_ohm = (\S+)\nhalf_b_ohm = (\S+)$", stdout)]
     assert len(halves) == len(signed), log
-    return done.returncode, log, dict(zip(CELLS, signed)), dict(zip(CELLS, halves))
-
-
-@pytest.fixture(scope="module")
-def netlist():
-    assert NETLIST.is_file(), f"{NETLIST} is missing; run make netlists"
-    return NETLIST.read_text()
+    return code, log, dict(zip(CELLS, signed)), dict(zip(CELLS, halves))
 
 
 @pytest.fixture(scope="module")
@@ -174,7 +144,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_cut_netlist_fails(tmp_path, netlist):
-    cut = netlist[:subckt(netlist, "resistors_m").start() + 120]
+    cut = netlist[:subcircuit(netlist, "resistors_m").start() + 120]
     code, log, mismatch, _ = simulate(tmp_path, cut)
     assert code != 0
     assert not mismatch, log

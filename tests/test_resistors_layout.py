@@ -1,6 +1,6 @@
 import klayout.db as db
 import pytest
-from symbols import PIN_LAYERS, labels, symbol, symbol_schematic
+from symbols import labels, port_pins, read_top, symbol, symbol_schematic
 
 from alnrfcells import cells
 from alnrfcells.devices import DeviceError
@@ -84,16 +84,7 @@ def test_cell_matches_symbol(kit, tmp_path, name):
     assert schematic == {"series": "resistors_series.sch", "parallel": "resistors.sch"}[sizes["join"]]
 
     gds = cells.build(name, tmp_path / "gds", tmp_path / "devices", kit)
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    assert top.name == name
-
-    # one label per port, on a pin shape of a metal pin layer
-    found = labels(layout, top)
-    assert sorted(text for text, _, _ in found) == sorted(pins)
-    for text, layer, under in found:
-        assert layer in PIN_LAYERS, f"{text} is on {layer}"
-        assert under, f"{text} has no pin shape under it"
+    layout, top = read_top(gds, name)
+    port_pins(layout, top, pins)
 
     assert segments_drawn(layout, top) == 2 * sizes["segments"] + int(params["dummies"])

@@ -12,19 +12,38 @@ alnrfcells is a library of SKY130 layout primitives for low-power RF front ends,
 | resistors_s, resistors_m, resistors_l | segmented resistor array: two halves of equal poly resistor segments in ABBA order, joined in series or in parallel by metal, one dummy segment at each end, in a substrate ring | A1 A2 B1 B2 VSS |
 | mim_s, mim_m, mim_l | cap_mim_m3_1 units in a common-centroid grid, split into two or three capacitors, in a ring of dummy units whose plates are tied to VSS | T1 B1 T2 B2 (T3 B3) VSS |
 
+Each primitive is a Python function (for example `alnrfcells.mirror.mirror`) that takes its sizes in micrometres, refuses a size that the kit or the drawing cannot take before anything is drawn, and returns the layout cell with its ports labelled on metal and the port order of its SPICE subcircuit. Device cells are written once per build to build/devices/, named by their parameters. The sized cells are listed in `alnrfcells.cells.SIZES`, and each has a wrapper symbol in xschem/primitives.
+
+Every family is characterised on its extracted netlists at nine corners by its testbench in benches/. The worst figures of the signoff run of the primitives configuration in .ci/run on 2026-12-20 are:
+
+| row | testbench | limit | worst | corner |
+| --- | --- | --- | --- | --- |
+| pair_offset | pair.sp | 100 uV | 26.3 uV | fs_cold |
+| mirror_ratio | mirror.sp | 1 % | 0.143 % | ff_cold |
+| resistor_match | resistors.sp | 0.5 % | 0.091 % | sf_cold |
+| mim_ratio | mim.sp | 1 % | 0.016 % | ss_hot |
+
+The same run's 40 mismatch samples at tt, read by benches/sigma.py, give an offset sigma of 7.45, 3.23 and 2.93 mV for pair_s, pair_m and pair_l (5.86, 3.34 and 2.41 mV for the split pairs) and a ratio-error sigma of 6.97, 2.89 and 1.39 % for mirror_s, mirror_m and mirror_l.
+
+### Pair
+
 | size | finger width | fingers a device | length |
 | --- | --- | --- | --- |
 | s | 2 um | 4 | 0.15 um |
 | m | 4 um | 8 | 0.15 um |
 | l | 4 um | 16 | 0.15 um |
 
-| mirror size | device | finger width | length | diode units | outputs | replica switch |
+### Mirror
+
+| size | device | finger width | length | diode units | outputs | replica switch |
 | --- | --- | --- | --- | --- | --- | --- |
 | s | nfet_01v8_lvt | 2 um | 0.5 um | 2 | 2 of ratio 1 | none |
 | m | nfet_01v8 | 2 um | 1 um | 2 | 2 of ratio 2 | nfet_01v8_lvt, 2 fingers of 2 um, 0.15 um |
 | l | nfet_01v8 | 2 um | 2 um | 1 | 1 of ratio 8 | none |
 
-A mirror unit is two fingers around one drain strip, and the units are ordered as a palindrome, so every device has its centroid at the middle of the row. The sources leave through a met3 plate over the row whose VSS pin is at the plate's centre, and the level above must join VSS there to keep the source resistance of the diode and of every output alike. The gates and the diode's drain meet at the IN spine on the left, and the outputs are pinned at the right.
+A mirror unit is two fingers around one drain strip, and the units are ordered as a palindrome, so every device has its centroid at the middle of the row. The sources leave through a met3 plate over the row whose VSS pin is at the plate's centre, and the level above must join VSS there to keep the source resistance of the diode and of every output alike. The gates and the diode's drain meet at the IN spine on the left, and the outputs are pinned at the right. With the replica switch, the gate line is tied to IN above the switch, so the diode's drain sits one switch drop below its gate, as a tail sink's drain sits one switch drop below its pair's source. The testbench holds every output, through a matching switch, at the voltage of IN.
+
+### Resistor array
 
 | size | resistor type | join | segments a half | segment length | a half at tt |
 | --- | --- | --- | --- | --- | --- |
@@ -40,6 +59,8 @@ Segment sizes must be multiples of 10 nm, because Magic draws a segment centred 
 
 The schematic draws each half with the kit's scalable res_xhigh_po or res_high_po symbol and its width, not the fixed-width symbol. ngspice 45 multiplies a nested subcircuit by m only where some line instantiates that subcircuit with m itself, and the kit's fixed-width subcircuits pass mult, not m, to the scalable model, so m=4 on a fixed-width symbol simulates as one segment.
 
+### MIM array
+
 | size | MIM unit | units a capacitor | active grid | units with dummies | capacitors at tt |
 | --- | --- | --- | --- | --- | --- |
 | s | 5 x 5 um | 2, 2 | 2 x 2 | 16 | 106 fF, 106 fF |
@@ -47,8 +68,6 @@ The schematic draws each half with the kit's scalable res_xhigh_po or res_high_p
 | l | 11 x 11 um | 16, 8, 4 | 4 x 7 | 54 | 3.98 pF, 1.99 pF, 0.99 pF |
 
 The MIM capacitances are the kit's model at tt, 2 fF/um2 over the unit grown by 0.15 um on each axis. mim_l holds a 4 pF capacitor, the size of the first stage's split-tail capacitor or input coupling capacitor, beside 2 pF and 1 pF ones for the later stages' split tails. Each capacitor's top plate (Tk) is its port on met5 at the left side of the array and its bottom plate (Bk) is on met3 at the right, with VSS beside the bottom plates.
-
-Each primitive is a Python function (`alnrfcells.pair.pair`) that takes its sizes in micrometres and returns the layout cell with its ports labelled on metal and the port order of its SPICE subcircuit. Device cells are written once per build to build/devices/, named by their parameters.
 
 ## Set-up
 
