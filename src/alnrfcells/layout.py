@@ -44,6 +44,7 @@ RULES = {
     "via2": 0.2, "via2.space": 0.2, "met2.via2.end": 0.085,
     "via4": 0.8, "via4.space": 0.8, "met5.via4": 0.31,
     "psdm.tap": 0.125,
+    "nwell.tap": 0.18,
 }
 
 # met2 tracks over a row of fingers, gate tracks above and below, met3 spines at the side

@@ -6,6 +6,9 @@ RING_WIDTH = 0.29
 CORNER_KEEPOUT = 0.2
 TAP_END = 0.12
 
+# the tap's implant, and for an n-tap ring the n-well that it ties
+KINDS = {"p": {"implant": "psdm", "net": "VSS"}, "n": {"implant": "nsdm", "net": "VDD"}}
+
 
 def ring_sides(inner, width=RING_WIDTH):
     """The four bands of a ring around an inner box: bottom, top, left, right."""
@@ -18,11 +21,16 @@ def ring_sides(inner, width=RING_WIDTH):
     ]
 
 
-def substrate_ring(sketch, inner, net="VSS", width=RING_WIDTH, pin=True):
-    """Draw a p-tap ring whose tap's inner edge is the box inner (um).
+def tap_ring(sketch, inner, kind="p", net=None, width=RING_WIDTH, pin=True):
+    """Draw a tap ring whose tap's inner edge is the box inner (um).
 
-    Returns the outer box of the ring's implant.
+    kind "p" is a p-tap in the substrate, "n" an n-tap with an n-well that
+    covers the ring and all it encloses.  Returns the ring's outer box: the
+    implant's, or the n-well's where it reaches further.
     """
+    if kind not in KINDS:
+        raise ValueError(f"ring kind {kind!r} is not one of {', '.join(KINDS)}")
+    net = net or KINDS[kind]["net"]
     x1, y1, x2, y2 = (snap(v) for v in inner)
     if x2 - x1 < 1.0 or y2 - y1 < 1.0:
         raise ValueError(f"ring inner box {inner} is too small")
@@ -40,7 +48,10 @@ def substrate_ring(sketch, inner, net="VSS", width=RING_WIDTH, pin=True):
             sketch.cuts("mcon", bx1 + keep, by1, bx2 - keep, by2, RULES["mcon"], RULES["mcon.space"])
     grow = RULES["psdm.tap"]
     for bx1, by1, bx2, by2 in bands:
-        sketch.rect("psdm", bx1 - grow, by1 - grow, bx2 + grow, by2 + grow)
+        sketch.rect(KINDS[kind]["implant"], bx1 - grow, by1 - grow, bx2 + grow, by2 + grow)
+    if kind == "n":
+        grow = max(grow, RULES["nwell.tap"])
+        sketch.rect("nwell", x1 - width - grow, y1 - width - grow, x2 + width + grow, y2 + width + grow)
     if pin:
         bx1, by1, bx2, by2 = bands[0]
         middle = (bx1 + bx2) / 2
@@ -48,12 +59,22 @@ def substrate_ring(sketch, inner, net="VSS", width=RING_WIDTH, pin=True):
     return (x1 - width - grow, y1 - width - grow, x2 + width + grow, y2 + width + grow)
 
 
-def ring_around(sketch, clearance=0.5, net="VSS", pin=True):
-    """Draw a substrate ring around everything the cell holds so far.
+def substrate_ring(sketch, inner, net="VSS", width=RING_WIDTH, pin=True):
+    """A p-tap ring on net around the box inner; see tap_ring."""
+    return tap_ring(sketch, inner, "p", net, width, pin)
+
+
+def well_ring(sketch, inner, net="VDD", width=RING_WIDTH, pin=True):
+    """An n-tap ring on net, in an n-well over the ring and the box inner; see tap_ring."""
+    return tap_ring(sketch, inner, "n", net, width, pin)
+
+
+def ring_around(sketch, clearance=0.5, net=None, pin=True, kind="p"):
+    """Draw a tap ring of kind "p" or "n" around everything the cell holds so far.
 
     Returns the inner box of the ring's tap, where routing to the ring can end.
     """
     x1, y1, x2, y2 = sketch.bbox()
     inner = tuple(snap(v) for v in (x1 - clearance, y1 - clearance, x2 + clearance, y2 + clearance))
-    substrate_ring(sketch, inner, net, pin=pin)
+    tap_ring(sketch, inner, kind, net, pin=pin)
     return inner
