@@ -41,3 +41,10 @@ test: install views pytest signoff
 
 clean:
 	rm -rf build
+
+# pictures and figure tables of the primitives manual, refreshed after a named run and
+# committed; RUN names that run, for example RUN='the signoff run of ... of commit abc1234, 2027-01-05'
+.PHONY: doc
+doc:
+	@test -n "$(RUN)" || { echo "make doc: set RUN to name the run in build/signoff/primitives" >&2; exit 1; }
+	PYTHONPATH=src $(PYTHON) doc/primitives/make.py build/signoff/primitives build/gds --run "$(RUN)"

@@ -4,6 +4,8 @@ alnrfcells is a library of SKY130 layout primitives for low-power RF front ends,
 
 ## Primitives
 
+The reference manual *alnrfcells primitives*, in doc/, gives each primitive's parameters, the limits that it refuses, its ports and sizes, a picture of every layout and the characterisation figures of a named signoff run.
+
 | cell | what it is | ports |
 | --- | --- | --- |
 | pair_s, pair_m, pair_l | interdigitated nfet_01v8_lvt pair, common source, ABBA order, one dummy at each end, in a substrate ring | D1 D2 G1 G2 S VSS |
