@@ -8,11 +8,11 @@ The reference manual *alnrfcells primitives*, in doc/, gives each primitive's pa
 
 | cell | what it is | ports |
 | --- | --- | --- |
-| pair_s, pair_m, pair_l | interdigitated nfet_01v8_lvt pair, common source, ABBA order, one dummy at each end, in a substrate ring | D1 D2 G1 G2 S VSS |
+| pair_s, pair_m, pair_l | interdigitated nfet_01v8_lvt pair, common source, ABBA order, a one-finger dummy on its own diffusion at each end, in a substrate ring | D1 D2 G1 G2 S VSS |
 | pair_split_s, pair_split_m, pair_split_l | the same pair with split sources: a diffusion break and a dummy wherever an A unit meets a B unit | D1 D2 G1 G2 S1 S2 VSS |
 | mirror_s, mirror_m, mirror_l | nfet current mirror: a diode and outputs of whole-unit ratios interleaved in one diffusion about a common centroid, one dummy at each end, in a substrate ring; mirror_m adds an always-on replica switch from IN to the diode's drain | IN OUT1 OUT2 VSS (s), IN OUT1 OUT2 VDD VSS (m), IN OUT1 VSS (l) |
 | resistors_s, resistors_m, resistors_l | segmented resistor array: two halves of equal poly resistor segments in ABBA order, joined in series or in parallel by metal, one dummy segment at each end, in a substrate ring | A1 A2 B1 B2 VSS |
-| mim_s, mim_m, mim_l | cap_mim_m3_1 units in a common-centroid grid, split into two or three capacitors, in a ring of dummy units whose plates are tied to VSS | T1 B1 T2 B2 (T3 B3) VSS |
+| mim_s, mim_m, mim_l | cap_mim_m3_1 units in a common-centroid grid, split into two or more capacitors (at most two in a row of the grid), in a ring of dummy units whose plates are tied to VSS | T1 B1 T2 B2 (T3 B3) VSS |
 
 Each primitive is a Python function (for example `alnrfcells.mirror.mirror`) that takes its sizes in micrometres, refuses a size that the kit or the drawing cannot take before anything is drawn, and returns the layout cell with its ports labelled on metal and the port order of its SPICE subcircuit. Device cells are written once per build to build/devices/, named by their parameters. The sized cells are listed in `alnrfcells.cells.SIZES`, and each has a wrapper symbol in xschem/primitives.
 
@@ -53,7 +53,7 @@ A mirror unit is two fingers around one drain strip, and the units are ordered a
 | m | res_xhigh_po_0p35 | parallel | 4 | 7.1 um | 13.0 kohm |
 | l | res_high_po_2p85 | parallel | 4 | 3.66 um | 140 ohm |
 
-The array's half A runs from A1 to A2 and half B from B1 to B2. The segments, the dummies' ends and the resistor bodies' substrate are on VSS through the ring. In the parallel join both halves' tracks have the same length and width, and the ports sit at the middle of the row on metal3. In the series join each half is a chain whose links lie alternately below and above the row, with both of its ports above.
+The array's half A runs from A1 to A2 and half B from B1 to B2. The dummy segments, the resistor bodies and the ring are on VSS. In the parallel join both halves' tracks have the same length and width, and the ports sit at the middle of the row on metal3. In the series join each half is a chain whose links lie alternately below and above the row, with both of its ports above.
 
 resistors_m is a stage load of the amplifier (10 to 13 kohm a side). resistors_l is the input shunt RSH from RFIN to VSS: A1 and B1 join at RFIN, A2 and B2 at VSS, and the two halves in parallel give 70 ohm. resistors_s is a series load of 10 kohm a side. The resistances are from the schematic netlist in `signoff sim signoff/primitives.toml resistors --corner tt --schematic`. The extracted netlist of resistors_l reads 143 ohm a half at tt in `signoff sim signoff/primitives.toml resistors --corner tt`, because Magic's extraction adds about 5.5 ohm at each end of every segment for its poly contacts, local interconnect and metal1 pad.
 
@@ -73,7 +73,7 @@ The MIM capacitances are the kit's model at tt, 2 fF/um2 over the unit grown by 
 
 ## Set-up
 
-The machine needs Magic, netgen, xschem, ngspice, KLayout and the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`, which this project does not provide. Python 3.10 or newer installs the rest (klayout and pytest from PyPI).
+The machine needs Magic, netgen, xschem, ngspice, KLayout and the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`, which this project does not provide. Python 3.11 or newer installs the rest (klayout, pytest and docutils from PyPI).
 
     make          # builds every device, layout and netlist, then runs signoff on every configuration
     make test     # the same build, then pytest and signoff; .ci/run calls this
