@@ -23,6 +23,18 @@ netlists:
 	$(XSCHEM) -o build/xschem xschem/primitives/primitives.sch
 	test -s build/xschem/primitives.spice
 
+# lef/ holds the committed copies of build/lef, and only lef-update refreshes them
+.PHONY: lef lef-update
+views: lef
+
+lef: layouts netlists
+	$(PYTHON) -m alnrfcells.lef --gds build/gds --out build/lef --netlist build/xschem/primitives.spice
+
+lef-update: lef
+	mkdir -p lef
+	rm -f lef/*.lef
+	cp build/lef/*.lef lef/
+
 PAIRS := pair_s pair_m pair_l pair_split_s pair_split_m pair_split_l
 MIRRORS := mirror_s mirror_m mirror_l
 SPEC := build/signoff/primitives/spec
