@@ -5,6 +5,7 @@ import math
 
 from . import devices
 from .layout import DBU, LAYERS, Primitive, Sketch, import_cell, new_layout, snap
+from .rings import RING_WIDTH, ring_around
 
 DEVICE = "cap_mim_m3_1"
 
@@ -27,6 +28,9 @@ TOP_SPINE = 1.6
 TOP_SPINE_LENGTH = 2.5
 BOTTOM_SPINE = 1.0
 BOTTOM_SPINE_SPACE = 0.4
+RING_CLEARANCE = 0.5
+RING_TIE = 1.0
+RING_TIE_REACH = 0.5
 
 
 def ports(count):
@@ -385,7 +389,8 @@ def mim(w=5.0, l=5.0, counts=(2, 2), columns=None, rows=None, name=None, layout=
     channels between rows, which join met5 spines on the left, because trunks of
     interleaved capacitors cannot all reach their spines in one layer.  Bottom
     plates drop through via2 to met2 trunks under each row, which join met3
-    spines on the right.  A dummy's plates are shorted by met4 and tied to VSS.
+    spines on the right.  A dummy's plates are shorted by met4 and tied to VSS,
+    and a substrate ring on VSS encloses the whole array.
     """
     counts = check_counts(counts)
     devices.check_capacitor(DEVICE, {"w": w, "l": l}, kit)
@@ -520,6 +525,18 @@ def mim(w=5.0, l=5.0, counts=(2, 2), columns=None, rows=None, name=None, layout=
         sketch.rect("met3", x1, low, x2, high)
         label = "VSS" if net == "VSS" else f"B{net + 1}"
         sketch.pin("met3", label, x1, low, x2, low + BOTTOM_SPINE)
+        if net == "VSS":
+            spine = (x1, low, high)
+
+    # substrate ring, joined to the VSS spine by a met3 strap and a via stack on its right side
+    inner = ring_around(sketch, RING_CLEARANCE, "VSS", pin=False)
+    outer = inner[2] + RING_WIDTH
+    spine_left, low, high = spine
+    middle = snap((low + high) / 2)
+    y1, y2 = middle - RING_TIE / 2, middle + RING_TIE / 2
+    sketch.rect("met3", spine_left, y1, outer, y2)
+    sketch.via1(inner[2] - RING_TIE_REACH, y1, outer, y2)
+    sketch.via2(inner[2] - RING_TIE_REACH, y1, outer, y2)
 
     dummies = (rows + 2) * (columns + 2) - sum(counts)
     letters = {None: "d"}
