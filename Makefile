@@ -37,7 +37,13 @@ signoff: views
 pytest: views
 	$(PYTHON) -m pytest -q
 
+# guard rings of every sized cell, closed and tied; a cell with no GDS fails
+.PHONY: rings
+rings: layouts
+	$(PYTHON) -m alnrfcells.ringcheck --built build/gds
+
 test: install views pytest signoff
+test: rings
 
 clean:
 	rm -rf build

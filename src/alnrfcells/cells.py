@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import devices
+from .guard import guard_ring
 from .layout import new_layout, write_gds
 from .mirror import mirror
 from .mim import mim
@@ -28,6 +29,12 @@ SIZES = {
     "mim_s": (mim, {"w": 5.0, "l": 5.0, "counts": (2, 2)}),
     "mim_m": (mim, {"w": 10.0, "l": 10.0, "counts": (4, 8)}),
     "mim_l": (mim, {"w": 11.0, "l": 11.0, "counts": (16, 8, 4), "columns": 7}),
+    "ring_p_s": (guard_ring, {"kind": "p", "inner_width": 4.0, "inner_height": 4.0, "rows": 1}),
+    "ring_p_m": (guard_ring, {"kind": "p", "inner_width": 12.0, "inner_height": 8.0, "rows": 1}),
+    "ring_p_l": (guard_ring, {"kind": "p", "inner_width": 30.0, "inner_height": 16.0, "rows": 2}),
+    "ring_n_s": (guard_ring, {"kind": "n", "inner_width": 4.0, "inner_height": 4.0, "rows": 1}),
+    "ring_n_m": (guard_ring, {"kind": "n", "inner_width": 12.0, "inner_height": 8.0, "rows": 1}),
+    "ring_n_l": (guard_ring, {"kind": "n", "inner_width": 30.0, "inner_height": 16.0, "rows": 2}),
 }
 
 

@@ -20,3 +20,9 @@ C {resistors_l.sym} 500 900 0 0 {name=x12}
 C {mim_s.sym} 100 1200 0 0 {name=x13}
 C {mim_m.sym} 300 1200 0 0 {name=x14}
 C {mim_l.sym} 500 1200 0 0 {name=x15}
+C {ring_p_s.sym} 100 1500 0 0 {name=x16}
+C {ring_p_m.sym} 300 1500 0 0 {name=x17}
+C {ring_p_l.sym} 500 1500 0 0 {name=x18}
+C {ring_n_s.sym} 100 1800 0 0 {name=x19}
+C {ring_n_m.sym} 300 1800 0 0 {name=x20}
+C {ring_n_l.sym} 500 1800 0 0 {name=x21}
