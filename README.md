@@ -10,7 +10,9 @@ alnrfcells is a library of SKY130 layout primitives for low-power RF front ends,
 | pair_split_s, pair_split_m, pair_split_l | the same pair with split sources: a diffusion break and a dummy wherever an A unit meets a B unit | D1 D2 G1 G2 S1 S2 VSS |
 | mirror_s, mirror_m, mirror_l | nfet current mirror: a diode and outputs of whole-unit ratios interleaved in one diffusion about a common centroid, one dummy at each end, in a substrate ring; mirror_m adds an always-on replica switch from IN to the diode's drain | IN OUT1 OUT2 VSS (s), IN OUT1 OUT2 VDD VSS (m), IN OUT1 VSS (l) |
 | resistors_s, resistors_m, resistors_l | segmented resistor array: two halves of equal poly resistor segments in ABBA order, joined in series or in parallel by metal, one dummy segment at each end, in a substrate ring | A1 A2 B1 B2 VSS |
-| mim_s, mim_m, mim_l | cap_mim_m3_1 units in a common-centroid grid, split into two or three capacitors, in a ring of dummy units whose plates are tied to VSS | T1 B1 T2 B2 (T3 B3) VSS |
+| mim_s, mim_m, mim_l | cap_mim_m3_1 units in a common-centroid grid, split into two or three capacitors, in a ring of dummy units whose plates are tied to VSS, in a substrate ring | T1 B1 T2 B2 (T3 B3) VSS |
+| ring_p_s, ring_p_m, ring_p_l | substrate guard ring, a p-tap ring on VSS, around an nfet_01v8_lvt test device | D G S VSS |
+| ring_n_s, ring_n_m, ring_n_l | n-well guard ring, an n-tap ring on VDD in an n-well, around a pfet_01v8_lvt test device | D G S VDD |
 
 Each primitive is a Python function (for example `alnrfcells.mirror.mirror`) that takes its sizes in micrometres, refuses a size that the kit or the drawing cannot take before anything is drawn, and returns the layout cell with its ports labelled on metal and the port order of its SPICE subcircuit. Device cells are written once per build to build/devices/, named by their parameters. The sized cells are listed in `alnrfcells.cells.SIZES`, and each has a wrapper symbol in xschem/primitives.
 
@@ -67,7 +69,53 @@ The schematic draws each half with the kit's scalable res_xhigh_po or res_high_p
 | m | 10 x 10 um | 4, 8 | 3 x 4 | 30 | 0.82 pF, 1.65 pF |
 | l | 11 x 11 um | 16, 8, 4 | 4 x 7 | 54 | 3.98 pF, 1.99 pF, 0.99 pF |
 
-The MIM capacitances are the kit's model at tt, 2 fF/um2 over the unit grown by 0.15 um on each axis. mim_l holds a 4 pF capacitor, the size of the first stage's split-tail capacitor or input coupling capacitor, beside 2 pF and 1 pF ones for the later stages' split tails. Each capacitor's top plate (Tk) is its port on met5 at the left side of the array and its bottom plate (Bk) is on met3 at the right, with VSS beside the bottom plates.
+The MIM capacitances are the kit's model at tt, 2 fF/um2 over the unit grown by 0.15 um on each axis. mim_l holds a 4 pF capacitor, the size of the first stage's split-tail capacitor or input coupling capacitor, beside 2 pF and 1 pF ones for the later stages' split tails. Each capacitor's top plate (Tk) is its port on met5 at the left side of the array and its bottom plate (Bk) is on met3 at the right, with VSS beside the bottom plates. A substrate ring encloses the array and is joined to the VSS spine by a met3 strap and a via stack on the ring's right side, so the ring has no port of its own.
+
+### Guard rings
+
+| size | inner box | licon rows | band width |
+| --- | --- | --- | --- |
+| s | 4 x 4 um | 1 | 0.29 um |
+| m | 12 x 8 um | 1 | 0.29 um |
+| l | 30 x 16 um | 2 | 0.63 um |
+
+A guard ring is one band of tap, li1 and met1 whose tap has its inner edge on the inner box, with rows of licon and mcon along every side. The p ring is a p-tap under psdm on VSS. The n ring is an n-tap under nsdm on VDD, with an n-well over the ring and everything inside it. Every primitive draws the same ring around its contents with `alnrfcells.rings.ring_around`, and `alnrfcells.guard.guard_ring` draws it as a cell of its own around an inner box from (0, 0) to the given size.
+
+LVS needs a device to match, so each ring cell holds a test device at the centre of its inner box, whose body is the ring's net. The p ring holds an nfet_01v8_lvt of 1 um by 0.15 um and the n ring a pfet_01v8_lvt of 1 um by 0.35 um (width by length). The device's gate pads are extended by 0.17 um of metal1 to meet met1.6, the minimum metal1 area.
+
+| port | where |
+| --- | --- |
+| D, S | the test device's drain and source strips, metal1 |
+| G | the test device's upper gate pad, metal1 |
+| VSS (p), VDD (n) | the ring's bottom side, at its middle, metal1 |
+
+The inner box must hold the test device with 0.5 um to spare on each side, so it is at least 1.98 x 2.92 um for the p ring and 2.29 x 3.01 um for the n ring. Sizes are on the 5 nm grid, and a band of n licon rows is 0.29 + 0.34 (n - 1) um wide.
+
+#### Ring check
+
+`make rings` runs the guard-ring check, `python3 -m alnrfcells.ringcheck --built build/gds`, on the GDS of every sized cell, and a cell whose GDS is missing fails. Given files are checked with `python3 -m alnrfcells.ringcheck GDS...`. The check flattens the top cell and takes as a ring every tap polygon whose bounding box encloses a whole device (diffusion, poly or MIM top plate). A ring's kind is read from the layout: an n-tap under nsdm inside n-well, or a p-tap under psdm outside it. A ring passes when:
+
+- the tap, and the li1 and met1 that touch it, each close a loop within the ring's band around the devices it encloses, where the band runs from the tap's outer edge to its first inner edge on each side, so a plate inside the ring cannot bridge a gap;
+- every side has a licon at least every 1 um;
+- the tap's net, traced through licon, li1, mcon, the metals and vias, carries exactly one label, VSS for a p ring and VDD for an n ring;
+- the li1 and met1 over the ring are on the tap's net.
+
+Labels count on the drawing, pin and label purposes of li1 and metal1 to metal5. In the tracing, a gate splits its diffusion, a resistor body (poly under 66/13) does not conduct, and via3 over capm lands on the MIM top plate and not on met3. Every device of the cell must also lie inside some ring. The command prints one line for each ring that passes, a line for each fault found, and a last line with the count of layouts that pass. It exits 1 if any layout fails.
+
+| message | meaning |
+| --- | --- |
+| LAYER is open at (x, y) um | the loop on tap, li or met1 is broken; the place is inside the gap |
+| LAYER is missing from the ring | no shape of that layer touches the ring's tap |
+| licon leaves L um of the SIDE side without a contact, centred at (x, y) um | a stretch of the side is longer than 1 um without licon |
+| licon is missing from the SIDE side | that side has no licon on its tap |
+| is not tied: its net carries no label, NET expected | the ring's net reaches no label |
+| is tied to LABELS, NET expected | the ring's net carries another label, or more than one |
+| LAYER over the ring at (x, y) um is not joined to the tap | a piece of li1 or met1 on the ring is on another net |
+| kind cannot be read | the tap is under neither implant and well that make a ring |
+| device at (x, y) um lies in no guard ring | a device outside every ring |
+| no such file, is empty (0 bytes), is not a GDS file, cannot be read as GDS, holds N top cells, holds no shapes, has no tap, no tap ring encloses a device | the layout cannot be judged, which fails |
+
+Each line of a ring names the file and the ring by its kind and outer box (um). The fault ring_segment_removed drops the top band of pair_m's ring in a copy of the project, and the check must report that the tap is open there.
 
 ## Set-up
 
@@ -75,6 +123,9 @@ The machine needs Magic, netgen, xschem, ngspice, KLayout and the sky130A kit un
 
     make          # builds every device, layout and netlist, then runs signoff on every configuration
     make test     # the same build, then pytest and signoff; .ci/run calls this
+    make rings    # the guard-ring check on every sized cell's GDS
+
+`make test` also runs the guard-ring check of every sized cell's GDS, `make rings`, after signoff.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, the one list of open items, which CI prints.
 
