@@ -277,6 +277,35 @@ def test_device_outside_every_ring_fails(built, tmp_path):
     assert any("device at (20.5, 0.5) um lies in no guard ring" in line for line in lines), lines
 
 
+def nested(built, tmp_path):
+    """ring_n_s drawn inside ring_p_l, moved by (2, 5) um."""
+    layout, top = load(built["ring_p_l"])
+    inner_layout, inner_top = load(built["ring_n_s"])
+    shift = db.Trans(db.Vector(2000, 5000))
+    for index in inner_layout.layer_indexes():
+        target = top.shapes(layout.layer(inner_layout.get_info(index)))
+        for shape in inner_top.shapes(index).each():
+            target.insert(shape, shift)
+    return save(layout, top, tmp_path / "nested.gds")
+
+
+def test_ring_inside_a_ring_is_judged_on_its_own(built, tmp_path):
+    passed, lines = ringcheck.check(nested(built, tmp_path))
+    assert passed, lines
+    assert any("n ring (1.71, 4.71) to (6.29, 9.29): closed and tied to VDD" in line for line in lines), lines
+    assert any("p ring (-0.63, -0.63) to (30.63, 16.63): closed and tied to VSS" in line for line in lines), lines
+
+
+# the inner ring cut on its left and right sides level with its device, so neither piece encloses it whole
+def test_inner_ring_cut_in_two_fails(built, tmp_path):
+    once = cut(nested(built, tmp_path), tmp_path / "once.gds", "tap", (1.5, 6.8, 2.2, 7.2))
+    passed, lines = ringcheck.check(cut(once, tmp_path / "twice.gds", "tap", (5.8, 6.8, 6.5, 7.2)))
+    assert not passed
+    opened = [line for line in lines if ": n ring" in line and ": tap is open at" in line]
+    assert len(opened) == 2, lines
+    assert not [line for line in lines if ": p ring" in line], lines
+
+
 def test_layout_without_ring_layers_fails(built, tmp_path):
     layout, top = load(built["ring_p_m"])
     for name in ("tap", "licon", "li", "mcon", "psdm"):

@@ -157,16 +157,21 @@ class Flat:
 
 
 def rings(flat):
-    """Tap polygons whose bounding box encloses a whole device, as rings."""
+    """Tap polygons whose bounding box overlaps a device, as rings, with the devices inside that box.
+
+    Overlap is enough, so each piece of a ring that was cut in two is still
+    judged, and found open, even where no piece encloses a whole device.
+    """
     devices = (flat["diff"] + flat["poly"] + flat["capm"]).merged()
     found = []
     for polygon in flat["tap"].each():
-        box = polygon.bbox()
-        enclosed = devices.inside(db.Region(box))
+        box = db.Region(polygon.bbox())
+        enclosed = devices.overlapping(box) & box
         if enclosed.is_empty():
             continue
         tap = db.Region(polygon)
-        found.append(Ring(kind_of(flat, tap), tap, box, frame_inner(tap, box, enclosed.bbox()), enclosed))
+        inner = frame_inner(tap, polygon.bbox(), enclosed.bbox())
+        found.append(Ring(kind_of(flat, tap), tap, polygon.bbox(), inner, enclosed))
     return found, devices
 
 

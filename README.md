@@ -93,18 +93,18 @@ The inner box must hold the test device with 0.5 um to spare on each side, so it
 
 #### Ring check
 
-`make rings` runs the guard-ring check, `python3 -m alnrfcells.ringcheck --built build/gds`, on the GDS of every sized cell, and a cell whose GDS is missing fails. Given files are checked with `python3 -m alnrfcells.ringcheck GDS...`. The check flattens the top cell and takes as a ring every tap polygon whose bounding box encloses a whole device (diffusion, poly or MIM top plate). A ring's kind is read from the layout: an n-tap under nsdm inside n-well, or a p-tap under psdm outside it. A ring passes when:
+`make rings` runs the guard-ring check, `python3 -m alnrfcells.ringcheck --built build/gds`, on the GDS of every sized cell, and a cell whose GDS is missing fails. Given files are checked with `python3 -m alnrfcells.ringcheck GDS...`. The check flattens the top cell and takes as a ring every tap polygon whose bounding box overlaps a device (diffusion, poly or MIM top plate), so each piece of a ring that is cut in two is still judged. A ring's kind is read from the layout: an n-tap under nsdm inside n-well, or a p-tap under psdm outside it. A ring passes when:
 
 - the tap, and the li1 and met1 that touch it, each close a loop within the ring's band around the devices it encloses, where the band runs from the tap's outer edge to its first inner edge on each side, so a plate inside the ring cannot bridge a gap;
 - every side has a licon at least every 1 um;
 - the tap's net, traced through licon, li1, mcon, the metals and vias, carries exactly one label, VSS for a p ring and VDD for an n ring;
 - the li1 and met1 over the ring are on the tap's net.
 
-Labels count on the drawing, pin and label purposes of li1 and metal1 to metal5. In the tracing, a gate splits its diffusion, a resistor body (poly under 66/13) does not conduct, and via3 over capm lands on the MIM top plate and not on met3. Every device of the cell must also lie inside some ring. The command prints one line for each ring that passes, a line for each fault found, and a last line with the count of layouts that pass. It exits 1 if any layout fails.
+Labels count on the drawing, pin and label purposes of li1 and metal1 to metal5. In the tracing, a gate splits its diffusion, a resistor body (poly under 66/13) does not conduct, and via3 over capm lands on the MIM top plate and not on met3. Every device of the cell must also lie inside some ring. A ring must be rectangular, because its band is taken between the tap's bounding box and its first inner edge on each side, and a ring of another outline is reported open. The command prints one line for each ring that passes, a line for each problem found, and a last line with the count of layouts that pass. It exits 1 if any layout fails.
 
 | message | meaning |
 | --- | --- |
-| LAYER is open at (x, y) um | the loop on tap, li or met1 is broken; the place is inside the gap |
+| LAYER is open at (x, y) um | the loop on tap, li or met1 is broken; on a ring in one piece the place lies inside the gap |
 | LAYER is missing from the ring | no shape of that layer touches the ring's tap |
 | licon leaves L um of the SIDE side without a contact, centred at (x, y) um | a stretch of the side is longer than 1 um without licon |
 | licon is missing from the SIDE side | that side has no licon on its tap |
