@@ -2,17 +2,24 @@ PYTHON ?= python3
 PDK ?= sky130A
 export PDK
 
+# the tree's own sources ahead of any installed copy, so a patched copy of the project runs its own code
+export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
+
 CONFIGS := signoff/primitives.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
 
-.PHONY: all install layouts netlists views signoff test pytest clean
+PAIRS := pair_s pair_m pair_l pair_split_s pair_split_m pair_split_l
+MIRRORS := mirror_s mirror_m mirror_l
+SPEC := build/signoff/primitives/spec
+
+.PHONY: all install layouts netlists lef lef-update views rings signoff test pytest doc clean
 
 all: install views signoff
 
 install:
 	$(PYTHON) -m pip install -q -e '.[test]'
 
-views: layouts netlists
+views: layouts netlists lef
 
 layouts:
 	$(PYTHON) -m alnrfcells --out build/gds --devices build/devices
@@ -24,9 +31,6 @@ netlists:
 	test -s build/xschem/primitives.spice
 
 # lef/ holds the committed copies of build/lef, and only lef-update refreshes them
-.PHONY: lef lef-update
-views: lef
-
 lef: layouts netlists
 	$(PYTHON) -m alnrfcells.lef --gds build/gds --out build/lef --netlist build/xschem/primitives.spice
 
@@ -35,9 +39,9 @@ lef-update: lef
 	rm -f lef/*.lef
 	cp build/lef/*.lef lef/
 
-PAIRS := pair_s pair_m pair_l pair_split_s pair_split_m pair_split_l
-MIRRORS := mirror_s mirror_m mirror_l
-SPEC := build/signoff/primitives/spec
+# guard rings of every sized cell, closed and tied; a cell with no GDS fails
+rings: layouts
+	$(PYTHON) -m alnrfcells.ringcheck --built build/gds
 
 # signoff takes one value a sample for a statistic, so the sigma rows of benches
 # that hold several cells are worked out here
@@ -49,14 +53,13 @@ signoff: views
 pytest: views
 	$(PYTHON) -m pytest -q
 
-test: install views pytest signoff
-
-clean:
-	rm -rf build
+test: install views rings pytest signoff
 
 # pictures and figure tables of the primitives manual, refreshed after a named run and
 # committed; RUN names that run, for example RUN='the signoff run of ... of commit abc1234, 2027-01-05'
-.PHONY: doc
 doc:
 	@test -n "$(RUN)" || { echo "make doc: set RUN to name the run in build/signoff/primitives" >&2; exit 1; }
-	PYTHONPATH=src $(PYTHON) doc/primitives/make.py build/signoff/primitives build/gds --run "$(RUN)"
+	$(PYTHON) doc/primitives/make.py build/signoff/primitives build/gds --run "$(RUN)"
+
+clean:
+	rm -rf build
