@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import devices
+from .ladder import ladder
 from .layout import new_layout, write_gds
 from .mirror import mirror
 from .mim import mim
@@ -28,6 +29,9 @@ SIZES = {
     "mim_s": (mim, {"w": 5.0, "l": 5.0, "counts": (2, 2)}),
     "mim_m": (mim, {"w": 10.0, "l": 10.0, "counts": (4, 8)}),
     "mim_l": (mim, {"w": 11.0, "l": 11.0, "counts": (16, 8, 4), "columns": 7}),
+    "ladder_s": (ladder, {"w": (0.42, 0.6, 0.84), "l": 1.0, "nf": (1, 1, 1)}),
+    "ladder_m": (ladder, {"w": (0.42, 0.45, 0.48), "l": 0.5, "nf": (1, 1, 1)}),
+    "ladder_l": (ladder, {"w": (0.6, 0.6, 0.6), "l": 0.35, "nf": (1, 3, 5)}),
 }
 
 

@@ -222,7 +222,8 @@ def finger_geometry(layout, cell, w):
         box = shape.bbox()
         x = (box.left + box.right) / 2 * DBU
         y = (box.bottom + box.top) / 2 * DBU
-        if box.height() * DBU > 0.5 * w:
+        # a strip crosses the channel's axis; a gate pad can be as tall as a narrow strip
+        if box.bottom < 0 < box.top:
             strips.append(x)
         else:
             pads.append((x, y))

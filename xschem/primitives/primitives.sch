@@ -20,3 +20,6 @@ C {resistors_l.sym} 500 900 0 0 {name=x12}
 C {mim_s.sym} 100 1200 0 0 {name=x13}
 C {mim_m.sym} 300 1200 0 0 {name=x14}
 C {mim_l.sym} 500 1200 0 0 {name=x15}
+C {ladder_s.sym} 100 1500 0 0 {name=xladder1}
+C {ladder_m.sym} 300 1500 0 0 {name=xladder2}
+C {ladder_l.sym} 500 1500 0 0 {name=xladder3}

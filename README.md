@@ -11,6 +11,7 @@ alnrfcells is a library of SKY130 layout primitives for low-power RF front ends,
 | mirror_s, mirror_m, mirror_l | nfet current mirror: a diode and outputs of whole-unit ratios interleaved in one diffusion about a common centroid, one dummy at each end, in a substrate ring; mirror_m adds an always-on replica switch from IN to the diode's drain | IN OUT1 OUT2 VSS (s), IN OUT1 OUT2 VDD VSS (m), IN OUT1 VSS (l) |
 | resistors_s, resistors_m, resistors_l | segmented resistor array: two halves of equal poly resistor segments in ABBA order, joined in series or in parallel by metal, one dummy segment at each end, in a substrate ring | A1 A2 B1 B2 VSS |
 | mim_s, mim_m, mim_l | cap_mim_m3_1 units in a common-centroid grid, split into two or three capacitors, in a ring of dummy units whose plates are tied to VSS | T1 B1 T2 B2 (T3 B3) VSS |
+| ladder_s, ladder_m, ladder_l | switched-PMOS ladder: three pfet_01v8_lvt segments of increasing width in parallel from A to B, each on its own gate, in one n-well inside an n-tap ring on VDD | A B G1 G2 G3 VDD |
 
 Each primitive is a Python function (for example `alnrfcells.mirror.mirror`) that takes its sizes in micrometres, refuses a size that the kit or the drawing cannot take before anything is drawn, and returns the layout cell with its ports labelled on metal and the port order of its SPICE subcircuit. Device cells are written once per build to build/devices/, named by their parameters. The sized cells are listed in `alnrfcells.cells.SIZES`, and each has a wrapper symbol in xschem/primitives.
 
@@ -68,6 +69,39 @@ The schematic draws each half with the kit's scalable res_xhigh_po or res_high_p
 | l | 11 x 11 um | 16, 8, 4 | 4 x 7 | 54 | 3.98 pF, 1.99 pF, 0.99 pF |
 
 The MIM capacitances are the kit's model at tt, 2 fF/um2 over the unit grown by 0.15 um on each axis. mim_l holds a 4 pF capacitor, the size of the first stage's split-tail capacitor or input coupling capacitor, beside 2 pF and 1 pF ones for the later stages' split tails. Each capacitor's top plate (Tk) is its port on met5 at the left side of the array and its bottom plate (Bk) is on met3 at the right, with VSS beside the bottom plates.
+
+### Switched-PMOS ladder
+
+| size | length | G1 segment | G2 segment | G3 segment |
+| --- | --- | --- | --- | --- |
+| s | 1 um | 1 finger of 0.42 um | 1 finger of 0.6 um | 1 finger of 0.84 um |
+| m | 0.5 um | 1 finger of 0.42 um | 1 finger of 0.45 um | 1 finger of 0.48 um |
+| l | 0.35 um | 1 finger of 0.6 um | 3 fingers of 0.6 um | 5 fingers of 0.6 um |
+
+| port | connects |
+| --- | --- |
+| A, B | both ends of every segment, the two outputs of a stage |
+| G1 | gate of the narrowest segment, driven by GAIN[2] |
+| G2 | gate of the middle segment, driven by GAIN[1] |
+| G3 | gate of the widest segment, driven by GAIN[0] |
+| VDD | the n-tap ring, and through it the n-well that holds all three segments |
+
+A segment conducts while its gate is low. The ladder sits across a stage's outputs, so its source and drain are at the output common mode and that level is the gate drive of a segment that is on. The Gain control section of the architecture numbers the segments by their GAIN bit, so its segment 2 is G1 here and its segment 0 is G3.
+
+| GAIN[2:0] | segments on | ladder_s | ladder_m | ladder_l |
+| --- | --- | --- | --- | --- |
+| 111 | none | open | open | open |
+| 011 | G1 | 101.5 kohm | 51.05 kohm | 23.36 kohm |
+| 001 | G1, G2 | 43.48 kohm | 24.68 kohm | 5.99 kohm |
+| 000 | G1, G2, G3 | 24.42 kohm | 15.93 kohm | 2.68 kohm |
+
+The resistances are those of the extracted netlists at tt with the common mode at 0.9 V, read by benches/ladder.sp in the signoff run of the primitives configuration on branch ladder on 2026-12-20. The testbench holds A at 5 mV above and B at 5 mV below the common mode and takes the mean of the currents at A and B, so the leakage of the n-well junctions cancels. It prints step_min_pct, the smallest of the three drops 100 (R_k - R_k+1) / R_k from 111 to 011, 011 to 001 and 001 to 000. The same run reads 35.09 % for ladder_m at ff_cold as the worst of 27 values (ladder_step, at least 10 %). Over the nine corners the least step of ladder_s lies between 42.8 and 46.5 %, of ladder_m between 35.1 and 35.9 % and of ladder_l between 55.1 and 55.4 %.
+
+ladder_m is the ladder of stages 2 to 5. A ladder of resistance R across the outputs loads each side with R/2, so it lowers a stage's gain to 1/(1 + 2 R_L / R) of its gain with the ladder open. The architecture's span of 35 to 40 dB at tt over five stages is 7 to 8 dB a stage, and with loads of 10 to 13 kohm a side this needs 1.3 to 1.6 R_L, about 13 to 21 kohm, at code 000. ladder_m gives 7.1 to 8.4 dB a stage over that range of loads (38.8 dB over five stages at 11.5 kohm), in steps of 3.2, 2.5 and 2.0 dB at 11.5 kohm. Because no segment can be narrower than the kit's 0.42 um, a shorter length cannot reach this resistance with three widths that increase (ladder_l's single finger of 0.6 by 0.35 um reads 23.36 kohm, so three segments of 0.42 um at that length would give about 11 kohm), so ladder_m has 0.5 um and widths 30 nm apart. ladder_s covers the tens-of-kilohm end and ladder_l the few-kilohm end, such as a first stage with loads near 4 kohm.
+
+The on-resistance moves with the corner more than the Gain control section assumes. At ss_cold with the common mode at 0.84 V (`signoff sim signoff/primitives.toml ladder --corner ss_cold --at cm=0.84`), ladder_m reads 46.74 kohm at code 000, 2.93 times its value at tt, where the architecture counts 2.3 times. That ratio holds only for the shortest segments, and ladder_l at 0.35 um reads 2.13 times in the same run. With the loads at 13.2 kohm (res high), ladder_m then gives 3.9 dB a stage, 19.5 dB over five stages, which is below both the 20 dB of the span row and the 23 dB that the Gain control section keeps at ss_cold. At sf_cold with the common mode at 0.95 V (`--corner sf_cold --at cm=0.95`) it reads 1.73 times its tt value, where the architecture counts 1.4 times. The sizing study has to size the ladders with these ratios.
+
+Each segment is drawn by Magic's generator with guard 0, and the segments are placed in one row with G1 on the left. Every strip of A rises to a met2 trunk above the row and every strip of B falls to a trunk below it, and every finger's gate reaches a met2 track of its own segment above the A trunk and another below the B trunk. A and B therefore have the same diffusion, stubs and trunk under a half turn of each segment, and a segment must have an odd number of fingers so that A and B take the same number of strips. The pins of A and B are at the middle of their trunks and each gate's pin is on its upper track. Finger sizes must be multiples of 10 nm, for the reason given under the resistor array.
 
 ## Set-up
 
