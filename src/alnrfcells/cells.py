@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import devices
 from .guard import guard_ring
+from .ladder import ladder
 from .layout import new_layout, write_gds
 from .mirror import mirror
 from .mim import mim
@@ -29,6 +30,9 @@ SIZES = {
     "mim_s": (mim, {"w": 5.0, "l": 5.0, "counts": (2, 2)}),
     "mim_m": (mim, {"w": 10.0, "l": 10.0, "counts": (4, 8)}),
     "mim_l": (mim, {"w": 11.0, "l": 11.0, "counts": (16, 8, 4), "columns": 7}),
+    "ladder_s": (ladder, {"w": (0.42, 0.6, 0.84), "l": 1.0, "nf": (1, 1, 1)}),
+    "ladder_m": (ladder, {"w": (0.42, 0.45, 0.48), "l": 0.5, "nf": (1, 1, 1)}),
+    "ladder_l": (ladder, {"w": (0.6, 0.6, 0.6), "l": 0.35, "nf": (1, 3, 5)}),
     "ring_p_s": (guard_ring, {"kind": "p", "inner_width": 4.0, "inner_height": 4.0, "rows": 1}),
     "ring_p_m": (guard_ring, {"kind": "p", "inner_width": 12.0, "inner_height": 8.0, "rows": 1}),
     "ring_p_l": (guard_ring, {"kind": "p", "inner_width": 30.0, "inner_height": 16.0, "rows": 2}),

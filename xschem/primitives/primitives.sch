@@ -26,3 +26,6 @@ C {ring_p_l.sym} 500 1500 0 0 {name=x18}
 C {ring_n_s.sym} 100 1800 0 0 {name=x19}
 C {ring_n_m.sym} 300 1800 0 0 {name=x20}
 C {ring_n_l.sym} 500 1800 0 0 {name=x21}
+C {ladder_s.sym} 100 2100 0 0 {name=xladder1}
+C {ladder_m.sym} 300 2100 0 0 {name=xladder2}
+C {ladder_l.sym} 500 2100 0 0 {name=xladder3}
