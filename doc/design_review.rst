@@ -11,7 +11,7 @@ This document keeps every finding against the plan with its fix and the test or 
 that will show it. Rows R1 to R11 are the findings of the design review of the plan,
 and the figures in them are that review's own. Rows I7-1 to I7-3 are the three cases
 of a second review of the plan, each probed with a short ngspice deck in
-benches/probes, and every figure in them names its deck. Rows P2-1 to P2-5 came up
+benches/probes, and every figure in them names its deck. Rows P2-1 to P2-6 came up
 while the primitives were built. A test or run that belongs
 to a later part of the work names that part, numbered as in the architecture,
 section Order of work.
@@ -546,3 +546,20 @@ part's run covers it.
      - None needed for the match, whose S11 row tolerates 26 to 96 ohm. The
        amplifier's RSH is sized on the extracted value.
      - spec:s11 after the layout (part 5).
+   * - P2-6
+     - The switched-PMOS ladder's on-resistance moves further over the corners
+       than R2 counts. ladder_m (0.5 um segments) reads 15.93 kohm at code 000
+       at tt and 46.74 kohm at ss_cold with the common mode at 0.84 V, 2.93 times,
+       against 2.3 times in R2. ladder_l (0.35 um) reads 2.13 times. With 13.2 kohm
+       loads ladder_m leaves 3.9 dB a stage at ss_cold, 19.5 dB over five stages,
+       under both the span row and the 23 dB kept at ss_cold. At sf_cold with the
+       common mode at 0.95 V ladder_m reads 1.73 times its tt value, against 1.4.
+       The figures are from benches/ladder.sp on the extracted netlists in
+       ``signoff sim signoff/primitives.toml ladder --corner ss_cold --at cm=0.84``
+       and ``--corner sf_cold --at cm=0.95``.
+     - high
+     - The sizing study (part 3) sizes the ladders with the ratios measured at
+       each corner, weighing the shorter segments (ladder_l's 0.35 um reads 2.13
+       times), and reports the span at ss_cold and sf_cold.
+     - The sizing study's per-corner span table (part 3); spec:span at ss_cold
+       after the layout (part 5).

@@ -113,14 +113,15 @@ def test_cell_matches_symbol(kit, tmp_path, name):
 
 
 # a set of strings is ordered by the interpreter's hash seed, which changes from run to run
-def test_rebuild_gives_same_bytes_under_any_hash_seed(kit, tmp_path):
+@pytest.mark.parametrize("cell", ["ladder_l", "mirror_m"])
+def test_rebuild_gives_same_bytes_under_any_hash_seed(kit, tmp_path, cell):
     builds = []
     for seed in ("1", "2", "3"):
         out = tmp_path / seed
         done = subprocess.run(
-            [sys.executable, "-m", "alnrfcells", "ladder_l", "--out", str(out / "gds"),
+            [sys.executable, "-m", "alnrfcells", cell, "--out", str(out / "gds"),
              "--devices", str(tmp_path / "devices")],
             capture_output=True, text=True, env=os.environ | {"PYTHONHASHSEED": seed}, timeout=600)
         assert done.returncode == 0, done.stderr
-        builds.append((out / "gds" / "ladder_l.gds").read_bytes())
+        builds.append((out / "gds" / f"{cell}.gds").read_bytes())
     assert builds[0] == builds[1] == builds[2]

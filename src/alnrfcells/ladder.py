@@ -105,7 +105,7 @@ def ladder(w=(0.42, 0.45, 0.48), l=0.5, nf=(1, 1, 1), name=None, layout=None, ki
             sketch.rect("met2", x1, y - GATE_TRACK / 2, x2, y + GATE_TRACK / 2)
         for finger, x in enumerate(geo["fingers"]):
             # sorted, because the order of a set of strings changes with the interpreter's hash seed
-            for side in sorted(geo["sides"].get(finger, ())):
+            for side in geo["sides"].get(finger, ()):
                 sketch.gate_stub(x0 + x, side, geo["pad_" + side], gate_row[side])
         gate_tracks.append((x1, x2))
 

@@ -238,7 +238,8 @@ def finger_geometry(layout, cell, w):
     return {
         "strips": strips,
         "fingers": fingers,
-        "sides": sides,
+        # sorted, so the drawing order and the GDS bytes do not follow the hash seed
+        "sides": {finger: tuple(sorted(found)) for finger, found in sides.items()},
         "diff": (diff.left * DBU, diff.right * DBU),
         "pad_top": pad_box.top * DBU,
         "pad_bottom": pad_box.bottom * DBU,
