@@ -68,7 +68,8 @@ def within(point, box):
 def test_every_built_primitive_passes(built, name):
     passed, lines = ringcheck.check(built[name])
     assert passed, lines
-    kind = "n" if name.startswith("ring_n") else "p"
+    # the ladder's segments sit in an n-well, every other primitive on the substrate
+    kind = "n" if name.startswith(("ring_n", "ladder")) else "p"
     assert [line for line in lines if f"{kind} ring" in line and "closed and tied to" in line] == lines
 
 
@@ -204,6 +205,9 @@ def test_side_without_licon_fails(built, tmp_path):
     ("ring_p_m", "VSS", None, "is not tied: its net carries no label, VSS expected"),
     ("mirror_s", "VSS", "OUT9", "is tied to OUT9, VSS expected"),
     ("ring_n_m", "VDD", "OUT", "is tied to OUT, VDD expected"),
+    # a p ring on VDD and an n ring on VSS
+    ("ring_p_s", "VSS", "VDD", "p ring (-0.29, -0.29) to (4.29, 4.29): is tied to VDD, VSS expected"),
+    ("ring_n_s", "VDD", "VSS", "n ring (-0.29, -0.29) to (4.29, 4.29): is tied to VSS, VDD expected"),
 ])
 def test_ring_on_another_net_fails(built, tmp_path, name, old, new, message):
     passed, lines = ringcheck.check(relabel(built[name], tmp_path / "a.gds", old, new))
@@ -217,17 +221,6 @@ def test_second_label_on_the_ring_fails(built, tmp_path):
     passed, lines = ringcheck.check(save(layout, top, tmp_path / "a.gds"))
     assert not passed
     assert any("is tied to OUT and VSS, VSS expected" in line for line in lines), lines
-
-
-# a p ring on VDD and an n ring on VSS
-@pytest.mark.parametrize("name, old, new, message", [
-    ("ring_p_s", "VSS", "VDD", "p ring (-0.29, -0.29) to (4.29, 4.29): is tied to VDD, VSS expected"),
-    ("ring_n_s", "VDD", "VSS", "n ring (-0.29, -0.29) to (4.29, 4.29): is tied to VSS, VDD expected"),
-])
-def test_swapped_supply_fails(built, tmp_path, name, old, new, message):
-    passed, lines = ringcheck.check(relabel(built[name], tmp_path / "a.gds", old, new))
-    assert not passed
-    assert any(message in line for line in lines), lines
 
 
 @pytest.mark.parametrize("name, remove, add", [
