@@ -3,8 +3,9 @@ alnrfcells primitives
 
 The primitives are the layout cells from which rf_vga is assembled: an
 interdigitated nfet pair in a common-source and a split-source form, an nfet
-current mirror, a segmented resistor array and a MIM capacitor array. Each is a
-Python function of the alnrfcells package. The function draws its devices with
+current mirror, a segmented resistor array, a MIM capacitor array, a
+switched-PMOS ladder, and substrate and n-well guard rings. Each is a Python
+function of the alnrfcells package. The function draws its devices with
 Magic's sky130 generators, places and routes them with klayout.db, and returns
 one layout cell whose ports are labelled on metal, together with the port order
 of the matching SPICE subcircuit. A parameter set that the kit or the drawing
@@ -12,8 +13,9 @@ cannot take is refused with an exception before Magic is started.
 
 The sized cells of release 1 are listed in ``alnrfcells.cells.SIZES`` and are
 built into build/gds by ``python3 -m alnrfcells``. Each cell has an xschem
-wrapper symbol in xschem/primitives, against which netgen checks its layout, and
-each family has one ngspice testbench in benches/ that holds all of its sizes.
+wrapper symbol in xschem/primitives, against which netgen checks its layout.
+Every family except the guard rings has one ngspice testbench in benches/ that
+holds all of its sizes.
 
 .. list-table:: Cells of the library
    :header-rows: 1
@@ -42,10 +44,18 @@ each family has one ngspice testbench in benches/ that holds all of its sizes.
      - MIM capacitor array
      - ``alnrfcells.mim.mim``
      - benches/mim.sp
-
-The switched-PMOS ladder (ladder_s, ladder_m, ladder_l) and the guard-ring cells
-(ring_p_s, ring_p_m, ring_p_l, ring_n_s, ring_n_m, ring_n_l) are not described
-in this edition. Their sections will be added when the cells are in the library.
+   * - ladder_s, ladder_m, ladder_l
+     - switched-PMOS ladder
+     - ``alnrfcells.ladder.ladder``
+     - benches/ladder.sp
+   * - ring_p_s, ring_p_m, ring_p_l
+     - substrate guard ring, p-tap on VSS
+     - ``alnrfcells.guard.guard_ring``
+     - none
+   * - ring_n_s, ring_n_m, ring_n_l
+     - n-well guard ring, n-tap on VDD
+     - ``alnrfcells.guard.guard_ring``
+     - none
 
 Conventions
 -----------
@@ -98,7 +108,8 @@ run's sample logs. signoff itself reports the two sigma rows (pair_offset_sigma
 and mirror_ratio_sigma) as not measured, because it takes one value a sample
 while these testbenches print one for each cell, and signoff/pending lists this
 as a tool limitation. These rows are stretch rows and have no limit. The
-resistor and MIM testbenches run no mismatch samples.
+resistor, MIM and ladder testbenches run no mismatch samples. The guard rings
+have no testbench, so their tables give only the layout figures of the run.
 
 The figure tables and the layout pictures below are written by
 doc/primitives/make.py from one signoff run, named above each table, and are
@@ -108,7 +119,9 @@ prints a figure a different number of times than the testbench has cells. It
 holds the worst value of each row to the figure in the run's own report, and it
 draws a picture only from a GDS file whose SHA-256 the run recorded as one of its
 inputs. The DRC and LVS columns give the status of signoff's items for the cell
-in the same run. The figures are refreshed with ``make doc RUN='...'`` after a
+in the same run. The generator also stops when a sized cell belongs to no
+family of the manual, or a row of the specification to no testbench that the
+manual shows. The figures are refreshed with ``make doc RUN='...'`` after a
 named run, where RUN describes that run.
 
 Interdigitated pair (pair)
@@ -562,7 +575,13 @@ surrounds its capm with 0.2 um of plate. The top-plate trunks are 0.4 um wide,
 0.1 um over met4's minimum, to lower the series resistance of the larger
 capacitors. With neither rows nor columns given, the grid with the fewest spare
 cells is taken among those no more than twice as long as wide, squarer first.
-The array draws no substrate ring of its own.
+
+A p-tap substrate ring encloses the array 0.5 um clear of everything else, as
+around the other primitives, and is tied to VSS inside the cell. It has no pin
+of its own. A met3 strap 1 um wide runs from the VSS spine at the middle of its
+height to the right side of the ring, where a stack of via1 and via2 lands on
+the ring's met1. The stack reaches from 0.5 um inside the ring's inner edge to
+its outer edge.
 
 .. list-table:: Parameters of ``alnrfcells.mim.mim``
    :header-rows: 1
@@ -604,7 +623,7 @@ The array draws no substrate ring of its own.
      - met3, foot of its spine on the right
    * - VSS
      - ground
-     - both plates of every dummy unit
+     - both plates of every dummy unit, and the substrate ring
      - met3, foot of the rightmost spine
 
 .. list-table:: Sizes of the MIM array (active grid top row first, numbers the capacitors, at tt from the kit's model)
@@ -658,3 +677,371 @@ testbench stops when a capacitance lies outside half to twice its drawn value,
 which means an open or shorted plate.
 
 .. include:: primitives/figures_mim.rst
+
+Switched-PMOS ladder (ladder)
+-----------------------------
+
+The ladder holds three pfet_01v8_lvt segments of increasing width in parallel
+between A and B, each with its gate on a port of its own, in one n-well inside
+an n-tap ring on VDD. It is placed across the two outputs of an amplifier stage
+and sets the stage's gain. A segment conducts while its gate is low. G1, the
+narrowest segment, is driven by GAIN[2], G2 by GAIN[1] and G3, the widest, by
+GAIN[0], so the code 111 leaves the ladder open, 011 switches on G1, 001 G1 and
+G2, and 000 all three. Each step of the code switches on one more segment,
+wider than those already on. Note that the Gain control section of the
+architecture numbers the segments by their GAIN bit, so its segment 2 is G1
+here and its segment 0 is G3. A and B sit at the output common mode, which is
+the gate drive of a segment that is on.
+
+Each segment is drawn by Magic's generator with guard 0 on a diffusion of its
+own, and the segments stand in one row 0.27 um apart, G1 on the left. One psdm
+and one lvtn shape cover the row. The first strip of each segment and every
+second strip after it belong to A, and the others to B. Every A strip rises on
+met2 to a trunk 0.4 um wide above the row, and every B strip falls to a like
+trunk below it. Each segment has two met2 gate tracks of its own, one above the
+A trunk and one below the B trunk, and every finger's gate reaches both. A and
+B thus see the same diffusion, stubs and trunk under a half turn of each
+segment. This needs an odd number of fingers a segment, so that A and B take
+the same number of strips. An n-tap ring on VDD encloses the row 0.5 um clear,
+and its n-well holds all three segments. Finger sizes must be multiples of
+10 nm, for the reason given under the resistor array.
+
+.. list-table:: Parameters of ``alnrfcells.ladder.ladder``
+   :header-rows: 1
+
+   * - parameter
+     - unit
+     - default
+     - refused
+   * - w
+     - um, one a segment
+     - (0.42, 0.45, 0.48)
+     - anything but three widths; a width below the kit's 0.42 um or not a
+       multiple of 10 nm; segment widths (w x nf) that do not increase
+       strictly from G1 to G3
+   * - l
+     - um
+     - 0.5
+     - below 0.35 um, or not a multiple of 10 nm
+   * - nf
+     - fingers, one a segment
+     - (1, 1, 1)
+     - anything but three counts; a count that is not an odd whole number
+
+.. list-table:: Ports of the ladder, in the order A B G1 G2 G3 VDD
+   :header-rows: 1
+
+   * - port
+     - role
+     - description
+     - pin
+   * - A
+     - terminal
+     - one end of every segment, one output of the stage
+     - met2, middle of the upper trunk
+   * - B
+     - terminal
+     - other end of every segment, the other output of the stage
+     - met2, middle of the lower trunk
+   * - G1
+     - input
+     - gate of the narrowest segment, driven by GAIN[2]
+     - met2, upper gate track of its segment
+   * - G2
+     - input
+     - gate of the middle segment, driven by GAIN[1]
+     - met2, upper gate track of its segment
+   * - G3
+     - input
+     - gate of the widest segment, driven by GAIN[0]
+     - met2, upper gate track of its segment
+   * - VDD
+     - supply
+     - n-tap ring, and through it the n-well of all three segments
+     - met1, middle of the bottom side of the ring
+
+.. list-table:: Sizes of the ladder
+   :header-rows: 1
+
+   * - cell
+     - length
+     - G1 segment
+     - G2 segment
+     - G3 segment
+     - schematic
+   * - ladder_s
+     - 1 um
+     - 1 finger of 0.42 um
+     - 1 finger of 0.6 um
+     - 1 finger of 0.84 um
+     - xschem/primitives/ladder.sch
+   * - ladder_m
+     - 0.5 um
+     - 1 finger of 0.42 um
+     - 1 finger of 0.45 um
+     - 1 finger of 0.48 um
+     - xschem/primitives/ladder.sch
+   * - ladder_l
+     - 0.35 um
+     - 1 finger of 0.6 um
+     - 3 fingers of 0.6 um
+     - 5 fingers of 0.6 um
+     - xschem/primitives/ladder.sch
+
+ladder_m is the ladder of stages 2 to 5. A ladder of resistance R across the
+outputs loads each side with R/2, so it lowers a stage's gain to
+1/(1 + 2 R_L / R) of its gain with the ladder open, where R_L is the load a
+side. The Gain control section of the architecture puts the span over five
+stages near 35 to 40 dB at tt, which is 7 to 8 dB a stage and needs R of 1.3 to
+1.6 R_L at code 000, about 13 to 21 kohm with loads of 10 to 13 kohm. In the
+run named below, ladder_m reads 15.93 kohm at code 000 at tt, so it gives 7.1
+to 8.4 dB a stage over that range of loads, or 38.8 dB over five stages at
+11.5 kohm, in steps of 3.2, 2.5 and 2.0 dB. The kit's least width of 0.42 um is
+why ladder_m is 0.5 um long with widths only 30 nm apart. At 0.35 um even three
+segments of the least width would give only about 11 kohm at code 000, judging
+by the 23.36 kohm of ladder_l's single 0.6 um finger. ladder_s covers the
+tens-of-kilohm end and ladder_l the few-kilohm end, such as a first stage with
+loads near 4 kohm.
+
+The testbench places each size once for each of the codes 111, 011, 001 and
+000, with the common mode at 0.9 V, A 5 mV above it, B 5 mV below it and the
+n-well at VDD. The current of a code is the mean of the current into A and the
+current out of B, so the leakage of the n-well junctions, which is alike at
+both ends, cancels. step_min_pct, the figure of the ladder_step row, is the
+smallest of the three drops 100 (R_k - R_k+1) / R_k from 111 to 011, 011 to 001
+and 001 to 000, and r011_kohm, r001_kohm and r000_kohm are the resistances at
+the three codes that conduct. The first drop is close to 100 %, because the
+ladder at 111 carries only leakage. The testbench stops when a code that
+conducts carries less than 1 nA, or the open ladder carries more than 1 nA from
+B to A. In the run named below, the least step over the nine corners lies
+between 42.8 and 46.5 % for ladder_s, 35.1 and 35.9 % for ladder_m and 55.1 and
+55.4 % for ladder_l.
+
+The on-resistance moves further over the corners than the Gain control section
+of the architecture counts (Design review, finding P2-6). In
+``signoff sim signoff/primitives.toml ladder --corner ss_cold --at cm=0.84``,
+ladder_m read 46.74 kohm at code 000, 2.93 times its 15.93 kohm at tt, where
+the architecture counts 2.3 times, and ladder_l read 2.13 times. With
+``--corner sf_cold --at cm=0.95`` ladder_m read 1.73 times its tt value,
+against 1.4. With loads of 13.2 kohm, ladder_m then leaves 3.9 dB a stage at
+ss_cold, 19.5 dB over five stages, which is below both the 20 dB of the
+amplifier's span row and the 23 dB that the Gain control section keeps at
+ss_cold. These figures are
+those recorded in the finding and were not run again for this edition. The
+sizing study has to size the ladders with these ratios. The tables below give
+the resistances at tt only, and the steps at every corner with the common mode
+held at 0.9 V, so they do not show this spread.
+
+.. include:: primitives/figures_ladder.rst
+
+Guard rings (guard_ring)
+------------------------
+
+A guard ring is one band of tap diffusion, li1 and met1 closed around an inner
+box, with rows of licon and mcon along every side. The tap's inner edge lies on
+the inner box. The p ring is a p-tap under psdm in the substrate, tied to VSS.
+The n ring is an n-tap under nsdm, tied to VDD, in an n-well that covers the
+ring and everything inside it. Every other primitive draws the same ring around
+its contents with ``alnrfcells.rings.ring_around``, 0.5 um clear of everything
+the cell holds: a p ring on VSS around the pair, the mirror, the resistor array
+and the MIM array, and an n ring on VDD around the ladder.
+``alnrfcells.guard.guard_ring`` draws the ring as a cell of its own, around an
+inner box from (0, 0) to the given size, with a test device inside.
+
+A band with one row of licon is 0.29 um wide, and each further row adds
+0.34 um. Along the top and bottom sides the contacts stop 0.12 um short of the
+ends of the band, and along the left and right sides 0.2 um short of the
+corners. The implant reaches 0.125 um past the tap on every side, and the
+n ring's n-well 0.18 um.
+
+signoff's LVS refuses a schematic that holds no device, so each ring cell holds
+a test device at the centre of its inner box, drawn by Magic's generator with
+guard 0 and with its body on the ring's net: an nfet_01v8_lvt of 1 um by
+0.15 um in the p ring and a pfet_01v8_lvt of 1 um by 0.35 um in the n ring
+(width by length, one finger). Its drain, gate and source are the ports D, G
+and S. The kit generator's gate pads fall short of met1's minimum area, so
+each is extended by 0.17 um of met1 away from the channel. The inner box must hold the
+device with 0.5 um to spare on every side.
+
+.. list-table:: Parameters of ``alnrfcells.guard.guard_ring``
+   :header-rows: 1
+
+   * - parameter
+     - unit
+     - default
+     - refused
+   * - kind
+     -
+     - p
+     - anything but p or n
+   * - inner_width, inner_height
+     - um
+     - 4.0, 4.0
+     - anything but a number; off the 5 nm grid; below 1.98 x 2.92 um for the
+       p ring or 2.29 x 3.01 um for the n ring, the test device's extent with
+       0.5 um on every side
+   * - rows
+     - licon rows
+     - 1
+     - anything but a whole number of at least 1
+
+.. list-table:: Ports of the guard-ring cells, in the order D G S VSS (p ring) or D G S VDD (n ring)
+   :header-rows: 1
+
+   * - port
+     - role
+     - description
+     - pin
+   * - D
+     - test
+     - drain of the test device
+     - met1, its drain strip
+   * - G
+     - test
+     - gate of the test device
+     - met1, its upper gate pad
+   * - S
+     - test
+     - source of the test device
+     - met1, its source strip
+   * - VSS (p), VDD (n)
+     - supply
+     - the ring, and the body of the test device
+     - met1, middle of the bottom side of the ring
+
+.. list-table:: Sizes of the guard-ring cells
+   :header-rows: 1
+
+   * - cell
+     - kind
+     - inner box
+     - licon rows
+     - band width
+     - test device
+     - schematic
+   * - ring_p_s
+     - p, VSS
+     - 4 x 4 um
+     - 1
+     - 0.29 um
+     - nfet_01v8_lvt
+     - xschem/primitives/ring_p.sch
+   * - ring_p_m
+     - p, VSS
+     - 12 x 8 um
+     - 1
+     - 0.29 um
+     - nfet_01v8_lvt
+     - xschem/primitives/ring_p.sch
+   * - ring_p_l
+     - p, VSS
+     - 30 x 16 um
+     - 2
+     - 0.63 um
+     - nfet_01v8_lvt
+     - xschem/primitives/ring_p.sch
+   * - ring_n_s
+     - n, VDD
+     - 4 x 4 um
+     - 1
+     - 0.29 um
+     - pfet_01v8_lvt
+     - xschem/primitives/ring_n.sch
+   * - ring_n_m
+     - n, VDD
+     - 12 x 8 um
+     - 1
+     - 0.29 um
+     - pfet_01v8_lvt
+     - xschem/primitives/ring_n.sch
+   * - ring_n_l
+     - n, VDD
+     - 30 x 16 um
+     - 2
+     - 0.63 um
+     - pfet_01v8_lvt
+     - xschem/primitives/ring_n.sch
+
+Guard-ring check
+~~~~~~~~~~~~~~~~
+
+The guard-ring check is the project's own layout check, written in KLayout
+Python. ``make rings`` runs
+``python3 -m alnrfcells.ringcheck --built build/gds`` on the GDS of every sized
+cell, and ``make test`` runs it before pytest and signoff. A sized cell whose
+GDS is missing fails. Other files are checked with
+``python3 -m alnrfcells.ringcheck GDS...``.
+
+The check flattens the top cell and takes as a ring every tap polygon whose
+bounding box overlaps a device (diffusion, poly or a MIM top plate), so each
+piece of a ring that has been cut in two is still judged. The kind is read from
+the layout: an n-tap under nsdm inside n-well, or a p-tap under psdm outside
+it. A ring passes when:
+
+- the tap, and the li1 and met1 that touch it, each close a loop around the
+  devices inside, within the ring's band, which runs from the tap's outer edge
+  to its first inner edge on each side, so that a plate inside the ring cannot
+  bridge a gap;
+- no stretch of a side longer than 1 um is without licon;
+- the tap's net, traced through licon, li1, mcon and the metals and vias,
+  carries exactly one label, VSS for a p ring and VDD for an n ring;
+- the li1 and met1 over the ring are on the tap's net.
+
+Labels count on the drawing, pin and label purposes of li1 and met1 to met5. In
+the tracing, a gate splits its diffusion, a resistor body (poly under 66/13)
+does not conduct, and via3 over capm lands on the MIM top plate instead of
+met3. Every device of the cell must also lie inside a ring. A ring must be
+rectangular, because its band is taken between the tap's bounding box and its
+first inner edge on each side, and a ring of another outline is reported open.
+
+The command prints a line for each ring that passes
+(``FILE: p ring (x1, y1) to (x2, y2): closed and tied to VSS``), a line for
+each problem found, and a last line with the number of layouts that pass. It
+exits with 1 when any layout fails. Each line of a problem names the file, and
+the ring by its kind and outer box in um.
+
+.. list-table:: Messages of the guard-ring check
+   :header-rows: 1
+
+   * - message
+     - meaning
+   * - LAYER is open at (x, y) um
+     - the loop on tap, li or met1 is broken; on a ring in one piece the place
+       lies inside the gap
+   * - LAYER is missing from the ring
+     - no shape of that layer touches the ring's tap
+   * - licon leaves L um of the SIDE side without a contact, centred at (x, y) um
+     - the longest stretch of that side without licon is over 1 um
+   * - licon is missing from the SIDE side
+     - that side has no licon on its tap
+   * - is not tied: its net carries no label, NET expected
+     - the ring's net reaches no label
+   * - is tied to LABELS, NET expected
+     - the ring's net carries another label, or more than one
+   * - LAYER over the ring at (x, y) um is not joined to the tap
+     - a piece of li1 or met1 on the ring is on another net
+   * - kind cannot be read
+     - the tap is under neither the implant and well of an n ring nor those of
+       a p ring
+   * - device at (x, y) um lies in no guard ring
+     - a device outside every ring
+   * - no such file; is empty (0 bytes); is not a GDS file; cannot be read as
+       GDS; holds N top cells; holds no shapes; has no tap; no tap ring
+       encloses a device
+     - the layout cannot be judged, which fails
+
+The fault ring_segment_removed of the primitives configuration shows that the
+check finds an open ring. Its patch makes the ring generator leave out the top
+band of pair_m's ring (tap, licon, li1, mcon and met1). signoff applies it to a
+copy of the project, builds the layouts with ``make layouts``, runs
+``make rings`` and expects the output to say that the tap is open. In the
+.ci/run that gave the figures below, ``make rings`` passed 24 of 24 layouts,
+and signoff passed the fault, whose command printed "tap is open at" and
+exited with 2 (make's status when the check exits with 1).
+
+The extracted wiring of an n ring grows with its area, because it includes the
+capacitance from VDD, and so from the n-well, to the substrate. In the
+extracted netlist of ring_n_l, 75 fF of the 76 fF lies there. The p rings read
+under 1 fF at every size.
+
+.. include:: primitives/figures_ring.rst

@@ -51,6 +51,29 @@ def steady(base=10.0):
     return {corner: [base + k for k in range(len(PAIR.cells))] for corner in CORNERS}
 
 
+LADDER = make.FAMILIES["ladder"]
+RING = make.FAMILIES["ring"]
+LADDER_FIGURES = ("step_min_pct", "step_011_pct", "step_001_pct", "step_000_pct",
+                  "r011_kohm", "r001_kohm", "r000_kohm", "off_pa")
+
+
+def write_ladder_logs(run, by_corner):
+    """Logs as benches/ladder.sp prints them: eight figures for each cell in turn, step_min_pct first."""
+    for corner, steps in by_corner.items():
+        lines = ["", "Circuit: * run", "No. of Data Rows : 1"]
+        for index, step in enumerate(steps):
+            values = (step, 99.9, 50.0 + index, step, 100.0 + index, 40.0 + index, 20.0 + index, 0.0133)
+            lines += [f"{figure} = {value:.10e}" for figure, value in zip(LADDER_FIGURES, values)]
+        lines.append("Note: Simulation executed from .control section ")
+        path = run / "spec" / "ladder" / corner / "run.log"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(lines) + "\n")
+
+
+def ladder_steady(base=40.0):
+    return {corner: [base + 5.0 * k for k in range(len(LADDER.cells))] for corner in CORNERS}
+
+
 def write_gds(path, cell):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -64,29 +87,43 @@ def write_gds(path, cell):
     return path
 
 
+def write_report(run, gds, cells, figures):
+    """The report and GDS files of a run of the given cells, each 100 um2 and 20 fF, passing DRC and LVS."""
+    figures = dict(figures)
+    inputs = {}
+    for cell in cells:
+        figures[f"{cell}.area_um2"] = 100.0
+        figures[f"{cell}.wiring_fF"] = 20.0
+        path = write_gds(gds / f"{cell}.gds", cell)
+        inputs[f"build/gds/{cell}.gds"] = hashlib.sha256(path.read_bytes()).hexdigest()
+    checks = {check: {"items": [{"name": cell, "status": "pass", "text": ""} for cell in cells]}
+              for check in ("drc", "lvs")}
+    report = {"name": "primitives", "figures": figures, "checks": checks, "inputs": inputs}
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "report.json").write_text(json.dumps(report))
+
+
 def write_run(folder, by_corner=None):
     """A run of the pair family alone: logs, samples, report and GDS files."""
     run, gds = folder / "run", folder / "gds"
     by_corner = by_corner or steady()
     write_pair_logs(run, by_corner)
     write_samples(run)
-    figures = {"spec.pair_offset": max(max(values) for values in by_corner.values())}
-    inputs = {}
-    for cell in PAIR.cells:
-        figures[f"{cell}.area_um2"] = 100.0
-        figures[f"{cell}.wiring_fF"] = 20.0
-        path = write_gds(gds / f"{cell}.gds", cell)
-        inputs[f"build/gds/{cell}.gds"] = hashlib.sha256(path.read_bytes()).hexdigest()
-    checks = {check: {"items": [{"name": cell, "status": "pass", "text": ""} for cell in PAIR.cells]}
-              for check in ("drc", "lvs")}
-    report = {"name": "primitives", "figures": figures, "checks": checks, "inputs": inputs}
-    (run / "report.json").write_text(json.dumps(report))
+    write_report(run, gds, PAIR.cells, {"spec.pair_offset": max(max(values) for values in by_corner.values())})
     return run, gds
+
+
+def only(monkeypatch, families, benches):
+    """Narrow the generator to some families, their cells and the specification rows of some benches."""
+    monkeypatch.setattr(make, "FAMILIES", families)
+    monkeypatch.setattr(make, "SIZES", {cell: SIZES[cell] for family in families.values() for cell in family.cells})
+    rows = [row for row in ROWS if row["figure"].partition(".")[0] in benches]
+    monkeypatch.setattr(make, "load_spec", lambda path=None: (CORNERS, rows))
 
 
 @pytest.fixture
 def pair_only(monkeypatch):
-    monkeypatch.setattr(make, "FAMILIES", {"pair": PAIR})
+    only(monkeypatch, {"pair": PAIR}, {"pair"})
 
 
 def png_size(path):
@@ -143,6 +180,51 @@ def test_worst_matches_the_e18b77d_table():
     assert worst[1] == "fs_cold"
     assert figures.worst[("pair_split_m", "pair_offset")] == worst
     assert figures.table["pair_split_m"]["limit (uV)"] == "at most 100"
+
+
+@pytest.mark.parametrize("at", [0, -1])
+def test_ladder_worst_is_the_least_step_and_its_corner(tmp_path, at):
+    # each cell has its least step at the first or the last corner, and a shallower dip at another
+    by_corner = ladder_steady()
+    by_corner[CORNERS[at]] = [value - 20.0 for value in by_corner[CORNERS[at]]]
+    by_corner[CORNERS[1]] = [value - 8.0 for value in by_corner[CORNERS[1]]]
+    write_ladder_logs(tmp_path, by_corner)
+    figures = make.characterise(tmp_path, LADDER, CORNERS, ROWS)
+    for index, cell in enumerate(LADDER.cells):
+        assert figures.worst[(cell, "ladder_step")] == (pytest.approx(20.0 + 5.0 * index), CORNERS[at])
+        assert figures.table[cell]["corner"] == CORNERS[at]
+        assert figures.table[cell]["limit (%)"] == "at least 10"
+        assert figures.table[cell]["tt (%)"] == make.number(by_corner["tt"][index])
+        assert figures.table[cell]["R at 011, tt (kohm)"] == make.number(100.0 + index)
+        assert figures.table[cell]["R at 001, tt (kohm)"] == make.number(40.0 + index)
+        assert figures.table[cell]["R at 000, tt (kohm)"] == make.number(20.0 + index)
+
+
+@pytest.mark.parametrize("least", [0, -1])
+def test_ladder_worst_over_the_cells_is_held_to_the_report(tmp_path, least):
+    # the least step lies in the first cell or in the last, and the other cells read more
+    by_corner = ladder_steady()
+    by_corner["ss_cold"] = [30.0, 30.0, 30.0]
+    by_corner["ss_cold"][least] = 12.5
+    write_ladder_logs(tmp_path, by_corner)
+    figures = make.characterise(tmp_path, LADDER, CORNERS, ROWS)
+    make.cross_check({"figures": {"spec.ladder_step": 12.5}}, figures)
+    with pytest.raises(make.DocError, match="worst ladder_step read from the logs is 12.5, the run's report says 30"):
+        make.cross_check({"figures": {"spec.ladder_step": 30.0}}, figures)
+
+
+def test_ladder_log_without_a_resistance_fails(tmp_path):
+    write_ladder_logs(tmp_path, ladder_steady())
+    log = tmp_path / "spec" / "ladder" / "tt" / "run.log"
+    lines = [line for line in log.read_text().splitlines() if not line.startswith("r001_kohm")]
+    log.write_text("\n".join(lines[:-1] + ["r001_kohm = 4.0e+01", lines[-1]]) + "\n")
+    with pytest.raises(make.DocError, match="r001_kohm printed 1 times, 3 expected"):
+        make.characterise(tmp_path, LADDER, CORNERS, ROWS)
+
+
+def test_family_without_a_bench_has_no_figures_to_read(tmp_path):
+    with pytest.raises(make.DocError, match="bench None has no row"):
+        make.characterise(tmp_path, RING, CORNERS, ROWS)
 
 
 # run logs that cannot be read
@@ -327,6 +409,73 @@ def test_worst_that_differs_from_the_report_fails(tmp_path, pair_only):
         make.make(run, gds, "the run of the test", tmp_path / "out")
 
 
+@pytest.fixture
+def ring_only(monkeypatch):
+    only(monkeypatch, {"ring": RING}, set())
+
+
+def test_family_without_a_bench_gets_its_layout_table(tmp_path, ring_only):
+    # the run holds no spec folder at all, so nothing may be read from a log
+    run, gds = tmp_path / "run", tmp_path / "gds"
+    write_report(run, gds, RING.cells, {})
+    out = tmp_path / "out"
+    written = make.make(run, gds, "the run of the test", out)
+    assert sorted(path.name for path in written) == sorted(["corners.rst", "figures_ring.rst"] +
+                                                           [f"{cell}.png" for cell in RING.cells])
+    text = (out / "figures_ring.rst").read_text()
+    assert "Testbench" not in text
+    assert "   * - ring_n_l\n     - 100.0\n     - 20.00\n     - pass\n     - pass\n" in text
+    for cell in RING.cells:
+        assert f".. figure:: out/{cell}.png" in text
+
+
+@pytest.mark.parametrize("figure", ["ring_p_s.area_um2", "ring_n_l.wiring_fF"])
+def test_family_without_a_bench_still_needs_its_layout_figures(tmp_path, ring_only, figure):
+    run, gds = tmp_path / "run", tmp_path / "gds"
+    write_report(run, gds, RING.cells, {})
+    report = json.loads((run / "report.json").read_text())
+    del report["figures"][figure]
+    (run / "report.json").write_text(json.dumps(report))
+    with pytest.raises(make.DocError, match=f"no figure {figure}"):
+        make.make(run, gds, "the run of the test", tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("check", ["drc", "lvs"])
+def test_family_without_a_bench_still_needs_its_checks(tmp_path, ring_only, check):
+    run, gds = tmp_path / "run", tmp_path / "gds"
+    write_report(run, gds, RING.cells, {})
+    report = json.loads((run / "report.json").read_text())
+    report["checks"][check]["items"] = [item for item in report["checks"][check]["items"] if item["name"] != "ring_n_m"]
+    (run / "report.json").write_text(json.dumps(report))
+    with pytest.raises(make.DocError, match=f"{check} check has 0 items for ring_n_m"):
+        make.make(run, gds, "the run of the test", tmp_path / "out")
+
+
+def test_sized_cell_in_no_family_fails(monkeypatch):
+    monkeypatch.setattr(make, "FAMILIES", {name: family for name, family in make.FAMILIES.items() if name != "ring"})
+    with pytest.raises(make.DocError, match="no family of the manual holds ring_p_s ring_p_m"):
+        make.check_families(ROWS)
+
+
+def test_cell_in_two_families_fails(monkeypatch):
+    monkeypatch.setattr(make, "FAMILIES", {**make.FAMILIES, "again": make.Family(None, ("ladder_m",))})
+    with pytest.raises(make.DocError, match="more than one family: ladder_m"):
+        make.check_families(ROWS)
+
+
+def test_row_of_a_bench_in_no_family_fails(monkeypatch):
+    families = {name: family for name, family in make.FAMILIES.items() if name != "ladder"}
+    families["ladder"] = make.Family(None, LADDER.cells)
+    monkeypatch.setattr(make, "FAMILIES", families)
+    with pytest.raises(make.DocError, match="no family of the manual shows the rows ladder_step$"):
+        make.check_families(ROWS)
+
+
+def test_families_cover_the_library():
+    make.check_families(ROWS)
+
+
 def test_command_line_needs_the_run_named(tmp_path, capsys):
     with pytest.raises(SystemExit):
         make.main([str(tmp_path), str(tmp_path)])
@@ -383,6 +532,14 @@ def test_every_cell_of_a_claimed_family_is_written():
         figures = (VIEWS / f"figures_{name}.rst").read_text()
         for cell in family.cells:
             assert f"   * - {cell}\n" in figures
+
+
+def test_manual_covers_every_sized_cell():
+    text = MANUAL.read_text()
+    assert sorted(manual_cells()) == sorted(SIZES)
+    for cell in SIZES:
+        assert re.search(rf"(?m)^   \* - {cell}$", text), f"{cell} has no row in a table of sizes"
+        assert (VIEWS / f"{cell}.png").is_file()
 
 
 def test_views_are_small():

@@ -1,8 +1,8 @@
-.. Written by python3 doc/primitives/make.py /tmp/ci-clone/build/signoff/primitives /tmp/ci-clone/build/gds --run 'the signoff run of the primitives configuration in .ci/run on a clean clone of commit e18b77d, 2026-12-20'
-   from the signoff run of the primitives configuration in .ci/run on a clean clone of commit e18b77d, 2026-12-20 (run folder /tmp/ci-clone/build/signoff/primitives, GDS folder /tmp/ci-clone/build/gds).
+.. Written by python3 doc/primitives/make.py /tmp/ci-clone/build/signoff/primitives /tmp/ci-clone/build/gds --run 'the signoff run of the primitives configuration in .ci/run on a clean clone of commit d32a74b, 2026-12-20'
+   from the signoff run of the primitives configuration in .ci/run on a clean clone of commit d32a74b, 2026-12-20 (run folder /tmp/ci-clone/build/signoff/primitives, GDS folder /tmp/ci-clone/build/gds).
    Edit the generator rather than this file.
 
-Figures from the signoff run of the primitives configuration in .ci/run on a clean clone of commit e18b77d, 2026-12-20. The pictures are drawn by doc/primitives/make.py from the GDS files that the run read.
+Figures from the signoff run of the primitives configuration in .ci/run on a clean clone of commit d32a74b, 2026-12-20. The pictures are drawn by doc/primitives/make.py from the GDS files that the run read.
 
 .. list-table:: Testbench benches/mim.sp, mim_ratio at 9 corners
    :header-rows: 1
@@ -37,18 +37,18 @@ Figures from the signoff run of the primitives configuration in .ci/run on a cle
      - DRC
      - LVS
    * - mim_s
-     - 1066
-     - 86.26
+     - 1191
+     - 64.18
      - pass
      - pass
    * - mim_m
-     - 5042
-     - 455.0
+     - 5311
+     - 380.4
      - pass
      - pass
    * - mim_l
-     - 10610
-     - 1001
+     - 11010
+     - 869.5
      - pass
      - pass
 

@@ -42,13 +42,18 @@ class Family:
 
 
 # cells of each bench in the order that its deck prints them; extras are
-# (figure, heading, unit) read from the tt log beside the specification rows
+# (figure, heading, unit) read from the tt log beside the specification rows,
+# and a family without a bench gets the layout table alone
 FAMILIES = {
     "pair": Family("pair", ("pair_s", "pair_m", "pair_l", "pair_split_s", "pair_split_m", "pair_split_l")),
     "mirror": Family("mirror", ("mirror_s", "mirror_m", "mirror_l")),
     "resistors": Family("resistors", ("resistors_s", "resistors_m", "resistors_l"),
                         (("half_a_ohm", "R_A at tt", "ohm"), ("half_b_ohm", "R_B at tt", "ohm"))),
     "mim": Family("mim", ("mim_s", "mim_m", "mim_l")),
+    "ladder": Family("ladder", ("ladder_s", "ladder_m", "ladder_l"),
+                     (("r011_kohm", "R at 011, tt", "kohm"), ("r001_kohm", "R at 001, tt", "kohm"),
+                      ("r000_kohm", "R at 000, tt", "kohm"))),
+    "ring": Family(None, ("ring_p_s", "ring_p_m", "ring_p_l", "ring_n_s", "ring_n_m", "ring_n_l")),
 }
 
 # fallback when the kit's layer properties do not load: (layer, datatype, colour, dither pattern)
@@ -408,18 +413,30 @@ def command_line(argv):
     return "python3 " + shlex.join([str(shown), *argv])
 
 
+def check_families(rows):
+    """Every sized cell in exactly one family, and every bench of the specification in one."""
+    listed = [cell for family in FAMILIES.values() for cell in family.cells]
+    unknown = [cell for cell in listed if cell not in SIZES]
+    if unknown:
+        raise DocError(f"cells not in alnrfcells.cells.SIZES: {' '.join(unknown)}")
+    twice = sorted({cell for cell in listed if listed.count(cell) > 1})
+    if twice:
+        raise DocError(f"cells in more than one family: {' '.join(twice)}")
+    left_out = [cell for cell in SIZES if cell not in listed]
+    if left_out:
+        raise DocError(f"no family of the manual holds {' '.join(left_out)}")
+    benches = {family.bench for family in FAMILIES.values() if family.bench}
+    orphans = [row["name"] for row in rows if row["figure"].partition(".")[0] not in benches]
+    if orphans:
+        raise DocError(f"no family of the manual shows the rows {' '.join(orphans)}")
+
+
 def make(run, gds_dir, description, out=HERE, limits=LIMITS, layer_properties=None, command="make.py"):
     """Write the pictures and tables of every family; returns the files written."""
     out = Path(out)
     corners, rows = load_spec(limits)
     report = load_report(run)
-    unknown = [cell for family in FAMILIES.values() for cell in family.cells if cell not in SIZES]
-    if unknown:
-        raise DocError(f"cells not in alnrfcells.cells.SIZES: {' '.join(unknown)}")
-    listed = {cell for family in FAMILIES.values() for cell in family.cells}
-    left_out = [cell for cell in SIZES if cell not in listed]
-    if left_out:
-        print(f"make.py: no family of the manual holds {' '.join(left_out)}, so they are not drawn", file=sys.stderr)
+    check_families(rows)
 
     # everything is read and checked before the first file is written
     results = {}
