@@ -182,6 +182,10 @@ Each LEF is a CLASS BLOCK macro whose ORIGIN and SIZE are the bounding box of th
 
 The writer fails on a missing, empty or unreadable GDS, on a GDS whose only top cell is not the cell, on a port of the schematic without a pin label, and when Magic writes no LEF, an empty one or a stale one.
 
+## Releases
+
+No release is tagged yet. `signoff run signoff/primitives.toml --release`, run on a copy of the clean clone of commit d32a74b after its .ci/run on 2026-12-20, ended with `SIGNOFF PASS primitives: 8 passed; not applicable: goals`. Release 1 of the primitives is still not cut, because signoff/pending holds rows (the amplifier's, the sizing study's and the two tool rows of the sigma statistics) and no release is cut while it holds one.
+
 ## Layout of the repository
 
 | folder | holds |
