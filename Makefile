@@ -12,9 +12,9 @@ PAIRS := pair_s pair_m pair_l pair_split_s pair_split_m pair_split_l
 MIRRORS := mirror_s mirror_m mirror_l
 SPEC := build/signoff/primitives/spec
 
-.PHONY: all install layouts netlists lef lef-update views rings signoff test pytest doc clean
+.PHONY: all install layouts netlists lef lef-update views rings gmid signoff test pytest doc clean
 
-all: install views signoff
+all: install views gmid signoff
 
 install:
 	$(PYTHON) -m pip install -q -e '.[test]'
@@ -43,6 +43,10 @@ lef-update: lef
 rings: layouts
 	$(PYTHON) -m alnrfcells.ringcheck --built build/gds
 
+# gm/ID table of the amplifier's devices, one ngspice run a corner, two at a time
+gmid:
+	$(PYTHON) benches/gmid/sweep.py --out build/gmid --jobs 2
+
 # signoff takes one value a sample for a statistic, so the sigma rows of benches
 # that hold several cells are worked out here
 signoff: views
@@ -50,10 +54,10 @@ signoff: views
 	$(PYTHON) benches/sigma.py $(SPEC)/pair offset_signed_uv $(PAIRS)
 	$(PYTHON) benches/sigma.py $(SPEC)/mirror ratio_error_signed_pct $(MIRRORS)
 
-pytest: views
+pytest: views gmid
 	$(PYTHON) -m pytest -q
 
-test: install views rings pytest signoff
+test: install views rings gmid pytest signoff
 
 # pictures and figure tables of the primitives manual, refreshed after a named run and
 # committed; RUN names that run, for example RUN='the signoff run of ... of commit abc1234, 2027-01-05'
