@@ -12,7 +12,7 @@ PAIRS := pair_s pair_m pair_l pair_split_s pair_split_m pair_split_l
 MIRRORS := mirror_s mirror_m mirror_l
 SPEC := build/signoff/primitives/spec
 
-.PHONY: all install layouts netlists lef lef-update views rings gmid signoff test pytest doc clean
+.PHONY: all install layouts netlists lef lef-update views rings gmid noise-bound signoff test pytest doc clean
 
 all: install views gmid signoff
 
@@ -46,6 +46,18 @@ rings: layouts
 # gm/ID table of the amplifier's devices, one ngspice run a corner, two at a time
 gmid:
 	$(PYTHON) benches/gmid/sweep.py --out build/gmid --jobs 2
+
+# noise bound of the input stage at the first stage's 135 uA, by .noise at tt and the 85 C
+# corners and by hand from the gm/ID table; a study, so not part of make test
+NOISE_CORNERS := tt_hot ss_hot ff_hot sf_hot fs_hot
+noise-bound: gmid
+	@for topology in split_pair common_source current_reuse; do \
+	    for corner in $(NOISE_CORNERS); do \
+	        echo "$$topology $$corner"; \
+	        $(PYTHON) benches/noise_bound/bound.py $$topology $$corner 135 || exit 1; \
+	    done; \
+	done
+	$(PYTHON) -m alnrfcells.noise build/gmid/table.csv --need
 
 # signoff takes one value a sample for a statistic, so the sigma rows of benches
 # that hold several cells are worked out here

@@ -127,8 +127,10 @@ Findings
      - The gain margin must cover the drift, and the sizing study reports the
        gain with and without it (I7-1 sets how it is applied). The datasheet
        gives NF from .noise and, beside it, with the loads' noise added by hand.
-     - The sizing study (part 3), with a test that compares the hand-added load
-       noise against a .noise run on ideal resistors (part 3).
+     - The sizing study (part 3). tests/test_noise_bound.py, where the split
+       pair's noise-bound deck with its loads and RB replaced by ideal resistors of
+       the same values must give by .noise alone the figure that the kit's deck
+       gives with the body noise added by hand, within 0.1 dB.
    * - R11
      - A generator call with a bad parameter wrote no GDS while Magic still
        exited 0.

@@ -1,0 +1,121 @@
+noise bound, split-tail pair driven on one gate behind a shunt-resistor match
+* the driver puts the corner's model lines, .temp, celsius (.param and .csparam), vdd and
+* itotal (both halves) ahead of this body; bias is ideal, devices and resistors are the kit's
+
+.param fingers=16 finger_w=4 length=0.15 rsh=70
+.param drop=0.25 vb1=0.75 cwire=40f
+.param rload={drop/(itotal/2)}
+
+* load length for rload at tt from the res_xhigh_po card, w = 1.41 um
+.param load_w=1.41
+.param load_l={(rload - 2*188.2/(load_w - 0.056 + 1.41))*(load_w - 0.056)/2000 + 0.0592}
+
+* RSH as resistors_l, eight res_high_po segments of 2.85 um in parallel; the length is worked
+* out from the corner's sheet, head and temperature, so rsh is its value at the corner
+.param rsh_head={345.8312*sw_poly_head_res/3.0048}
+.param rsh_sheet={sw_sky130_fd_pr__res_high_po_rs*(1 + 0.514e-3*(celsius - 30) + 1.22e-6*(celsius - 30)**2)}
+.param rsh_l={(8*rsh - rsh_head)*2.849/rsh_sheet - 0.247}
+
+* source and match
+vsupply vdd 0 {vdd}
+vsource emf 0 dc 0 ac 1
+rsource emf rfin 50 noisy=0
+xrsh rfin 0 0 sky130_fd_pr__res_high_po w=2.85 l={rsh_l} m=8
+xcc rfin gate sky130_fd_pr__cap_mim_m3_1 w=11 l=11 m=16
+vb1 vb1 0 {vb1}
+xrb vb1 gate 0 sky130_fd_pr__res_xhigh_po w=0.35 l=4
+
+* pair, split tail and loads
+xm1 outn gate s1 0 sky130_fd_pr__nfet_01v8_lvt w={finger_w} l={length} nf=1 mult={fingers} m={fingers}
++ ad={0.145*finger_w} as={0.145*finger_w} pd={finger_w + 0.58} ps={finger_w + 0.58}
+xm2 outp vb1 s2 0 sky130_fd_pr__nfet_01v8_lvt w={finger_w} l={length} nf=1 mult={fingers} m={fingers}
++ ad={0.145*finger_w} as={0.145*finger_w} pd={finger_w + 0.58} ps={finger_w + 0.58}
+isink1 s1 0 {itotal/2}
+isink2 s2 0 {itotal/2}
+xcj s1 s2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 m=16
+xloadp vdd outp 0 sky130_fd_pr__res_xhigh_po w={load_w} l={load_l}
+xloadn vdd outn 0 sky130_fd_pr__res_xhigh_po w={load_w} l={load_l}
+cwirep outp 0 {cwire}
+cwiren outn 0 {cwire}
+
+* the body of res_xhigh_po is noiseless in ngspice, so its thermal noise is put back by hand:
+* each source below carries 1 A of AC across one body in turn, for its transimpedance
+iloadp vdd outp dc 0 ac 0
+iloadn vdd outn dc 0 ac 0
+irb vb1 gate dc 0 ac 0
+
+* the resistors are read on copies: a load's at the load's own current, RB's and RSH's at
+* 10 mV, because they carry no DC current
+iloadcopy loadcopy 0 {itotal/2}
+xloadcopy vdd loadcopy 0 sky130_fd_pr__res_xhigh_po w={load_w} l={load_l}
+vrbcopy rbcopy 0 10m
+xrbcopy rbcopy 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=4
+vrshcopy rshcopy 0 10m
+xrshcopy rshcopy 0 0 sky130_fd_pr__res_high_po w=2.85 l={rsh_l} m=8
+
+.control
+set num_threads=1
+let kt4 = 4*1.380649e-23*(celsius + 273.15)
+set kt4 = "$&kt4"
+let kt0r4 = 4*1.380649e-23*290*50
+set kt0r4 = "$&kt0r4"
+
+foreach count 2 4 8 12 16 24 32 48 64 96
+  foreach target 50 60 70 80 84 87 90 92 94 96
+    alterparam fingers=$count
+    alterparam rsh=$target
+    reset
+
+    op
+    let width_um = $count*@m.xm1.msky130_fd_pr__nfet_01v8_lvt[w]*1e6
+    let id_ua = 1e6*@m.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+    let gm_id = @m.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+    let source_v = v(s1)
+    let body_load = (v(xloadcopy.t1) - v(xloadcopy.t2))/@iloadcopy[dc]
+    let rload_ohm = (v(vdd) - v(loadcopy))/@iloadcopy[dc]
+    let body_rb = (v(xrbcopy.t1) - v(xrbcopy.t2))/(-i(vrbcopy))
+    let rb_ohm = v(rbcopy)/(-i(vrbcopy))
+    let rsh_ohm = v(rshcopy)/(-i(vrshcopy))
+    print width_um id_ua gm_id source_v rload_ohm rb_ohm rsh_ohm
+    set body_load = "$&body_load"
+    set body_rb = "$&body_rb"
+
+    noise v(outp,outn) vsource lin 1 315meg 315meg
+    let inoise2 = inoise_spectrum^2
+    set inoise2 = "$&inoise2"
+
+    ac lin 1 315meg 315meg
+    let gain_db = db(v(outp,outn)/0.5)
+    let gain2 = mag(v(outp,outn))^2
+    set gain2 = "$&gain2"
+    print gain_db
+
+    ac lin 3 300meg 330meg
+    let s11_db = vecmax(db(2*v(rfin) - 1))
+    print s11_db
+
+    alter vsource acmag=0
+    alter iloadp acmag=1
+    ac lin 1 315meg 315meg
+    let z2 = mag(v(outp,outn))^2
+    set z2_p = "$&z2"
+    alter iloadp acmag=0
+    alter iloadn acmag=1
+    ac lin 1 315meg 315meg
+    let z2 = mag(v(outp,outn))^2
+    set z2_n = "$&z2"
+    alter iloadn acmag=0
+    alter irb acmag=1
+    ac lin 1 315meg 315meg
+    let z2 = mag(v(outp,outn))^2
+    set z2_rb = "$&z2"
+
+    let added = $kt4*(($z2_p + $z2_n)/$body_load + $z2_rb/$body_rb)/$gain2
+    let nf_db = 10*log10(1 + $inoise2/$kt0r4)
+    let nf_loads_db = 10*log10(1 + ($inoise2 + added)/$kt0r4)
+    print nf_db nf_loads_db
+  end
+end
+.endc
+
+.end
