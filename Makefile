@@ -44,7 +44,9 @@ rings: layouts
 	$(PYTHON) -m alnrfcells.ringcheck --built build/gds
 
 # gm/ID table of the amplifier's devices, one ngspice run a corner, two at a time
-gmid:
+gmid: build/gmid/table.csv
+
+build/gmid/table.csv: benches/gmid/sweep.py
 	$(PYTHON) benches/gmid/sweep.py --out build/gmid --jobs 2
 
 # signoff takes one value a sample for a statistic, so the sigma rows of benches

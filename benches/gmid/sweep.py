@@ -1,6 +1,6 @@
 """gm/ID sweep of the amplifier's devices on the kit's combined models.
 
-    python3 benches/gmid/sweep.py [--grid full|fixture|first] [--out build/gmid] [--table FILE] [--jobs N]
+    python3 benches/gmid/sweep.py [--grid full|fixture] [--out build/gmid] [--table FILE] [--jobs N]
 
 One ngspice run a corner, one thread a run, in OUT/run/CORNER. Every device of the
 grid sits in the same deck with its own drain sense, and a chain of 1 ohm CCVS adds
@@ -67,12 +67,6 @@ GRIDS = {
         lengths={"nfet_01v8_lvt": (0.15, 0.5), "nfet_01v8": (1.0,), "pfet_01v8_lvt": (0.35,)},
         corners=("tt", "ff"), temps=(27, 85), vbs=(0.0, 0.2),
         vgs_mv=millivolts(0, 1200, 50)),
-    "first": Grid(
-        lengths={"nfet_01v8_lvt": (0.15, 0.25, 0.35, 0.5, 1.0),
-                 "nfet_01v8": (0.15, 0.35, 0.5, 1.0, 2.0),
-                 "pfet_01v8_lvt": (0.35, 0.5, 1.0)},
-        corners=("tt",), temps=(27,), vbs=(0.0, 0.2),
-        vgs_mv=millivolts(0, 1200, 10)),
 }
 
 
@@ -245,14 +239,17 @@ def run_corner(grid, corner, folder):
 
 
 def write_table(path, table_rows, comment=None):
+    # written beside the table and renamed, so an interrupted run leaves no partial table
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as stream:
+    partial = path.with_name(path.name + ".partial")
+    with partial.open("w", newline="") as stream:
         if comment:
             stream.write(f"# {comment}\n")
         writer = csv.writer(stream, lineterminator="\n")
         writer.writerow(COLUMNS)
         writer.writerows(table_rows)
+    partial.replace(path)
 
 
 def main(argv=None):
