@@ -22,8 +22,8 @@ QUANTITIES = [
     ("cdb_w[F/um]", "cdb_w", "F/um"),
     ("gamma[1]", "gamma", ""),
 ]
-AXES = ["device", "l[um]", "w[um]", "corner", "temp[C]", "vbs[V]", "vds[V]"]
-COLUMNS = AXES + [column for column, _, _ in QUANTITIES]
+COLUMNS = ["device", "l[um]", "w[um]", "corner", "temp[C]", "vbs[V]", "vgs[V]", "vds[V]",
+           *[column for column, _, _ in QUANTITIES[1:]]]
 
 # quantities that must be positive; cgd_w and cdb_w carry no sign convention of their own
 POSITIVE = {"id_w", "gm_id", "gm_gds", "ft", "cgg_w", "gamma"}
