@@ -154,6 +154,41 @@ The on-resistance moves with the corner more than the Gain control section assum
 
 Each segment is drawn by Magic's generator with guard 0, and the segments are placed in one row with G1 on the left. Every strip of A rises to a met2 trunk above the row and every strip of B falls to a trunk below it, and every finger's gate reaches a met2 track of its own segment above the A trunk and another below the B trunk. A and B therefore have the same diffusion, stubs and trunk under a half turn of each segment, and a segment must have an odd number of fingers so that A and B take the same number of strips. The pins of A and B are at the middle of their trunks and each gate's pin is on its upper track. Finger sizes must be multiples of 10 nm, for the reason given under the resistor array.
 
+## Sizing
+
+### gm/ID table
+
+The amplifier is sized from a gm/ID table of its three devices, swept by ngspice on the kit's combined models (sky130.lib.spice). `make gmid`, part of `make` and `make test` ahead of pytest, runs `python3 benches/gmid/sweep.py --out build/gmid --jobs 2` and writes build/gmid/table.csv, one row for each device, length, corner, temperature, body bias and VGS. Each corner is one ngspice run with one thread in build/gmid/run/CORNER, and the sweep fails when a run exits with an error, prints a line it does not expect, or leaves a point unprinted.
+
+| device | width | lengths |
+| --- | --- | --- |
+| nfet_01v8_lvt | 4 um (a pair finger) | 0.15, 0.25, 0.35, 0.5, 1 um |
+| nfet_01v8 | 2 um (a mirror finger) | 0.15, 0.35, 0.5, 1, 2 um |
+| pfet_01v8_lvt | 2 um | 0.35, 0.5, 1 um |
+
+Every device is swept at the process corners tt, ss, ff, sf and fs, at -40, 27 and 85 C, with a reverse body bias of 0 and 0.2 V, and with VGS from 0 to 1.2 V in 10 mV steps at a VDS of 0.6 V. The voltages of the pfet are magnitudes. The drain and source areas and perimeters are those that the kit's symbols give one finger (0.29 W and 2 (W + 0.29) um), so the figures per width hold for the swept width, which falls in one model bin.
+
+| column | unit | what it is |
+| --- | --- | --- |
+| id_w | A/um | drain current at the drain terminal over W |
+| gm_id | 1/V | gm over that current |
+| gm_gds | | intrinsic gain |
+| ft | Hz | gm / (2 pi cgg) |
+| cgg_w | F/um | gate capacitance over W, overlaps included |
+| cgd_w | F/um | gate-drain capacitance over W, overlap included |
+| cdb_w | F/um | drain-body capacitance over W, drain junction included |
+| gamma | | drain current noise density at 315 MHz over 4kT gm, from .noise |
+
+ngspice's operating-point values cgg, cgd and cdb of the kit's BSIM4 devices leave out the overlap and junction capacitances, so the sweep adds cgso, cgdo, cgbo and capbd to them. The tests hold ID/W, gm/ID, gm/gds and the three capacitances within 2 % of a separate ngspice run between grid points (gm and gds there by difference of the drain current, the capacitances from an ac run), and gamma within 0.5 dB of a separate .noise run of one device. gamma is the whole drain noise of the device (channel, flicker, body and series resistances), not the channel term alone.
+
+`alnrfcells.gmid` reads the table. `Table.load(path)` refuses a missing or empty file, a missing column, a value that is not a finite number, a repeated point and a grid with holes, by raising `TableError`. `table.at(device, l, corner, temp, vbs, vgs=None, gm_id=None)` returns vgs, id_w, gm_id, gm_gds, ft, cgg_w, cgd_w, cdb_w and gamma at one point. The device, length, corner, temperature and body bias must be swept values, and nothing is extrapolated. Between grid points every quantity is interpolated linearly in VGS, except ID/W, which is interpolated in its logarithm because it is exponential in VGS below threshold. Below the VGS at which gm/ID peaks, drain leakage holds gm/ID down, so a given gm/ID is looked up on the branch above the peak, from weak to moderate inversion. `table.devices()`, `table.lengths(device)`, `table.corners()`, `table.temps()`, `table.vbs()` and `table.width(device, l)` list what was swept.
+
+    python3 -m alnrfcells.gmid build/gmid/table.csv nfet_01v8_lvt 0.15 ff 85 --gm-id 15 [--vbs 0.2]
+
+The run of `make gmid` on commit 8ad407c (2026-12-20, two corners at a time) wrote 47,190 rows (6.4 MB) in 107 core-seconds, 102 of them in ngspice, and 63 s. Most of that time is the five loads of the model library. In the same table nfet_01v8_lvt at 0.15 um peaks at a gm/ID of 25.3 /V at tt and 27 C and of 20.9 /V at ff and 85 C.
+
+tests/fixtures/gmid/table.csv is a reduced table (two corners, two temperatures, four device lengths, 50 mV steps) that the reader's tests use. Its first line names the command that wrote it.
+
 ## Set-up
 
 The machine needs Magic, netgen, xschem, ngspice, KLayout and the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`, which this project does not provide. Python 3.11 or newer installs the rest (klayout, pytest and docutils from PyPI).
@@ -161,6 +196,7 @@ The machine needs Magic, netgen, xschem, ngspice, KLayout and the sky130A kit un
     make          # builds every device, layout and netlist, then runs signoff on every configuration
     make test     # the same build, then pytest and signoff; .ci/run calls this
     make rings    # the guard-ring check on every sized cell's GDS
+    make gmid     # the gm/ID table, build/gmid/table.csv
 
 `make test` runs the guard-ring check of every sized cell's GDS, `make rings`, before pytest and signoff.
 
@@ -192,7 +228,7 @@ No release is tagged yet. `signoff run signoff/primitives.toml --release`, run o
 | --- | --- |
 | src/alnrfcells | device generation, drawing helpers, rings, primitives, the cell catalogue |
 | xschem | schematics and symbols; primitives/primitives.sch netlists every sized cell |
-| benches | ngspice testbenches run by signoff |
+| benches | ngspice testbenches run by signoff, and the gm/ID sweep in benches/gmid |
 | signoff | configurations, the locked limits copied from the specification, pending |
 | lef | LEF views of the sized cells, generated by `make lef` and copied here by `make lef-update` |
 | doc | design review, records of attempts |
