@@ -44,7 +44,9 @@ rings: layouts
 	$(PYTHON) -m alnrfcells.ringcheck --built build/gds
 
 # gm/ID table of the amplifier's devices, one ngspice run a corner, two at a time
-gmid:
+gmid: build/gmid/table.csv
+
+build/gmid/table.csv: benches/gmid/sweep.py
 	$(PYTHON) benches/gmid/sweep.py --out build/gmid --jobs 2
 
 # noise bound of the input stage at the first stage's 135 uA, by .noise at tt and the 85 C
