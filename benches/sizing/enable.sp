@@ -1,0 +1,40 @@
+rf_vga sizing check: tail current recovery after the ENCLK edge
+
+* the runner puts the corner's models, the sizes file and stages.spice ahead of this body
+.csparam vdd_level={vdd}
+
+vsupply vdd 0 {vdd}
+ibias vdd vbn {bias_current}
+venclk enclk 0 dc 0 pulse(0 {vdd} 5n 1n 1n 1 2)
+vgain2 gain2 0 {vdd}
+vgain1 gain1 0 {vdd}
+vgain0 gain0 0 {vdd}
+vsource source 0 dc 0
+rsource source rfin 50
+
+xamp rfin gate vb1 out1p out1n out2p out2n out3p out3n out4p out4n out5p out5n
++ vdd 0 vbn enclk gain2 gain1 gain0 amplifier
+
+cloadp out5p 0 50f
+cloadn out5n 0 50f
+
+.save vbn @m.xamp.x1.xsinkp.msky130_fd_pr__nfet_01v8[id] @m.xamp.x1.xsinkn.msky130_fd_pr__nfet_01v8[id] @m.xamp.x2.xsinkp.msky130_fd_pr__nfet_01v8[id] @m.xamp.x2.xsinkn.msky130_fd_pr__nfet_01v8[id] @m.xamp.x3.xsinkp.msky130_fd_pr__nfet_01v8[id] @m.xamp.x3.xsinkn.msky130_fd_pr__nfet_01v8[id] @m.xamp.x4.xsinkp.msky130_fd_pr__nfet_01v8[id] @m.xamp.x4.xsinkn.msky130_fd_pr__nfet_01v8[id] @m.xamp.x5.xsinkp.msky130_fd_pr__nfet_01v8[id] @m.xamp.x5.xsinkn.msky130_fd_pr__nfet_01v8[id]
+
+.control
+* tails with ENCLK held high
+alter venclk dc = $&vdd_level
+op
+let tail_on_ua = 1e6*(@m.xamp.x1.xsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x1.xsinkn.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x2.xsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x2.xsinkn.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x3.xsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x3.xsinkn.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x4.xsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x4.xsinkn.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x5.xsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x5.xsinkn.msky130_fd_pr__nfet_01v8[id])
+let vbn_on_v = v(vbn)
+print tail_on_ua vbn_on_v
+
+* edge at 5 ns from the operating point with ENCLK low
+alter venclk dc = 0
+tran 50p 105n 0 50p
+let tail = @m.xamp.x1.xsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x1.xsinkn.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x2.xsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x2.xsinkn.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x3.xsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x3.xsinkn.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x4.xsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x4.xsinkn.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x5.xsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x5.xsinkn.msky130_fd_pr__nfet_01v8[id]
+wrdata enable.txt tail vbn
+let tail_end_ua = 1e6*tail[length(tail) - 1]
+print tail_end_ua
+.endc
+
+.end

@@ -1,0 +1,570 @@
+"""Sizes of every device of rf_vga, worked out from the gm/ID table.
+
+    python3 -m alnrfcells.sizing [--table build/gmid/table.csv] [--out xschem/rf_vga/sizes.spice]
+"""
+
+import argparse
+import cmath
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import devices, ladder, mim, mirror, pair, resistors
+from .gmid import Table, TableError
+from .layout import channel_tracks
+
+ROOT = Path(__file__).resolve().parents[2]
+TABLE = Path("build/gmid/table.csv")
+SIZES = Path("xschem/rf_vga/sizes.spice")
+GENERATOR = "python3 -m alnrfcells.sizing"
+
+VDD = 1.2
+IBIAS = 10e-6
+FREQUENCY = 315e6
+OMEGA = 2 * math.pi * FREQUENCY
+
+# nominal load drop, at the low end of 0.2 to 0.25 V to leave the sinks their headroom at ss_cold
+DROP = 0.23
+WIRING = 20e-15
+OUTPUT_LOAD = 50e-15
+# the res corners' sheet resistance against nominal
+RES_LOW = 0.85
+RES_HIGH = 1.15
+
+# budgets
+GAIN_BUDGET_DB = 31.0
+SPAN_BUDGET_DB = 23.0
+CURRENT_BUDGET = 280e-6
+S11_BUDGET_DB = -11.0
+RECOVERY_BUDGET = 30e-9
+HEADROOM_CURRENT_ERROR = 0.02
+
+# ladder on-resistance of the extracted ladders at code 000 times their total width, at the cold
+# corners (signoff sim of the ladder bench, design review finding P2-6): ladder_m (0.5 um, 1.35 um
+# wide) read 46.74 kohm at ss_cold and 1.73 times its tt 15.93 kohm at sf_cold; ladder_l (0.35 um,
+# 5.4 um wide) read 2.13 times its tt 2.68 kohm at ss_cold, and was not run at sf_cold, so the
+# 0.5 um ratio stands in for it there
+MEASURED_LADDER = {
+    "ss_cold": {0.5: {"ohm_um": 46.74e3 * 1.35, "common_mode": 0.84},
+                0.35: {"ohm_um": 2.13 * 2.68e3 * 5.4, "common_mode": 0.84}},
+    "sf_cold": {0.5: {"ohm_um": 1.73 * 15.93e3 * 1.35, "common_mode": 0.95},
+                0.35: {"ohm_um": 1.73 * 2.68e3 * 5.4, "common_mode": 0.95}},
+}
+CORNERS = {"ss_cold": ("ss", -40), "sf_cold": ("sf", -40), "ff_hot": ("ff", 85), "tt": ("tt", 27)}
+# common mode of an output: res high at ss_cold, res low at sf_cold
+COMMON_MODE = {"ss_cold": VDD - RES_HIGH * DROP, "sf_cold": VDD - RES_LOW * DROP, "tt": VDD - DROP}
+LADDER_FINGER = 4.0
+
+# the kit's res_xhigh_po_0p35 and res_high_po_2p85 at nominal sheet resistance and zero bias
+XHIGH_WIDTH = 0.35
+HIGH_WIDTH = 2.85
+XHIGH_SHEET = 2000.0
+HIGH_SHEET = 325.0
+HIGH_HEAD = 345.8312
+
+# one mirror a stage and one for the VB1 replica, each with one diode unit on VBN
+MIRRORS = 6
+SINK_DEVICE = "nfet_01v8"
+REPLICA_DEVICE = "nfet_01v8"
+PAIR_DEVICE = pair.DEVICE
+MIM_UNIT = 10.0
+MIM_DENSITY = 2e-15
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass
+class Stage:
+    index: int
+    sink_units: int
+    fingers: int
+    load_segments: int
+    ladder_length: float
+    cj_units: int
+    pair_width: float = 0.0
+    pair_length: float = 0.15
+    gm_id: float = 0.0
+    load_length: float = 0.0
+    switch: tuple = (2.0, 0.15, 2)
+    ladder_widths: tuple = ()
+    ladder_fingers: tuple = (1, 1, 1)
+    estimate: dict = field(default_factory=dict)
+
+
+# the current plan (sink units a half) and the parts that the table does not decide
+PLAN = [
+    Stage(1, sink_units=40, fingers=16, load_segments=20, ladder_length=0.35, cj_units=24),
+    Stage(2, sink_units=8, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
+    Stage(3, sink_units=8, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
+    Stage(4, sink_units=8, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
+    Stage(5, sink_units=12, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
+]
+SINK = {"w": 2.0, "l": 0.5}
+# always-on replica switch of each mirror's diode; long, so the diode's drain sits near the
+# sinks' drains at ss_cold (design review, finding P2-1), set by the sizing check at that corner
+MIRROR_SWITCH = {"w": 1.0, "l": 8.0, "nf": 1, "device": REPLICA_DEVICE}
+REPLICA_UNITS = 2
+SHUNT = {"segments": 4, "target": 70.0}
+BIAS_RESISTOR = {"segments": 2, "l": 2.0}
+COUPLING_UNITS = 24
+DECOUPLING_UNITS = 24
+SPAN_TARGET_STAGE_DB = 5.0
+
+
+def unit_current():
+    return IBIAS / MIRRORS
+
+
+def sink_current(stage):
+    return stage.sink_units * unit_current()
+
+
+def total_current(stages):
+    return IBIAS + REPLICA_UNITS * unit_current() + sum(2 * sink_current(stage) for stage in stages)
+
+
+# resistors from the kit's model equations at nominal sheet resistance
+def xhigh_segment(l):
+    weff = XHIGH_WIDTH - 0.056
+    narrow = weff - 0.0672 * max(0.69 - XHIGH_WIDTH, 0)
+    return XHIGH_SHEET * (l - 0.0592) / narrow + 2 * 188.2 / (narrow + 1.41)
+
+
+def xhigh_length(resistance):
+    weff = XHIGH_WIDTH - 0.056
+    narrow = weff - 0.0672 * max(0.69 - XHIGH_WIDTH, 0)
+    return (resistance - 2 * 188.2 / (narrow + 1.41)) * narrow / XHIGH_SHEET + 0.0592
+
+
+def high_segment(l):
+    weff = HIGH_WIDTH - 0.001
+    return HIGH_HEAD / (weff + 0.1558) + HIGH_SHEET * (l + 0.247) / weff
+
+
+def high_length(resistance):
+    weff = HIGH_WIDTH - 0.001
+    return (resistance - HIGH_HEAD / (weff + 0.1558)) * weff / HIGH_SHEET - 0.247
+
+
+def grid(value, step=0.01):
+    return round(round(value / step) * step, 3)
+
+
+def least(values, key=lambda item: item):
+    """The item with the least key; ties go to the first.  Every worst case of the study goes through here."""
+    values = list(values)
+    if not values:
+        raise SizingError("no values to choose from")
+    found = values[0]
+    for item in values[1:]:
+        if key(item) < key(found):
+            found = item
+    return found
+
+
+def greatest(values, key=lambda item: item):
+    return least(values, key=lambda item: -key(item))
+
+
+# gain of one stage at 315 MHz, hand model from the table
+def stage_gain(table, stage, next_width, next_gain, width, length, gm_id, corner="ff", temp=85, load=None):
+    point = table.at(PAIR_DEVICE, length, corner, temp, 0.2, gm_id=gm_id)
+    current = sink_current(stage)
+    gm = gm_id * current
+    gds = gm / point["gm_gds"]
+    resistance = RES_LOW * DROP / current
+    capacitance = WIRING + width * (point["cdb_w"] + point["cgd_w"])
+    if next_width:
+        capacitance += next_width * (point["cgg_w"] + point["cgd_w"] * next_gain)
+    if load:
+        capacitance += load
+    admittance = 1 / resistance + gds + 1j * OMEGA * capacitance
+    return abs(gm / admittance)
+
+
+def size_pairs(table, stages):
+    """Length and gm/ID of the pairs of stages 2 to 5 that give the most gain at ff_hot by the hand model.
+
+    The pair's finger width has a floor of its own (four met2 tracks over the channel), so a
+    gm/ID whose width falls under it is taken at that floor.
+    """
+    floor = pair_width_floor()
+    later = [stage for stage in stages if stage.index > 1]
+    candidates = []
+    for length in table.lengths(PAIR_DEVICE):
+        if length > 0.5:
+            continue
+        for tenth in range(100, 260, 5):
+            gm_id = tenth / 10
+            try:
+                widths = []
+                for stage in later:
+                    point = table.at(PAIR_DEVICE, length, "ff", 85, 0.2, gm_id=gm_id)
+                    finger = max(floor, grid(sink_current(stage) / point["id_w"] / stage.fingers))
+                    widths.append(finger * stage.fingers)
+                gains = []
+                for position, stage in enumerate(later):
+                    following = widths[position + 1] if position + 1 < len(later) else 0
+                    load = OUTPUT_LOAD if position + 1 == len(later) else 0
+                    gains.append(stage_gain(table, stage, following, 3.0, widths[position], length, gm_id,
+                                            load=load))
+            except TableError:
+                continue
+            candidates.append((math.prod(gains), length, gm_id, widths, gains))
+    if not candidates:
+        raise SizingError("no length and gm/ID of the table sizes the later pairs")
+    _, length, gm_id, widths, gains = greatest(candidates, key=lambda item: item[0])
+    for stage, width, gain in zip(later, widths, gains):
+        stage.pair_length = length
+        stage.gm_id = gm_id
+        stage.pair_width = grid(width / stage.fingers)
+        stage.estimate["gain_db"] = 20 * math.log10(gain)
+    return length, gm_id
+
+
+def size_first_pair(table, stage, gm_id=22.0):
+    """Stage 1 runs near weak inversion for its noise, at the shortest length for its capacitance."""
+    length = min(table.lengths(PAIR_DEVICE))
+    point = table.at(PAIR_DEVICE, length, "tt", 27, 0.2, gm_id=gm_id)
+    stage.pair_length = length
+    stage.gm_id = gm_id
+    stage.pair_width = max(pair_width_floor(), grid(sink_current(stage) / point["id_w"] / stage.fingers))
+
+
+def pair_width_floor():
+    for hundredth in range(42, 1000):
+        width = hundredth / 100
+        try:
+            channel_tracks(width, ["D1", "S1", "S2", "D2"])
+        except ValueError:
+            continue
+        return grid(width + 0.005, 0.01) if round(width * 1000) % 10 else width
+    raise SizingError("no finger width carries the split pair's tracks")
+
+
+def size_loads(stage):
+    resistance = DROP / sink_current(stage)
+    stage.load_length = grid(xhigh_length(resistance * stage.load_segments))
+
+
+def size_switch(table, stage):
+    """Tail switch: on-resistance taken as 1/gm of the same device in saturation at its VGS, at ss_cold.
+
+    The drop must stay under 10 mV at ss_cold, where the source sits near 0.15 V.
+    """
+    vgs = VDD - 0.15
+    point = table.at("nfet_01v8_lvt", 0.15, "ss", -40, 0.2, vgs=vgs)
+    conductance_w = point["gm_id"] * point["id_w"]
+    width = sink_current(stage) / 0.01 / conductance_w
+    finger = 2.0
+    fingers = max(2, math.ceil(width / finger))
+    stage.switch = (finger, 0.15, fingers)
+
+
+def at_density(table, device, l, corner, temp, vbs, id_w):
+    """The table's point of one device at a current a micrometre, found by bisection on VGS."""
+    low, high = 0.1, 1.2
+    for _ in range(60):
+        middle = (low + high) / 2
+        if table.at(device, l, corner, temp, vbs, vgs=middle)["id_w"] < id_w:
+            low = middle
+        else:
+            high = middle
+    return table.at(device, l, corner, temp, vbs, vgs=(low + high) / 2)
+
+
+def ladder_resistance_w(table, length, corner):
+    """On-resistance of one micrometre of ladder segment (ohm um) at ss_cold or sf_cold.
+
+    The extracted ladders' own figures at those corners (P2-6) are moved to this design's common
+    mode by the ratio of the table's gm in saturation at the two gate drives, since a segment's
+    conductance near VDS = 0 follows the same gate drive.
+    """
+    measured = MEASURED_LADDER[corner][length]
+    process, temp = CORNERS[corner]
+    common = COMMON_MODE[corner]
+    at_measured = table.at(ladder.DEVICE, length, process, temp, 0.0, vgs=measured["common_mode"])
+    at_design = table.at(ladder.DEVICE, length, process, temp, 0.0, vgs=common)
+    scale = (at_measured["gm_id"] * at_measured["id_w"]) / (at_design["gm_id"] * at_design["id_w"])
+    return measured["ohm_um"] * scale
+
+
+def output_admittance(table, stage, next_stage, corner):
+    """Admittance of one output of a stage at 315 MHz with its ladder open, from the table."""
+    process, temp = CORNERS[corner]
+    res = RES_HIGH if corner == "ss_cold" else RES_LOW
+    current = sink_current(stage)
+    width = stage.pair_width * stage.fingers
+    point = at_density(table, PAIR_DEVICE, stage.pair_length, process, temp, 0.2, current / width)
+    gds = point["gm_id"] * current / point["gm_gds"]
+    capacitance = WIRING + width * (point["cdb_w"] + point["cgd_w"])
+    if next_stage:
+        capacitance += next_stage.pair_width * next_stage.fingers * (point["cgg_w"] + 3 * point["cgd_w"])
+    else:
+        capacitance += OUTPUT_LOAD
+    return 1 / (res * DROP / current) + gds + 1j * OMEGA * capacitance, point["gm_id"] * current
+
+
+def size_ladder(table, stage, next_stage):
+    """Segments for equal steps in dB at ss_cold, code 000 taking SPAN_TARGET_STAGE_DB.
+
+    A ladder of conductance G across the outputs adds 2 G to each output's admittance.
+    """
+    length = stage.ladder_length
+    per_w = ladder_resistance_w(table, length, "ss_cold")
+    admittance, _ = output_admittance(table, stage, next_stage, "ss_cold")
+    conductances = []
+    for step in (1, 2, 3):
+        target = abs(admittance) * 10 ** (SPAN_TARGET_STAGE_DB * step / 3 / 20)
+        # |Y + 2G| = target, G real
+        conductances.append((math.sqrt(target ** 2 - admittance.imag ** 2) - admittance.real) / 2)
+    segments = [conductances[0], conductances[1] - conductances[0], conductances[2] - conductances[1]]
+    widths = [segment * per_w for segment in segments]
+    least_width = float(devices.kit_defaults(ladder.DEVICE)["wmin"])
+    fingers, finger_widths = [], []
+    for width in widths:
+        count = 1
+        while width / count > LADDER_FINGER:
+            count += 2
+        fingers.append(count)
+        finger_widths.append(max(least_width, grid(width / count)))
+    for k in (1, 2):
+        while finger_widths[k] * fingers[k] <= finger_widths[k - 1] * fingers[k - 1] + 1e-9:
+            finger_widths[k] = grid(finger_widths[k] + 0.01)
+    stage.ladder_widths = tuple(finger_widths)
+    stage.ladder_fingers = tuple(fingers)
+    stage.estimate["ladder_ss_kohm"] = [per_w / w / n / 1e3 for w, n in zip(finger_widths, fingers)]
+    stage.estimate["span_ss_db"] = span_estimate(table, stage, next_stage, "ss_cold")
+    stage.estimate["span_sf_db"] = span_estimate(table, stage, next_stage, "sf_cold")
+
+
+def span_estimate(table, stage, next_stage, corner):
+    """Hand estimate of one stage's share of the span at a cold corner."""
+    admittance, _ = output_admittance(table, stage, next_stage, corner)
+    per_w = ladder_resistance_w(table, stage.ladder_length, corner)
+    conductance = sum(w * n for w, n in zip(stage.ladder_widths, stage.ladder_fingers)) / per_w
+    return 20 * math.log10(abs(admittance + 2 * conductance) / abs(admittance))
+
+
+def size(table):
+    stages = [Stage(**{key: getattr(stage, key) for key in ("index", "sink_units", "fingers", "load_segments",
+                                                             "ladder_length", "cj_units")}) for stage in PLAN]
+    size_first_pair(table, stages[0])
+    size_pairs(table, stages)
+    for position, stage in enumerate(stages):
+        size_loads(stage)
+        size_switch(table, stage)
+        size_ladder(table, stage, stages[position + 1] if position + 1 < len(stages) else None)
+    if total_current(stages) > CURRENT_BUDGET:
+        raise SizingError(f"the plan draws {total_current(stages) * 1e6:.1f} uA, over {CURRENT_BUDGET * 1e6:g} uA")
+    return stages
+
+
+def parameters(stages):
+    """The sizes as (name, value) pairs, in the order of the file."""
+    first = stages[0]
+    shunt_length = grid(high_length(SHUNT["target"] * 2 * SHUNT["segments"]))
+    values = [
+        ("bias_current", IBIAS),
+        ("unit_current", unit_current()),
+        ("load_width", XHIGH_WIDTH),
+        ("wiring", WIRING),
+        ("sink_width", SINK["w"]),
+        ("sink_length", SINK["l"]),
+        ("mirror_switch_width", MIRROR_SWITCH["w"]),
+        ("mirror_switch_length", MIRROR_SWITCH["l"]),
+        ("mirror_switch_fingers", MIRROR_SWITCH["nf"]),
+        ("mim_width", MIM_UNIT),
+        ("mim_length", MIM_UNIT),
+        ("shunt_width", HIGH_WIDTH),
+        ("shunt_length", shunt_length),
+        ("shunt_segments", 2 * SHUNT["segments"]),
+        ("bias_width", XHIGH_WIDTH),
+        ("bias_length", BIAS_RESISTOR["l"]),
+        ("bias_segments", 2 * BIAS_RESISTOR["segments"]),
+        ("coupling_units", COUPLING_UNITS),
+        ("decoupling_units", DECOUPLING_UNITS),
+        ("replica_load_segments", 1),
+        ("replica_fingers", first.fingers // first.load_segments if first.fingers >= first.load_segments else 1),
+        ("replica_switch_fingers", max(1, first.switch[2] // first.load_segments)),
+        ("replica_sink_units", REPLICA_UNITS),
+    ]
+    for stage in stages:
+        k = stage.index
+        values += [
+            (f"stage{k}_pair_width", stage.pair_width),
+            (f"stage{k}_pair_length", stage.pair_length),
+            (f"stage{k}_pair_fingers", stage.fingers),
+            (f"stage{k}_load_length", stage.load_length),
+            (f"stage{k}_load_segments", stage.load_segments),
+            (f"stage{k}_switch_width", stage.switch[0]),
+            (f"stage{k}_switch_length", stage.switch[1]),
+            (f"stage{k}_switch_fingers", stage.switch[2]),
+            (f"stage{k}_sink_units", stage.sink_units),
+            (f"stage{k}_diode_units", 1),
+            (f"stage{k}_sink_current", sink_current(stage)),
+            (f"stage{k}_tail_units", stage.cj_units),
+            (f"stage{k}_ladder_length", stage.ladder_length),
+        ]
+        for segment in range(3):
+            values.append((f"stage{k}_ladder_width{segment + 1}", stage.ladder_widths[segment]))
+        for segment in range(3):
+            values.append((f"stage{k}_ladder_fingers{segment + 1}", stage.ladder_fingers[segment]))
+    return values
+
+
+def number(value):
+    if isinstance(value, int):
+        return str(value)
+    if abs(value) < 1e-3:
+        return f"{value:.6g}"
+    return f"{value:.6g}"
+
+
+def render(stages, table_name):
+    lines = [f"* written by {GENERATOR} from {table_name}; do not edit, run make sizes"]
+    lines += [f".param {name}={number(value)}" for name, value in parameters(stages)]
+    return "\n".join(lines) + "\n"
+
+
+def read_sizes(path=SIZES):
+    """Every .param of a sizes file as a dict of name to number; fails on a line it cannot read."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no sizes file {path}; make sizes writes it")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith(f"* written by {GENERATOR} from "):
+        raise SizingError(f"{path}: the first line does not name {GENERATOR} and its table")
+    found = {}
+    for number_, line in enumerate(lines[1:], 2):
+        match = re.fullmatch(r"\.param ([a-z][a-z0-9_]*)=([-+0-9.eE]+)", line.strip())
+        if not match:
+            raise SizingError(f"{path}, line {number_}: cannot read {line!r}")
+        name, text = match.groups()
+        if name in found:
+            raise SizingError(f"{path}, line {number_}: {name} is given twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise SizingError(f"{path}, line {number_}: {text!r} is not a number") from None
+        found[name] = int(value) if value == int(value) and re.fullmatch(r"[-+]?\d+", text) else value
+    return found
+
+
+def resistor_kind(prefix, width):
+    return f"{prefix}_{f'{width:.2f}'.replace('.', 'p')}"
+
+
+def primitives(sizes):
+    """Each primitive's own parameters, as the layout generator takes them, by instance name."""
+    sizes = dict(sizes)
+    found = {}
+    sink = {"w": sizes["sink_width"], "l": sizes["sink_length"], "device": SINK_DEVICE,
+            "switch": {"w": sizes["mirror_switch_width"], "l": sizes["mirror_switch_length"],
+                       "nf": sizes["mirror_switch_fingers"], "device": REPLICA_DEVICE}}
+    load_kind = resistor_kind("res_xhigh_po", sizes["load_width"])
+    for k in range(1, 6):
+        stage = lambda name: sizes[f"stage{k}_{name}"]
+        found[f"pair{k}"] = (pair.pair, {"w": stage("pair_width"), "l": stage("pair_length"),
+                                         "nf": stage("pair_fingers"), "split": True})
+        found[f"load{k}"] = (resistors.resistors, {"kind": load_kind, "l": stage("load_length"),
+                                                   "segments": stage("load_segments"), "join": "parallel"})
+        ratio = stage("sink_units") / stage("diode_units")
+        found[f"mirror{k}"] = (mirror.mirror, {**sink, "diode": stage("diode_units"), "ratios": (ratio, ratio)})
+        found[f"ladder{k}"] = (ladder.ladder, {"w": tuple(stage(f"ladder_width{n}") for n in (1, 2, 3)),
+                                               "l": stage("ladder_length"),
+                                               "nf": tuple(stage(f"ladder_fingers{n}") for n in (1, 2, 3))})
+        found[f"switch{k}"] = (None, {"device": "nfet_01v8_lvt", "w": stage("switch_width"),
+                                      "l": stage("switch_length"), "nf": stage("switch_fingers")})
+    found["mirror_bias"] = (mirror.mirror, {**sink, "diode": 1, "ratios": (sizes["replica_sink_units"],)})
+    found["shunt"] = (resistors.resistors, {"kind": resistor_kind("res_high_po", sizes["shunt_width"]),
+                                            "l": sizes["shunt_length"], "segments": sizes["shunt_segments"] // 2,
+                                            "join": "parallel"})
+    found["bias_resistor"] = (resistors.resistors, {"kind": resistor_kind("res_xhigh_po", sizes["bias_width"]),
+                                                    "l": sizes["bias_length"],
+                                                    "segments": sizes["bias_segments"] // 2, "join": "series"})
+    found["replica_load"] = (resistors.resistors, {"kind": load_kind, "l": sizes["stage1_load_length"],
+                                                   "segments": 2, "join": "parallel"})
+    unit = {"w": sizes["mim_width"], "l": sizes["mim_length"]}
+    found["mim_input"] = (mim.mim, {**unit, "counts": (sizes["coupling_units"], sizes["decoupling_units"])})
+    found["mim_tail"] = (mim.mim, {**unit, "counts": tuple(sizes[f"stage{k}_tail_units"] for k in range(1, 6))})
+    return found
+
+
+def check(sizes, kit=None):
+    """Run every primitive's own parameter checks that come before Magic; raises on the first refusal."""
+    for name, (function, params) in primitives(sizes).items():
+        try:
+            if function is pair.pair:
+                pair.unit_order(params["nf"])
+                channel_tracks(params["w"], ["D1", "S1", "S2", "D2"])
+                devices.check_mosfet(pair.DEVICE, {key: params[key] for key in ("w", "l", "nf")}, kit)
+            elif function is mirror.mirror:
+                counts = mirror.unit_counts(params["diode"], params["ratios"])
+                mirror.unit_order(counts)
+                outputs = [f"OUT{k}" for k in range(1, len(counts))]
+                channel_tracks(params["w"], ["DD", "VSS"] + outputs, mirror.VIA2_TRACK)
+                devices.check_mosfet(params["device"], {"w": params["w"], "l": params["l"],
+                                                        "nf": 2 * sum(counts) + 2}, kit)
+                switch = mirror.switch_params(params["switch"])
+                channel_tracks(switch["w"], ["DD", "IN"], mirror.VIA2_TRACK)
+                devices.check_mosfet(switch["device"], {key: switch[key] for key in ("w", "l", "nf")}, kit)
+            elif function is resistors.resistors:
+                resistors.check(params["kind"], params["l"], None, params["segments"], params["join"], kit)
+            elif function is ladder.ladder:
+                ladder.check(params["w"], params["l"], params["nf"], kit)
+            elif function is mim.mim:
+                mim.check_counts(params["counts"])
+                devices.check_capacitor(mim.DEVICE, {"w": params["w"], "l": params["l"]}, kit)
+                mim.plan(params["counts"])
+            else:
+                devices.check_mosfet(params["device"], {key: params[key] for key in ("w", "l", "nf")}, kit)
+        except (ValueError, devices.DeviceError) as error:
+            raise SizingError(f"{name}: {error}") from error
+
+
+def write(table_path=TABLE, out=SIZES):
+    table = Table.load(table_path)
+    stages = size(table)
+    text = render(stages, Path(table_path).as_posix())
+    check(read_text_sizes(text))
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return stages
+
+
+def read_text_sizes(text):
+    found = {}
+    for line in text.splitlines()[1:]:
+        name, value = line.split(" ", 1)[1].split("=")
+        found[name] = int(value) if re.fullmatch(r"[-+]?\d+", value) else float(value)
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="size rf_vga from the gm/ID table")
+    parser.add_argument("--table", default=str(TABLE))
+    parser.add_argument("--out", default=str(SIZES))
+    args = parser.parse_args(argv)
+    try:
+        stages = write(args.table, args.out)
+    except (SizingError, TableError, devices.DeviceError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    for stage in stages:
+        estimate = ", ".join(f"{key} {value:.2f}" if isinstance(value, float) else f"{key} "
+                             + " ".join(f"{v:.1f}" for v in value) for key, value in stage.estimate.items())
+        print(f"stage {stage.index}: {2 * sink_current(stage) * 1e6:.1f} uA, pair {stage.fingers} x "
+              f"{stage.pair_width:g}/{stage.pair_length:g} um at gm/ID {stage.gm_id:g}; {estimate}")
+    print(f"total = {total_current(stages) * 1e6:.1f} uA")
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
