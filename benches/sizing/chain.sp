@@ -15,6 +15,14 @@ rsource source rfin 50
 xamp rfin gate vb1 out1p out1n out2p out2n out3p out3n out4p out4n out5p out5n
 + vdd 0 vbn enclk gain2 gain1 gain0 amplifier
 
+* long reference segment of the loads' type, for the drift guard
+vreference reference 0 0.1
+xreference reference 0 0 sky130_fd_pr__res_xhigh_po w={load_width} l=100 mult=1 m=1
+
+* the res_xhigh_po body's voltage terms give the operating point a spurious root with VB1 far above
+* VDD, so the bias nodes start near their level
+.nodeset v(vb1)=1 v(gate)=1
+
 cloadp out5p 0 50f
 cloadn out5n 0 50f
 
@@ -25,7 +33,8 @@ op
 let idd_ua = -1e6*i(vsupply)
 let vbn_v = v(vbn)
 let vb1_v = v(vb1)
-print idd_ua vbn_v vb1_v
+let reference_ohm = 0.1/(-i(vreference))
+print idd_ua vbn_v vb1_v reference_ohm
 let stage1_sinkp_ua = 1e6*@m.xamp.x1.xsinkp.msky130_fd_pr__nfet_01v8[id]
 let stage1_sinkp_margin_v = @m.xamp.x1.xsinkp.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.x1.xsinkp.msky130_fd_pr__nfet_01v8[vdsat]
 let stage1_switchp_drop_v = @m.xamp.x1.xswitchp.msky130_fd_pr__nfet_01v8_lvt[vds]

@@ -15,10 +15,14 @@ rsource source rfin 50
 xamp rfin gate vb1 out1p out1n out2p out2n out3p out3n out4p out4n out5p out5n
 + vdd 0 vbn enclk gain2 gain1 gain0 amplifier
 
+* the res_xhigh_po body's voltage terms give the operating point a spurious root with VB1 far above
+* VDD, so the bias nodes start near their level
+.nodeset v(vb1)=1 v(gate)=1
+
 cloadp out5p 0 50f
 cloadn out5n 0 50f
 
-.save vbn @m.xamp.x1.xsinkp.msky130_fd_pr__nfet_01v8[id] @m.xamp.x1.xsinkn.msky130_fd_pr__nfet_01v8[id] @m.xamp.x2.xsinkp.msky130_fd_pr__nfet_01v8[id] @m.xamp.x2.xsinkn.msky130_fd_pr__nfet_01v8[id] @m.xamp.x3.xsinkp.msky130_fd_pr__nfet_01v8[id] @m.xamp.x3.xsinkn.msky130_fd_pr__nfet_01v8[id] @m.xamp.x4.xsinkp.msky130_fd_pr__nfet_01v8[id] @m.xamp.x4.xsinkn.msky130_fd_pr__nfet_01v8[id] @m.xamp.x5.xsinkp.msky130_fd_pr__nfet_01v8[id] @m.xamp.x5.xsinkn.msky130_fd_pr__nfet_01v8[id]
+.save vbn vb1 @m.xamp.x1.xsinkp.msky130_fd_pr__nfet_01v8[id] @m.xamp.x1.xsinkn.msky130_fd_pr__nfet_01v8[id] @m.xamp.x2.xsinkp.msky130_fd_pr__nfet_01v8[id] @m.xamp.x2.xsinkn.msky130_fd_pr__nfet_01v8[id] @m.xamp.x3.xsinkp.msky130_fd_pr__nfet_01v8[id] @m.xamp.x3.xsinkn.msky130_fd_pr__nfet_01v8[id] @m.xamp.x4.xsinkp.msky130_fd_pr__nfet_01v8[id] @m.xamp.x4.xsinkn.msky130_fd_pr__nfet_01v8[id] @m.xamp.x5.xsinkp.msky130_fd_pr__nfet_01v8[id] @m.xamp.x5.xsinkn.msky130_fd_pr__nfet_01v8[id]
 
 .control
 * tails with ENCLK held high
@@ -32,7 +36,7 @@ print tail_on_ua vbn_on_v
 alter venclk dc = 0
 tran 50p 105n 0 50p
 let tail = @m.xamp.x1.xsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x1.xsinkn.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x2.xsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x2.xsinkn.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x3.xsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x3.xsinkn.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x4.xsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x4.xsinkn.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x5.xsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x5.xsinkn.msky130_fd_pr__nfet_01v8[id]
-wrdata enable.txt tail vbn
+wrdata enable.txt tail vbn vb1
 let tail_end_ua = 1e6*tail[length(tail) - 1]
 print tail_end_ua
 .endc

@@ -37,13 +37,14 @@ xreplica vbn vdd diode vss sky130_fd_pr__nfet_01v8 w={replica_width} l={replica_
 xdiode diode vbn vss vss sky130_fd_pr__nfet_01v8 w={sink_width} l={sink_length} nf=1 mult={2*diode_units} m={2*diode_units}
 + ad={0.29*sink_width} as={0.29*sink_width} pd={2*(sink_width+0.29)} ps={2*(sink_width+0.29)}
 
-* ladder, a segment on with its gate low
-xladder1 outp gain2 outn vdd sky130_fd_pr__pfet_01v8_lvt w={ladder_width1} l={ladder_length} nf=1 mult={ladder_fingers1} m={ladder_fingers1}
-+ ad={0.29*ladder_width1} as={0.29*ladder_width1} pd={2*(ladder_width1+0.29)} ps={2*(ladder_width1+0.29)}
-xladder2 outp gain1 outn vdd sky130_fd_pr__pfet_01v8_lvt w={ladder_width2} l={ladder_length} nf=1 mult={ladder_fingers2} m={ladder_fingers2}
-+ ad={0.29*ladder_width2} as={0.29*ladder_width2} pd={2*(ladder_width2+0.29)} ps={2*(ladder_width2+0.29)}
-xladder3 outp gain0 outn vdd sky130_fd_pr__pfet_01v8_lvt w={ladder_width3} l={ladder_length} nf=1 mult={ladder_fingers3} m={ladder_fingers3}
-+ ad={0.29*ladder_width3} as={0.29*ladder_width3} pd={2*(ladder_width3+0.29)} ps={2*(ladder_width3+0.29)}
+* ladder, a segment on with its gate low; ladder_scale moves the on-conductance to the extracted figure
+* at the cold corners
+xladder1 outp gain2 outn vdd sky130_fd_pr__pfet_01v8_lvt w={ladder_width1*ladder_scale} l={ladder_length} nf=1 mult={ladder_fingers1} m={ladder_fingers1}
++ ad={0.29*ladder_width1*ladder_scale} as={0.29*ladder_width1*ladder_scale} pd={2*(ladder_width1*ladder_scale+0.29)} ps={2*(ladder_width1*ladder_scale+0.29)}
+xladder2 outp gain1 outn vdd sky130_fd_pr__pfet_01v8_lvt w={ladder_width2*ladder_scale} l={ladder_length} nf=1 mult={ladder_fingers2} m={ladder_fingers2}
++ ad={0.29*ladder_width2*ladder_scale} as={0.29*ladder_width2*ladder_scale} pd={2*(ladder_width2*ladder_scale+0.29)} ps={2*(ladder_width2*ladder_scale+0.29)}
+xladder3 outp gain0 outn vdd sky130_fd_pr__pfet_01v8_lvt w={ladder_width3*ladder_scale} l={ladder_length} nf=1 mult={ladder_fingers3} m={ladder_fingers3}
++ ad={0.29*ladder_width3*ladder_scale} as={0.29*ladder_width3*ladder_scale} pd={2*(ladder_width3*ladder_scale+0.29)} ps={2*(ladder_width3*ladder_scale+0.29)}
 
 * wiring
 cwirep outp vss {wiring}
@@ -54,7 +55,7 @@ cwiren outn vss {wiring}
 + shunt_width=2.85 shunt_length=3.66 shunt_segments=8
 + bias_width=0.35 bias_length=2 bias_segments=4
 + mim_width=10 mim_length=10 coupling_units=4 decoupling_units=4
-+ load_width=0.35 load_length=7.1 load_segments=1
++ load_width=0.35 load_length=3.5
 + device_width=4 device_length=0.15 device_fingers=1
 + switch_width=2 switch_length=0.15 switch_fingers=1
 + sink_width=2 sink_length=1 sink_units=1 wiring=15f
@@ -70,7 +71,8 @@ xbias4 bias3 gate vss sky130_fd_pr__res_xhigh_po w={bias_width} l={bias_length} 
 cwire gate vss {wiring}
 
 * VB1 replica of the first stage's half circuit, always on, and its decoupling
-xrload vdd vb1 vss sky130_fd_pr__res_xhigh_po w={load_width} l={load_length} mult={load_segments} m={load_segments}
+xrload1 vdd rload vss sky130_fd_pr__res_xhigh_po w={load_width} l={load_length} mult=1 m=1
+xrload2 rload vb1 vss sky130_fd_pr__res_xhigh_po w={load_width} l={load_length} mult=1 m=1
 xrdevice vb1 vb1 rsource vss sky130_fd_pr__nfet_01v8_lvt w={device_width} l={device_length} nf=1 mult={device_fingers} m={device_fingers}
 + ad={0.29*device_width} as={0.29*device_width} pd={2*(device_width+0.29)} ps={2*(device_width+0.29)}
 xrswitch rsource vdd rtail vss sky130_fd_pr__nfet_01v8_lvt w={switch_width} l={switch_length} nf=1 mult={switch_fingers} m={switch_fingers}
@@ -93,9 +95,9 @@ xinput rfin gate vb1 vdd vss vbn input
 + shunt_width={shunt_width} shunt_length={shunt_length} shunt_segments={shunt_segments}
 + bias_width={bias_width} bias_length={bias_length}
 + mim_width={mim_width} mim_length={mim_length} coupling_units={coupling_units} decoupling_units={decoupling_units}
-+ load_width={load_width} load_length={stage1_load_length} load_segments={replica_load_segments}
-+ device_width={stage1_pair_width} device_length={stage1_pair_length} device_fingers={replica_fingers}
-+ switch_width={stage1_switch_width} switch_length={stage1_switch_length} switch_fingers={replica_switch_fingers}
++ load_width={load_width} load_length={replica_load_length}
++ device_width={replica_device_width} device_length={replica_device_length} device_fingers=1
++ switch_width={replica_switch_width} switch_length={stage1_switch_length} switch_fingers=1
 + sink_width={sink_width} sink_length={sink_length} sink_units={replica_sink_units} wiring={wiring}
 + mirror_switch_width={mirror_switch_width} mirror_switch_length={mirror_switch_length}
 + mirror_switch_fingers={mirror_switch_fingers}

@@ -147,9 +147,323 @@ def run(deck, corner, folder, names, sizes=SIZES, drift=1.0, params=None):
     (folder / "run.log").write_text(log)
     if done.returncode != 0:
         raise CheckError(f"{deck.name} in {folder} exited {done.returncode}")
-    for pattern in (r"(?im)^error", r"(?i)measure.*failed", r"(?i)no such vector", r"(?i)singular matrix"):
+    # a singular matrix that gmin stepping clears is only a warning, so it is not read as a failure
+    for pattern in (r"(?im)^error", r"(?i)measure.*failed", r"(?i)no such vector", r"(?i)aborted",
+                    r"(?i)timestep too small", r"(?i)no convergence"):
         hit = re.search(pattern, log)
         if hit:
             line = log[hit.start():].splitlines()[0]
             raise CheckError(f"{deck.name} in {folder}: {line}")
     return read_figures(done.stdout, names)
+
+
+CHAIN = DECKS / "chain.sp"
+ENABLE = DECKS / "enable.sp"
+LADDER = DECKS / "ladder.sp"
+CODES = ("g0", "g1", "g2", "g3")
+STAGES = (1, 2, 3, 4, 5)
+SIDES = ("p", "n")
+HOT, COLD = 85, -40
+
+# extracted ladder_m at code 000 (design review, finding P2-6), common mode and resistance
+MEASURED_LADDER = {"ss_cold": (0.84, 46.74e3), "sf_cold": (0.95, 1.73 * 15.93e3)}
+
+# budgets
+GAIN_MIN_DB = 31.0
+SPAN_MIN_DB = 23.0
+STEP_MIN_DB = 0.0
+CURRENT_MAX_UA = 280.0
+CURRENT_ERROR_MAX = 0.02
+S11_MAX_DB = -11.0
+RECOVERY_MAX_NS = 30.0
+RECOVERY_BAND = 0.03
+# a stage mirror each and the VB1 replica's, one diode unit each, share IBIAS
+MIRRORS = 6
+
+
+def chain_names():
+    names = ["idd_ua", "vbn_v", "vb1_v", "reference_ohm",
+             "replica_sink_ua", "replica_sink_margin_v", "replica_switch_drop_v", "replica_switch_margin_v"]
+    for k in STAGES:
+        for side in SIDES:
+            names += [f"stage{k}_sink{side}_ua", f"stage{k}_sink{side}_margin_v", f"stage{k}_switch{side}_drop_v",
+                      f"stage{k}_switch{side}_margin_v"]
+        names += [f"stage{k}_{name}" for name in ("diode_ua", "diode_vds_v", "source_v", "common_v", "balance_mv",
+                                                  "gm_us", "gds_us", "pair_ua")]
+    for code in CODES:
+        names += [f"gain_{code}_db", f"s11_{code}_db"] + [f"stage{k}_{code}_db" for k in STAGES]
+    return names
+
+
+def least(values):
+    """(key, value) of the least value of a dict; ties go to the first key."""
+    if not values:
+        raise CheckError("no values to compare")
+    found = None
+    for key, value in values.items():
+        if found is None or value < found[1]:
+            found = (key, value)
+    return found
+
+
+def greatest(values):
+    key, value = least({key: -value for key, value in values.items()})
+    return key, -value
+
+
+def span_and_steps(figures):
+    gains = [figures[f"gain_{code}_db"] for code in CODES]
+    steps = {f"{low}_{high}": figures[f"gain_{high}_db"] - figures[f"gain_{low}_db"]
+             for low, high in zip(CODES, CODES[1:])}
+    return gains[-1] - gains[0], steps
+
+
+def current_errors(figures, sizes):
+    """Relative error of every sink against its design value, unit current times units."""
+    unit = sizes["bias_current"] / MIRRORS
+    errors = {}
+    for k in STAGES:
+        design = sizes[f"stage{k}_sink_units"] * unit
+        for side in SIDES:
+            errors[f"stage{k}_sink{side}"] = figures[f"stage{k}_sink{side}_ua"] * 1e-6 / design - 1
+    errors["replica_sink"] = figures["replica_sink_ua"] * 1e-6 / (sizes["replica_sink_units"] * unit) - 1
+    return errors
+
+
+
+def saturation_margins(figures):
+    margins = {f"stage{k}_sink{side}": figures[f"stage{k}_sink{side}_margin_v"] for k in STAGES for side in SIDES}
+    margins["replica_sink"] = figures["replica_sink_margin_v"]
+    return margins
+
+
+def switch_drops(figures):
+    drops = {f"stage{k}_switch{side}": figures[f"stage{k}_switch{side}_drop_v"] for k in STAGES for side in SIDES}
+    drops["replica_switch"] = figures["replica_switch_drop_v"]
+    return drops
+
+
+def reference_nominal(length=100.0, width=0.35):
+    """The reference segment at nominal sheet resistance by the kit's own equations."""
+    weff = width - 0.056
+    narrow = weff - 0.0672 * max(0.69 - width, 0)
+    return 2000.0 * (length - 0.0592) / narrow + 2 * 188.2 / (narrow + 1.41)
+
+
+def guard(reference_ohm, corner, drift):
+    """Stop a run whose long reference segment is not nominal times the res corner times the drift, within 1 %."""
+    expected = reference_nominal() * RES_FACTOR[corner["res"]] * drift
+    ratio = reference_ohm / reference_nominal()
+    if abs(reference_ohm / expected - 1) > 0.01:
+        raise CheckError(f"the reference segment reads {ratio:.3f} of nominal where {expected / reference_nominal():.3f} "
+                         "was asked, so the sheet resistance override did not take")
+    return ratio
+
+
+def recovery_time(times, values, final, band=RECOVERY_BAND, edge=5e-9):
+    """Time from the edge until the value stays within band of final; the last sample must be inside."""
+    if len(times) != len(values) or len(times) < 2:
+        raise CheckError("the recovery needs a waveform of at least two samples")
+    if final <= 0:
+        raise CheckError(f"final value {final:g} is not positive")
+    outside = [time for time, value in zip(times, values) if abs(value / final - 1) > band]
+    if outside and outside[-1] >= times[-1]:
+        raise CheckError(f"the waveform is still outside {band:.0%} of its final value at its last sample")
+    if not outside:
+        return 0.0
+    later = [time for time in times if time > outside[-1]]
+    return max(0.0, later[0] - edge)
+
+
+def read_waveform(path, vdd=1.2):
+    """Columns of an ngspice wrdata file of three vectors: time, tail current, VBN and VB1.
+
+    A bias node outside the supply means the run found a spurious operating point, which fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no waveform {path}")
+    times, tails, bias = [], [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 6:
+            raise CheckError(f"{path}, line {number}: {len(fields)} columns, 6 expected")
+        try:
+            time, tail, _, vbn, _, vb1 = (float(field) for field in fields)
+        except ValueError:
+            raise CheckError(f"{path}, line {number}: cannot read {line!r}") from None
+        for name, value in (("VBN", vbn), ("VB1", vb1)):
+            if not -0.1 <= value <= vdd + 0.1:
+                raise CheckError(f"{path}, line {number}: {name} is {value:g} V, outside the supply")
+        times.append(time)
+        tails.append(tail)
+        bias.append(vbn)
+    if len(times) < 2:
+        raise CheckError(f"{path} holds no waveform")
+    return times, tails, bias
+
+
+def ladder_scale(corner_name, corner, folder, sizes):
+    """Conductance factor that brings the schematic ladder to the extracted figure at a cold corner."""
+    if corner_name not in MEASURED_LADDER:
+        return 1.0
+    common_mode, measured = MEASURED_LADDER[corner_name]
+    figures = run(LADDER, corner, folder, ["ladder_ohm"], sizes=sizes, params={"common_mode": common_mode})
+    return figures["ladder_ohm"] / measured
+
+
+def chain(corner_name, corner, folder, sizes=SIZES, drift=1.0, scale=None):
+    scale = ladder_scale(corner_name, corner, Path(folder) / "ladder", sizes) if scale is None else scale
+    figures = run(CHAIN, corner, folder, chain_names(), sizes=sizes, drift=drift, params={"ladder_scale": f"{scale:.5f}"})
+    for name in ("vbn_v", "vb1_v"):
+        if not 0 < figures[name] < corner["vdd"]:
+            raise CheckError(f"{name} = {figures[name]:g} lies outside the supply, a spurious operating point")
+    figures["reference_ratio"] = guard(figures["reference_ohm"], corner, drift)
+    figures["ladder_scale"] = scale
+    figures["span_db"], steps = span_and_steps(figures)
+    figures.update({f"step_{name}_db": value for name, value in steps.items()})
+    figures["step_min_db"] = least(steps)[1]
+    figures["s11_db"] = greatest({code: figures[f"s11_{code}_db"] for code in CODES})[1]
+    figures["balance_mv"] = greatest({k: abs(figures[f"stage{k}_balance_mv"]) for k in STAGES})[1]
+    return figures
+
+
+def enable(corner, folder, sizes=SIZES):
+    figures = run(ENABLE, corner, folder, ["tail_on_ua", "vbn_on_v", "tail_end_ua"], sizes=sizes,
+                  params={"ladder_scale": 1})
+    times, tails, _ = read_waveform(Path(folder) / "enable.txt", corner["vdd"])
+    final = figures["tail_on_ua"] * 1e-6
+    figures["recovery_ns"] = 1e9 * recovery_time(times, tails, final)
+    figures["recovery_1pct_ns"] = 1e9 * recovery_time(times, tails, final, band=0.01)
+    figures["tail_peak_ua"] = 1e6 * max(tails)
+    return figures
+
+
+def parallel(jobs, workers=2):
+    """Run (key, function, args) jobs, at most two ngspice runs at once; the first failure is raised."""
+    from concurrent.futures import ThreadPoolExecutor
+    results = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {key: pool.submit(function, *args) for key, function, args in jobs}
+        for key, future in futures.items():
+            results[key] = future.result()
+    return results
+
+
+def study(folder, sizes=SIZES, names=None):
+    """Every corner plain, the hot and cold corners with the load drift, and the enable edge at every corner."""
+    folder = Path(folder)
+    table = corners()
+    names = names or list(table)
+    jobs = []
+    for name in names:
+        corner = table[name]
+        jobs.append((("plain", name), chain, (name, corner, folder / f"chain_{name}", sizes)))
+        drift = DRIFT.get(int(corner["temp"]))
+        if drift:
+            jobs.append((("drift", name), chain, (name, corner, folder / f"drift_{name}", sizes, drift)))
+        jobs.append((("enable", name), enable, (corner, folder / f"enable_{name}", sizes)))
+    found = {"plain": {}, "drift": {}, "enable": {}}
+    for (kind, name), figures in parallel(jobs).items():
+        found[kind][name] = figures
+    return found
+
+
+def budgets(results, sizes):
+    """Rows of (budget, figure, limit, worst corner, value, margin, met) at each budget's own corner."""
+    plain, enabled = results["plain"], results["enable"]
+    rows = []
+
+    def row(budget, figure, limit, corner, value, upper):
+        margin = limit - value if upper else value - limit
+        rows.append({"budget": budget, "figure": figure, "limit": limit, "corner": corner, "value": value,
+                     "margin": margin, "met": margin > 0})
+
+    if "ff_hot" in plain:
+        row("gain", "gain_max_db at ff_hot", GAIN_MIN_DB, "ff_hot", plain["ff_hot"]["gain_g3_db"], False)
+    cold = {name: plain[name]["span_db"] for name in ("ss_cold", "sf_cold") if name in plain}
+    if cold:
+        row("span", "span_db at ss_cold and sf_cold", SPAN_MIN_DB, *least(cold), False)
+    row("span", "step_min_db at every corner", STEP_MIN_DB, *least({name: figures["step_min_db"]
+                                                                     for name, figures in plain.items()}), False)
+    if "ss_cold" in plain:
+        figures = plain["ss_cold"]
+        row("headroom", "least sink VDS - VDSAT at ss_cold (V)", 0.0, "ss_cold",
+            least(saturation_margins(figures))[1], False)
+        errors = {key: abs(value) for key, value in current_errors(figures, sizes).items()}
+        row("headroom", "largest sink current error at ss_cold", CURRENT_ERROR_MAX, "ss_cold",
+            greatest(errors)[1], True)
+    if "tt" in plain:
+        row("current", "idd_ua at tt (uA)", CURRENT_MAX_UA, "tt", plain["tt"]["idd_ua"], True)
+    if enabled:
+        row("current", "recovery_ns, tails within 3 % after the ENCLK edge", RECOVERY_MAX_NS,
+            *greatest({name: figures["recovery_ns"] for name, figures in enabled.items()}), True)
+    row("s11", "s11_db from 300 to 330 MHz, every code", S11_MAX_DB,
+        *greatest({name: figures["s11_db"] for name, figures in plain.items()}), True)
+    return rows
+
+
+def report(results, sizes, run_name):
+    lines = [f"rf_vga sizing check, {run_name}", ""]
+    lines.append("budget | figure | limit | corner | value | margin | met")
+    for item in budgets(results, sizes):
+        lines.append(f"{item['budget']} | {item['figure']} | {item['limit']:g} | {item['corner']} | "
+                     f"{item['value']:.4g} | {item['margin']:.4g} | {'yes' if item['met'] else 'NO'}")
+    lines += ["", "corner | gain_g3 | g2 | g1 | g0 | span | step_min | s11 | idd_ua | sink margin | "
+              "current error | switch drop | balance_mv"]
+    for name, figures in results["plain"].items():
+        errors = current_errors(figures, sizes)
+        lines.append(" | ".join([name] + [f"{figures[key]:.2f}" for key in
+                                          ("gain_g3_db", "gain_g2_db", "gain_g1_db", "gain_g0_db", "span_db",
+                                           "step_min_db", "s11_db", "idd_ua")]
+                                + [f"{least(saturation_margins(figures))[1]:.3f}",
+                                   f"{100 * greatest({k: abs(v) for k, v in errors.items()})[1]:.2f} %",
+                                   f"{greatest(switch_drops(figures))[1] * 1e3:.1f} mV",
+                                   f"{figures['balance_mv']:.3f}"]))
+    lines += ["", "corner | drift | gain_g3 | span | step_min | reference | sink margin | current error"]
+    for name, figures in results["drift"].items():
+        errors = current_errors(figures, sizes)
+        lines.append(" | ".join([name, f"{figures['reference_ratio'] / RES_FACTOR[corners()[name]['res']]:.3f}"]
+                                + [f"{figures[key]:.2f}" for key in ("gain_g3_db", "span_db", "step_min_db")]
+                                + [f"{figures['reference_ratio']:.3f}",
+                                   f"{least(saturation_margins(figures))[1]:.3f}",
+                                   f"{100 * greatest({k: abs(v) for k, v in errors.items()})[1]:.2f} %"]))
+    lines += ["", "corner | recovery_ns (3 %) | recovery_ns (1 %) | tail peak (uA) | tail (uA)"]
+    for name, figures in results["enable"].items():
+        lines.append(f"{name} | {figures['recovery_ns']:.1f} | {figures['recovery_1pct_ns']:.1f} | "
+                     f"{figures['tail_peak_ua']:.0f} | {figures['tail_on_ua']:.1f}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    import argparse
+    import json
+    import sys
+    import time
+    from .sizing import read_sizes, SizingError
+    parser = argparse.ArgumentParser(prog="python3 -m alnrfcells.sizecheck",
+                                     description="schematic-level check of the sized rf_vga")
+    parser.add_argument("--sizes", default=str(SIZES))
+    parser.add_argument("--out", default="build/sizing")
+    parser.add_argument("--corners", nargs="*")
+    args = parser.parse_args(argv)
+    started = time.time()
+    try:
+        sizes = read_sizes(args.sizes)
+        results = study(args.out, args.sizes, args.corners)
+        text = report(results, sizes, f"sizes {args.sizes}")
+    except (CheckError, SizingError) as error:
+        print(f"sizecheck: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    (out / "report.txt").write_text(text)
+    (out / "results.json").write_text(json.dumps(results, indent=1, sort_keys=True))
+    print(text, end="")
+    print(f"wall time = {time.time() - started:.1f} s")
+    return 0 if all(item["met"] for item in budgets(results, sizes)) else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

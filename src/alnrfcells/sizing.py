@@ -108,6 +108,7 @@ SINK = {"w": 2.0, "l": 0.5}
 # sinks' drains at ss_cold (design review, finding P2-1), set by the sizing check at that corner
 MIRROR_SWITCH = {"w": 1.0, "l": 8.0, "nf": 1, "device": REPLICA_DEVICE}
 REPLICA_UNITS = 2
+REPLICA_SWITCH_WIDTH = 1.0
 SHUNT = {"segments": 4, "target": 70.0}
 BIAS_RESISTOR = {"segments": 2, "l": 2.0}
 COUPLING_UNITS = 24
@@ -388,9 +389,11 @@ def parameters(stages):
         ("bias_segments", 2 * BIAS_RESISTOR["segments"]),
         ("coupling_units", COUPLING_UNITS),
         ("decoupling_units", DECOUPLING_UNITS),
-        ("replica_load_segments", 1),
-        ("replica_fingers", first.fingers // first.load_segments if first.fingers >= first.load_segments else 1),
-        ("replica_switch_fingers", max(1, first.switch[2] // first.load_segments)),
+        ("replica_load_length", grid(xhigh_length(xhigh_segment(first.load_length) / 2))),
+        # the replica carries one load segment's share of a stage-1 half, at the pair's current density
+        ("replica_device_width", grid(first.pair_width * first.fingers / first.load_segments)),
+        ("replica_device_length", first.pair_length),
+        ("replica_switch_width", REPLICA_SWITCH_WIDTH),
         ("replica_sink_units", REPLICA_UNITS),
     ]
     for stage in stages:
@@ -473,7 +476,7 @@ def primitives(sizes):
                                          "nf": stage("pair_fingers"), "split": True})
         found[f"load{k}"] = (resistors.resistors, {"kind": load_kind, "l": stage("load_length"),
                                                    "segments": stage("load_segments"), "join": "parallel"})
-        ratio = stage("sink_units") / stage("diode_units")
+        ratio = stage("sink_units") // stage("diode_units")
         found[f"mirror{k}"] = (mirror.mirror, {**sink, "diode": stage("diode_units"), "ratios": (ratio, ratio)})
         found[f"ladder{k}"] = (ladder.ladder, {"w": tuple(stage(f"ladder_width{n}") for n in (1, 2, 3)),
                                                "l": stage("ladder_length"),
@@ -487,8 +490,9 @@ def primitives(sizes):
     found["bias_resistor"] = (resistors.resistors, {"kind": resistor_kind("res_xhigh_po", sizes["bias_width"]),
                                                     "l": sizes["bias_length"],
                                                     "segments": sizes["bias_segments"] // 2, "join": "series"})
-    found["replica_load"] = (resistors.resistors, {"kind": load_kind, "l": sizes["stage1_load_length"],
-                                                   "segments": 2, "join": "parallel"})
+    # the VB1 replica's load is half A of a series array, two segments that make one stage-1 segment
+    found["replica_load"] = (resistors.resistors, {"kind": load_kind, "l": sizes["replica_load_length"],
+                                                   "segments": 2, "join": "series"})
     unit = {"w": sizes["mim_width"], "l": sizes["mim_length"]}
     found["mim_input"] = (mim.mim, {**unit, "counts": (sizes["coupling_units"], sizes["decoupling_units"])})
     found["mim_tail"] = (mim.mim, {**unit, "counts": tuple(sizes[f"stage{k}_tail_units"] for k in range(1, 6))})

@@ -18,9 +18,10 @@
 .param bias_segments=4
 .param coupling_units=24
 .param decoupling_units=24
-.param replica_load_segments=1
-.param replica_fingers=1
-.param replica_switch_fingers=1
+.param replica_load_length=4.7
+.param replica_device_width=2.67
+.param replica_device_length=0.15
+.param replica_switch_width=1
 .param replica_sink_units=2
 .param stage1_pair_width=3.34
 .param stage1_pair_length=0.15
