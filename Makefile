@@ -12,7 +12,7 @@ PAIRS := pair_s pair_m pair_l pair_split_s pair_split_m pair_split_l
 MIRRORS := mirror_s mirror_m mirror_l
 SPEC := build/signoff/primitives/spec
 
-.PHONY: all install layouts netlists lef lef-update views rings gmid signoff test pytest doc clean
+.PHONY: all install layouts netlists lef lef-update views rings gmid sizes sizing-check sizing-mismatch signoff test pytest doc clean
 
 all: install views gmid signoff
 
@@ -53,6 +53,20 @@ signoff: views
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	$(PYTHON) benches/sigma.py $(SPEC)/pair offset_signed_uv $(PAIRS)
 	$(PYTHON) benches/sigma.py $(SPEC)/mirror ratio_error_signed_pct $(MIRRORS)
+
+# sizes of rf_vga from the gm/ID table that make gmid writes; the file is committed, and
+# tests/test_sizing.py holds it to a fresh one
+sizes:
+	$(PYTHON) -m alnrfcells.sizing --table build/gmid/table.csv --out xschem/rf_vga/sizes.spice
+
+# the schematic-level check of the sized stages at every corner, report in build/sizing
+sizing-check:
+	$(PYTHON) -m alnrfcells.sizecheck --out build/sizing
+
+# 40 mismatch samples at tt, kept out of make test; its short report is committed
+sizing-mismatch:
+	mkdir -p doc/sizing
+	$(PYTHON) -m alnrfcells.sizecheck --mismatch 40 --out build/sizing --report doc/sizing/mismatch.txt
 
 pytest: views gmid
 	$(PYTHON) -m pytest -q

@@ -56,7 +56,7 @@ def models_dir():
     return combined
 
 
-def header(corner, drift=1.0):
+def header(corner, drift=1.0, mismatch=False):
     """Model lines of one corner: the process section written out, the res and cap cards put in its place.
 
     A drift other than 1 rewrites the res_xhigh_po sheet parameter after the models in the kit's own
@@ -75,7 +75,7 @@ def header(corner, drift=1.0):
     else:
         rescap = f"res_{res}__cap_{cap}"
     lines = [
-        ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+        f".param MC_MM_SWITCH={1 if mismatch else 0}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
         ".param process_mc_factor=1", ".param mismatch_factor=1",
         f".include {combined}/continuous/parameters_fet_{process}.spice",
         f".include {combined}/continuous/parameters_res_{card.get(res, res)}.spice",
@@ -118,7 +118,7 @@ def read_figures(text, names):
     return found
 
 
-def run(deck, corner, folder, names, sizes=SIZES, drift=1.0, params=None):
+def run(deck, corner, folder, names, sizes=SIZES, drift=1.0, params=None, seed=None):
     """Run one deck at one corner in its own folder; returns the figures named."""
     deck = Path(deck)
     if not deck.is_file():
@@ -131,10 +131,10 @@ def run(deck, corner, folder, names, sizes=SIZES, drift=1.0, params=None):
     folder.mkdir(parents=True, exist_ok=True)
     title, body = deck.read_text().split("\n", 1)
     extra = [f".param {key}={value}" for key, value in (params or {}).items()]
-    lines = [title, *header(corner, drift), f".include {Path(sizes).resolve()}",
+    lines = [title, *header(corner, drift, mismatch=seed is not None), f".include {Path(sizes).resolve()}",
              f".include {(DECKS / 'stages.spice').resolve()}", *extra, body]
     (folder / "bench.sp").write_text("\n".join(lines))
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(SPICEINIT + (f"set rndseed={seed}\n" if seed is not None else ""))
     command = ["ngspice", "-b", "bench.sp"]
     if shutil.which("taskset") and os.environ.get("SIZING_CORES"):
         command = ["taskset", "-c", os.environ["SIZING_CORES"], *command]
@@ -250,11 +250,14 @@ def reference_nominal(length=100.0, width=0.35):
     return 2000.0 * (length - 0.0592) / narrow + 2 * 188.2 / (narrow + 1.41)
 
 
-def guard(reference_ohm, corner, drift):
-    """Stop a run whose long reference segment is not nominal times the res corner times the drift, within 1 %."""
+def guard(reference_ohm, corner, drift, tolerance=0.01):
+    """Stop a run whose long reference segment is not nominal times the res corner times the drift, within 1 %.
+
+    A mismatch sample moves the segment itself by about 1 %, so those runs take a wider tolerance.
+    """
     expected = reference_nominal() * RES_FACTOR[corner["res"]] * drift
     ratio = reference_ohm / reference_nominal()
-    if abs(reference_ohm / expected - 1) > 0.01:
+    if abs(reference_ohm / expected - 1) > tolerance:
         raise CheckError(f"the reference segment reads {ratio:.3f} of nominal where {expected / reference_nominal():.3f} "
                          "was asked, so the sheet resistance override did not take")
     return ratio
@@ -314,13 +317,14 @@ def ladder_scale(corner_name, corner, folder, sizes):
     return figures["ladder_ohm"] / measured
 
 
-def chain(corner_name, corner, folder, sizes=SIZES, drift=1.0, scale=None):
+def chain(corner_name, corner, folder, sizes=SIZES, drift=1.0, scale=None, seed=None):
     scale = ladder_scale(corner_name, corner, Path(folder) / "ladder", sizes) if scale is None else scale
-    figures = run(CHAIN, corner, folder, chain_names(), sizes=sizes, drift=drift, params={"ladder_scale": f"{scale:.5f}"})
+    figures = run(CHAIN, corner, folder, chain_names(), sizes=sizes, drift=drift,
+                  params={"ladder_scale": f"{scale:.5f}"}, seed=seed)
     for name in ("vbn_v", "vb1_v"):
         if not 0 < figures[name] < corner["vdd"]:
             raise CheckError(f"{name} = {figures[name]:g} lies outside the supply, a spurious operating point")
-    figures["reference_ratio"] = guard(figures["reference_ohm"], corner, drift)
+    figures["reference_ratio"] = guard(figures["reference_ohm"], corner, drift, 0.01 if seed is None else 0.05)
     figures["ladder_scale"] = scale
     figures["span_db"], steps = span_and_steps(figures)
     figures.update({f"step_{name}_db": value for name, value in steps.items()})
@@ -369,6 +373,33 @@ def study(folder, sizes=SIZES, names=None):
     for (kind, name), figures in parallel(jobs).items():
         found[kind][name] = figures
     return found
+
+
+def mismatch(folder, sizes=SIZES, samples=40, corner_name="tt"):
+    """The chain at one corner over mismatch samples with seeds 1 to samples."""
+    corner = corners()[corner_name]
+    scale = 1.0
+    jobs = [(seed, chain, (corner_name, corner, Path(folder) / f"sample_{seed}", sizes, 1.0, scale, seed))
+            for seed in range(1, samples + 1)]
+    return parallel(jobs)
+
+
+def mismatch_report(samples, run_name):
+    idd = {seed: figures["idd_ua"] for seed, figures in samples.items()}
+    balance = {seed: figures["balance_mv"] for seed, figures in samples.items()}
+    gain = {seed: figures["gain_g3_db"] for seed, figures in samples.items()}
+    span = {seed: figures["span_db"] for seed, figures in samples.items()}
+    step = {seed: figures["step_min_db"] for seed, figures in samples.items()}
+    mean = sum(idd.values()) / len(idd)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in idd.values()) / (len(idd) - 1))
+    lines = [f"rf_vga sizing check over {len(samples)} mismatch samples at tt (seeds 1 to {len(samples)}), {run_name}",
+             f"idd_ua mean = {mean:.2f}", f"idd_ua sigma = {sigma:.2f}",
+             "idd_ua largest = {1:.2f} (seed {0})".format(*greatest(idd)),
+             "balance_mv largest = {1:.2f} (seed {0})".format(*greatest(balance)),
+             "gain_max_db least = {1:.2f} (seed {0})".format(*least(gain)),
+             "span_db least = {1:.2f} (seed {0})".format(*least(span)),
+             "step_min_db least = {1:.2f} (seed {0})".format(*least(step))]
+    return "\n".join(lines) + "\n"
 
 
 def budgets(results, sizes):
@@ -445,11 +476,25 @@ def main(argv=None):
     from .sizing import read_sizes, SizingError
     parser = argparse.ArgumentParser(prog="python3 -m alnrfcells.sizecheck",
                                      description="schematic-level check of the sized rf_vga")
-    parser.add_argument("--sizes", default=str(SIZES))
+    parser.add_argument("--sizes", default=str(SIZES.relative_to(ROOT)))
     parser.add_argument("--out", default="build/sizing")
     parser.add_argument("--corners", nargs="*")
+    parser.add_argument("--mismatch", type=int, metavar="SAMPLES", help="run this many mismatch samples at tt instead")
+    parser.add_argument("--report", help="with --mismatch, the file that the short report goes to")
     args = parser.parse_args(argv)
     started = time.time()
+    if args.mismatch:
+        try:
+            samples = mismatch(Path(args.out) / "mismatch", args.sizes, args.mismatch)
+        except CheckError as error:
+            print(f"sizecheck: {error}", file=sys.stderr)
+            return 1
+        text = mismatch_report(samples, f"python3 -m alnrfcells.sizecheck --mismatch {args.mismatch} on {args.sizes}")
+        if args.report:
+            Path(args.report).write_text(text)
+        print(text, end="")
+        print(f"wall time = {time.time() - started:.1f} s")
+        return 0
     try:
         sizes = read_sizes(args.sizes)
         results = study(args.out, args.sizes, args.corners)
