@@ -49,7 +49,7 @@ def test_current_plan_within_budget():
                                                                    "load_segments", "ladder_length", "cj_units")})
               for stage in sizing.PLAN]
     total = sizing.total_current(stages)
-    # 10 uA, the replica's 2 units and 2 x (40 + 3 x 8 + 12) units of 10/6 uA
+    # 10 uA, the replica's 2 units and 2 x (32 + 16 + 8 + 8 + 12) units of 10/6 uA
     assert total == pytest.approx(10e-6 + (2 + 2 * 76) * 10e-6 / 6)
     assert total <= sizing.CURRENT_BUDGET
 
@@ -132,7 +132,7 @@ def test_primitives_parameters(sizes):
     found = sizing.primitives(sizes)
     assert found["pair2"][1] == {"w": sizes["stage2_pair_width"], "l": sizes["stage2_pair_length"], "nf": 4,
                                  "split": True}
-    assert found["mirror1"][1]["ratios"] == (40, 40)
+    assert found["mirror1"][1]["ratios"] == (32, 32)
     assert found["load1"][1]["kind"] == "res_xhigh_po_0p35"
     assert found["shunt"][1]["kind"] == "res_high_po_2p85"
 

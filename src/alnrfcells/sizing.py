@@ -97,8 +97,8 @@ class Stage:
 
 # the current plan (sink units a half) and the parts that the table does not decide
 PLAN = [
-    Stage(1, sink_units=40, fingers=16, load_segments=20, ladder_length=0.35, cj_units=24),
-    Stage(2, sink_units=8, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
+    Stage(1, sink_units=32, fingers=16, load_segments=16, ladder_length=0.35, cj_units=24),
+    Stage(2, sink_units=16, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
     Stage(3, sink_units=8, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
     Stage(4, sink_units=8, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
     Stage(5, sink_units=12, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),

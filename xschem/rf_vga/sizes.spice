@@ -23,41 +23,41 @@
 .param replica_device_length=0.15
 .param replica_switch_width=1
 .param replica_sink_units=2
-.param stage1_pair_width=3.34
+.param stage1_pair_width=2.67
 .param stage1_pair_length=0.15
 .param stage1_pair_fingers=16
 .param stage1_load_length=9.38
-.param stage1_load_segments=20
+.param stage1_load_segments=16
 .param stage1_switch_width=2
 .param stage1_switch_length=0.15
-.param stage1_switch_fingers=7
-.param stage1_sink_units=40
+.param stage1_switch_fingers=6
+.param stage1_sink_units=32
 .param stage1_diode_units=1
-.param stage1_sink_current=6.66667e-05
+.param stage1_sink_current=5.33333e-05
 .param stage1_tail_units=24
 .param stage1_ladder_length=0.35
-.param stage1_ladder_width1=1
-.param stage1_ladder_width2=1.19
-.param stage1_ladder_width3=1.42
+.param stage1_ladder_width1=0.89
+.param stage1_ladder_width2=1.04
+.param stage1_ladder_width3=1.23
 .param stage1_ladder_fingers1=1
 .param stage1_ladder_fingers2=1
 .param stage1_ladder_fingers3=1
-.param stage2_pair_width=1.89
+.param stage2_pair_width=3.79
 .param stage2_pair_length=0.25
 .param stage2_pair_fingers=4
-.param stage2_load_length=9.38
+.param stage2_load_length=4.71
 .param stage2_load_segments=4
 .param stage2_switch_width=2
 .param stage2_switch_length=0.15
-.param stage2_switch_fingers=2
-.param stage2_sink_units=8
+.param stage2_switch_fingers=3
+.param stage2_sink_units=16
 .param stage2_diode_units=1
-.param stage2_sink_current=1.33333e-05
+.param stage2_sink_current=2.66667e-05
 .param stage2_tail_units=6
 .param stage2_ladder_length=0.5
-.param stage2_ladder_width1=0.74
-.param stage2_ladder_width2=0.75
-.param stage2_ladder_width3=0.82
+.param stage2_ladder_width1=0.86
+.param stage2_ladder_width2=0.96
+.param stage2_ladder_width3=1.11
 .param stage2_ladder_fingers1=1
 .param stage2_ladder_fingers2=1
 .param stage2_ladder_fingers3=1
