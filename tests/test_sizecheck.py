@@ -280,3 +280,37 @@ def test_header_needs_the_kit(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(sizecheck.CheckError, match="nokit"):
         sizecheck.header(CORNERS["tt"])
+
+
+# noise of the sized chain, with the loads noiseless as the kit models them
+def test_stage2_noise_share_at_tt(results):
+    assert results["noise"]["tt"]["stage2_share"] < 0.2
+
+
+@pytest.mark.xfail(strict=True, reason="stage 2 adds 0.32 of stage 1's output noise at ff_hot, over a fifth; "
+                                       "stage 1's gain falls to 7.7 dB there")
+def test_stage2_noise_share_at_ff_hot(results):
+    assert results["noise"]["ff_hot"]["stage2_share"] < 0.2
+
+
+def test_noise_figure_by_hand():
+    # a noise density equal to the 50 ohm source's own doubles the noise power
+    assert sizecheck.noise_figure(math.sqrt(4 * 1.380649e-23 * 290 * 50)) == pytest.approx(10 * math.log10(2))
+    with pytest.raises(sizecheck.CheckError):
+        sizecheck.noise_figure(0.0)
+
+
+def test_noise_shares_read_device_totals_only(tmp_path):
+    path = tmp_path / "contributions.txt"
+    path.write_text("frequency = 3.15e8\n"
+                    "onoise.m.xamp.x1.xpairp.msky130_fd_pr__nfet_01v8_lvt = 4e-07\n"
+                    "onoise.m.xamp.x1.xpairp.msky130_fd_pr__nfet_01v8_lvt.id = 3.9e-07\n"
+                    "onoise.m.xamp.x1.xpairn.msky130_fd_pr__nfet_01v8_lvt = 3e-07\n"
+                    "onoise.m.xamp.x2.xpairp.msky130_fd_pr__nfet_01v8_lvt = 2e-07\n")
+    assert sizecheck.noise_shares(path) == pytest.approx({"x1": 1.0, "x2": 0.04 / 0.25})
+    path.write_text("onoise.m.xamp.x2.xpairp.msky130_fd_pr__nfet_01v8_lvt = 2e-07\n")
+    with pytest.raises(sizecheck.CheckError, match="stage 1"):
+        sizecheck.noise_shares(path)
+    path.write_text("onoise.m.xamp.x1.xpairp.msky130_fd_pr__nfet_01v8_lvt = 2e-07x\n")
+    with pytest.raises(sizecheck.CheckError):
+        sizecheck.noise_shares(path)

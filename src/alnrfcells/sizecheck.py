@@ -160,6 +160,8 @@ def run(deck, corner, folder, names, sizes=SIZES, drift=1.0, params=None, seed=N
 CHAIN = DECKS / "chain.sp"
 ENABLE = DECKS / "enable.sp"
 LADDER = DECKS / "ladder.sp"
+NOISE = DECKS / "noise.sp"
+BOLTZMANN = 1.380649e-23
 CODES = ("g0", "g1", "g2", "g3")
 STAGES = (1, 2, 3, 4, 5)
 SIDES = ("p", "n")
@@ -177,6 +179,7 @@ CURRENT_ERROR_MAX = 0.02
 S11_MAX_DB = -11.0
 RECOVERY_MAX_NS = 30.0
 RECOVERY_BAND = 0.03
+NOISE_CORNERS = ("tt", "ff_hot")
 # a stage mirror each and the VB1 replica's, one diode unit each, share IBIAS
 MIRRORS = 6
 
@@ -345,6 +348,43 @@ def enable(corner, folder, sizes=SIZES):
     return figures
 
 
+def noise_figure(inoise, source=50.0):
+    """NF in dB from the input-referred noise density (V/sqrt(Hz)) against the source EMF at 290 K."""
+    if not inoise > 0:
+        raise CheckError(f"input noise {inoise:g} is not positive")
+    return 10 * math.log10(1 + inoise ** 2 / (4 * BOLTZMANN * 290 * source))
+
+
+def noise_shares(path):
+    """Output noise power of each stage's devices over that of stage 1, from ngspice's noise1 listing.
+
+    Only each device's total is read, not its parts (.id, .1overf, ...), so nothing is counted twice.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no noise listing {path}")
+    power = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"onoise\.m\.xamp\.(x\w+)\.\w+\.msky130_fd_pr__\w+\s*=\s*(\S+)", line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise CheckError(f"{path}: cannot read {line!r}") from None
+        power[match.group(1)] = power.get(match.group(1), 0.0) + value ** 2
+    if not power.get("x1"):
+        raise CheckError(f"{path} lists no noise of stage 1")
+    return {stage: value / power["x1"] for stage, value in power.items()}
+
+
+def noise(corner, folder, sizes=SIZES):
+    figures = run(NOISE, corner, folder, ["inoise_v"], sizes=sizes, params={"ladder_scale": 1})
+    shares = noise_shares(Path(folder) / "contributions.txt")
+    return {"nf_db": noise_figure(figures["inoise_v"]), "stage2_share": shares.get("x2", 0.0),
+            "stage3_share": shares.get("x3", 0.0)}
+
+
 def parallel(jobs, workers=2):
     """Run (key, function, args) jobs, at most two ngspice runs at once; the first failure is raised."""
     from concurrent.futures import ThreadPoolExecutor
@@ -369,7 +409,9 @@ def study(folder, sizes=SIZES, names=None):
         if drift:
             jobs.append((("drift", name), chain, (name, corner, folder / f"drift_{name}", sizes, drift)))
         jobs.append((("enable", name), enable, (corner, folder / f"enable_{name}", sizes)))
-    found = {"plain": {}, "drift": {}, "enable": {}}
+        if name in NOISE_CORNERS:
+            jobs.append((("noise", name), noise, (corner, folder / f"noise_{name}", sizes)))
+    found = {"plain": {}, "drift": {}, "enable": {}, "noise": {}}
     for (kind, name), figures in parallel(jobs).items():
         found[kind][name] = figures
     return found
@@ -465,7 +507,22 @@ def report(results, sizes, run_name):
     for name, figures in results["enable"].items():
         lines.append(f"{name} | {figures['recovery_ns']:.1f} | {figures['recovery_1pct_ns']:.1f} | "
                      f"{figures['tail_peak_ua']:.0f} | {figures['tail_on_ua']:.1f}")
+    lines += ["", "corner | nf_db (.noise, loads without noise) | stage 2 over stage 1 | stage 3 over stage 1"]
+    for name, figures in results.get("noise", {}).items():
+        lines.append(f"{name} | {figures['nf_db']:.2f} | {figures['stage2_share']:.3f} | {figures['stage3_share']:.3f}")
     return "\n".join(lines) + "\n"
+
+
+def revision():
+    """The short commit of the tree, marked when it holds changes; a tree outside git says so."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "outside git"
+    return f"commit {commit}" + (" with local changes" if changed else "")
 
 
 def main(argv=None):
@@ -489,7 +546,8 @@ def main(argv=None):
         except CheckError as error:
             print(f"sizecheck: {error}", file=sys.stderr)
             return 1
-        text = mismatch_report(samples, f"python3 -m alnrfcells.sizecheck --mismatch {args.mismatch} on {args.sizes}")
+        text = mismatch_report(samples, f"python3 -m alnrfcells.sizecheck --mismatch {args.mismatch} on {args.sizes}, "
+                                        f"{revision()}")
         if args.report:
             Path(args.report).write_text(text)
         print(text, end="")
@@ -498,7 +556,7 @@ def main(argv=None):
     try:
         sizes = read_sizes(args.sizes)
         results = study(args.out, args.sizes, args.corners)
-        text = report(results, sizes, f"sizes {args.sizes}")
+        text = report(results, sizes, f"sizes {args.sizes}, {revision()}")
     except (CheckError, SizingError) as error:
         print(f"sizecheck: {error}", file=sys.stderr)
         return 1
