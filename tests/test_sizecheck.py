@@ -314,3 +314,12 @@ def test_noise_shares_read_device_totals_only(tmp_path):
     path.write_text("onoise.m.xamp.x1.xpairp.msky130_fd_pr__nfet_01v8_lvt = 2e-07x\n")
     with pytest.raises(sizecheck.CheckError):
         sizecheck.noise_shares(path)
+
+
+def test_mismatch_sample_follows_its_seed(tmp_path):
+    runs = [sizecheck.chain("tt", CORNERS["tt"], tmp_path / f"run_{k}", scale=1.0, seed=seed)
+            for k, seed in enumerate((5, 5, 6))]
+    assert runs[0]["idd_ua"] == runs[1]["idd_ua"]
+    assert runs[0]["stage2_balance_mv"] == runs[1]["stage2_balance_mv"]
+    assert runs[0]["stage2_balance_mv"] != runs[2]["stage2_balance_mv"]
+    assert runs[0]["stage2_balance_mv"] != 0

@@ -131,10 +131,12 @@ def run(deck, corner, folder, names, sizes=SIZES, drift=1.0, params=None, seed=N
     folder.mkdir(parents=True, exist_ok=True)
     title, body = deck.read_text().split("\n", 1)
     extra = [f".param {key}={value}" for key, value in (params or {}).items()]
-    lines = [title, *header(corner, drift, mismatch=seed is not None), f".include {Path(sizes).resolve()}",
+    # ngspice draws the kit's mismatch from the .options seed; set rndseed in .spiceinit leaves it unseeded
+    seeding = [f".options seed={seed}"] if seed is not None else []
+    lines = [title, *seeding, *header(corner, drift, mismatch=seed is not None), f".include {Path(sizes).resolve()}",
              f".include {(DECKS / 'stages.spice').resolve()}", *extra, body]
     (folder / "bench.sp").write_text("\n".join(lines))
-    (folder / ".spiceinit").write_text(SPICEINIT + (f"set rndseed={seed}\n" if seed is not None else ""))
+    (folder / ".spiceinit").write_text(SPICEINIT)
     command = ["ngspice", "-b", "bench.sp"]
     if shutil.which("taskset") and os.environ.get("SIZING_CORES"):
         command = ["taskset", "-c", os.environ["SIZING_CORES"], *command]
