@@ -1,0 +1,610 @@
+Sizing of rf_vga
+================
+
+rf_vga is sized as five differential common-source stages that draw 266.7 uA from
+VDD at nominal bias, IBIAS included. Stage 1 takes 106.7 uA for its noise and
+stage 2 takes 53.3 uA, so that stage 2 adds less than a fifth of stage 1's output
+noise at tt. Stages 3 and 4 run at 26.7 uA each and stage 5, which drives the 50 fF
+loads, at 40 uA. Every output sits 0.23 V below VDD at tt, the low end of the 0.2 to
+0.25 V range, so the sinks keep their headroom at ss_cold with the cold load drift.
+
+Every tail current is a whole number of mirror units. Each stage has its own mirror
+with one diode unit and two equal outputs, one for each half of the split tail, and
+a sixth mirror feeds the VB1 replica. The six diodes share VBN, so IBIAS divides
+evenly between them and a unit carries 10/6 = 1.667 uA. A unit is two fingers of
+nfet_01v8, 2 um by 0.5 um. The width is the least that carries the mirror's four
+met2 tracks, and the length is the longest that still lets VBN recover from the
+ENCLK edge in time.
+
+The sizes are written by ``python3 -m alnrfcells.sizing`` (``make sizes``) from the
+gm/ID table that ``make gmid`` sweeps, to xschem/rf_vga/sizes.spice. The file is
+committed, and its ``.param`` names are read both by the schematic, through
+``.include``, and by the layout generator, through ``alnrfcells.sizing.primitives``,
+which gives each primitive its own parameters. ``alnrfcells.sizing.check`` runs
+every primitive's parameter checks that come before Magic.
+
+Current plan
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Units a half
+     - Current
+   * - IBIAS, into the six diodes
+     - 1 each
+     - 10 uA
+   * - VB1 replica
+     - 2
+     - 3.33 uA
+   * - Stage 1
+     - 32
+     - 2 x 53.33 uA
+   * - Stage 2
+     - 16
+     - 2 x 26.67 uA
+   * - Stages 3 and 4
+     - 8
+     - 2 x 13.33 uA each
+   * - Stage 5
+     - 12
+     - 2 x 20.00 uA
+   * - Total
+     -
+     - 266.7 uA
+
+Devices
+-------
+
+Stage 1 runs at gm/ID 22 /V at tt (0.15 um), near weak inversion, for its noise.
+For stages 2 to 5 the sizer takes the length and gm/ID from the table that give the
+most gain at 315 MHz at ff_hot by a hand model of each output: gm over the admittance
+of the load at res low, gds, 20 fF of wiring, the drain's cdb and cgd and the next
+gate's cgg with its Miller cgd, or 50 fF on stage 5. It settled on 0.25 um at
+gm/ID 18 /V. The split pair's finger cannot be narrower than 1.84 um, which carries
+its four met2 tracks. The hand model gives 8.69, 6.54, 5.52 and 5.57 dB for stages 2
+to 5, and the check reads 8.77, 6.80, 5.93 and 5.63 dB at ff_hot.
+
+.. list-table:: Pairs, loads and tails (a device, or a half)
+   :header-rows: 1
+
+   * - Stage
+     - Pair, nfet_01v8_lvt (split)
+     - Load, res_xhigh_po_0p35 in parallel
+     - Tail switch, nfet_01v8_lvt
+     - C_J, 10 x 10 um MIM units
+   * - 1
+     - 16 x 2.67 / 0.15 um
+     - 16 x 9.38 um, 4.31 kohm
+     - 6 x 2 / 0.15 um
+     - 24 (4.9 pF)
+   * - 2
+     - 4 x 3.79 / 0.25 um
+     - 4 x 4.71 um, 8.63 kohm
+     - 3 x 2 / 0.15 um
+     - 6 (1.24 pF)
+   * - 3, 4
+     - 4 x 1.89 / 0.25 um
+     - 4 x 9.38 um, 17.2 kohm
+     - 2 x 2 / 0.15 um
+     - 6 (1.24 pF)
+   * - 5
+     - 4 x 2.84 / 0.25 um
+     - 4 x 6.27 um, 11.5 kohm
+     - 3 x 2 / 0.15 um
+     - 6 (1.24 pF)
+
+The load resistances are the kit's equations at nominal sheet resistance. A tail
+switch is sized by taking its on-resistance as 1/gm of the same device in saturation
+at its gate drive, at ss_cold, for a drop under 10 mV.
+
+The ladders are sized at ss_cold for equal steps in dB, code 000 taking 5 dB of each
+stage by the hand model. The on-resistance a micrometre is that of the extracted
+ladders of P2-6 (ladder_m read 46.74 kohm at ss_cold and 0.84 V, ladder_l 2.13 times
+its tt value), moved to this design's 0.965 V common mode by the table's gm at the two
+gate drives.
+
+.. list-table:: Ladders, pfet_01v8_lvt, one finger a segment
+   :header-rows: 1
+
+   * - Stage
+     - Length
+     - G1, G2, G3 widths
+   * - 1
+     - 0.35 um
+     - 0.89, 1.04, 1.23 um
+   * - 2
+     - 0.5 um
+     - 0.86, 0.96, 1.11 um
+   * - 3
+     - 0.5 um
+     - 0.74, 0.75, 0.82 um
+   * - 4
+     - 0.5 um
+     - 0.92, 0.93, 0.96 um
+   * - 5
+     - 0.5 um
+     - 1.37, 1.38, 1.43 um
+
+.. list-table:: Input and bias network
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Value
+   * - RSH, res_high_po_2p85
+     - 2 halves of 4 segments of 3.65 um, all in parallel
+     - 70.0 ohm at nominal
+   * - CC, MIM
+     - 24 units of 10 x 10 um
+     - 4.9 pF
+   * - RB, res_xhigh_po_0p35
+     - 2 halves of 2 segments of 2 um, all in series
+     - 58.2 kohm
+   * - VB1 decoupling, MIM
+     - 24 units of 10 x 10 um
+     - 4.9 pF
+   * - VB1 replica load, res_xhigh_po_0p35
+     - half A of a series array, 2 segments of 4.7 um
+     - one stage-1 load segment (68.9 kohm)
+   * - VB1 replica device, nfet_01v8_lvt
+     - 1 x 2.67 / 0.15 um, gate and drain on VB1
+     - a sixteenth of a stage-1 device
+   * - VB1 replica switch, nfet_01v8_lvt
+     - 1 x 1 / 0.15 um, gate on VDD
+     -
+   * - Mirror units, nfet_01v8
+     - 2 fingers of 2 / 0.5 um
+     - 1.667 uA
+   * - Mirror replica switch, nfet_01v8
+     - 1 x 1 / 8 um, gate on VDD
+     - one in each of the six diode branches
+
+The VB1 replica carries one load segment's share of a stage-1 half at the pair's
+current density, so VB1 sits at the output common mode of every stage and stage 1's
+sources sit where the later stages' do.
+
+The replica switch of each mirror is a long regular-threshold device rather than a
+copy of the tail switch. A copy would drop about 0.2 V less than the sinks' drains
+sit below VBN, and the sinks at 0.5 um lose about 23 % of current a volt of drain
+voltage. The long switch puts the diode's drain at 0.224 V at ss_cold, beside the
+sinks' 0.22 to 0.23 V, which holds the sink currents within 0.3 % of their design
+values there (P2-1). At tt and the hot corners the sinks' drains sit higher than the
+diodes', so the sinks run 1.6 to 4.7 % above design, and the nominal total reads
+272.3 uA rather than 266.7 uA. A replica with its gate on VB1 tracks the sinks at
+every corner, but the bias loop then has a second operating point with VB1 low and
+VBN high, which an ss_cold run found, so it was not taken.
+
+Budgets
+-------
+
+The schematic-level check runs the decks of benches/sizing on the sized stages with
+their mirrors, switches and ladders, the input network and the VB1 replica, all from
+kit devices, with 20 fF of wiring on every output and 50 fF on each final output.
+Each deck takes its corner's process section with the res and cap cards of that
+corner. At ss_cold and sf_cold the ladders' widths are scaled so that ladder_m's
+on-resistance matches the extracted figure of P2-6 (factors 0.991 and 0.986). The
+figures below are from ``make sizing-check`` on commit 65b2cfb.
+
+.. list-table:: Budgets at their worst corners
+   :header-rows: 1
+
+   * - Budget
+     - Figure
+     - Limit
+     - Worst corner
+     - Value
+     - Margin
+   * - Gain (R3)
+     - gain at code 111, ff_hot, res low
+     - at least 31 dB
+     - ff_hot
+     - 35.52 dB
+     - 4.52 dB
+   * - Span (R2, P2-6)
+     - gain of 111 less 000
+     - at least 23 dB
+     - ss_cold
+     - 32.41 dB
+     - 9.41 dB
+   * - Steps (R2)
+     - least of the three steps, nine corners
+     - positive
+     - ss_cold
+     - 10.24 dB
+     - 10.24 dB
+   * - Headroom (R4)
+     - least sink VDS - VDSAT
+     - positive
+     - ss_cold
+     - 0.176 V
+     - 0.176 V
+   * - Headroom (R4)
+     - largest sink current error
+     - 2 %
+     - ss_cold
+     - 0.26 %
+     - 1.74 %
+   * - Current (R8)
+     - supply current, IBIAS included
+     - at most 280 uA
+     - tt
+     - 272.3 uA
+     - 7.7 uA
+   * - Recovery (R8)
+     - tail current within 3 % after the ENCLK edge
+     - under 30 ns
+     - sf_hot
+     - 27.1 ns
+     - 2.9 ns
+   * - S11 (R1)
+     - largest from 300 to 330 MHz, every code
+     - under -11 dB
+     - fs_hot, sf_hot
+     - -12.43 dB
+     - 1.43 dB
+
+Every budget is met. The recovery and S11 have the least margin. S11 is worst at the
+hot corners with res high, where RSH is at its highest. The smallest step is far
+above the specification's 0.1 dB at every corner.
+
+.. list-table:: Every corner (make sizing-check, commit 65b2cfb)
+   :header-rows: 1
+
+   * - Corner
+     - Gain 111, 011, 001, 000 (dB)
+     - Span (dB)
+     - S11 (dB)
+     - Supply (uA)
+     - Sink margin (V)
+     - Current error
+   * - tt
+     - 43.70, 25.66, 10.51, -2.17
+     - 45.86
+     - -15.62
+     - 272.3
+     - 0.254
+     - 2.55 %
+   * - ss_cold
+     - 51.18, 39.92, 29.01, 18.77
+     - 32.41
+     - -13.40
+     - 266.8
+     - 0.176
+     - 0.26 %
+   * - ss_hot
+     - 35.68, 19.53, 5.78, -6.00
+     - 41.69
+     - -19.94
+     - 275.1
+     - 0.261
+     - 3.50 %
+   * - ff_cold
+     - 51.15, 31.25, 14.86, 1.46
+     - 49.68
+     - -13.25
+     - 269.2
+     - 0.239
+     - 1.58 %
+   * - ff_hot
+     - 35.52, 14.01, -2.53, -15.78
+     - 51.29
+     - -19.62
+     - 276.8
+     - 0.326
+     - 4.71 %
+   * - sf_cold
+     - 46.30, 33.54, 21.94, 11.46
+     - 34.84
+     - -22.12
+     - 272.6
+     - 0.305
+     - 2.67 %
+   * - sf_hot
+     - 41.98, 28.31, 15.73, 4.50
+     - 37.48
+     - -12.43
+     - 273.8
+     - 0.278
+     - 3.37 %
+   * - fs_cold
+     - 45.57, 22.85, 5.57, -8.18
+     - 53.76
+     - -22.11
+     - 270.9
+     - 0.220
+     - 1.72 %
+   * - fs_hot
+     - 40.91, 21.11, 4.73, -8.67
+     - 49.58
+     - -12.43
+     - 271.9
+     - 0.198
+     - 2.44 %
+
+The DC balance of every stage is zero in these runs, which carry no mismatch.
+
+Headroom at ss_cold
+~~~~~~~~~~~~~~~~~~~
+
+At ss_cold the outputs sit at 0.936 V and VB1 at 0.936 V, and the pairs' sources at
+0.23 to 0.24 V. With the loads scaled by the cold drift of 1.17 (the drift runs below)
+the outputs fall to 0.895 V. Every tail switch works in its linear region, as a
+switch should, so its VDS - VDSAT is negative (-0.13 to -0.14 V). Its drop is what it
+costs the sink.
+
+.. list-table:: One half of each stage at ss_cold
+   :header-rows: 1
+
+   * - Stage
+     - Sink current
+     - Sink VDS - VDSAT
+     - The same with the cold drift
+     - Switch drop
+   * - 1
+     - 53.31 uA
+     - 0.176 V
+     - 0.141 V
+     - 9.4 mV
+   * - 2
+     - 26.74 uA
+     - 0.185 V
+     - 0.152 V
+     - 9.9 mV
+   * - 3, 4
+     - 13.33 uA
+     - 0.176 V
+     - 0.142 V
+     - 7.0 mV
+   * - 5
+     - 20.03 uA
+     - 0.183 V
+     - 0.149 V
+     - 7.3 mV
+   * - VB1 replica
+     - 3.33 uA
+     - 0.177 V
+     - 0.142 V
+     - 8.3 mV
+
+Recovery after the ENCLK edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The enable deck starts from the operating point with ENCLK low, raises ENCLK in 1 ns
+at 5 ns and runs to 105 ns at a 50 ps step. The sinks' drains rise from 0 V at the
+edge and kick VBN up by about 50 mV, so the tails overshoot to 630 to 700 uA, and
+the six diodes discharge VBN. The recovery is the time from the edge until the sum
+of the tail currents stays within the band of its value with ENCLK held high.
+
+.. list-table:: Recovery (make sizing-check, commit 65b2cfb)
+   :header-rows: 1
+
+   * - Corner
+     - Within 3 %
+     - Within 1 %
+   * - tt
+     - 21.1 ns
+     - 23.7 ns
+   * - ss_cold
+     - 21.0 ns
+     - 29.0 ns
+   * - ss_hot
+     - 25.9 ns
+     - 28.6 ns
+   * - ff_cold
+     - 21.1 ns
+     - 22.2 ns
+   * - ff_hot
+     - 26.4 ns
+     - 30.8 ns
+   * - sf_cold
+     - 18.7 ns
+     - 21.3 ns
+   * - sf_hot
+     - 27.1 ns
+     - 33.8 ns
+   * - fs_cold
+     - 19.5 ns
+     - 22.1 ns
+   * - fs_hot
+     - 26.4 ns
+     - 30.0 ns
+
+On an earlier current plan (40 units in stage 1, 8 in stage 2) the same deck read a
+worst recovery to 3 % of 32.9 ns with 0.4 um sinks and 29.5 ns with 0.45 um sinks,
+against 29.0 ns with 0.5 um, so a shorter sink does not recover faster. Its larger
+kick undoes the smaller capacitance of VBN.
+
+Load drift
+----------
+
+ngspice gives the res_xhigh_po body no temperature coefficient (R10), so the drift
+runs rewrite the kit's sheet parameter ``sw_sky130_fd_pr__res_xhigh_po_rs`` after the
+models in the kit's own form, random term kept, scaled by 0.86 at the 85 C corners
+and 1.17 at the -40 C corners. RSH (res_high_po) keeps the kit's own coefficient.
+Every run measures a 100 um reference segment and stops unless it reads nominal
+times the res corner times the drift within 1 %. The runs read 1.000, 0.850, 1.150,
+0.731 and 1.345 at tt, ff_hot, ss_cold, ff_hot with drift and ss_cold with drift.
+
+.. list-table:: With the load drift (make sizing-check, commit 65b2cfb)
+   :header-rows: 1
+
+   * - Corner
+     - Drift
+     - Gain 111, plain and drifted (dB)
+     - Span, plain and drifted (dB)
+     - Least step, drifted (dB)
+   * - ss_cold
+     - 1.17
+     - 51.18, 52.80
+     - 32.41, 27.27
+     - 9.02
+   * - sf_cold
+     - 1.17
+     - 46.30, 48.81
+     - 34.84, 31.55
+     - 9.87
+   * - ff_cold
+     - 1.17
+     - 51.15, 52.77
+     - 49.68, 46.46
+     - 13.04
+   * - fs_cold
+     - 1.17
+     - 45.57, 47.98
+     - 53.76, 52.77
+     - 13.79
+   * - ff_hot
+     - 0.86
+     - 35.52, 32.62
+     - 51.29, 51.08
+     - 13.06
+   * - ss_hot
+     - 0.86
+     - 35.68, 32.74
+     - 41.69, 41.99
+     - 11.67
+   * - sf_hot
+     - 0.86
+     - 41.98, 39.83
+     - 37.48, 39.54
+     - 11.49
+   * - fs_hot
+     - 0.86
+     - 40.91, 38.86
+     - 49.58, 50.49
+     - 13.36
+
+The drift costs 2.9 dB of gain at ff_hot, which leaves 32.62 dB, 4.6 dB over the
+specification's 28 dB before mismatch. The cold drift lowers the common mode, which
+weakens the ladders, so the span at ss_cold falls to 27.27 dB, still over 23 dB. At
+ss_cold with the drift every sink keeps 0.141 V or more of saturation margin and
+every current is within 1.3 % of design.
+
+Mismatch
+--------
+
+``make sizing-mismatch`` runs the chain at tt over 40 mismatch samples (seeds 1 to
+40, the kit's mismatch with ``.options seed``), outside ``make test``. Its report,
+doc/sizing/mismatch.txt, is from commit ff8964b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Over 40 samples at tt
+     - Limit
+   * - Supply current
+     - mean 271.5 uA, sigma 6.5 uA, largest 284.8 uA
+     - 300 uA
+   * - DC balance, largest of any stage
+     - 19.0 mV
+     - 50 mV
+   * - Gain at code 111, least
+     - 42.00 dB
+     - 28 dB
+   * - Span, least
+     - 45.01 dB
+     - 20 dB
+   * - Least step
+     - 12.45 dB
+     - 0.1 dB
+
+The supply current's sigma is 2.4 %, and the largest sample lies 15 uA under the row.
+No mismatch sample was run at ff_hot or at the cold corners.
+
+Noise
+-----
+
+The check's noise deck runs ``.noise`` on the sized chain at 315 MHz, code 111, with
+the source resistor noiseless. The kit leaves the loads' thermal noise out (R10), so
+the figure reads low by that part.
+
+.. list-table:: Noise of the sized chain (make sizing-check, commit 65b2cfb)
+   :header-rows: 1
+
+   * - Corner
+     - NF from .noise
+     - Stage 2 over stage 1
+     - Stage 3 over stage 1
+   * - tt
+     - 22.92 dB
+     - 0.187
+     - 0.034
+   * - ff_hot
+     - 25.84 dB
+     - 0.316
+     - 0.081
+
+The shares are each stage's output noise power over that of stage 1's devices. The
+split of current between stages 1 and 2 barely moves the noise figure. The same
+noise and chain decks on the sizes of commit 8e822f8, with 133.3 uA in stage 1 and
+26.7 uA in stage 2, read 22.80 dB at tt and 25.98 dB at ff_hot, with stage 2 at 0.43
+and 0.74 of stage 1, and 34.06 dB of gain at ff_hot. The 0.12 dB lower figure at tt
+was given up for a stage 2 under a fifth of stage 1 at tt and 1.5 dB more gain. At
+ff_hot stage 1's gain falls to 7.7 dB and stage 2 still adds 0.32 of stage 1's
+noise.
+
+Noise bound
+~~~~~~~~~~~
+
+The noise-figure bound of the input stage for the three topologies (split pair,
+common source, current reuse) and the records of its three attempts are the work of
+the noise-bound study, kept in doc/attempts. That study had not been merged when
+these sizes were checked, so its figures are not given here.
+
+Four stages
+-----------
+
+Four stages do not hold the budgets with their margins. benches/probes/four_stages.py
+sizes a chain without stage 4, with five mirrors (2 uA a unit), 56, 28, 20 and 24 uA
+a half in stages 1, 2, 3 and 5 and 270 uA in all. It reads 31.09 dB at ff_hot, which
+leaves no margin over 31 dB and falls under 28 dB with the hot drift, and 25.21 dB of
+span at ss_cold.
+
+Cost
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Runs
+     - Cost
+   * - make sizes
+     - none (the gm/ID table)
+     - about 3 core-seconds
+   * - make sizing-check
+     - 9 chain, 8 drift, 9 enable, 2 noise, 4 ladder runs
+     - 60 core-seconds (31 s on 2 cores)
+   * - pytest tests/test_sizing.py tests/test_sizecheck.py
+     - the check and 7 more chain runs
+     - 74 core-seconds (48 s on 2 cores)
+   * - make sizing-mismatch
+     - 40 chain runs at tt
+     - 58 core-seconds, outside make test
+
+Every ngspice run has one thread, and at most two run at once.
+
+Tests
+-----
+
+tests/test_sizing.py holds the committed sizes equal to those of the build's table,
+runs every primitive's checks on them and one size just past each limit, and reads
+garbled, doubled and missing sizes files. tests/test_sizecheck.py holds each budget
+at its corner and the sinks' saturation at ss_cold with the cold drift. Its hand
+comparisons are:
+
+- the chain's S11 with RSH replaced by an ideal 75 ohm resistor and the amplifier
+  driven through an ideal buffer, against -13.98 dB;
+- stage 3's gain at 3 MHz with C_J a thousand times larger, against gm (R || 1/gds)
+  from its operating point, within 0.3 dB;
+- stage 2's load from its operating point against the kit's equations, within 3 %;
+- the supply current at ss_cold against IBIAS plus the unit count, within 2 %;
+- the schematic ladder_m against the extracted figure of P2-6, within 3 %;
+- the recovery of an exponential of known time constant, and the noise figure of a
+  density equal to the source's own (3.01 dB).
+
+Stage 2's share of the noise at ff_hot (0.32, over a fifth) is a strict expected
+failure.
