@@ -5,7 +5,7 @@
 + load_width=0.35 load_length=7.1 load_segments=4
 + switch_width=2 switch_length=0.15 switch_fingers=2
 + sink_width=2 sink_length=1 sink_units=2 diode_units=1
-+ replica_width=0.42 replica_length=1 replica_fingers=1
++ mirror_switch_width=1 mirror_switch_length=8 mirror_switch_fingers=1
 + ladder_length=0.5 ladder_width1=0.42 ladder_width2=0.45 ladder_width3=0.48
 + ladder_fingers1=1 ladder_fingers2=1 ladder_fingers3=1
 + mim_width=10 mim_length=10 tail_units=4 wiring=15f
@@ -32,8 +32,8 @@ xsinkp tailp vbn vss vss sky130_fd_pr__nfet_01v8 w={sink_width} l={sink_length} 
 + ad={0.29*sink_width} as={0.29*sink_width} pd={2*(sink_width+0.29)} ps={2*(sink_width+0.29)}
 xsinkn tailn vbn vss vss sky130_fd_pr__nfet_01v8 w={sink_width} l={sink_length} nf=1 mult={2*sink_units} m={2*sink_units}
 + ad={0.29*sink_width} as={0.29*sink_width} pd={2*(sink_width+0.29)} ps={2*(sink_width+0.29)}
-xreplica vbn vdd diode vss sky130_fd_pr__nfet_01v8 w={replica_width} l={replica_length} nf=1 mult={replica_fingers} m={replica_fingers}
-+ ad={0.29*replica_width} as={0.29*replica_width} pd={2*(replica_width+0.29)} ps={2*(replica_width+0.29)}
+xreplica vbn vdd diode vss sky130_fd_pr__nfet_01v8 w={mirror_switch_width} l={mirror_switch_length} nf=1 mult={mirror_switch_fingers} m={mirror_switch_fingers}
++ ad={0.29*mirror_switch_width} as={0.29*mirror_switch_width} pd={2*(mirror_switch_width+0.29)} ps={2*(mirror_switch_width+0.29)}
 xdiode diode vbn vss vss sky130_fd_pr__nfet_01v8 w={sink_width} l={sink_length} nf=1 mult={2*diode_units} m={2*diode_units}
 + ad={0.29*sink_width} as={0.29*sink_width} pd={2*(sink_width+0.29)} ps={2*(sink_width+0.29)}
 
@@ -107,7 +107,8 @@ x1 gate vb1 out1p out1n vdd vss vbn vb1 enclk gain2 gain1 gain0 stage
 + load_width={load_width} load_length={stage1_load_length} load_segments={stage1_load_segments}
 + switch_width={stage1_switch_width} switch_length={stage1_switch_length} switch_fingers={stage1_switch_fingers}
 + sink_width={sink_width} sink_length={sink_length} sink_units={stage1_sink_units} diode_units={stage1_diode_units}
-+ replica_width={mirror_switch_width} replica_length={mirror_switch_length} replica_fingers={mirror_switch_fingers}
++ mirror_switch_width={mirror_switch_width} mirror_switch_length={mirror_switch_length}
++ mirror_switch_fingers={mirror_switch_fingers}
 + ladder_length={stage1_ladder_length} ladder_width1={stage1_ladder_width1} ladder_width2={stage1_ladder_width2}
 + ladder_width3={stage1_ladder_width3} ladder_fingers1={stage1_ladder_fingers1} ladder_fingers2={stage1_ladder_fingers2}
 + ladder_fingers3={stage1_ladder_fingers3} mim_width={mim_width} mim_length={mim_length} tail_units={stage1_tail_units}
@@ -117,7 +118,8 @@ x2 out1p out1n out2p out2n vdd vss vbn vb1 enclk gain2 gain1 gain0 stage
 + load_width={load_width} load_length={stage2_load_length} load_segments={stage2_load_segments}
 + switch_width={stage2_switch_width} switch_length={stage2_switch_length} switch_fingers={stage2_switch_fingers}
 + sink_width={sink_width} sink_length={sink_length} sink_units={stage2_sink_units} diode_units={stage2_diode_units}
-+ replica_width={mirror_switch_width} replica_length={mirror_switch_length} replica_fingers={mirror_switch_fingers}
++ mirror_switch_width={mirror_switch_width} mirror_switch_length={mirror_switch_length}
++ mirror_switch_fingers={mirror_switch_fingers}
 + ladder_length={stage2_ladder_length} ladder_width1={stage2_ladder_width1} ladder_width2={stage2_ladder_width2}
 + ladder_width3={stage2_ladder_width3} ladder_fingers1={stage2_ladder_fingers1} ladder_fingers2={stage2_ladder_fingers2}
 + ladder_fingers3={stage2_ladder_fingers3} mim_width={mim_width} mim_length={mim_length} tail_units={stage2_tail_units}
@@ -127,7 +129,8 @@ x3 out2p out2n out3p out3n vdd vss vbn vb1 enclk gain2 gain1 gain0 stage
 + load_width={load_width} load_length={stage3_load_length} load_segments={stage3_load_segments}
 + switch_width={stage3_switch_width} switch_length={stage3_switch_length} switch_fingers={stage3_switch_fingers}
 + sink_width={sink_width} sink_length={sink_length} sink_units={stage3_sink_units} diode_units={stage3_diode_units}
-+ replica_width={mirror_switch_width} replica_length={mirror_switch_length} replica_fingers={mirror_switch_fingers}
++ mirror_switch_width={mirror_switch_width} mirror_switch_length={mirror_switch_length}
++ mirror_switch_fingers={mirror_switch_fingers}
 + ladder_length={stage3_ladder_length} ladder_width1={stage3_ladder_width1} ladder_width2={stage3_ladder_width2}
 + ladder_width3={stage3_ladder_width3} ladder_fingers1={stage3_ladder_fingers1} ladder_fingers2={stage3_ladder_fingers2}
 + ladder_fingers3={stage3_ladder_fingers3} mim_width={mim_width} mim_length={mim_length} tail_units={stage3_tail_units}
@@ -137,7 +140,8 @@ x4 out3p out3n out4p out4n vdd vss vbn vb1 enclk gain2 gain1 gain0 stage
 + load_width={load_width} load_length={stage4_load_length} load_segments={stage4_load_segments}
 + switch_width={stage4_switch_width} switch_length={stage4_switch_length} switch_fingers={stage4_switch_fingers}
 + sink_width={sink_width} sink_length={sink_length} sink_units={stage4_sink_units} diode_units={stage4_diode_units}
-+ replica_width={mirror_switch_width} replica_length={mirror_switch_length} replica_fingers={mirror_switch_fingers}
++ mirror_switch_width={mirror_switch_width} mirror_switch_length={mirror_switch_length}
++ mirror_switch_fingers={mirror_switch_fingers}
 + ladder_length={stage4_ladder_length} ladder_width1={stage4_ladder_width1} ladder_width2={stage4_ladder_width2}
 + ladder_width3={stage4_ladder_width3} ladder_fingers1={stage4_ladder_fingers1} ladder_fingers2={stage4_ladder_fingers2}
 + ladder_fingers3={stage4_ladder_fingers3} mim_width={mim_width} mim_length={mim_length} tail_units={stage4_tail_units}
@@ -147,7 +151,8 @@ x5 out4p out4n out5p out5n vdd vss vbn vb1 enclk gain2 gain1 gain0 stage
 + load_width={load_width} load_length={stage5_load_length} load_segments={stage5_load_segments}
 + switch_width={stage5_switch_width} switch_length={stage5_switch_length} switch_fingers={stage5_switch_fingers}
 + sink_width={sink_width} sink_length={sink_length} sink_units={stage5_sink_units} diode_units={stage5_diode_units}
-+ replica_width={mirror_switch_width} replica_length={mirror_switch_length} replica_fingers={mirror_switch_fingers}
++ mirror_switch_width={mirror_switch_width} mirror_switch_length={mirror_switch_length}
++ mirror_switch_fingers={mirror_switch_fingers}
 + ladder_length={stage5_ladder_length} ladder_width1={stage5_ladder_width1} ladder_width2={stage5_ladder_width2}
 + ladder_width3={stage5_ladder_width3} ladder_fingers1={stage5_ladder_fingers1} ladder_fingers2={stage5_ladder_fingers2}
 + ladder_fingers3={stage5_ladder_fingers3} mim_width={mim_width} mim_length={mim_length} tail_units={stage5_tail_units}

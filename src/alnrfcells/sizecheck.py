@@ -182,8 +182,6 @@ S11_MAX_DB = -11.0
 RECOVERY_MAX_NS = 30.0
 RECOVERY_BAND = 0.03
 NOISE_CORNERS = ("tt", "ff_hot")
-# a stage mirror each and the VB1 replica's, one diode unit each, share IBIAS
-MIRRORS = 6
 
 
 def chain_names():
@@ -225,7 +223,7 @@ def span_and_steps(figures):
 
 def current_errors(figures, sizes):
     """Relative error of every sink against its design value, unit current times units."""
-    unit = sizes["bias_current"] / MIRRORS
+    unit = sizes["unit_current"]
     errors = {}
     for k in STAGES:
         design = sizes[f"stage{k}_sink_units"] * unit

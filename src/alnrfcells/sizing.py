@@ -4,7 +4,6 @@
 """
 
 import argparse
-import cmath
 import math
 import re
 import sys
@@ -15,7 +14,6 @@ from . import devices, ladder, mim, mirror, pair, resistors
 from .gmid import Table, TableError
 from .layout import channel_tracks
 
-ROOT = Path(__file__).resolve().parents[2]
 TABLE = Path("build/gmid/table.csv")
 SIZES = Path("xschem/rf_vga/sizes.spice")
 GENERATOR = "python3 -m alnrfcells.sizing"
@@ -33,13 +31,8 @@ OUTPUT_LOAD = 50e-15
 RES_LOW = 0.85
 RES_HIGH = 1.15
 
-# budgets
-GAIN_BUDGET_DB = 31.0
-SPAN_BUDGET_DB = 23.0
+# nominal supply current, IBIAS included
 CURRENT_BUDGET = 280e-6
-S11_BUDGET_DB = -11.0
-RECOVERY_BUDGET = 30e-9
-HEADROOM_CURRENT_ERROR = 0.02
 
 # ladder on-resistance of the extracted ladders at code 000 times their total width, at the cold
 # corners (signoff sim of the ladder bench, design review finding P2-6): ladder_m (0.5 um, 1.35 um
@@ -70,7 +63,6 @@ SINK_DEVICE = "nfet_01v8"
 REPLICA_DEVICE = "nfet_01v8"
 PAIR_DEVICE = pair.DEVICE
 MIM_UNIT = 10.0
-MIM_DENSITY = 2e-15
 
 
 class SizingError(ValueError):
@@ -199,6 +191,8 @@ def size_pairs(table, stages):
     for length in table.lengths(PAIR_DEVICE):
         if length > 0.5:
             continue
+        # a missing corner or bias fails here; only a gm/ID off the curve is passed over below
+        table.at(PAIR_DEVICE, length, "ff", 85, 0.2, vgs=0.6)
         for tenth in range(100, 260, 5):
             gm_id = tenth / 10
             try:
@@ -237,13 +231,13 @@ def size_first_pair(table, stage, gm_id=22.0):
 
 
 def pair_width_floor():
+    """The narrowest finger, on the 10 nm grid, that carries the split pair's four met2 tracks."""
     for hundredth in range(42, 1000):
-        width = hundredth / 100
         try:
-            channel_tracks(width, ["D1", "S1", "S2", "D2"])
+            channel_tracks(hundredth / 100, ["D1", "S1", "S2", "D2"])
         except ValueError:
             continue
-        return grid(width + 0.005, 0.01) if round(width * 1000) % 10 else width
+        return hundredth / 100
     raise SizingError("no finger width carries the split pair's tracks")
 
 
@@ -421,11 +415,7 @@ def parameters(stages):
 
 
 def number(value):
-    if isinstance(value, int):
-        return str(value)
-    if abs(value) < 1e-3:
-        return f"{value:.6g}"
-    return f"{value:.6g}"
+    return str(value) if isinstance(value, int) else f"{value:.6g}"
 
 
 def render(stages, table_name):
@@ -439,7 +429,11 @@ def read_sizes(path=SIZES):
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"no sizes file {path}; make sizes writes it")
-    lines = path.read_text().splitlines()
+    return parse_sizes(path.read_text(), path)
+
+
+def parse_sizes(text, path="sizes"):
+    lines = text.splitlines()
     if not lines or not lines[0].startswith(f"* written by {GENERATOR} from "):
         raise SizingError(f"{path}: the first line does not name {GENERATOR} and its table")
     found = {}
@@ -535,19 +529,11 @@ def write(table_path=TABLE, out=SIZES):
     table = Table.load(table_path)
     stages = size(table)
     text = render(stages, Path(table_path).as_posix())
-    check(read_text_sizes(text))
+    check(parse_sizes(text))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return stages
-
-
-def read_text_sizes(text):
-    found = {}
-    for line in text.splitlines()[1:]:
-        name, value = line.split(" ", 1)[1].split("=")
-        found[name] = int(value) if re.fullmatch(r"[-+]?\d+", value) else float(value)
-    return found
 
 
 def main(argv=None):
