@@ -554,6 +554,24 @@ common source, current reuse) and the records of its three attempts are the work
 the noise-bound study, kept in doc/attempts. That study had not been merged when
 these sizes were checked, so its figures are not given here.
 
+Notes for the benches
+---------------------
+
+The res_xhigh_po body's voltage terms give the amplifier's operating point a second,
+spurious root. The enable deck's first run at ENCLK low settled with VB1 at 132.9 V at
+sf_cold, and the tails then read 2 % off their ENCLK-high values for the whole run.
+The decks therefore carry ``.nodeset v(vb1)=1 v(gate)=1``, the chain deck stops when
+VBN or VB1 lies outside the supply, and the enable deck stops when either leaves it
+at any time step. The amplifier's own benches need the same guard.
+
+``set rndseed`` in .spiceinit leaves the kit's mismatch unseeded in ngspice 45: three
+runs of seed 5 read 274.5, 277.5 and 272.0 uA. ``.options seed`` in the deck repeats
+exactly, and the mismatch runs use it.
+
+The primitives' track rules set floors that the sizes meet: the split pair's finger is
+at least 1.84 um wide, a mirror unit with two outputs at least 1.96 um (2.45 um with
+three) and the mirror's replica switch at least 0.98 um.
+
 Four stages
 -----------
 
