@@ -417,16 +417,21 @@ def study(folder, sizes=SIZES, names=None):
     return found
 
 
-def mismatch(folder, sizes=SIZES, samples=40, corner_name="tt"):
+# mismatch studies: tt as the specification's samples are taken, and ff_hot with the hot load drift,
+# where the gain is least (design review, case I7-1)
+MISMATCH_STUDIES = (("tt", 1.0), ("ff_hot", DRIFT[HOT]))
+
+
+def mismatch(folder, sizes=SIZES, samples=40, corner_name="tt", drift=1.0):
     """The chain at one corner over mismatch samples with seeds 1 to samples."""
     corner = corners()[corner_name]
     scale = 1.0
-    jobs = [(seed, chain, (corner_name, corner, Path(folder) / f"sample_{seed}", sizes, 1.0, scale, seed))
+    jobs = [(seed, chain, (corner_name, corner, Path(folder) / f"{corner_name}_{seed}", sizes, drift, scale, seed))
             for seed in range(1, samples + 1)]
     return parallel(jobs)
 
 
-def mismatch_report(samples, run_name):
+def mismatch_report(samples, heading):
     idd = {seed: figures["idd_ua"] for seed, figures in samples.items()}
     balance = {seed: figures["balance_mv"] for seed, figures in samples.items()}
     gain = {seed: figures["gain_g3_db"] for seed, figures in samples.items()}
@@ -434,7 +439,7 @@ def mismatch_report(samples, run_name):
     step = {seed: figures["step_min_db"] for seed, figures in samples.items()}
     mean = sum(idd.values()) / len(idd)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in idd.values()) / (len(idd) - 1))
-    lines = [f"rf_vga sizing check over {len(samples)} mismatch samples at tt (seeds 1 to {len(samples)}), {run_name}",
+    lines = [heading,
              f"idd_ua mean = {mean:.2f}", f"idd_ua sigma = {sigma:.2f}",
              "idd_ua largest = {1:.2f} (seed {0})".format(*greatest(idd)),
              "balance_mv largest = {1:.2f} (seed {0})".format(*greatest(balance)),
@@ -541,13 +546,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
     started = time.time()
     if args.mismatch:
-        try:
-            samples = mismatch(Path(args.out) / "mismatch", args.sizes, args.mismatch)
-        except CheckError as error:
-            print(f"sizecheck: {error}", file=sys.stderr)
-            return 1
-        text = mismatch_report(samples, f"python3 -m alnrfcells.sizecheck --mismatch {args.mismatch} on {args.sizes}, "
-                                        f"{revision()}")
+        parts = [f"rf_vga sizing check, python3 -m alnrfcells.sizecheck --mismatch {args.mismatch} on {args.sizes}, "
+                 f"{revision()}"]
+        for name, drift in MISMATCH_STUDIES:
+            try:
+                samples = mismatch(Path(args.out) / "mismatch", args.sizes, args.mismatch, name, drift)
+            except CheckError as error:
+                print(f"sizecheck: {error}", file=sys.stderr)
+                return 1
+            load = "" if drift == 1.0 else f", loads scaled by {drift:g}"
+            parts.append(mismatch_report(samples, f"\n{len(samples)} mismatch samples at {name}{load} "
+                                                  f"(seeds 1 to {len(samples)})"))
+        text = "\n".join(parts)
         if args.report:
             Path(args.report).write_text(text)
         print(text, end="")
