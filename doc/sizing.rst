@@ -485,34 +485,46 @@ every current is within 1.3 % of design.
 Mismatch
 --------
 
-``make sizing-mismatch`` runs the chain at tt over 40 mismatch samples (seeds 1 to
-40, the kit's mismatch with ``.options seed``), outside ``make test``. Its report,
-doc/sizing/mismatch.txt, is from commit ff8964b.
+``make sizing-mismatch`` runs the chain over 40 mismatch samples (seeds 1 to 40, the
+kit's mismatch drawn with ``.options seed``) at tt, and again at ff_hot with the loads
+scaled by the hot drift of 0.86, where the gain is least. It runs outside
+``make test``, and its report, doc/sizing/mismatch.txt, is from commit e2c077a.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Over 40 samples at tt
+     - 40 samples at tt
+     - 40 samples at ff_hot with the drift
      - Limit
-   * - Supply current
-     - mean 271.5 uA, sigma 6.5 uA, largest 284.8 uA
+   * - Supply current, mean and sigma
+     - 271.5 uA, 6.5 uA
+     - 277.2 uA, 6.0 uA
+     -
+   * - Supply current, largest
+     - 284.8 uA
+     - 289.1 uA
      - 300 uA
    * - DC balance, largest of any stage
      - 19.0 mV
+     - 12.6 mV
      - 50 mV
    * - Gain at code 111, least
      - 42.00 dB
+     - 31.07 dB
      - 28 dB
    * - Span, least
      - 45.01 dB
+     - 50.67 dB
      - 20 dB
    * - Least step
      - 12.45 dB
+     - 12.96 dB
      - 0.1 dB
 
-The supply current's sigma is 2.4 %, and the largest sample lies 15 uA under the row.
-No mismatch sample was run at ff_hot or at the cold corners.
+The supply current's sigma is 2.4 % at tt, and its largest sample lies 15 uA under the
+row. With the hot drift and mismatch together the gain keeps 3.07 dB over the
+specification's 28 dB. No mismatch sample was run at the cold corners.
 
 Noise
 -----
@@ -600,8 +612,8 @@ Cost
      - the check and 7 more chain runs
      - 74 core-seconds (48 s on 2 cores)
    * - make sizing-mismatch
-     - 40 chain runs at tt
-     - 58 core-seconds, outside make test
+     - 40 chain runs at tt and 40 at ff_hot
+     - 114 core-seconds (58 s on 2 cores), outside make test
 
 Every ngspice run has one thread, and at most two run at once.
 
