@@ -63,7 +63,8 @@ sizes:
 sizing-check:
 	$(PYTHON) -m alnrfcells.sizecheck --out build/sizing
 
-# 40 mismatch samples at tt, kept out of make test; its short report is committed
+# 40 mismatch samples at tt and at ff_hot with the hot load drift, kept out of make test;
+# its short report is committed
 sizing-mismatch:
 	mkdir -p doc/sizing
 	$(PYTHON) -m alnrfcells.sizecheck --mismatch 40 --out build/sizing --report doc/sizing/mismatch.txt
