@@ -21,6 +21,30 @@ DRIFT = {85: 0.86, -40: 1.17}
 SHEET = {"low": "-300.0", "high": "300.0", "nominal": "0.0"}
 RES_FACTOR = {"low": 0.85, "high": 1.15, "nominal": 1.0}
 
+CHAIN = DECKS / "chain.sp"
+ENABLE = DECKS / "enable.sp"
+LADDER = DECKS / "ladder.sp"
+NOISE = DECKS / "noise.sp"
+BOLTZMANN = 1.380649e-23
+CODES = ("g0", "g1", "g2", "g3")
+STAGES = (1, 2, 3, 4, 5)
+SIDES = ("p", "n")
+HOT, COLD = 85, -40
+
+# extracted ladder_m at code 000 (design review, finding P2-6), common mode and resistance
+MEASURED_LADDER = {"ss_cold": (0.84, 46.74e3), "sf_cold": (0.95, 1.73 * 15.93e3)}
+
+# budgets
+GAIN_MIN_DB = 31.0
+SPAN_MIN_DB = 23.0
+STEP_MIN_DB = 0.0
+CURRENT_MAX_UA = 280.0
+CURRENT_ERROR_MAX = 0.02
+S11_MAX_DB = -11.0
+RECOVERY_MAX_NS = 30.0
+RECOVERY_BAND = 0.03
+NOISE_CORNERS = ("tt", "ff_hot")
+
 
 class CheckError(RuntimeError):
     pass
@@ -158,30 +182,6 @@ def run(deck, corner, folder, names, sizes=SIZES, drift=1.0, params=None, seed=N
             raise CheckError(f"{deck.name} in {folder}: {line}")
     return read_figures(done.stdout, names)
 
-
-CHAIN = DECKS / "chain.sp"
-ENABLE = DECKS / "enable.sp"
-LADDER = DECKS / "ladder.sp"
-NOISE = DECKS / "noise.sp"
-BOLTZMANN = 1.380649e-23
-CODES = ("g0", "g1", "g2", "g3")
-STAGES = (1, 2, 3, 4, 5)
-SIDES = ("p", "n")
-HOT, COLD = 85, -40
-
-# extracted ladder_m at code 000 (design review, finding P2-6), common mode and resistance
-MEASURED_LADDER = {"ss_cold": (0.84, 46.74e3), "sf_cold": (0.95, 1.73 * 15.93e3)}
-
-# budgets
-GAIN_MIN_DB = 31.0
-SPAN_MIN_DB = 23.0
-STEP_MIN_DB = 0.0
-CURRENT_MAX_UA = 280.0
-CURRENT_ERROR_MAX = 0.02
-S11_MAX_DB = -11.0
-RECOVERY_MAX_NS = 30.0
-RECOVERY_BAND = 0.03
-NOISE_CORNERS = ("tt", "ff_hot")
 
 
 def chain_names():
