@@ -633,6 +633,8 @@ comparisons are:
   from its operating point, within 0.3 dB;
 - stage 2's load from its operating point against the kit's equations, within 3 %;
 - the supply current at ss_cold against IBIAS plus the unit count, within 2 %;
+- the DC balance of stages 2 to 4 with one more segment on every OUTP load, against a
+  fifth of the OUTN drop, within 5 %;
 - the schematic ladder_m against the extracted figure of P2-6, within 3 %;
 - the recovery of an exponential of known time constant, and the noise figure of a
   density equal to the source's own (3.01 dB).

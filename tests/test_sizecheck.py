@@ -176,6 +176,21 @@ def test_stage_gain_against_gm_r(tmp_path, monkeypatch):
     assert figures["stage3_g3_db"] == pytest.approx(by_hand, abs=0.3)
 
 
+def test_balance_of_a_lighter_load(tmp_path, monkeypatch):
+    # one more segment on every stage's OUTP load lowers it to 4/5, so OUTP sits a fifth of OUTN's drop higher;
+    # the split tail keeps each stage's currents, so every stage shows the same imbalance
+    decks = variant(tmp_path, [("xloadp vdd outp vss sky130_fd_pr__res_xhigh_po w={load_width} l={load_length} "
+                                "mult={load_segments} m={load_segments}",
+                                "xloadp vdd outp vss sky130_fd_pr__res_xhigh_po w={load_width} l={load_length} "
+                                "mult={load_segments+1} m={load_segments+1}")])
+    monkeypatch.setattr(sizecheck, "DECKS", decks)
+    monkeypatch.setattr(sizecheck, "CHAIN", decks / "chain.sp")
+    figures = sizecheck.chain("tt", CORNERS["tt"], tmp_path / "run")
+    for k in (2, 3, 4):
+        drop = 1.2 - figures[f"stage{k}_common_v"] + figures[f"stage{k}_balance_mv"] / 2e3
+        assert figures[f"stage{k}_balance_mv"] == pytest.approx(1e3 * drop / 5, rel=0.05)
+
+
 # failures of the run itself
 def test_missing_size_fails(tmp_path):
     sizes = tmp_path / "sizes.spice"
