@@ -186,7 +186,7 @@ kit devices, with 20 fF of wiring on every output and 50 fF on each final output
 Each deck takes its corner's process section with the res and cap cards of that
 corner. At ss_cold and sf_cold the ladders' widths are scaled so that ladder_m's
 on-resistance matches the extracted figure of P2-6 (factors 0.991 and 0.986). The
-figures below are from ``make sizing-check`` on commit 65b2cfb.
+figures below are from ``make sizing-check`` on commit af77e85.
 
 .. list-table:: Budgets at their worst corners
    :header-rows: 1
@@ -250,7 +250,7 @@ Every budget is met. The recovery and S11 have the least margin. S11 is worst at
 hot corners with res high, where RSH is at its highest. The smallest step is far
 above the specification's 0.1 dB at every corner.
 
-.. list-table:: Every corner (make sizing-check, commit 65b2cfb)
+.. list-table:: Every corner (make sizing-check, commit af77e85)
    :header-rows: 1
 
    * - Corner
@@ -301,7 +301,7 @@ above the specification's 0.1 dB at every corner.
      - -22.12
      - 272.6
      - 0.305
-     - 2.67 %
+     - 2.66 %
    * - sf_hot
      - 41.98, 28.31, 15.73, 4.50
      - 37.48
@@ -378,7 +378,7 @@ edge and kick VBN up by about 50 mV, so the tails overshoot to 630 to 700 uA, an
 the six diodes discharge VBN. The recovery is the time from the edge until the sum
 of the tail currents stays within the band of its value with ENCLK held high.
 
-.. list-table:: Recovery (make sizing-check, commit 65b2cfb)
+.. list-table:: Recovery (make sizing-check, commit af77e85)
    :header-rows: 1
 
    * - Corner
@@ -428,7 +428,7 @@ Every run measures a 100 um reference segment and stops unless it reads nominal
 times the res corner times the drift within 1 %. The runs read 1.000, 0.850, 1.150,
 0.731 and 1.345 at tt, ff_hot, ss_cold, ff_hot with drift and ss_cold with drift.
 
-.. list-table:: With the load drift (make sizing-check, commit 65b2cfb)
+.. list-table:: With the load drift (make sizing-check, commit af77e85)
    :header-rows: 1
 
    * - Corner
@@ -534,7 +534,7 @@ The check's noise deck runs ``.noise`` on the sized chain at 315 MHz, code 111, 
 the source resistor noiseless. The kit leaves the loads' thermal noise out (R10), so
 the figure reads low by that part.
 
-.. list-table:: Noise of the sized chain (make sizing-check, commit 65b2cfb)
+.. list-table:: Noise of the sized chain (make sizing-check, commit af77e85)
    :header-rows: 1
 
    * - Corner
