@@ -562,10 +562,11 @@ noise.
 Noise bound
 ~~~~~~~~~~~
 
-The noise-figure bound of the input stage for the three topologies (split pair,
-common source, current reuse) and the records of its three attempts are the work of
-the noise-bound study, kept in doc/attempts. That study had not been merged when
-these sizes were checked, so its figures are not given here.
+The noise-figure bound of the input stage is derived in *Noise bound of the input
+stage*, and its three attempts are recorded in *Attempt: split-tail pair driven on one
+gate*, *Attempt: one common-source device* and *Attempt: current-reuse input*, all in
+doc/attempts. That study had not been merged when these sizes were checked, so its
+figures are not given here.
 
 Notes for the benches
 ---------------------
