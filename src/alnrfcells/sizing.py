@@ -90,10 +90,10 @@ class Stage:
 # the current plan (sink units a half) and the parts that the table does not decide
 PLAN = [
     Stage(1, sink_units=32, fingers=16, load_segments=16, ladder_length=0.35, cj_units=24),
-    Stage(2, sink_units=16, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
+    Stage(2, sink_units=18, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
     Stage(3, sink_units=8, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
     Stage(4, sink_units=8, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
-    Stage(5, sink_units=12, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
+    Stage(5, sink_units=10, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
 ]
 SINK = {"w": 2.0, "l": 0.5}
 # always-on replica switch of each mirror's diode; long, so the diode's drain sits near the
@@ -221,8 +221,12 @@ def size_pairs(table, stages):
     return length, gm_id
 
 
-def size_first_pair(table, stage, gm_id=22.0):
-    """Stage 1 runs near weak inversion for its noise, at the shortest length for its capacitance."""
+def size_first_pair(table, stage, gm_id=22.4):
+    """Stage 1 runs near weak inversion for its noise, at the shortest length for its capacitance.
+
+    The noise deck of the sizing check read the least noise figure near gm/ID 22.4 /V at tt; the
+    curve is flat above it, so 24 /V would already ask for a device ten times as wide.
+    """
     length = min(table.lengths(PAIR_DEVICE))
     point = table.at(PAIR_DEVICE, length, "tt", 27, 0.2, gm_id=gm_id)
     stage.pair_length = length

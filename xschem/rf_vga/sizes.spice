@@ -19,11 +19,11 @@
 .param coupling_units=24
 .param decoupling_units=24
 .param replica_load_length=4.7
-.param replica_device_width=2.67
+.param replica_device_width=3.86
 .param replica_device_length=0.15
 .param replica_switch_width=1
 .param replica_sink_units=2
-.param stage1_pair_width=2.67
+.param stage1_pair_width=3.86
 .param stage1_pair_length=0.15
 .param stage1_pair_fingers=16
 .param stage1_load_length=9.38
@@ -36,28 +36,28 @@
 .param stage1_sink_current=5.33333e-05
 .param stage1_tail_units=24
 .param stage1_ladder_length=0.35
-.param stage1_ladder_width1=0.89
-.param stage1_ladder_width2=1.04
-.param stage1_ladder_width3=1.23
+.param stage1_ladder_width1=0.98
+.param stage1_ladder_width2=1.13
+.param stage1_ladder_width3=1.32
 .param stage1_ladder_fingers1=1
 .param stage1_ladder_fingers2=1
 .param stage1_ladder_fingers3=1
-.param stage2_pair_width=3.79
+.param stage2_pair_width=4.26
 .param stage2_pair_length=0.25
 .param stage2_pair_fingers=4
-.param stage2_load_length=4.71
+.param stage2_load_length=4.19
 .param stage2_load_segments=4
 .param stage2_switch_width=2
 .param stage2_switch_length=0.15
-.param stage2_switch_fingers=3
-.param stage2_sink_units=16
+.param stage2_switch_fingers=4
+.param stage2_sink_units=18
 .param stage2_diode_units=1
-.param stage2_sink_current=2.66667e-05
+.param stage2_sink_current=3e-05
 .param stage2_tail_units=6
 .param stage2_ladder_length=0.5
-.param stage2_ladder_width1=0.86
-.param stage2_ladder_width2=0.96
-.param stage2_ladder_width3=1.11
+.param stage2_ladder_width1=0.91
+.param stage2_ladder_width2=1.02
+.param stage2_ladder_width3=1.19
 .param stage2_ladder_fingers1=1
 .param stage2_ladder_fingers2=1
 .param stage2_ladder_fingers3=1
@@ -93,28 +93,28 @@
 .param stage4_sink_current=1.33333e-05
 .param stage4_tail_units=6
 .param stage4_ladder_length=0.5
-.param stage4_ladder_width1=0.92
-.param stage4_ladder_width2=0.93
-.param stage4_ladder_width3=0.96
+.param stage4_ladder_width1=0.83
+.param stage4_ladder_width2=0.84
+.param stage4_ladder_width3=0.89
 .param stage4_ladder_fingers1=1
 .param stage4_ladder_fingers2=1
 .param stage4_ladder_fingers3=1
-.param stage5_pair_width=2.84
+.param stage5_pair_width=2.37
 .param stage5_pair_length=0.25
 .param stage5_pair_fingers=4
-.param stage5_load_length=6.27
+.param stage5_load_length=7.51
 .param stage5_load_segments=4
 .param stage5_switch_width=2
 .param stage5_switch_length=0.15
-.param stage5_switch_fingers=3
-.param stage5_sink_units=12
+.param stage5_switch_fingers=2
+.param stage5_sink_units=10
 .param stage5_diode_units=1
-.param stage5_sink_current=2e-05
+.param stage5_sink_current=1.66667e-05
 .param stage5_tail_units=6
 .param stage5_ladder_length=0.5
-.param stage5_ladder_width1=1.37
-.param stage5_ladder_width2=1.38
-.param stage5_ladder_width3=1.43
+.param stage5_ladder_width1=1.4
+.param stage5_ladder_width2=1.41
+.param stage5_ladder_width3=1.42
 .param stage5_ladder_fingers1=1
 .param stage5_ladder_fingers2=1
 .param stage5_ladder_fingers3=1
