@@ -3,9 +3,9 @@ Sizing of rf_vga
 
 rf_vga is sized as five differential common-source stages that draw 266.7 uA from
 VDD at nominal bias, IBIAS included. Stage 1 takes 106.7 uA for its noise and
-stage 2 takes 53.3 uA, so that stage 2 adds less than a fifth of stage 1's output
+stage 2 takes 60 uA, so that stage 2 adds less than a fifth of stage 1's output
 noise at tt. Stages 3 and 4 run at 26.7 uA each and stage 5, which drives the 50 fF
-loads, at 40 uA. Every output sits 0.23 V below VDD at tt, the low end of the 0.2 to
+loads, at 33.3 uA. Every output sits 0.23 V below VDD at tt, the low end of the 0.2 to
 0.25 V range, so the sinks keep their headroom at ss_cold with the cold load drift.
 
 Every tail current is a whole number of mirror units. Each stage has its own mirror
@@ -42,14 +42,14 @@ Current plan
      - 32
      - 2 x 53.33 uA
    * - Stage 2
-     - 16
-     - 2 x 26.67 uA
+     - 18
+     - 2 x 30.00 uA
    * - Stages 3 and 4
      - 8
      - 2 x 13.33 uA each
    * - Stage 5
-     - 12
-     - 2 x 20.00 uA
+     - 10
+     - 2 x 16.67 uA
    * - Total
      -
      - 266.7 uA
@@ -57,14 +57,20 @@ Current plan
 Devices
 -------
 
-Stage 1 runs at gm/ID 22 /V at tt (0.15 um), near weak inversion, for its noise.
+Stage 1 runs at gm/ID 22.4 /V at tt (0.15 um), near weak inversion, for its noise.
+The noise deck of the check read its least noise figure there: with 16 fingers of
+2.67, 3.3, 3.6, 4, 6 and 8 um a device it read 22.92, 22.76, 22.66, 22.55, 22.57 and
+22.77 dB at tt (runs of the check's noise deck on the sizes of commit dea92f4 with
+the stage-1 and replica widths changed). The table's gm/ID is flat above this point,
+and 24 /V would ask for a device ten times as wide.
+
 For stages 2 to 5 the sizer takes the length and gm/ID from the table that give the
 most gain at 315 MHz at ff_hot by a hand model of each output: gm over the admittance
 of the load at res low, gds, 20 fF of wiring, the drain's cdb and cgd and the next
 gate's cgg with its Miller cgd, or 50 fF on stage 5. It settled on 0.25 um at
 gm/ID 18 /V. The split pair's finger cannot be narrower than 1.84 um, which carries
-its four met2 tracks. The hand model gives 8.69, 6.54, 5.52 and 5.57 dB for stages 2
-to 5, and the check reads 8.77, 6.80, 5.93 and 5.63 dB at ff_hot.
+its four met2 tracks. The hand model gives 8.91, 6.54, 6.02 and 4.57 dB for stages 2
+to 5, and the check reads 8.98, 6.76, 6.45 and 4.62 dB at ff_hot.
 
 .. list-table:: Pairs, loads and tails (a device, or a half)
    :header-rows: 1
@@ -75,14 +81,14 @@ to 5, and the check reads 8.77, 6.80, 5.93 and 5.63 dB at ff_hot.
      - Tail switch, nfet_01v8_lvt
      - C_J, 10 x 10 um MIM units
    * - 1
-     - 16 x 2.67 / 0.15 um
+     - 16 x 3.86 / 0.15 um
      - 16 x 9.38 um, 4.31 kohm
      - 6 x 2 / 0.15 um
      - 24 (4.9 pF)
    * - 2
-     - 4 x 3.79 / 0.25 um
-     - 4 x 4.71 um, 8.63 kohm
-     - 3 x 2 / 0.15 um
+     - 4 x 4.26 / 0.25 um
+     - 4 x 4.19 um, 7.67 kohm
+     - 4 x 2 / 0.15 um
      - 6 (1.24 pF)
    * - 3, 4
      - 4 x 1.89 / 0.25 um
@@ -90,9 +96,9 @@ to 5, and the check reads 8.77, 6.80, 5.93 and 5.63 dB at ff_hot.
      - 2 x 2 / 0.15 um
      - 6 (1.24 pF)
    * - 5
-     - 4 x 2.84 / 0.25 um
-     - 4 x 6.27 um, 11.5 kohm
-     - 3 x 2 / 0.15 um
+     - 4 x 2.37 / 0.25 um
+     - 4 x 7.51 um, 13.8 kohm
+     - 2 x 2 / 0.15 um
      - 6 (1.24 pF)
 
 The load resistances are the kit's equations at nominal sheet resistance. A tail
@@ -100,11 +106,11 @@ switch is sized by taking its on-resistance as 1/gm of the same device in satura
 at its gate drive, at ss_cold, for a drop under 10 mV.
 
 The ladders are sized at ss_cold for equal steps in dB, code 000 taking 5 dB of each
-stage by the hand model, 25.2 dB over the five stages. The check reads 32.41 dB there,
-and the difference is kept as margin for the extracted ladders. The on-resistance a micrometre is that of the extracted
-ladders of P2-6 (ladder_m read 46.74 kohm at ss_cold and 0.84 V, ladder_l 2.13 times
-its tt value), moved to this design's 0.965 V common mode by the table's gm at the two
-gate drives.
+stage by the hand model, 25.3 dB over the five stages. The check reads 32.46 dB there,
+and the difference is kept as margin for the extracted ladders. The on-resistance a
+micrometre is that of the extracted ladders of P2-6 (ladder_m read 46.74 kohm at
+ss_cold and 0.84 V, ladder_l 2.13 times its tt value), moved to this design's common
+mode at that corner (0.936 V) by the table's gm at the two gate drives.
 
 .. list-table:: Ladders, pfet_01v8_lvt, one finger a segment
    :header-rows: 1
@@ -114,19 +120,19 @@ gate drives.
      - G1, G2, G3 widths
    * - 1
      - 0.35 um
-     - 0.89, 1.04, 1.23 um
+     - 0.98, 1.13, 1.32 um
    * - 2
      - 0.5 um
-     - 0.86, 0.96, 1.11 um
+     - 0.91, 1.02, 1.19 um
    * - 3
      - 0.5 um
      - 0.74, 0.75, 0.82 um
    * - 4
      - 0.5 um
-     - 0.92, 0.93, 0.96 um
+     - 0.83, 0.84, 0.89 um
    * - 5
      - 0.5 um
-     - 1.37, 1.38, 1.43 um
+     - 1.40, 1.41, 1.42 um
 
 .. list-table:: Input and bias network
    :header-rows: 1
@@ -150,7 +156,7 @@ gate drives.
      - half A of a series array, 2 segments of 4.7 um
      - one stage-1 load segment (68.9 kohm)
    * - VB1 replica device, nfet_01v8_lvt
-     - 1 x 2.67 / 0.15 um, gate and drain on VB1
+     - 1 x 3.86 / 0.15 um, gate and drain on VB1
      - a sixteenth of a stage-1 device
    * - VB1 replica switch, nfet_01v8_lvt
      - 1 x 1 / 0.15 um, gate on VDD
@@ -170,12 +176,12 @@ The replica switch of each mirror is a long regular-threshold device rather than
 copy of the tail switch. A copy would drop about 0.2 V less than the sinks' drains
 sit below VBN, and the sinks at 0.5 um lose about 23 % of current a volt of drain
 voltage. The long switch puts the diode's drain at 0.224 V at ss_cold, beside the
-sinks' 0.22 to 0.23 V, which holds the sink currents within 0.3 % of their design
+sinks' 0.22 to 0.24 V, which holds the sink currents within 0.6 % of their design
 values there (P2-1). At tt and the hot corners the sinks' drains sit higher than the
-diodes', so the sinks run 1.6 to 4.7 % above design, and the nominal total reads
-272.3 uA rather than 266.7 uA. A replica with its gate on VB1 tracks the sinks at
-every corner, but the bias loop then has a second operating point with VB1 low and
-VBN high, which an ss_cold run found, so it was not taken.
+diodes', so the sinks run up to 2.9 % (tt) and 4.8 % (ff_hot) above design, and the
+nominal total reads 272.7 uA rather than 266.7 uA. A replica with its gate on VB1
+tracks the sinks at every corner, but the bias loop then has a second operating
+point with VB1 low and VBN high, which an ss_cold run found, so it was not taken.
 
 Budgets
 -------
@@ -186,7 +192,7 @@ kit devices, with 20 fF of wiring on every output and 50 fF on each final output
 Each deck takes its corner's process section with the res and cap cards of that
 corner. At ss_cold and sf_cold the ladders' widths are scaled so that ladder_m's
 on-resistance matches the extracted figure of P2-6 (factors 0.991 and 0.986). The
-figures below are from ``make sizing-check`` on commit af77e85.
+figures below are from ``make sizing-check`` on commit be0ca51.
 
 .. list-table:: Budgets at their worst corners
    :header-rows: 1
@@ -201,20 +207,20 @@ figures below are from ``make sizing-check`` on commit af77e85.
      - gain at code 111, ff_hot, res low
      - at least 31 dB
      - ff_hot
-     - 35.52 dB
-     - 4.52 dB
+     - 35.45 dB
+     - 4.45 dB
    * - Span (R2, P2-6)
      - gain of 111 less 000
      - at least 23 dB
      - ss_cold
-     - 32.41 dB
-     - 9.41 dB
+     - 32.46 dB
+     - 9.46 dB
    * - Steps (R2)
      - least of the three steps, nine corners
      - positive
      - ss_cold
-     - 10.24 dB
-     - 10.24 dB
+     - 10.27 dB
+     - 10.27 dB
    * - Headroom (R4)
      - least sink VDS - VDSAT
      - positive
@@ -225,32 +231,32 @@ figures below are from ``make sizing-check`` on commit af77e85.
      - largest sink current error
      - 2 %
      - ss_cold
-     - 0.26 %
-     - 1.74 %
+     - 0.59 %
+     - 1.41 %
    * - Current (R8)
      - supply current, IBIAS included
      - at most 280 uA
      - tt
-     - 272.3 uA
-     - 7.7 uA
+     - 272.7 uA
+     - 7.3 uA
    * - Recovery (R8)
      - tail current within 3 % after the ENCLK edge
      - under 30 ns
      - sf_hot
-     - 27.1 ns
-     - 2.9 ns
+     - 27.7 ns
+     - 2.3 ns
    * - S11 (R1)
      - largest from 300 to 330 MHz, every code
      - under -11 dB
      - fs_hot, sf_hot
-     - -12.43 dB
-     - 1.43 dB
+     - -12.42 dB
+     - 1.42 dB
 
 Every budget is met. The recovery and S11 have the least margin. S11 is worst at the
 hot corners with res high, where RSH is at its highest. The smallest step is far
 above the specification's 0.1 dB at every corner.
 
-.. list-table:: Every corner (make sizing-check, commit af77e85)
+.. list-table:: Every corner (make sizing-check, commit be0ca51)
    :header-rows: 1
 
    * - Corner
@@ -260,79 +266,79 @@ above the specification's 0.1 dB at every corner.
      - Supply (uA)
      - Sink margin (V)
      - Current error
-   * - tt
-     - 43.70, 25.66, 10.51, -2.17
-     - 45.86
-     - -15.62
-     - 272.3
-     - 0.254
-     - 2.55 %
-   * - ss_cold
-     - 51.18, 39.92, 29.01, 18.77
-     - 32.41
-     - -13.40
-     - 266.8
-     - 0.176
-     - 0.26 %
-   * - ss_hot
-     - 35.68, 19.53, 5.78, -6.00
-     - 41.69
-     - -19.94
-     - 275.1
-     - 0.261
-     - 3.50 %
    * - ff_cold
-     - 51.15, 31.25, 14.86, 1.46
-     - 49.68
-     - -13.25
-     - 269.2
+     - 51.22, 31.03, 14.35, 0.81
+     - 50.41
+     - -13.24
+     - 269.5
      - 0.239
-     - 1.58 %
+     - 1.91 %
    * - ff_hot
-     - 35.52, 14.01, -2.53, -15.78
-     - 51.29
-     - -19.62
-     - 276.8
-     - 0.326
-     - 4.71 %
-   * - sf_cold
-     - 46.30, 33.54, 21.94, 11.46
-     - 34.84
-     - -22.12
-     - 272.6
-     - 0.305
-     - 2.66 %
-   * - sf_hot
-     - 41.98, 28.31, 15.73, 4.50
-     - 37.48
-     - -12.43
-     - 273.8
-     - 0.278
-     - 3.37 %
+     - 35.45, 13.69, -3.07, -16.43
+     - 51.88
+     - -19.61
+     - 276.9
+     - 0.327
+     - 4.83 %
    * - fs_cold
-     - 45.57, 22.85, 5.57, -8.18
-     - 53.76
-     - -22.11
-     - 270.9
+     - 45.19, 22.26, 4.81, -9.03
+     - 54.22
+     - -22.10
+     - 271.5
      - 0.220
-     - 1.72 %
+     - 2.19 %
    * - fs_hot
-     - 40.91, 21.11, 4.73, -8.67
-     - 49.58
-     - -12.43
-     - 271.9
+     - 40.38, 20.51, 4.01, -9.45
+     - 49.82
+     - -12.42
+     - 272.3
      - 0.198
-     - 2.44 %
+     - 2.81 %
+   * - sf_cold
+     - 45.95, 33.08, 21.36, 10.81
+     - 35.14
+     - -22.11
+     - 273.0
+     - 0.305
+     - 3.04 %
+   * - sf_hot
+     - 41.52, 27.81, 15.13, 3.84
+     - 37.68
+     - -12.43
+     - 274.1
+     - 0.280
+     - 3.63 %
+   * - ss_cold
+     - 50.56, 39.32, 28.36, 18.09
+     - 32.46
+     - -13.39
+     - 267.5
+     - 0.176
+     - 0.59 %
+   * - ss_hot
+     - 35.12, 18.91, 5.07, -6.77
+     - 41.89
+     - -19.93
+     - 275.5
+     - 0.260
+     - 3.86 %
+   * - tt
+     - 43.29, 25.14, 9.86, -2.90
+     - 46.18
+     - -15.62
+     - 272.7
+     - 0.254
+     - 2.91 %
 
 The DC balance of every stage is zero in these runs, which carry no mismatch.
 
 Headroom at ss_cold
 ~~~~~~~~~~~~~~~~~~~
 
-At ss_cold the outputs sit at 0.936 V and VB1 at 0.936 V, and the pairs' sources at
-0.23 to 0.24 V. With the loads scaled by the cold drift of 1.17 (the drift runs below)
+At ss_cold the outputs sit at 0.936 V and VB1 at 0.935 V, and the pairs' sources at
+0.23 to 0.25 V. With the loads scaled by the cold drift of 1.17 (the drift runs below)
 the outputs fall to 0.895 V. Every tail switch works in its linear region, as a
-switch should, so its VDS - VDSAT is negative (-0.13 to -0.14 V). Its drop is what it
+switch should, so its VDS - VDSAT is negative (-0.14 to -0.13 V). Its drop is what it
 costs the sink.
 
 .. list-table:: One half of each stage at ss_cold
@@ -344,73 +350,78 @@ costs the sink.
      - The same with the cold drift
      - Switch drop
    * - 1
-     - 53.31 uA
-     - 0.176 V
-     - 0.141 V
-     - 9.4 mV
+     - 53.63 uA
+     - 0.195 V
+     - 0.160 V
+     - 10.6 mV
    * - 2
-     - 26.74 uA
-     - 0.185 V
-     - 0.152 V
-     - 9.9 mV
-   * - 3, 4
+     - 30.10 uA
+     - 0.187 V
+     - 0.153 V
+     - 8.5 mV
+   * - 3
      - 13.33 uA
      - 0.176 V
      - 0.142 V
      - 7.0 mV
-   * - 5
-     - 20.03 uA
-     - 0.183 V
-     - 0.149 V
-     - 7.3 mV
-   * - VB1 replica
-     - 3.33 uA
+   * - 4
+     - 13.33 uA
      - 0.177 V
-     - 0.142 V
-     - 8.3 mV
+     - 0.143 V
+     - 7.0 mV
+   * - 5
+     - 16.67 uA
+     - 0.179 V
+     - 0.145 V
+     - 8.9 mV
+   * - VB1 replica
+     - 3.35 uA
+     - 0.196 V
+     - 0.161 V
+     - 9.5 mV
 
 Recovery after the ENCLK edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The enable deck starts from the operating point with ENCLK low, raises ENCLK in 1 ns
 at 5 ns and runs to 105 ns at a 50 ps step. The sinks' drains rise from 0 V at the
-edge and kick VBN up by about 50 mV, so the tails overshoot to 630 to 700 uA, and
+edge and kick VBN up by about 50 mV, so the tails overshoot to 653 to 727 uA, and
 the six diodes discharge VBN. The recovery is the time from the edge until the sum
 of the tail currents stays within the band of its value with ENCLK held high.
 
-.. list-table:: Recovery (make sizing-check, commit af77e85)
+.. list-table:: Recovery (make sizing-check, commit be0ca51)
    :header-rows: 1
 
    * - Corner
      - Within 3 %
      - Within 1 %
-   * - tt
-     - 21.1 ns
-     - 23.7 ns
-   * - ss_cold
-     - 21.0 ns
-     - 29.0 ns
-   * - ss_hot
-     - 25.9 ns
-     - 28.6 ns
    * - ff_cold
      - 21.1 ns
-     - 22.2 ns
+     - 22.4 ns
    * - ff_hot
-     - 26.4 ns
-     - 30.8 ns
-   * - sf_cold
-     - 18.7 ns
-     - 21.3 ns
-   * - sf_hot
-     - 27.1 ns
-     - 33.8 ns
+     - 26.5 ns
+     - 30.9 ns
    * - fs_cold
-     - 19.5 ns
-     - 22.1 ns
+     - 19.9 ns
+     - 22.6 ns
    * - fs_hot
-     - 26.4 ns
-     - 30.0 ns
+     - 27.0 ns
+     - 30.9 ns
+   * - sf_cold
+     - 19.2 ns
+     - 21.8 ns
+   * - sf_hot
+     - 27.7 ns
+     - 34.3 ns
+   * - ss_cold
+     - 21.1 ns
+     - 22.4 ns
+   * - ss_hot
+     - 26.1 ns
+     - 28.9 ns
+   * - tt
+     - 21.6 ns
+     - 24.5 ns
 
 On an earlier current plan (40 units in stage 1, 8 in stage 2) the same deck read a
 worst recovery to 3 % of 32.9 ns with 0.4 um sinks and 29.5 ns with 0.45 um sinks,
@@ -428,7 +439,7 @@ Every run measures a 100 um reference segment and stops unless it reads nominal
 times the res corner times the drift within 1 %. The runs read 1.000, 0.850, 1.150,
 0.731 and 1.345 at tt, ff_hot, ss_cold, ff_hot with drift and ss_cold with drift.
 
-.. list-table:: With the load drift (make sizing-check, commit af77e85)
+.. list-table:: With the load drift (make sizing-check, commit be0ca51)
    :header-rows: 1
 
    * - Corner
@@ -438,49 +449,49 @@ times the res corner times the drift within 1 %. The runs read 1.000, 0.850, 1.1
      - Least step, drifted (dB)
    * - ss_cold
      - 1.17
-     - 51.18, 52.80
-     - 32.41, 27.27
-     - 9.02
+     - 50.56, 52.12
+     - 32.46, 27.23
+     - 8.96
    * - sf_cold
      - 1.17
-     - 46.30, 48.81
-     - 34.84, 31.55
-     - 9.87
+     - 45.95, 48.43
+     - 35.14, 31.78
+     - 9.94
    * - ff_cold
      - 1.17
-     - 51.15, 52.77
-     - 49.68, 46.46
-     - 13.04
+     - 51.22, 52.84
+     - 50.41, 47.14
+     - 13.20
    * - fs_cold
      - 1.17
-     - 45.57, 47.98
-     - 53.76, 52.77
-     - 13.79
+     - 45.19, 47.55
+     - 54.22, 53.18
+     - 13.88
    * - ff_hot
      - 0.86
-     - 35.52, 32.62
-     - 51.29, 51.08
-     - 13.06
+     - 35.45, 32.57
+     - 51.88, 51.68
+     - 13.16
    * - ss_hot
      - 0.86
-     - 35.68, 32.74
-     - 41.69, 41.99
-     - 11.67
+     - 35.12, 32.25
+     - 41.89, 42.25
+     - 11.74
    * - sf_hot
      - 0.86
-     - 41.98, 39.83
-     - 37.48, 39.54
-     - 11.49
+     - 41.52, 39.41
+     - 37.68, 39.80
+     - 11.56
    * - fs_hot
      - 0.86
-     - 40.91, 38.86
-     - 49.58, 50.49
-     - 13.36
+     - 40.38, 38.38
+     - 49.82, 50.79
+     - 13.43
 
-The drift costs 2.9 dB of gain at ff_hot, which leaves 32.62 dB, 4.6 dB over the
+The drift costs 2.9 dB of gain at ff_hot, which leaves 32.57 dB, 4.6 dB over the
 specification's 28 dB before mismatch. The cold drift lowers the common mode, which
-weakens the ladders, so the span at ss_cold falls to 27.27 dB, still over 23 dB. At
-ss_cold with the drift every sink keeps 0.141 V or more of saturation margin and
+weakens the ladders, so the span at ss_cold falls to 27.23 dB, still over 23 dB. At
+ss_cold with the drift every sink keeps 0.142 V or more of saturation margin and
 every current is within 1.3 % of design.
 
 Mismatch
@@ -489,7 +500,7 @@ Mismatch
 ``make sizing-mismatch`` runs the chain over 40 mismatch samples (seeds 1 to 40, the
 kit's mismatch drawn with ``.options seed``) at tt, and again at ff_hot with the loads
 scaled by the hot drift of 0.86, where the gain is least. It runs outside
-``make test``, and its report, doc/sizing/mismatch.txt, is from commit e2c077a.
+``make test``, and its report, doc/sizing/mismatch.txt, is from commit be0ca51.
 
 .. list-table::
    :header-rows: 1
@@ -499,32 +510,32 @@ scaled by the hot drift of 0.86, where the gain is least. It runs outside
      - 40 samples at ff_hot with the drift
      - Limit
    * - Supply current, mean and sigma
-     - 271.5 uA, 6.5 uA
-     - 277.2 uA, 6.0 uA
+     - 271.9 uA, 6.6 uA
+     - 277.3 uA, 6.0 uA
      -
    * - Supply current, largest
-     - 284.8 uA
-     - 289.1 uA
+     - 285.2 uA
+     - 289.2 uA
      - 300 uA
    * - DC balance, largest of any stage
-     - 19.0 mV
-     - 12.6 mV
+     - 20.2 mV
+     - 13.4 mV
      - 50 mV
    * - Gain at code 111, least
-     - 42.00 dB
-     - 31.07 dB
+     - 41.58 dB
+     - 31.01 dB
      - 28 dB
    * - Span, least
-     - 45.01 dB
-     - 50.67 dB
+     - 45.34 dB
+     - 51.27 dB
      - 20 dB
    * - Least step
-     - 12.45 dB
-     - 12.96 dB
+     - 12.52 dB
+     - 13.06 dB
      - 0.1 dB
 
 The supply current's sigma is 2.4 % at tt, and its largest sample lies 15 uA under the
-row. With the hot drift and mismatch together the gain keeps 3.07 dB over the
+row. With the hot drift and mismatch together the gain keeps 3.01 dB over the
 specification's 28 dB. No mismatch sample was run at the cold corners.
 
 Noise
@@ -534,30 +545,28 @@ The check's noise deck runs ``.noise`` on the sized chain at 315 MHz, code 111, 
 the source resistor noiseless. The kit leaves the loads' thermal noise out (R10), so
 the figure reads low by that part.
 
-.. list-table:: Noise of the sized chain (make sizing-check, commit af77e85)
+.. list-table:: Noise of the sized chain (make sizing-check, commit be0ca51)
    :header-rows: 1
 
    * - Corner
      - NF from .noise
      - Stage 2 over stage 1
      - Stage 3 over stage 1
-   * - tt
-     - 22.92 dB
-     - 0.187
-     - 0.034
    * - ff_hot
-     - 25.84 dB
-     - 0.316
-     - 0.081
+     - 25.12 dB
+     - 0.310
+     - 0.087
+   * - tt
+     - 22.51 dB
+     - 0.187
+     - 0.036
 
 The shares are each stage's output noise power over that of stage 1's devices. The
-split of current between stages 1 and 2 barely moves the noise figure. The same
-noise and chain decks on the sizes of commit 8e822f8, with 133.3 uA in stage 1 and
-26.7 uA in stage 2, read 22.80 dB at tt and 25.98 dB at ff_hot, with stage 2 at 0.43
-and 0.74 of stage 1, and 34.06 dB of gain at ff_hot. The 0.12 dB lower figure at tt
-was given up for a stage 2 under a fifth of stage 1 at tt and 1.5 dB more gain. At
-ff_hot stage 1's gain falls to 7.7 dB and stage 2 still adds 0.32 of stage 1's
-noise.
+split of current between stages 1 and 2 moves the noise figure little. The same
+noise and chain decks on the sizes of commit 8e822f8, with 133.3 uA in stage 1 at
+gm/ID 22 /V and 26.7 uA in stage 2, read 22.80 dB at tt and 25.98 dB at ff_hot, with
+stage 2 at 0.43 and 0.74 of stage 1, and 34.06 dB of gain at ff_hot. At ff_hot
+stage 1's gain falls to 8.0 dB, so stage 2 still adds 0.31 of stage 1's noise there.
 
 Noise bound
 ~~~~~~~~~~~
@@ -640,5 +649,5 @@ comparisons are:
 - the recovery of an exponential of known time constant, and the noise figure of a
   density equal to the source's own (3.01 dB).
 
-Stage 2's share of the noise at ff_hot (0.32, over a fifth) is a strict expected
+Stage 2's share of the noise at ff_hot (0.31, over a fifth) is a strict expected
 failure.

@@ -302,8 +302,8 @@ def test_stage2_noise_share_at_tt(results):
     assert results["noise"]["tt"]["stage2_share"] < 0.2
 
 
-@pytest.mark.xfail(strict=True, reason="stage 2 adds 0.32 of stage 1's output noise at ff_hot, over a fifth; "
-                                       "stage 1's gain falls to 7.7 dB there")
+@pytest.mark.xfail(strict=True, reason="stage 2 adds 0.31 of stage 1's output noise at ff_hot, over a fifth; "
+                                       "stage 1's gain falls to 8.0 dB there")
 def test_stage2_noise_share_at_ff_hot(results):
     assert results["noise"]["ff_hot"]["stage2_share"] < 0.2
 
