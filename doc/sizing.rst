@@ -600,9 +600,10 @@ Four stages
 
 Four stages do not hold the budgets with their margins. benches/probes/four_stages.py
 sizes a chain without stage 4, with five mirrors (2 uA a unit), 56, 28, 20 and 24 uA
-a half in stages 1, 2, 3 and 5 and 270 uA in all. It reads 31.09 dB at ff_hot, which
-leaves no margin over 31 dB and falls under 28 dB with the hot drift, and 25.21 dB of
-span at ss_cold.
+a half in stages 1, 2, 3 and 5 and 270 uA in all. Run on commit 0a8ac19, it reads
+31.54 dB at ff_hot, 0.54 dB over the budget where five stages keep 4.45 dB, and
+25.21 dB of span at ss_cold. The hot drift, which costs the five-stage chain 2.9 dB,
+was not run on it, and would leave it near 28.6 dB with nothing for mismatch.
 
 Cost
 ----
