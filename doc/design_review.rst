@@ -44,7 +44,9 @@ Findings
      - high
      - The ladders are sized at ss_cold with 3 dB of margin, which puts the span
        near 35 to 40 dB at tt. Every step must be positive at every corner.
-     - The per-corner span table of the sizing study (part 3). spec:span and
+     - The span and steps at every corner in ``make sizing-check`` (part 3), held
+       by tests/test_sizecheck.py: 32.46 dB at ss_cold, every step positive.
+       spec:span and
        spec:monotonic after the layout (part 5), spec:span_mc and
        spec:monotonic_mc (part 6).
    * - R3
@@ -55,7 +57,8 @@ Findings
      - Every gain budget is taken at ff_hot with res low, counting gds, the kit's
        capacitances and 15 to 20 fF of wiring a node. Five stages are kept, and
        the margin before mismatch is 3 dB. I7-1 raises the budget further.
-     - The schematic gain check of the sizing study (part 3). spec:gain_max after
+     - The gain at ff_hot in ``make sizing-check`` (part 3), held by
+       tests/test_sizecheck.py: 35.45 dB with five stages. spec:gain_max after
        the layout (part 5), spec:gain_max_mc (part 6).
    * - R4
      - At ss_cold the lvt pairs need 0.57 to 0.70 V of VGS while the outputs fall
@@ -65,7 +68,8 @@ Findings
      - Headroom is budgeted at ss_cold. The nominal load drop is 0.2 to 0.25 V,
        the sinks are sized for a saturation voltage of 0.1 V there, and the diode
        branch carries a replica switch.
-     - The operating-point table of the sizing study at ss_cold (part 3). Every
+     - The sinks' VDS less VDSAT and current error at ss_cold in ``make
+       sizing-check`` (part 3), held by tests/test_sizecheck.py. Every
        row at ss_cold after the layout (part 5).
    * - R5
      - The nf row cannot pass at 300 uA, and a third less input width barely moves
@@ -108,8 +112,10 @@ Findings
        branch has a replica switch, and VBN has no decoupling. The VBN recovery is
        the first item of the settling budget, and the nominal total is held near
        275 uA for the mirror spread.
-     - spec:settle on the schematic (part 4) and after the layout (part 5).
-       spec:settle_mc and spec:idd_on_mc (part 6).
+     - The tail recovery after the ENCLK edge (27.7 ns at sf_hot) and the
+       supply current in ``make sizing-check`` (part 3), held by
+       tests/test_sizecheck.py. spec:settle on the schematic (part 4) and after
+       the layout (part 5). spec:settle_mc and spec:idd_on_mc (part 6).
    * - R9
      - One enable run of a layout-sized proxy took 83 s, so the enable runs alone
        would have used more than half of what CI allows.
@@ -127,7 +133,8 @@ Findings
      - The gain margin must cover the drift, and the sizing study reports the
        gain with and without it (I7-1 sets how it is applied). The datasheet
        gives NF from .noise and, beside it, with the loads' noise added by hand.
-     - The sizing study (part 3). tests/test_noise_bound.py, where the split
+     - The gain and span with the drift applied in ``make sizing-check`` (part 3),
+       held by tests/test_sizecheck.py. tests/test_noise_bound.py, where the split
        pair's noise-bound deck with its loads and RB replaced by ideal resistors of
        the same values must give by .noise alone the figure that the kit's deck
        gives with the body noise added by hand, within 0.1 dB.

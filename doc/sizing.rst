@@ -574,8 +574,66 @@ Noise bound
 The noise-figure bound of the input stage is derived in *Noise bound of the input
 stage*, and its three attempts are recorded in *Attempt: split-tail pair driven on one
 gate*, *Attempt: one common-source device* and *Attempt: current-reuse input*, all in
-doc/attempts. That study had not been merged when these sizes were checked, so its
-figures are not given here.
+doc/attempts. The study gives the first stage 135 uA, what the supply row leaves after
+the architecture's budget for the later stages and the bias, and biases it ideally,
+so each bound is optimistic. At 85 C:
+
+.. list-table:: Noise bound of a shunt-matched first stage at 135 uA and 85 C
+   :header-rows: 1
+
+   * - First stage
+     - Corner
+     - NF from .noise
+     - NF with the loads' noise
+     - Width
+     - RSH
+   * - split pair
+     - tt_hot
+     - 21.09 dB
+     - 21.73 dB
+     - 192 um a device
+     - 96.0 ohm
+   * - split pair
+     - ss_hot
+     - 21.22 dB
+     - 21.96 dB
+     - 128 um a device
+     - 95.6 ohm
+   * - common source
+     - tt_hot
+     - 15.57 dB
+     - 16.23 dB
+     - 192 um
+     - 96.0 ohm
+   * - common source
+     - ss_hot
+     - 15.70 dB
+     - 16.45 dB
+     - 192 um
+     - 95.6 ohm
+   * - current reuse
+     - tt_hot
+     - 12.45 dB
+     - 12.50 dB
+     - 256 um n, 768 um p
+     - 96.0 ohm
+   * - current reuse
+     - ff_hot
+     - 12.66 dB
+     - 12.72 dB
+     - 256 um n, 768 um p
+     - 94.4 ohm
+
+Each row was made by ``python3 benches/noise_bound/bound.py TOPOLOGY CORNER 135`` on
+the decks of benches/noise_bound (``make noise-bound``), with the loads' thermal noise
+added by hand because the kit's res_xhigh_po body has none in ngspice. The hand formula,
+``python3 -m alnrfcells.noise build/gmid/table.csv --need``, lies between 0.1 dB below
+and 0.55 dB above these figures. By that formula a first stage needs 0.63 to 0.66 mA
+in a current-reuse input on its own to reach 9 dB at 85 C, or 0.85 to 0.92 mA with a
+second stage of about 0.43 mA held to a fifth of its noise. A single common-source
+device needs 1.48 to 1.55 mA and the split pair 6.8 to 7.3 mA. The cheapest of these
+is more than twice the 300 uA row, so the nf row stays unmet, and the design takes the
+lowest figure that the other rows allow, 22.51 dB from .noise at tt in the check above.
 
 Notes for the benches
 ---------------------

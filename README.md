@@ -189,6 +189,24 @@ The run of `make gmid` on commit 8ad407c (2026-12-20, two corners at a time) wro
 
 tests/fixtures/gmid/table.csv is a reduced table (two corners, two temperatures, four device lengths, 50 mV steps) that the reader's tests use. Its first line names the command that wrote it.
 
+### Sizes and the schematic-level check
+
+`make sizes` runs `python3 -m alnrfcells.sizing` on the gm/ID table and writes xschem/rf_vga/sizes.spice, the one file of device sizes that the amplifier's schematic includes and its layout generator reads through `alnrfcells.sizing.primitives`, in each primitive's own parameters. The file is committed, and pytest holds it equal to a fresh one. `make sizing-check` runs the plain ngspice decks of benches/sizing on the sized stages with their mirrors and switches at every corner, and pytest holds each budget of the sizing step. The sized design, its budgets at their worst corners, the load-drift study and the noise bound of the input stage are in *Sizing of rf_vga*, in doc/, and the three attempts at the noise bound in doc/attempts.
+
+| budget | limit | worst in `make sizing-check` on commit be0ca51 | corner |
+| --- | --- | --- | --- |
+| gain at code 111 | at least 31 dB | 35.45 dB | ff_hot |
+| span | at least 23 dB | 32.46 dB | ss_cold |
+| least step, nine corners | positive | 10.27 dB | ss_cold |
+| sink current error | at most 2 % | 0.59 % | ss_cold |
+| supply current, IBIAS included | at most 280 uA | 272.7 uA | tt |
+| tail recovery after ENCLK to 3 % | under 30 ns | 27.7 ns | sf_hot |
+| S11, 300 to 330 MHz, every code | under -11 dB | -12.42 dB | fs_hot |
+
+    make sizes           # xschem/rf_vga/sizes.spice from build/gmid/table.csv
+    make sizing-check    # the schematic-level check, report in build/sizing
+    make noise-bound     # the noise-bound study of the input stage, not part of make test
+
 ## Set-up
 
 The machine needs Magic, netgen, xschem, ngspice, KLayout and the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`, which this project does not provide. Python 3.11 or newer installs the rest (klayout, pytest and docutils from PyPI).
