@@ -208,6 +208,19 @@ def test_gm_id_outside_the_table_is_refused(fixture_table):
         fixture_table.at("nfet_01v8_lvt", 0.15, "tt", 27, 0, gm_id=least * 0.999)
 
 
+def test_vgs_at_a_current_density(fixture_table):
+    asked = fixture_table.at("nfet_01v8_lvt", 0.15, "tt", 27, 0, vgs=0.4375)["id_w"]
+    vgs = fixture_table.vgs_at_density("nfet_01v8_lvt", 0.15, "tt", 27, 0, asked)
+    assert vgs == pytest.approx(0.4375, abs=1e-9)
+    least = fixture_table.at("nfet_01v8_lvt", 0.15, "tt", 27, 0, vgs=0)["id_w"]
+    most = fixture_table.at("nfet_01v8_lvt", 0.15, "tt", 27, 0, vgs=1.2)["id_w"]
+    for id_w in (least, most * 1.001):
+        with pytest.raises(TableError, match="lies outside the table"):
+            fixture_table.vgs_at_density("nfet_01v8_lvt", 0.15, "tt", 27, 0, id_w)
+    with pytest.raises(TableError, match="not swept at corner 'ss'"):
+        fixture_table.vgs_at_density("nfet_01v8_lvt", 0.15, "ss", 27, 0, asked)
+
+
 def test_exactly_one_of_vgs_and_gm_id(fixture_table):
     with pytest.raises(TableError, match="exactly one"):
         fixture_table.at("nfet_01v8_lvt", 0.15, "tt", 27, 0)

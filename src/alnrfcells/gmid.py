@@ -255,6 +255,22 @@ class Table:
             return curve.at_vgs(float(vgs))
         return curve.at_gm_id(float(gm_id))
 
+    def vgs_at_density(self, device, l, corner, temp, vbs, id_w):
+        """The VGS at which ID/W is id_w (A/um), by bisection over the swept VGS."""
+        curve = self._curves.get((device, _key(l), corner, _key(temp), _key(vbs)))
+        if curve is None:
+            self.at(device, l, corner, temp, vbs, vgs=0.0)
+        low, high = curve.vgs[0], curve.vgs[-1]
+        if not curve.at_vgs(low)["id_w"] < id_w < curve.at_vgs(high)["id_w"]:
+            raise TableError(f"{curve.name}: ID/W {id_w:g} A/um lies outside the table")
+        for _ in range(60):
+            middle = (low + high) / 2
+            if curve.at_vgs(middle)["id_w"] < id_w:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m alnrfcells.gmid", description="one point of the gm/ID table")

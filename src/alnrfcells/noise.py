@@ -355,22 +355,12 @@ def evaluate(table, topology, corner, vgs, rsh, design=Design()):
 
 
 def vgs_for_density(table, device, length, corner, temp, vbs, id_w):
-    """The VGS at which the table's ID/W is id_w (A/um), by bisection."""
+    """The VGS at which the table's ID/W is id_w (A/um)."""
     id_w = _number("id_w", id_w)
-    low, high = 0.0, 1.2
     try:
-        if not table.at(device, length, corner, temp, vbs, vgs=low)["id_w"] < id_w \
-                < table.at(device, length, corner, temp, vbs, vgs=high)["id_w"]:
-            raise NoiseError(f"ID/W {id_w:g} A/um lies outside the table's {device} at {corner}, {temp:g} C")
-        for _ in range(60):
-            middle = (low + high) / 2
-            if table.at(device, length, corner, temp, vbs, vgs=middle)["id_w"] < id_w:
-                low = middle
-            else:
-                high = middle
+        return table.vgs_at_density(device, length, corner, temp, vbs, id_w)
     except TableError as error:
         raise NoiseError(str(error)) from None
-    return (low + high) / 2
 
 
 def sweep(table, topology, corner, design=Design()):

@@ -265,15 +265,8 @@ def size_switch(table, stage):
 
 
 def at_density(table, device, l, corner, temp, vbs, id_w):
-    """The table's point of one device at a current a micrometre, found by bisection on VGS."""
-    low, high = 0.1, 1.2
-    for _ in range(60):
-        middle = (low + high) / 2
-        if table.at(device, l, corner, temp, vbs, vgs=middle)["id_w"] < id_w:
-            low = middle
-        else:
-            high = middle
-    return table.at(device, l, corner, temp, vbs, vgs=(low + high) / 2)
+    """The table's point of one device at a current a micrometre."""
+    return table.at(device, l, corner, temp, vbs, vgs=table.vgs_at_density(device, l, corner, temp, vbs, id_w))
 
 
 def ladder_resistance_w(table, length, corner):
