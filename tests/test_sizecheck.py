@@ -308,6 +308,25 @@ def test_stage2_noise_share_at_ff_hot(results):
     assert results["noise"]["ff_hot"]["stage2_share"] < 0.2
 
 
+def with_wiring(tmp_path, farads):
+    text = sizecheck.SIZES.read_text()
+    if ".param wiring=2e-14" not in text:
+        raise ValueError("the sizes file no longer gives 20 fF of wiring a node")
+    sizes = tmp_path / "sizes.spice"
+    sizes.write_text(text.replace(".param wiring=2e-14", f".param wiring={farads:g}"))
+    return sizes
+
+
+# the output poles sit near 315 MHz, so the gain falls by about 3.2 dB for each 10 fF on every node
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="design review S1: with 40 fF of wiring a node the gain at ff_hot reads 28.70 dB, "
+                          "under the 31 dB budget, because the stages are sized for 20 fF")
+def test_gain_at_ff_hot_with_40_ff_a_node(tmp_path):
+    sizes = with_wiring(tmp_path, 40e-15)
+    figures = sizecheck.chain("ff_hot", CORNERS["ff_hot"], tmp_path / "run", sizes=sizes)
+    assert figures["gain_g3_db"] >= 31
+
+
 def test_noise_figure_by_hand():
     # a noise density equal to the 50 ohm source's own doubles the noise power
     assert sizecheck.noise_figure(math.sqrt(4 * 1.380649e-23 * 290 * 50)) == pytest.approx(10 * math.log10(2))

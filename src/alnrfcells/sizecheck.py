@@ -417,9 +417,10 @@ def study(folder, sizes=SIZES, names=None):
     return found
 
 
-# mismatch studies: tt as the specification's samples are taken, and ff_hot with the hot load drift,
-# where the gain is least (design review, case I7-1)
-MISMATCH_STUDIES = (("tt", 1.0), ("ff_hot", DRIFT[HOT]))
+# mismatch studies: tt as the specification's samples are taken, ff_hot and ss_hot with the hot load
+# drift, where the gain is least (design review, cases I7-1 and S2), and ss_cold with the cold drift,
+# where the span and the steps are least (case S2)
+MISMATCH_STUDIES = (("tt", 1.0), ("ff_hot", DRIFT[HOT]), ("ss_hot", DRIFT[HOT]), ("ss_cold", DRIFT[COLD]))
 
 
 def mismatch(folder, sizes=SIZES, samples=40, corner_name="tt", drift=1.0):
