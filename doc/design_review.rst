@@ -12,7 +12,8 @@ that will show it. Rows R1 to R11 are the findings of the design review of the p
 and the figures in them are that review's own. Rows I7-1 to I7-3 are the three cases
 of a second review of the plan, each probed with a short ngspice deck in
 benches/probes, and every figure in them names its deck. Rows P2-1 to P2-6 came up
-while the primitives were built. A test or run that belongs
+while the primitives were built, and rows S1 to S4 are the findings of a review of
+the sized design of part 3. A test or run that belongs
 to a later part of the work names that part, numbered as in the architecture,
 section Order of work.
 
@@ -572,3 +573,90 @@ part's run covers it.
        times), and reports the span at ss_cold and sf_cold.
      - The sizing study's per-corner span table (part 3); spec:span at ss_cold
        after the layout (part 5).
+
+Findings of the review of the sized design
+------------------------------------------
+
+The sized design of part 3 (*Sizing of rf_vga*, the generated sizes and the decks of
+benches/sizing) was given, with the specification and the architecture and nothing
+else of the project, to a reviewer who had no part in it. The reviewer worked
+concrete cases with hand calculations and ngspice probes that reuse the check's own
+runner, and made the four findings below. The probes are kept in
+benches/probes/sizing_review, and each figure names the probe that gave it (run from
+that folder with PDK_ROOT set). No limit and no budget was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Case
+     - Severity
+     - Action
+     - Test or run
+   * - S1
+     - Every stage's output pole sits at or below 315 MHz, so the gain there is
+       set by the load and the node capacitance. At ff_hot the chain reads 47.57 dB
+       at 100 MHz and 35.45 dB at 315 MHz (``acsweep.py ff_hot``). The gain at code
+       111 falls by about 3.2 dB for each 10 fF added to every node: 35.45, 32.04,
+       28.70 and 25.48 dB at 20, 30, 40 and 50 fF (``wiring.py ff_hot 1 W``), and
+       with 40 fF and mismatch 11 of 40 samples read under 28 dB (least 27.12 dB,
+       seed 4). With the hot load drift, 30 fF gives 29.50 dB and the cold span at
+       ss_cold falls to 24.42 dB. A minimum met2 line carries about 78 aF/um to the
+       substrate, so 20 fF is 150 to 250 um of route, which the primitives' own
+       tracks take a large part of.
+     - high
+     - Not fixed in part 3. The node capacitance of each stage must be budgeted
+       from the extracted primitives at these sizes with a route estimate, and
+       stages 3 to 5 resized for gain at 315 MHz (less load resistance with more
+       current, or less capacitance from the next gate and the ladder), with the
+       span at ss_cold rechecked at the same capacitance. This is the first task of
+       the schematic (part 4).
+     - tests/test_sizecheck.py, test_gain_at_ff_hot_with_40_ff_a_node, a strict
+       expected failure (28.70 dB against the 31 dB budget) that is a listed
+       miss. spec:gain_max and gain_max_mc after the layout (parts 5 and 6).
+   * - S2
+     - The mismatch study ran only at tt and at ff_hot with the hot drift, but with
+       the drift ss_hot has the least gain (32.25 dB against 32.57 dB), and no cold
+       corner was sampled. Forty samples give a least gain of 30.68 dB at ss_hot
+       with the hot drift and a least span of 25.34 dB and least step of 8.12 dB at
+       ss_cold with the cold drift (``wiring.py ss_hot 0.86 20 SEED`` and
+       ``wiring.py ss_cold 1.17 20 SEED``, seeds 1 to 40), so the margin of the gain
+       over 28 dB with drift and mismatch is 2.68 dB, not 3.01 dB. With the 1.9 dB
+       that mismatch takes from the span, 30 fF a node would leave about 22.5 dB at
+       ss_cold, under the 23 dB budget (a sum of two measured figures, not one run).
+     - medium
+     - ``make sizing-mismatch`` now also runs 40 samples at ss_hot with the hot
+       drift and at ss_cold with the cold drift, and its report names the least
+       gain, span and step at each: 30.68 dB at ss_hot, and 25.56 dB and 8.21 dB at
+       ss_cold (report of commit 75d4232).
+     - ``make sizing-mismatch``, its committed report in doc/sizing, and
+       *Sizing of rf_vga*, section Mismatch. spec:span_mc and gain_max_mc (part 6).
+   * - S3
+     - The enable row is met at -50 dBm (settle_ns 33 to 46 ns at the nine corners,
+       ``envelope.py CORNER``), but there the cold corners are 3.5 to 3.9 dB
+       compressed and the signal hides the chain's own enable transient: the tails
+       overshoot to 653 to 727 uA, and the input gate and VB1 part by a few
+       millivolts and relax through RB and CC (about 285 ns). At -70 dBm settle_ns
+       reads 77.5 to 93.4 ns and at -90 dBm 112.5 ns at sf_hot
+       (``envelope.py sf_hot --emf V``).
+     - medium
+     - Not fixed in part 3. The gate's bias time constant must be shortened or
+       matched to VB1's so that both move together, and the kick on VBN reduced.
+       The enable bench of part 4 drives a weak signal as well (case I7-2 already
+       asks for -75 dBm).
+     - spec:settle and settle_mc on the schematic (part 4), with the weak-signal
+       case; the pending row of spec:settle names this case.
+   * - S4
+     - The sizing reported the noise figure from .noise only, without the loads'
+       thermal noise that the kit leaves out. With the loads replaced by ideal
+       resistors of the kit's value, which keep the gain within 0.3 dB, the chain
+       reads 23.05 dB at tt and 25.81 dB at ff_hot against 22.51 and 25.12 dB
+       (``noise_loads.py tt`` and ``noise_loads.py ff_hot``). Stage 2 adds 0.31 of
+       stage 1's noise at ff_hot, over the fifth that the architecture keeps.
+     - low
+     - Both figures are now given in *Sizing of rf_vga*, section Noise. The stage-2
+       share stays a listed miss, because at this current plan the gain row leaves
+       no current to hold it, and the nf row stands unmet in any case.
+     - tests/test_sizecheck.py, test_stage2_noise_share_at_ff_hot, a strict
+       expected failure that is a listed miss. spec:nf on the schematic (part 4).

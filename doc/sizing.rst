@@ -498,45 +498,64 @@ Mismatch
 --------
 
 ``make sizing-mismatch`` runs the chain over 40 mismatch samples (seeds 1 to 40, the
-kit's mismatch drawn with ``.options seed``) at tt, and again at ff_hot with the loads
-scaled by the hot drift of 0.86, where the gain is least. It runs outside
-``make test``, and its report, doc/sizing/mismatch.txt, is from commit be0ca51.
+kit's mismatch drawn with ``.options seed``) at tt, at ff_hot and ss_hot with the loads
+scaled by the hot drift of 0.86, where the gain is least, and at ss_cold with the cold
+drift of 1.17, where the span and the steps are least. It runs outside ``make test``,
+and its report, doc/sizing/mismatch.txt, is from commit 75d4232.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - 40 samples at tt
-     - 40 samples at ff_hot with the drift
+     - tt
+     - ff_hot, drift 0.86
+     - ss_hot, drift 0.86
+     - ss_cold, drift 1.17
      - Limit
    * - Supply current, mean and sigma
      - 271.9 uA, 6.6 uA
      - 277.3 uA, 6.0 uA
+     - 275.9 uA, 5.9 uA
+     - 263.6 uA, 7.0 uA
      -
    * - Supply current, largest
      - 285.2 uA
      - 289.2 uA
+     - 287.7 uA
+     - 278.1 uA
      - 300 uA
    * - DC balance, largest of any stage
      - 20.2 mV
      - 13.4 mV
+     - 13.3 mV
+     - 30.8 mV
      - 50 mV
    * - Gain at code 111, least
      - 41.58 dB
      - 31.01 dB
+     - 30.68 dB
+     - 50.26 dB
      - 28 dB
    * - Span, least
      - 45.34 dB
      - 51.27 dB
+     - 41.82 dB
+     - 25.56 dB
      - 20 dB
    * - Least step
      - 12.52 dB
      - 13.06 dB
+     - 11.58 dB
+     - 8.21 dB
      - 0.1 dB
 
 The supply current's sigma is 2.4 % at tt, and its largest sample lies 15 uA under the
-row. With the hot drift and mismatch together the gain keeps 3.01 dB over the
-specification's 28 dB. No mismatch sample was run at the cold corners.
+row. With the hot drift and mismatch together the gain keeps 2.68 dB over the
+specification's 28 dB, least at ss_hot, and the span keeps 5.56 dB over 20 dB at
+ss_cold with the cold drift. These samples carry 20 fF of wiring a node, and the
+review of the sized design (case S1 of the project's design review) shows the gain
+at 315 MHz falling by about 3.2 dB for each 10 fF more, so the margins hold only if
+the extracted node capacitance stays near that budget.
 
 Noise
 -----
@@ -560,6 +579,12 @@ the figure reads low by that part.
      - 22.51 dB
      - 0.187
      - 0.036
+
+With the res_xhigh_po loads replaced by ideal resistors of the kit's value, which
+carry thermal noise and keep the gain within 0.3 dB, the chain reads 23.05 dB at tt
+and 25.81 dB at ff_hot (benches/probes/sizing_review, ``noise_loads.py tt`` and
+``noise_loads.py ff_hot``, on the sizes of commit 31fa67b), 0.54 and 0.69 dB above
+the figures from .noise alone.
 
 The shares are each stage's output noise power over that of stage 1's devices. The
 split of current between stages 1 and 2 moves the noise figure little. The same
