@@ -209,7 +209,9 @@ tests/fixtures/gmid/table.csv is a reduced table (two corners, two temperatures,
 
 ## Set-up
 
-The machine needs Magic, netgen, xschem, ngspice, KLayout and the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`, which this project does not provide. Python 3.11 or newer installs the rest (klayout, pytest and docutils from PyPI).
+The machine needs Magic, netgen, xschem, ngspice, KLayout and the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`, which this project does not provide. Python 3.11 or newer, with its venv module, installs the rest.
+
+Every Python step of the build runs in a virtual environment in build/venv. `make` creates it with `python3 -m venv --system-site-packages`, so a klayout module that the machine already has is reused, and installs the package and its test extras into it (klayout, pytest and docutils from PyPI where the machine lacks them). `PYTHON=/path/to/python3` on the make command line chooses the interpreter that the environment is made from. Where that interpreter has no venv module (Debian and Ubuntu ship it apart, as python3-venv), make stops with a message that names the package, and .ci/run installs it with apt. `make clean` removes the environment with the rest of build/.
 
     make          # builds every device, layout and netlist, then runs signoff on every configuration
     make test     # the same build, then pytest and signoff; .ci/run calls this
