@@ -30,8 +30,18 @@ $(VENV)/installed: pyproject.toml
 	    echo "make: install python3-venv (Debian, Ubuntu: apt-get install python3-venv) or set PYTHON" >&2; \
 	    exit 1; }
 	$(PYTHON) -m venv --system-site-packages $(VENV)
-	$(PY) -m pip install -q -e '.[test]'
+	if $(PY) -c "$$KLAYOUT_FOUND" 2>/dev/null; then \
+	    $(PY) -m pip install -q --no-deps -e . && \
+	    $(PY) -m pip install -q $$($(PY) -c "$$TEST_EXTRAS"); \
+	else \
+	    $(PY) -m pip install -q -e '.[test]'; \
+	fi
 	touch $@
+
+# pip cannot see a klayout that a distribution's package put on the path (it has no
+# metadata), so where the environment imports one recent enough, only the test extras are added
+export KLAYOUT_FOUND := import klayout.db as db; assert tuple(map(int, db.__version__.split(".")[:2])) >= (0, 28)
+export TEST_EXTRAS := import tomllib; print(*tomllib.load(open("pyproject.toml", "rb"))["project"]["optional-dependencies"]["test"])
 
 views: layouts netlists lef
 

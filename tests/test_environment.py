@@ -29,7 +29,7 @@ def test_every_python_step_uses_the_build_environment():
     steps = [line for line in commands.splitlines() if BASE not in line and re.search(r"\bpython3?(\s|$)", line)]
     assert len(steps) >= len(STEPS)
     for line in steps:
-        words = [word for word in line.split() if re.fullmatch(r"\S*python3?", word)]
+        words = [word.removeprefix("$(") for word in line.split() if re.fullmatch(r"\S*python3?", word)]
         assert words and all(word == "build/venv/bin/python3" for word in words), line
 
 
