@@ -16,10 +16,12 @@ def draw(tmp_path, **params):
     return primitive, gds
 
 
+# the polygons are copied out, because klayout 0.30.8 reads a region of a layout that has been freed as empty
 def region(gds, name):
     layout = db.Layout()
     layout.read(str(gds))
-    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+    shapes = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+    return db.Region(list(shapes.each()))
 
 
 def test_least_inner_box_holds_the_device_with_its_clearance():
