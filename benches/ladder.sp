@@ -98,6 +98,7 @@ foreach cell ladder_s ladder_m ladder_l
   let r001_kohm = (v(pa) - v(pb))/i001/1k
   let r000_kohm = (v(pa) - v(pb))/i000/1k
   let off_pa = i111/1p
+  echo "figures of $cell"
   print step_min_pct step_011_pct step_001_pct step_000_pct r011_kohm r001_kohm r000_kohm off_pa
 end
 .endc

@@ -87,6 +87,7 @@ foreach cell mim_s mim_m mim_l
   let c3_ff = 1e15*c3
   echo "$cell capacitances (fF): $&c1_ff $&c2_ff $&c3_ff, worst signed deviation (%) $&worst"
   let ratio_error_pct = abs(worst)
+  echo "figures of $cell"
   print ratio_error_pct
 end
 .endc

@@ -88,6 +88,7 @@ foreach cell mirror_s mirror_m mirror_l
   end
   let ratio_error_pct = 100*worst
   let ratio_error_signed_pct = 100*first
+  echo "figures of $cell"
   print ratio_error_pct ratio_error_signed_pct
 end
 .endc

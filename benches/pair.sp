@@ -65,6 +65,7 @@ foreach cell pair_s pair_m pair_l pair_split_s pair_split_m pair_split_l
   end
   let offset_signed_uv = -1e6*null
   let offset_uv = abs(offset_signed_uv)
+  echo "figures of $cell"
   print offset_uv offset_signed_uv
 end
 .endc

@@ -52,6 +52,7 @@ foreach cell resistors_s resistors_m resistors_l
   let mismatch_pct = abs(mismatch_signed_pct)
   let half_a_ohm = (v(a1_$cell) - v(a2_$cell))/i(va_$cell)
   let half_b_ohm = (v(b1_$cell) - v(b2_$cell))/i(vb_$cell)
+  echo "figures of $cell"
   print mismatch_pct mismatch_signed_pct half_a_ohm half_b_ohm
 end
 .endc

@@ -2,7 +2,9 @@
 
 signoff computes a statistic only from one value a sample, while the pair and
 mirror testbenches print one value for each of their cells, so their sigma rows
-are worked out here from the run logs of the samples.
+are worked out here from the run logs of the samples. Each value is taken for
+the cell named by the 'figures of CELL' line that the testbench echoes ahead of
+it.
 
     python3 benches/sigma.py FOLDER FIGURE CELL...
 """
@@ -14,15 +16,24 @@ from pathlib import Path
 
 SAMPLES = 40
 
+# every testbench echoes this line ahead of a cell's figures
+CELL_LINE = re.compile(r"^figures of (\S+)\s*$")
+
 
 class SigmaError(RuntimeError):
     pass
 
 
 def read_sample(log, figure, cells):
+    """The figure's value for each of the cells, in the order given, each from the lines under its name."""
     line_format = re.compile(rf"^{re.escape(figure)}\s*=\s*(\S+)\s*$")
-    values = []
+    printed = []
+    cell = None
     for line in log.read_text().splitlines():
+        named = CELL_LINE.match(line)
+        if named:
+            cell = named.group(1)
+            continue
         if not line.startswith(figure):
             continue
         match = line_format.match(line)
@@ -34,10 +45,20 @@ def read_sample(log, figure, cells):
             raise SigmaError(f"{log}: cannot read {line!r}") from None
         if not math.isfinite(value):
             raise SigmaError(f"{log}: {figure} {value} is not a number")
-        values.append(value)
-    if len(values) != len(cells):
-        raise SigmaError(f"{log}: {figure} printed {len(values)} times, {len(cells)} expected")
-    return values
+        printed.append((cell, value))
+    if len(printed) != len(cells):
+        raise SigmaError(f"{log}: {figure} printed {len(printed)} times, {len(cells)} expected")
+
+    found = {}
+    for cell, value in printed:
+        if cell is None:
+            raise SigmaError(f"{log}: {figure} is printed before any 'figures of CELL' line")
+        if cell not in cells:
+            raise SigmaError(f"{log}: {figure} is printed for {cell}, which is not one of {', '.join(cells)}")
+        if cell in found:
+            raise SigmaError(f"{log}: {figure} is printed twice for {cell}")
+        found[cell] = value
+    return [found[name] for name in cells]
 
 
 def sigmas(folder, figure, cells, samples=SAMPLES):
