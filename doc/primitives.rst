@@ -115,8 +115,11 @@ The figure tables and the layout pictures below are written by
 doc/primitives/make.py from one signoff run, named above each table, and are
 committed with it. The generator reads every figure through the reader of
 benches/sigma.py and stops on a missing or unreadable log, or on a log that
-prints a figure a different number of times than the testbench has cells. It
-holds the worst value of each row to the figure in the run's own report, and it
+prints a figure a different number of times than the testbench has cells. Every
+testbench echoes a line ``figures of CELL`` ahead of a cell's figures, and the
+reader takes each value for the cell so named, so it also stops on a value
+printed under no cell name, twice for one cell or for a cell of another family.
+It holds the worst value of each row to the figure in the run's own report, and it
 draws a picture only from a GDS file whose SHA-256 the run recorded as one of its
 inputs. The DRC and LVS columns give the status of signoff's items for the cell
 in the same run. The generator also stops when a sized cell belongs to no
@@ -537,6 +540,15 @@ every segment for its poly contacts, local interconnect and metal1 pad, which
 is why the extracted halves of resistors_l read above the 140 ohm of the
 schematic (Design review, finding P2-5).
 
+The res corner of the specification reaches both resistor types, as the table
+of R_A at each corner below shows. The halves of resistors_m read 11.09 kohm at
+the corners with res low and 14.99 kohm at those with res high, 15 % either side
+of their 13.04 kohm at tt, and the same at -40 and 85 C, because ngspice gives
+the kit's res_xhigh_po body no temperature coefficient. resistors_l, of
+res_high_po, also rises with temperature, by 5 to 6 % from -40 to 85 C within a
+res corner, so its halves span 120.4 ohm (res low, -40 C) to 166.4 ohm (res
+high, 85 C).
+
 The testbench drives each half from its own source of the same voltage and
 reads its current through a 0 V source in series with port 1. The loads
 (resistors_s and resistors_m) have port 1 at VDD and port 2 a drop of 0.25 V
@@ -829,8 +841,10 @@ amplifier's span row and the 23 dB that the Gain control section keeps at
 ss_cold. These figures are
 those recorded in the finding and were not run again for this edition. The
 sizing study has to size the ladders with these ratios. The tables below give
-the resistances at tt only, and the steps at every corner with the common mode
-held at 0.9 V, so they do not show this spread.
+the steps and the resistance at code 000 at every corner with the common mode
+held at 0.9 V. There ladder_m spans 11.87 kohm (ff_hot) to 41.81 kohm
+(sf_cold), 3.52 to 1. The amplifier's output common mode moves with the
+corner, so its ladders can spread further than this table shows.
 
 .. include:: primitives/figures_ladder.rst
 

@@ -13,7 +13,8 @@ from alnrfcells.cells import SIZES
 ROOT = Path(__file__).resolve().parents[1]
 MANUAL = ROOT / "doc" / "primitives.rst"
 VIEWS = ROOT / "doc" / "primitives"
-FIXTURE = ROOT / "tests" / "fixtures" / "primitives_e18b77d"
+FIXTURE = ROOT / "tests" / "fixtures" / "primitives_cabe74f"
+FIXTURE_UNNAMED = ROOT / "tests" / "fixtures" / "primitives_e18b77d"
 
 _spec = importlib.util.spec_from_file_location("primitives_doc", VIEWS / "make.py")
 make = importlib.util.module_from_spec(_spec)
@@ -25,11 +26,15 @@ UPPER = {"name": "upper", "max": 1.0}
 LOWER = {"name": "lower", "min": 1.0}
 
 
-def write_log(path, values, figure="offset_uv", signed="offset_signed_uv"):
+def write_log(path, values, cells=None, figure="offset_uv", signed="offset_signed_uv"):
+    """A pair log with each value under its cell's name; values past the cells go under the last cell."""
+    cells = list(cells or PAIR.cells)
+    cells += cells[-1:] * (len(values) - len(cells))
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = ["", "Circuit: * run", "No. of Data Rows : 481"]
-    for value in values:
-        lines += [f"null                =  {value:e}", f"{figure} = {abs(value):.10e}", f"{signed} = {value:.10e}"]
+    for cell, value in zip(cells, values):
+        lines += [f"null                =  {value:e}", f"figures of {cell}", f"{figure} = {abs(value):.10e}",
+                  f"{signed} = {value:.10e}"]
     lines.append("Note: Simulation executed from .control section ")
     path.write_text("\n".join(lines) + "\n")
 
@@ -58,11 +63,12 @@ LADDER_FIGURES = ("step_min_pct", "step_011_pct", "step_001_pct", "step_000_pct"
 
 
 def write_ladder_logs(run, by_corner):
-    """Logs as benches/ladder.sp prints them: eight figures for each cell in turn, step_min_pct first."""
+    """Logs as benches/ladder.sp prints them: each cell's name, then its eight figures, step_min_pct first."""
     for corner, steps in by_corner.items():
         lines = ["", "Circuit: * run", "No. of Data Rows : 1"]
-        for index, step in enumerate(steps):
+        for index, (cell, step) in enumerate(zip(LADDER.cells, steps)):
             values = (step, 99.9, 50.0 + index, step, 100.0 + index, 40.0 + index, 20.0 + index, 0.0133)
+            lines.append(f"figures of {cell}")
             lines += [f"{figure} = {value:.10e}" for figure, value in zip(LADDER_FIGURES, values)]
         lines.append("Note: Simulation executed from .control section ")
         path = run / "spec" / "ladder" / corner / "run.log"
@@ -166,8 +172,8 @@ def test_worst_and_corner_from_the_logs(tmp_path, at):
         assert figures.table[cell]["tt (uV)"] == make.number(by_corner["tt"][index])
 
 
-def test_worst_matches_the_e18b77d_table():
-    # spec/table.md of that run, read by hand: 26.322 uV at fs_cold, the worst of the six pairs
+def test_worst_matches_the_cabe74f_table():
+    # the first row of that run's spec/table.md gives 26.322 uV at fs_cold, the worst of the six pairs
     header, _, line = (FIXTURE / "spec" / "table.md").read_text().splitlines()[:3]
     fields = dict(zip([c.strip() for c in header.strip("|").split("|")], [c.strip() for c in line.strip("|").split("|")]))
     assert (fields["Worst"], fields["Where"], fields["Limit"]) == ("26.322", "fs_cold", "at most 100")
@@ -222,6 +228,47 @@ def test_ladder_log_without_a_resistance_fails(tmp_path):
         make.characterise(tmp_path, LADDER, CORNERS, ROWS)
 
 
+def set_figure(log, cell, figure, value):
+    """Rewrite one figure of one cell in a log that names its cells."""
+    lines = log.read_text().splitlines()
+    start = lines.index(f"figures of {cell}")
+    index = next(i for i in range(start, len(lines)) if lines[i].startswith(f"{figure} ="))
+    lines[index] = f"{figure} = {value:.10e}"
+    log.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("at", [0, -1])
+def test_ladder_spread_is_highest_over_lowest(tmp_path, at):
+    # ladder_m reads 60 kohm at the first or the last corner and 15 kohm at another, 20 elsewhere
+    write_ladder_logs(tmp_path, ladder_steady())
+    set_figure(tmp_path / "spec" / "ladder" / CORNERS[at] / "run.log", "ladder_m", "r000_kohm", 60.0)
+    set_figure(tmp_path / "spec" / "ladder" / CORNERS[2] / "run.log", "ladder_m", "r000_kohm", 15.0)
+    figures = make.characterise(tmp_path, LADDER, CORNERS, ROWS)
+    values = figures.spread[("R at 000", "kohm")]
+    assert values["ladder_m"][CORNERS[at]] == 60.0
+    assert values["ladder_s"] == {corner: 20.0 for corner in CORNERS}
+    rows = {row[0]: row for row in make.spread_rows(values, CORNERS)}
+    assert rows["ladder_m"][-1] == "4.000"
+    assert rows["ladder_s"][-1] == "1.000"
+    assert rows["ladder_l"][1:-1] == ["22.00"] * len(CORNERS)
+
+
+def test_spread_of_a_value_that_is_not_positive_fails():
+    values = {"ladder_s": {corner: 20.0 for corner in CORNERS}}
+    values["ladder_s"][CORNERS[3]] = 0.0
+    with pytest.raises(make.DocError, match="ladder_s: a value of 0 has no ratio"):
+        make.spread_rows(values, CORNERS)
+
+
+def test_spread_table_in_the_family_text(tmp_path):
+    write_ladder_logs(tmp_path, ladder_steady())
+    figures = make.characterise(tmp_path, LADDER, CORNERS, ROWS)
+    layout = {cell: ["100.0", "20.00", "pass", "pass"] for cell in LADDER.cells}
+    text = "\n".join(make.family_text("ladder", LADDER, "a run", figures, layout, "primitives"))
+    assert ".. list-table:: Testbench benches/ladder.sp, R at 000 at each corner (kohm)" in text
+    assert "     - highest / lowest" in text
+
+
 def test_family_without_a_bench_has_no_figures_to_read(tmp_path):
     with pytest.raises(make.DocError, match="bench None has no row"):
         make.characterise(tmp_path, RING, CORNERS, ROWS)
@@ -271,15 +318,23 @@ def test_missing_sample_fails(tmp_path):
         make.characterise(tmp_path, PAIR, CORNERS, ROWS)
 
 
-@pytest.mark.xfail(strict=True, reason="the testbenches print no cell name beside a value, so a log whose cells "
-                   "come in another order than the deck's is read in the generator's order")
-def test_cells_printed_in_another_order_fail(tmp_path):
+def test_cells_printed_in_another_order_are_read_by_name(tmp_path):
     by_corner = steady()
-    by_corner["tt"] = [by_corner["tt"][1], by_corner["tt"][0], *by_corner["tt"][2:]]
     write_pair_logs(tmp_path, by_corner)
+    swapped = [PAIR.cells[1], PAIR.cells[0], *PAIR.cells[2:]]
+    tt = by_corner["tt"]
+    write_log(tmp_path / "spec" / "pair" / "tt" / "run.log", [tt[1], tt[0], *tt[2:]], swapped)
     write_samples(tmp_path)
-    with pytest.raises(make.DocError):
-        make.characterise(tmp_path, PAIR, CORNERS, ROWS)
+    figures = make.characterise(tmp_path, PAIR, CORNERS, ROWS)
+    for index, cell in enumerate(PAIR.cells):
+        assert figures.table[cell]["tt (uV)"] == make.number(tt[index])
+
+
+def test_log_without_cell_names_fails():
+    # the logs of the e18b77d run predate the 'figures of CELL' lines
+    rows = [row for row in ROWS if row["name"] == "pair_offset"]
+    with pytest.raises(make.DocError, match="before any 'figures of CELL' line"):
+        make.characterise(FIXTURE_UNNAMED, PAIR, CORNERS, rows)
 
 
 def test_bench_without_a_row_fails():
@@ -287,19 +342,18 @@ def test_bench_without_a_row_fails():
         make.bench_rows(ROWS, "nobench")
 
 
-def test_cell_order_is_the_decks():
-    # the order in which a deck's .control section first names each cell is the order it prints them
+def test_every_deck_names_its_cells():
+    # each deck loops over exactly its family's cells and echoes the cell's name just ahead of its print
     for family in make.FAMILIES.values():
         if not family.bench:
             continue
         deck = (ROOT / "benches" / f"{family.bench}.sp").read_text()
-        control = deck[deck.index(".control"):]
-        found = {}
-        for cell in family.cells:
-            match = re.search(rf"(?<!\w){cell}(?!\w)", control)
-            assert match, f"{family.bench}.sp never names {cell} in its .control section"
-            found[cell] = match.start()
-        assert sorted(family.cells, key=found.get) == list(family.cells)
+        control = deck[deck.index(".control"):].splitlines()
+        prints = [index for index, line in enumerate(control) if line.strip().startswith("print ")]
+        assert len(prints) == 1, f"{family.bench}.sp prints its figures from {len(prints)} lines"
+        assert control[prints[0] - 1].strip() == 'echo "figures of $cell"'
+        loop = [line.split()[2:] for line in control[:prints[0]] if line.strip().startswith("foreach cell ")]
+        assert loop and sorted(loop[-1]) == sorted(family.cells)
 
 
 # the whole generator

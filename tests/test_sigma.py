@@ -14,13 +14,14 @@ CELLS = ["pair_s", "pair_m", "pair_l", "pair_split_s", "pair_split_m", "pair_spl
 FIGURE = "offset_signed_uv"
 
 
-def write_samples(folder, rows):
+def write_samples(folder, rows, cells=CELLS):
+    """Logs as benches/pair.sp prints them, each value under its cell's name."""
     for number, row in enumerate(rows, start=1):
         run = folder / f"tt_sample_{number}"
         run.mkdir(parents=True)
         lines = ["pair testbench", "null = 1.0e-3"]
-        for value in row:
-            lines += [f"offset_uv = {abs(value):.9e}", f"offset_signed_uv = {value:.9e}"]
+        for cell, value in zip(cells, row):
+            lines += [f"figures of {cell}", f"offset_uv = {abs(value):.9e}", f"offset_signed_uv = {value:.9e}"]
         (run / "run.log").write_text("\n".join(lines) + "\n")
 
 
@@ -53,14 +54,21 @@ def test_cells_keep_their_order(tmp_path):
     assert list(forward.values()) == pytest.approx(list(backward.values())[::-1])
 
 
+def test_cells_printed_in_another_order_are_read_by_name(tmp_path):
+    rows = alternating([1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
+    write_samples(tmp_path, [row[::-1] for row in rows], CELLS[::-1])
+    result = sigma.sigmas(tmp_path, FIGURE, CELLS)
+    assert list(result.values()) == pytest.approx([a * math.sqrt(40 / 39) for a in (1.0, 2.0, 3.0, 4.0, 5.0, 6.0)])
+
+
 def test_other_figure_and_cell_count(tmp_path):
     # three cells printing a percentage, as the mirror testbench does
     for number, row in enumerate(alternating([0.5, 1.0, 2.0]), start=1):
         run = tmp_path / f"tt_sample_{number}"
         run.mkdir()
         lines = []
-        for value in row:
-            lines += [f"ratio_error_pct = {abs(value)}", f"ratio_error_signed_pct = {value}"]
+        for cell, value in zip(["mirror_s", "mirror_m", "mirror_l"], row):
+            lines += [f"figures of {cell}", f"ratio_error_pct = {abs(value)}", f"ratio_error_signed_pct = {value}"]
         (run / "run.log").write_text("\n".join(lines) + "\n")
     result = sigma.sigmas(tmp_path, "ratio_error_signed_pct", ["mirror_s", "mirror_m", "mirror_l"])
     assert list(result.values()) == pytest.approx([a * math.sqrt(40 / 39) for a in (0.5, 1.0, 2.0)])
@@ -96,6 +104,31 @@ def test_garbled_value_fails(tmp_path, garbled):
     text[index] = garbled
     log.write_text("\n".join(text) + "\n")
     with pytest.raises(sigma.SigmaError):
+        sigma.sigmas(tmp_path, FIGURE, CELLS)
+
+
+def rename_cell(log, old, new):
+    log.write_text(log.read_text().replace(f"figures of {old}\n", f"figures of {new}\n" if new else ""))
+
+
+def test_value_under_no_cell_name_fails(tmp_path):
+    write_samples(tmp_path, alternating([1.0] * 6))
+    rename_cell(tmp_path / "tt_sample_5" / "run.log", "pair_s", None)
+    with pytest.raises(sigma.SigmaError, match="before any 'figures of CELL' line"):
+        sigma.sigmas(tmp_path, FIGURE, CELLS)
+
+
+def test_cell_printed_twice_fails(tmp_path):
+    write_samples(tmp_path, alternating([1.0] * 6))
+    rename_cell(tmp_path / "tt_sample_5" / "run.log", "pair_m", "pair_s")
+    with pytest.raises(sigma.SigmaError, match="printed twice for pair_s"):
+        sigma.sigmas(tmp_path, FIGURE, CELLS)
+
+
+def test_unknown_cell_fails(tmp_path):
+    write_samples(tmp_path, alternating([1.0] * 6))
+    rename_cell(tmp_path / "tt_sample_5" / "run.log", "pair_l", "pair_xl")
+    with pytest.raises(sigma.SigmaError, match="printed for pair_xl"):
         sigma.sigmas(tmp_path, FIGURE, CELLS)
 
 

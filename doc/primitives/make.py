@@ -39,20 +39,23 @@ class Family:
     bench: str | None
     cells: tuple
     extras: tuple = ()
+    spread: tuple = ()
 
 
-# cells of each bench in the order that its deck prints them; extras are
-# (figure, heading, unit) read from the tt log beside the specification rows,
-# and a family without a bench gets the layout table alone
+# extras are (figure, heading, unit) read from the tt log beside the
+# specification rows, spread the same read at every corner into a table of its
+# own, and a family without a bench gets the layout table alone
 FAMILIES = {
     "pair": Family("pair", ("pair_s", "pair_m", "pair_l", "pair_split_s", "pair_split_m", "pair_split_l")),
     "mirror": Family("mirror", ("mirror_s", "mirror_m", "mirror_l")),
     "resistors": Family("resistors", ("resistors_s", "resistors_m", "resistors_l"),
-                        (("half_a_ohm", "R_A at tt", "ohm"), ("half_b_ohm", "R_B at tt", "ohm"))),
+                        (("half_a_ohm", "R_A at tt", "ohm"), ("half_b_ohm", "R_B at tt", "ohm")),
+                        (("half_a_ohm", "R_A", "ohm"),)),
     "mim": Family("mim", ("mim_s", "mim_m", "mim_l")),
     "ladder": Family("ladder", ("ladder_s", "ladder_m", "ladder_l"),
                      (("r011_kohm", "R at 011, tt", "kohm"), ("r001_kohm", "R at 001, tt", "kohm"),
-                      ("r000_kohm", "R at 000, tt", "kohm"))),
+                      ("r000_kohm", "R at 000, tt", "kohm")),
+                     (("r000_kohm", "R at 000", "kohm"),)),
     "ring": Family(None, ("ring_p_s", "ring_p_m", "ring_p_l", "ring_n_s", "ring_n_m", "ring_n_l")),
 }
 
@@ -157,6 +160,7 @@ class Figures:
     rows: list
     sigma_rows: list
     corners: list
+    spread: dict = None
 
 
 def characterise(run, family, corners, rows):
@@ -196,7 +200,24 @@ def characterise(run, family, corners, rows):
         result.columns.append(heading)
         for cell, value in zip(cells, values):
             result.table[cell][heading] = number(value)
+
+    result.spread = {}
+    for figure, heading, unit in family.spread:
+        by_corner = {corner: read_log(run, family.bench, corner, figure, cells) for corner in corners}
+        result.spread[(heading, unit)] = {cell: {corner: by_corner[corner][index] for corner in corners}
+                                          for index, cell in enumerate(cells)}
     return result
+
+
+def spread_rows(values, corners):
+    """A cell's value at each corner, then its highest over its lowest."""
+    rows = []
+    for cell, by_corner in values.items():
+        lowest, highest = min(by_corner.values()), max(by_corner.values())
+        if lowest <= 0:
+            raise DocError(f"{cell}: a value of {lowest:g} has no ratio over the corners")
+        rows.append([cell] + [number(by_corner[corner]) for corner in corners] + [number(highest / lowest)])
+    return rows
 
 
 def cross_check(report, figures):
@@ -382,6 +403,9 @@ def family_text(name, family, description, figures, layout, pictures):
         title = f"Testbench benches/{family.bench}.sp, {' and '.join(parts)}"
         body = [[cell] + [figures.table[cell][column] for column in figures.columns] for cell in family.cells]
         lines += list_table(title, ["cell"] + figures.columns, body)
+        for (heading, unit), values in figures.spread.items():
+            lines += list_table(f"Testbench benches/{family.bench}.sp, {heading} at each corner ({unit})",
+                                ["cell"] + figures.corners + ["highest / lowest"], spread_rows(values, figures.corners))
     body = [[cell] + layout[cell] for cell in family.cells]
     lines += list_table(f"Layout of the {name} cells", ["cell", "area (um2)", "extracted wiring (fF)", "DRC", "LVS"],
                         body)

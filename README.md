@@ -59,7 +59,7 @@ A mirror unit is two fingers around one drain strip, and the units are ordered a
 
 The array's half A runs from A1 to A2 and half B from B1 to B2. The dummy segments, the resistor bodies and the ring are on VSS. In the parallel join both halves' tracks have the same length and width, and the ports sit at the middle of the row on metal3. In the series join each half is a chain whose links lie alternately below and above the row, with both of its ports above.
 
-resistors_m is a stage load of the amplifier (10 to 13 kohm a side). resistors_l is the input shunt RSH from RFIN to VSS: A1 and B1 join at RFIN, A2 and B2 at VSS, and the two halves in parallel give 70 ohm. resistors_s is a series load of 10 kohm a side. The resistances are from the schematic netlist in `signoff sim signoff/primitives.toml resistors --corner tt --schematic`. The extracted netlist of resistors_l reads 143 ohm a half at tt in `signoff sim signoff/primitives.toml resistors --corner tt`, because Magic's extraction adds about 5.5 ohm at each end of every segment for its poly contacts, local interconnect and metal1 pad.
+resistors_m is a stage load of the amplifier (10 to 13 kohm a side). resistors_l is the input shunt RSH from RFIN to VSS: A1 and B1 join at RFIN, A2 and B2 at VSS, and the two halves in parallel give 70 ohm. resistors_s is a series load of 10 kohm a side. The resistances are from the schematic netlist in `signoff sim signoff/primitives.toml resistors --corner tt --schematic`. The extracted netlist of resistors_l reads 143 ohm a half at tt in `signoff sim signoff/primitives.toml resistors --corner tt`, because Magic's extraction adds about 5.5 ohm at each end of every segment for its poly contacts, local interconnect and metal1 pad. The res corner of the specification reaches both resistor types. In the signoff run named above the table of worst figures, resistors_m's halves read 11.09 kohm at the corners with res low and 14.99 kohm at those with res high, 15 % either side of tt and alike at -40 and 85 C, because ngspice gives the kit's res_xhigh_po body no temperature coefficient. resistors_l's halves, of res_high_po, span 120.4 ohm (res low, -40 C) to 166.4 ohm (res high, 85 C).
 
 Segment sizes must be multiples of 10 nm, because Magic draws a segment centred on its origin and an odd multiple of 5 nm comes out 5 nm larger. The fixed-width types start at 0.51 um, because at exactly the kit's minimum of 0.5 um Magic's P+poly.1a check finds a 10 nm sliver in the segment read back from GDS.
 
