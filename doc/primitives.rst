@@ -545,7 +545,7 @@ of R_A at each corner below shows. The halves of resistors_m read 11.09 kohm at
 the corners with res low and 14.99 kohm at those with res high, 15 % either side
 of their 13.04 kohm at tt, and the same at -40 and 85 C, because ngspice gives
 the kit's res_xhigh_po body no temperature coefficient. resistors_l, of
-res_high_po, also rises with temperature, by 5 to 6 % from -40 to 85 C within a
+res_high_po, also rises with temperature, by 4.5 to 5.4 % from -40 to 85 C within a
 res corner, so its halves span 120.4 ohm (res low, -40 C) to 166.4 ohm (res
 high, 85 C).
 

@@ -1,4 +1,4 @@
-.. Written by python3 doc/primitives/make.py /tmp/ci-clone/build/signoff/primitives /tmp/ci-clone/build/gds --run 'the signoff run of the primitives configuration in .ci/run on a clean clone of commit d32a74b, 2026-12-20'
+.. Written by python3 doc/primitives/make.py build/signoff/primitives build/gds --run 'the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815, 2026-12-21'
    from signoff/primitives.limits.toml.
    Edit the generator rather than this file.
 

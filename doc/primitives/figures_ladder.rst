@@ -1,8 +1,8 @@
-.. Written by python3 doc/primitives/make.py /tmp/ci-clone/build/signoff/primitives /tmp/ci-clone/build/gds --run 'the signoff run of the primitives configuration in .ci/run on a clean clone of commit d32a74b, 2026-12-20'
-   from the signoff run of the primitives configuration in .ci/run on a clean clone of commit d32a74b, 2026-12-20 (run folder /tmp/ci-clone/build/signoff/primitives, GDS folder /tmp/ci-clone/build/gds).
+.. Written by python3 doc/primitives/make.py build/signoff/primitives build/gds --run 'the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815, 2026-12-21'
+   from the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815, 2026-12-21 (run folder build/signoff/primitives, GDS folder build/gds).
    Edit the generator rather than this file.
 
-Figures from the signoff run of the primitives configuration in .ci/run on a clean clone of commit d32a74b, 2026-12-20. The pictures are drawn by doc/primitives/make.py from the GDS files that the run read.
+Figures from the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815, 2026-12-21. The pictures are drawn by doc/primitives/make.py from the GDS files that the run read.
 
 .. list-table:: Testbench benches/ladder.sp, ladder_step at 9 corners
    :header-rows: 1
@@ -39,6 +39,54 @@ Figures from the signoff run of the primitives configuration in .ci/run on a cle
      - 23.36
      - 5.988
      - 2.684
+
+.. list-table:: Testbench benches/ladder.sp, R at 000 at each corner (kohm)
+   :header-rows: 1
+
+   * - cell
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+     - highest / lowest
+   * - ladder_s
+     - 24.42
+     - 45.49
+     - 29.53
+     - 20.20
+     - 18.68
+     - 64.53
+     - 32.06
+     - 19.09
+     - 18.53
+     - 3.483
+   * - ladder_m
+     - 15.93
+     - 29.28
+     - 20.69
+     - 12.53
+     - 11.87
+     - 41.81
+     - 21.73
+     - 12.41
+     - 12.34
+     - 3.523
+   * - ladder_l
+     - 2.684
+     - 4.124
+     - 3.335
+     - 2.154
+     - 2.204
+     - 4.893
+     - 3.403
+     - 2.187
+     - 2.295
+     - 2.271
 
 .. list-table:: Layout of the ladder cells
    :header-rows: 1

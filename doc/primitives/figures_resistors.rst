@@ -1,8 +1,8 @@
-.. Written by python3 doc/primitives/make.py /tmp/ci-clone/build/signoff/primitives /tmp/ci-clone/build/gds --run 'the signoff run of the primitives configuration in .ci/run on a clean clone of commit d32a74b, 2026-12-20'
-   from the signoff run of the primitives configuration in .ci/run on a clean clone of commit d32a74b, 2026-12-20 (run folder /tmp/ci-clone/build/signoff/primitives, GDS folder /tmp/ci-clone/build/gds).
+.. Written by python3 doc/primitives/make.py build/signoff/primitives build/gds --run 'the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815, 2026-12-21'
+   from the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815, 2026-12-21 (run folder build/signoff/primitives, GDS folder build/gds).
    Edit the generator rather than this file.
 
-Figures from the signoff run of the primitives configuration in .ci/run on a clean clone of commit d32a74b, 2026-12-20. The pictures are drawn by doc/primitives/make.py from the GDS files that the run read.
+Figures from the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815, 2026-12-21. The pictures are drawn by doc/primitives/make.py from the GDS files that the run read.
 
 .. list-table:: Testbench benches/resistors.sp, resistor_match at 9 corners
    :header-rows: 1
@@ -35,6 +35,54 @@ Figures from the signoff run of the primitives configuration in .ci/run on a cle
      - at most 0.5
      - 143.1
      - 143.2
+
+.. list-table:: Testbench benches/resistors.sp, R_A at each corner (ohm)
+   :header-rows: 1
+
+   * - cell
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+     - highest / lowest
+   * - resistors_s
+     - 10120
+     - 11600
+     - 8597
+     - 11600
+     - 8597
+     - 8615
+     - 11580
+     - 8615
+     - 11580
+     - 1.350
+   * - resistors_m
+     - 13040
+     - 14990
+     - 11090
+     - 14990
+     - 11090
+     - 11090
+     - 14990
+     - 11090
+     - 14990
+     - 1.353
+   * - resistors_l
+     - 143.1
+     - 157.9
+     - 125.8
+     - 159.1
+     - 126.7
+     - 120.4
+     - 166.4
+     - 120.4
+     - 166.4
+     - 1.382
 
 .. list-table:: Layout of the resistors cells
    :header-rows: 1

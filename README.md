@@ -19,7 +19,7 @@ The reference manual *alnrfcells primitives*, in doc/, gives each primitive's pa
 
 Each primitive is a Python function (for example `alnrfcells.mirror.mirror`) that takes its sizes in micrometres, refuses a size that the kit or the drawing cannot take before anything is drawn, and returns the layout cell with its ports labelled on metal and the port order of its SPICE subcircuit. Device cells are written once per build to build/devices/, named by their parameters. The sized cells are listed in `alnrfcells.cells.SIZES`, and each has a wrapper symbol in xschem/primitives.
 
-Every family is characterised on its extracted netlists at nine corners by its testbench in benches/. The worst figures of the signoff run of the primitives configuration in .ci/run on a clean clone of commit d32a74b (2026-12-20), whose verdict was SIGNOFF PASS, are:
+Every family is characterised on its extracted netlists at nine corners by its testbench in benches/. The worst figures of the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815 (2026-12-21), whose verdict was SIGNOFF PASS, are:
 
 | row | testbench | limit | worst | corner |
 | --- | --- | --- | --- | --- |
@@ -146,7 +146,7 @@ A segment conducts while its gate is low. The ladder sits across a stage's outpu
 | 001 | G1, G2 | 43.48 kohm | 24.68 kohm | 5.99 kohm |
 | 000 | G1, G2, G3 | 24.42 kohm | 15.93 kohm | 2.68 kohm |
 
-The resistances are those of the extracted netlists at tt with the common mode at 0.9 V, read by benches/ladder.sp in the signoff run of commit d32a74b named above. The testbench holds A at 5 mV above and B at 5 mV below the common mode and takes the mean of the currents at A and B, so the leakage of the n-well junctions cancels. It prints step_min_pct, the smallest of the three drops 100 (R_k - R_k+1) / R_k from 111 to 011, 011 to 001 and 001 to 000. The same run reads 35.09 % for ladder_m at ff_cold as the worst of 27 values (ladder_step, at least 10 %). Over the nine corners the least step of ladder_s lies between 42.8 and 46.5 %, of ladder_m between 35.1 and 35.9 % and of ladder_l between 55.1 and 55.4 %.
+The resistances are those of the extracted netlists at tt with the common mode at 0.9 V, read by benches/ladder.sp in the signoff run of commit ada3815 named above. The testbench holds A at 5 mV above and B at 5 mV below the common mode and takes the mean of the currents at A and B, so the leakage of the n-well junctions cancels. It prints step_min_pct, the smallest of the three drops 100 (R_k - R_k+1) / R_k from 111 to 011, 011 to 001 and 001 to 000. The same run reads 35.09 % for ladder_m at ff_cold as the worst of 27 values (ladder_step, at least 10 %). Over the nine corners the least step of ladder_s lies between 42.8 and 46.5 %, of ladder_m between 35.1 and 35.9 % and of ladder_l between 55.1 and 55.4 %.
 
 ladder_m is the ladder of stages 2 to 5. A ladder of resistance R across the outputs loads each side with R/2, so it lowers a stage's gain to 1/(1 + 2 R_L / R) of its gain with the ladder open. The architecture's span of 35 to 40 dB at tt over five stages is 7 to 8 dB a stage, and with loads of 10 to 13 kohm a side this needs 1.3 to 1.6 R_L, about 13 to 21 kohm, at code 000. ladder_m gives 7.1 to 8.4 dB a stage over that range of loads (38.8 dB over five stages at 11.5 kohm), in steps of 3.2, 2.5 and 2.0 dB at 11.5 kohm. Because no segment can be narrower than the kit's 0.42 um, a shorter length cannot reach this resistance with three widths that increase (ladder_l's single finger of 0.6 by 0.35 um reads 23.36 kohm, so three segments of 0.42 um at that length would give about 11 kohm), so ladder_m has 0.5 um and widths 30 nm apart. ladder_s covers the tens-of-kilohm end and ladder_l the few-kilohm end, such as a first stage with loads near 4 kohm.
 
