@@ -240,7 +240,7 @@ The writer fails on a missing, empty or unreadable GDS, on a GDS whose only top 
 
 ## Releases
 
-No release is tagged yet. `signoff run signoff/primitives.toml --release`, run on a copy of the clean clone of commit d32a74b after its .ci/run on 2026-12-20, ended with `SIGNOFF PASS primitives: 8 passed; not applicable: goals`. Release 1 of the primitives is still not cut, because signoff/pending holds rows (the amplifier's, its views', the next release's and the two tool rows of the sigma statistics) and no release is cut while it holds one.
+No release is tagged yet. `signoff run signoff/primitives.toml --release`, run in the clean clone of commit ada3815 after its .ci/run on 2026-12-21, ended with `SIGNOFF PASS primitives: 8 passed; not applicable: goals`. Release 1 of the primitives is still not cut, because signoff/pending holds rows (the amplifier's, its views', the next release's and the two tool rows of the sigma statistics) and no release is cut while it holds one.
 
 ## Layout of the repository
 
