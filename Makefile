@@ -10,14 +10,14 @@ PY := $(VENV)/bin/python3
 # the tree's own sources ahead of any installed copy, so a patched copy of the project runs its own code
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/edge_sizes.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
 
 PAIRS := pair_s pair_m pair_l pair_split_s pair_split_m pair_split_l
 MIRRORS := mirror_s mirror_m mirror_l
 SPEC := build/signoff/primitives/spec
 
-.PHONY: all install layouts netlists lef lef-update views rings gmid sizes sizing-check sizing-mismatch noise-bound signoff test pytest doc clean
+.PHONY: all install layouts netlists edge-sizes lef lef-update views rings gmid sizes sizing-check sizing-mismatch noise-bound signoff test pytest doc clean
 
 all: install views gmid signoff
 
@@ -43,7 +43,7 @@ $(VENV)/installed: pyproject.toml
 export KLAYOUT_FOUND := import klayout.db as db; assert tuple(map(int, db.__version__.split(".")[:2])) >= (0, 28)
 export TEST_EXTRAS := import tomllib; print(*tomllib.load(open("pyproject.toml", "rb"))["project"]["optional-dependencies"]["test"])
 
-views: layouts netlists lef
+views: layouts netlists lef edge-sizes
 
 layouts: | $(VENV)/installed
 	$(PY) -m alnrfcells --out build/gds --devices build/devices
@@ -53,6 +53,15 @@ netlists:
 	mkdir -p build/xschem "$(HOME)/.xschem"
 	$(XSCHEM) -o build/xschem xschem/primitives/primitives.sch
 	test -s build/xschem/primitives.spice
+
+# the cells of tests/cases/edge_sizes.toml, with wrapper symbols of the families' schematics
+EDGE := build/edge_sizes
+edge-sizes: | $(VENV)/installed
+	$(PY) -m alnrfcells --cases tests/cases/edge_sizes.toml --out $(EDGE)/gds --devices build/devices
+	$(PY) -m alnrfcells.wrappers tests/cases/edge_sizes.toml --out $(EDGE)/xschem --top edge_sizes
+	mkdir -p "$(HOME)/.xschem"
+	$(XSCHEM) --tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(EDGE)/xschem' -o $(EDGE) $(EDGE)/xschem/edge_sizes.sch
+	test -s $(EDGE)/edge_sizes.spice
 
 # lef/ holds the committed copies of build/lef, and only lef-update refreshes them
 lef: layouts netlists | $(VENV)/installed

@@ -46,8 +46,6 @@ def segment_widths(layout, cell, pins):
     ({"nf": (1, 2, 3)}, r"nf = 2: a segment needs an odd number of fingers"),
     ({"nf": (0, 1, 3)}, r"nf = 0: a segment needs an odd number"),
     ({"nf": (1, 1.5, 3)}, r"nf = 1\.5: a segment needs an odd number"),
-    ({"w": (0.425, 0.43, 0.44)}, r"w = 0\.425 um: a finger's size must be a multiple of 10 nm"),
-    ({"l": 0.355}, r"l = 0\.355 um: a finger's size must be a multiple of 10 nm"),
     ({"w": (0.42, 0.43), "nf": (1, 1)}, "a ladder has exactly 3 segments"),
     ({"w": (0.42, 0.43, 0.44, 0.45), "nf": (1, 1, 1, 1)}, "a ladder has exactly 3 segments"),
 ])
@@ -60,6 +58,8 @@ def test_illegal_parameter_is_refused(tmp_path, magic_forbidden, params, message
 # the tracks and stubs fit the kit's least width, so only the kit's own bound refuses it
 @pytest.mark.parametrize("params, kit, message", [
     ({"w": (0.41, 0.43, 0.44)}, None, r"w = 0\.41 um is under the kit's minimum of 0\.42 um"),
+    ({"w": (0.425, 0.43, 0.44)}, None, r"w = 0\.425 um is not a multiple of 10 nm"),
+    ({"l": 0.355}, None, r"l = 0\.355 um is not a multiple of 10 nm"),
     ({}, "nokit", "kit 'nokit' is not installed"),
 ])
 def test_size_outside_the_kit_is_refused(tmp_path, magic_forbidden, params, kit, message):

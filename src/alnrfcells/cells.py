@@ -1,7 +1,9 @@
 """The library's sized cells and the command that builds their layouts."""
 
 import argparse
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 from . import devices
@@ -42,8 +44,61 @@ SIZES = {
 }
 
 
-def build(name, out_dir="build/gds", device_dir=devices.DEVICE_DIR, kit=None):
-    function, params = SIZES[name]
+FAMILIES = {"pair": pair, "mirror": mirror, "resistors": resistors, "mim": mim, "ladder": ladder,
+            "guard_ring": guard_ring}
+
+# list parameters of a case file that the primitives take as tuples
+TUPLES = ("ratios", "counts", "w", "nf")
+
+
+class CaseError(ValueError):
+    pass
+
+
+def load_cases(path):
+    """Cells of a case file: {name: (function, params)} for [[cell]], and the [[refused]] entries.
+
+    A cell is {name, family, params}; a refused entry is {family, params, message}, a
+    parameter set that the family must refuse with that message.
+    """
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CaseError(f"{path}: {error}") from None
+    unknown = set(data) - {"cell", "refused"}
+    if unknown or not data.get("cell"):
+        raise CaseError(f"{path}: needs [[cell]] entries, and takes only [[cell]] and [[refused]]")
+
+    def entry(item, keys, where):
+        if not isinstance(item, dict) or set(item) != keys:
+            raise CaseError(f"{path}: {where} needs exactly {', '.join(sorted(keys))}")
+        if item["family"] not in FAMILIES:
+            raise CaseError(f"{path}: {where}: unknown family {item['family']!r}")
+        if not isinstance(item["params"], dict):
+            raise CaseError(f"{path}: {where}: params is not a table")
+        params = {key: tuple(value) if key in TUPLES and isinstance(value, list) else value
+                  for key, value in item["params"].items()}
+        return FAMILIES[item["family"]], params
+
+    found = {}
+    for index, item in enumerate(data["cell"], 1):
+        function, params = entry(item, {"name", "family", "params"}, f"cell {index}")
+        name = item["name"]
+        if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            raise CaseError(f"{path}: cell {index}: {name!r} is not a cell name")
+        if name in found or name in SIZES:
+            raise CaseError(f"{path}: cell {name} is named twice")
+        found[name] = (function, params)
+    refused = []
+    for index, item in enumerate(data.get("refused", []), 1):
+        function, params = entry(item, {"family", "params", "message"}, f"refused entry {index}")
+        refused.append((function, params, item["message"]))
+    return found, refused
+
+
+def build(name, out_dir="build/gds", device_dir=devices.DEVICE_DIR, kit=None, sizes=SIZES):
+    function, params = sizes[name]
     layout = new_layout()
     primitive = function(name=name, layout=layout, kit=kit, device_dir=device_dir, **params)
     return write_gds(layout, primitive.cell, Path(out_dir) / f"{name}.gds")
@@ -55,14 +110,20 @@ def main(argv=None):
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--devices", default=str(devices.DEVICE_DIR))
     parser.add_argument("--kit", default=None)
+    parser.add_argument("--cases", help="build the cells of this case file instead of the sized cells")
     args = parser.parse_args(argv)
-    names = args.cells or list(SIZES)
-    unknown = [n for n in names if n not in SIZES]
+    try:
+        sizes = load_cases(args.cases)[0] if args.cases else SIZES
+    except CaseError as error:
+        print(f"alnrfcells: {error}", file=sys.stderr)
+        return 1
+    names = args.cells or list(sizes)
+    unknown = [n for n in names if n not in sizes]
     if unknown:
         parser.error(f"unknown cells: {' '.join(unknown)}")
     try:
         for name in names:
-            print(build(name, args.out, args.devices, args.kit))
+            print(build(name, args.out, args.devices, args.kit, sizes))
     except (devices.DeviceError, ValueError) as error:
         print(f"alnrfcells: {error}", file=sys.stderr)
         return 1

@@ -102,8 +102,12 @@ def check_mosfet(device, params, kit=None):
 
 
 def _on_grid(device, key, value):
-    if round(float(value) * 1000) % 5:
-        raise DeviceError(f"{device}: {key} = {value} um is off the 5 nm grid")
+    # Magic's generators draw a device centred on its origin, so a size that is an odd
+    # multiple of 5 nm comes out 5 nm larger than asked
+    units = float(value) * 1000
+    if abs(units - round(units)) > 1e-6 or round(units) % 10:
+        raise DeviceError(f"{device}: {key} = {value} um is not a multiple of 10 nm, which Magic's generator "
+                          "needs to draw the size exactly")
 
 
 def check_bounds(device, params, keys, kit=None):

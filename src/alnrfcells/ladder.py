@@ -1,7 +1,7 @@
 """Switched-PMOS ladder: three pfet_01v8_lvt segments of increasing width between A and B."""
 
 from . import devices
-from .layout import GATE_TRACK, GRID, Primitive, Sketch, finger_geometry, import_cell, new_layout, snap
+from .layout import GATE_TRACK, Primitive, Sketch, finger_geometry, import_cell, new_layout, snap
 from .rings import ring_around
 
 DEVICE = "pfet_01v8_lvt"
@@ -28,11 +28,6 @@ def check(w, l, nf, kit=None):
         if isinstance(fingers, bool) or int(fingers) != fingers or fingers < 1 or fingers % 2 == 0:
             raise ValueError(f"nf = {fingers}: a segment needs an odd number of fingers, so A and B "
                              "take the same number of strips")
-
-    # Magic draws a device centred on its origin, so an odd multiple of 5 nm comes out 5 nm larger
-    for key, value in [("l", l)] + [("w", width) for width in w]:
-        if round(value * 1000) % (2 * GRID):
-            raise ValueError(f"{key} = {value} um: a finger's size must be a multiple of 10 nm")
 
     widths = [width * fingers for width, fingers in zip(w, nf)]
     if any(narrow >= wide - 1e-9 for narrow, wide in zip(widths, widths[1:])):

@@ -111,14 +111,16 @@ class Sketch:
         for low, high in ((x1, x2), (y1, y2)):
             room = high - low - 2 * margin
             count.append(max(1, int((room + space + 1e-9) // (size + space))))
-        pitch = size + space
-        xs = (x1 + x2) / 2 - ((count[0] - 1) * pitch) / 2
-        ys = (y1 + y2) / 2 - ((count[1] - 1) * pitch) / 2
+        pitch = to_dbu(size + space)
+        half = to_dbu(size / 2)
+        # only the first centre is snapped: snapping each one would make some pitches 5 nm
+        # short where the row's centre falls half a grid step off
+        xs = to_dbu((x1 + x2) / 2 - ((count[0] - 1) * (size + space)) / 2)
+        ys = to_dbu((y1 + y2) / 2 - ((count[1] - 1) * (size + space)) / 2)
         for i in range(count[0]):
             for j in range(count[1]):
-                cx, cy = snap(xs + i * pitch), snap(ys + j * pitch)
-                half = size / 2
-                self.rect(name, cx - half, cy - half, cx + half, cy + half)
+                cx, cy = xs + i * pitch, ys + j * pitch
+                self.rect(name, (cx - half) * DBU, (cy - half) * DBU, (cx + half) * DBU, (cy + half) * DBU)
         return count[0] * count[1]
 
     def via1(self, x1, y1, x2, y2):

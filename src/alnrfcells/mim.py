@@ -522,6 +522,8 @@ def mim(w=5.0, l=5.0, counts=(2, 2), columns=None, rows=None, name=None, layout=
             sketch.via2(x1, vy - trunk / 2, x2, vy + trunk / 2)
             span += [vy - trunk / 2, vy + trunk / 2]
         low, high = min(span), max(span)
+        # a spine of one trunk is stretched to hold its pin, whose label would fall off the metal
+        high = max(high, low + BOTTOM_SPINE)
         sketch.rect("met3", x1, low, x2, high)
         label = "VSS" if net == "VSS" else f"B{net + 1}"
         sketch.pin("met3", label, x1, low, x2, low + BOTTOM_SPINE)

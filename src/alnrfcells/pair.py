@@ -42,6 +42,7 @@ def pair(w=2.0, l=0.15, nf=4, split=False, name=None, layout=None, kit=None, dev
     a substrate ring encloses the whole.
     """
     order = unit_order(nf)
+    devices.check_mosfet(DEVICE, {"w": w, "l": l, "nf": nf}, kit)
     form = "split" if split else "common"
     names = ["D1", "S", "D2"] if not split else ["D1", "S1", "S2", "D2"]
     track, rows = channel_tracks(w, names)

@@ -41,11 +41,6 @@ def check(kind, l, w, segments, join, kit=None):
     params = {"l": l} if w is None else {"l": l, "w": w}
     devices.check_resistor(kind, params, kit)
 
-    # Magic draws a segment centred on its origin, so a size that is an odd multiple of 5 nm comes out 5 nm larger
-    for key, value in params.items():
-        if round(value * 1000) % (2 * GRID):
-            raise ValueError(f"{key} = {value} um: a segment's size must be a multiple of 10 nm")
-
     # Magic's P+poly.1a check finds a 10 nm sliver in a fixed-width resistor of exactly the kit's
     # minimum length once it is read back from GDS, so the array starts one step above it
     if kind != "res_generic_po":
