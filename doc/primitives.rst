@@ -61,6 +61,10 @@ Conventions
 -----------
 
 Sizes are given in micrometres and must lie on the 5 nm manufacturing grid.
+A size of a drawn device (a finger's width and length, a resistor segment, a
+MIM unit) must be a multiple of 10 nm, because Magic's generators draw a device
+centred on its origin and an odd multiple of 5 nm comes out 5 nm larger than
+asked. Such a size is refused by ``alnrfcells.devices`` before Magic is started.
 Besides its own parameters, every primitive function takes the same four
 arguments:
 
@@ -166,11 +170,12 @@ cell 0.5 um clear of everything else.
      - um
      - 2.0
      - below 1.38 um (common source) or 1.84 um (split source), where a met2
-       track over the channel would be narrower than 0.26 um
+       track over the channel would be narrower than 0.26 um, or not a
+       multiple of 10 nm
    * - l
      - um
      - 0.15
-     - below 0.15 um
+     - below 0.15 um, or not a multiple of 10 nm
    * - nf
      - fingers a device
      - 4
@@ -315,11 +320,11 @@ own.
      - um
      - 2.0
      - below 0.49 um x (n + 2) for n outputs, where a met2 track over the
-       channel would be narrower than 0.29 um
+       channel would be narrower than 0.29 um, or not a multiple of 10 nm
    * - l
      - um
      - 0.5
-     - below 0.15 um
+     - below 0.15 um, or not a multiple of 10 nm
    * - diode
      - units
      - 2
@@ -338,7 +343,8 @@ own.
      - None (no replica switch)
      - anything but a dict of w and l in um with, optionally, nf (1) and
        device (nfet_01v8_lvt or nfet_01v8; nfet_01v8_lvt by default); a
-       switch narrower than 0.98 um
+       switch narrower than 0.98 um, or a switch size that is not a multiple
+       of 10 nm
 
 .. list-table:: Ports of the mirror, in the order IN, OUT1 to OUTn, VDD (with a replica switch only), VSS
    :header-rows: 1
@@ -444,8 +450,7 @@ neighbouring segments sit closer than their spacing rule. The tracks are met2
 under met3 straps over the contact pads, with a via stack where a segment joins
 its track. The dummies' pads run sideways to the ring on met1.
 
-Segment sizes must be multiples of 10 nm, because Magic draws a segment centred
-on its origin and an odd multiple of 5 nm comes out 5 nm larger. The fixed-width
+The fixed-width
 types start at 0.51 um, because at exactly the kit's minimum of 0.5 um Magic's
 P+poly.1a check finds a 10 nm sliver in a segment read back from GDS. The
 schematics draw each half with the kit's scalable res_xhigh_po or res_high_po
@@ -605,7 +610,8 @@ its outer edge.
    * - w, l
      - um
      - 5.0, 5.0
-     - below 2 um or above 30 um (the kit's bounds)
+     - below 2 um or above 30 um (the kit's bounds), or not a multiple of
+       10 nm
    * - counts
      - units a capacitor
      - (2, 2)
@@ -715,8 +721,7 @@ A trunk and one below the B trunk, and every finger's gate reaches both. A and
 B thus see the same diffusion, stubs and trunk under a half turn of each
 segment. This needs an odd number of fingers a segment, so that A and B take
 the same number of strips. An n-tap ring on VDD encloses the row 0.5 um clear,
-and its n-well holds all three segments. Finger sizes must be multiples of
-10 nm, for the reason given under the resistor array.
+and its n-well holds all three segments.
 
 .. list-table:: Parameters of ``alnrfcells.ladder.ladder``
    :header-rows: 1

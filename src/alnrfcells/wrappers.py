@@ -50,11 +50,11 @@ def _mirror(params):
 def _resistors(params):
     kind = params["kind"]
     segments = params["segments"]
+    # the schematics draw the kit's three-terminal symbol, and res_generic_po's model has two
     if kind == "res_generic_po":
-        base, width = kind, params["w"]
-    else:
-        base, _, code = kind.rpartition("_")
-        width = float(code.replace("p", "."))
+        raise ValueError("no resistor-array schematic holds res_generic_po")
+    base, _, code = kind.rpartition("_")
+    width = float(code.replace("p", "."))
     if params.get("join", "parallel") == "series":
         if segments != 2:
             raise ValueError(f"the series schematic holds two segments a half, not {segments}")

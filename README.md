@@ -17,7 +17,7 @@ The reference manual *alnrfcells primitives*, in doc/, gives each primitive's pa
 | ring_p_s, ring_p_m, ring_p_l | substrate guard ring, a p-tap ring on VSS, around an nfet_01v8_lvt test device | D G S VSS |
 | ring_n_s, ring_n_m, ring_n_l | n-well guard ring, an n-tap ring on VDD in an n-well, around a pfet_01v8_lvt test device | D G S VDD |
 
-Each primitive is a Python function (for example `alnrfcells.mirror.mirror`) that takes its sizes in micrometres, refuses a size that the kit or the drawing cannot take before anything is drawn, and returns the layout cell with its ports labelled on metal and the port order of its SPICE subcircuit. Device cells are written once per build to build/devices/, named by their parameters. The sized cells are listed in `alnrfcells.cells.SIZES`, and each has a wrapper symbol in xschem/primitives.
+Each primitive is a Python function (for example `alnrfcells.mirror.mirror`) that takes its sizes in micrometres, refuses a size that the kit or the drawing cannot take before anything is drawn, and returns the layout cell with its ports labelled on metal and the port order of its SPICE subcircuit. Device cells are written once per build to build/devices/, named by their parameters. Every size of a drawn device (a finger's width and length, a resistor segment, a MIM unit) must be a multiple of 10 nm, because Magic's generators draw a device centred on its origin and an odd multiple of 5 nm comes out 5 nm larger than asked. Other sizes, such as a guard ring's inner box, take the 5 nm grid. The sized cells are listed in `alnrfcells.cells.SIZES`, and each has a wrapper symbol in xschem/primitives.
 
 Every family is characterised on its extracted netlists at nine corners by its testbench in benches/. The worst figures of the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815 (2026-12-21), whose verdict was SIGNOFF PASS, are:
 
@@ -61,7 +61,7 @@ The array's half A runs from A1 to A2 and half B from B1 to B2. The dummy segmen
 
 resistors_m is a stage load of the amplifier (10 to 13 kohm a side). resistors_l is the input shunt RSH from RFIN to VSS: A1 and B1 join at RFIN, A2 and B2 at VSS, and the two halves in parallel give 70 ohm. resistors_s is a series load of 10 kohm a side. The resistances are from the schematic netlist in `signoff sim signoff/primitives.toml resistors --corner tt --schematic`. The extracted netlist of resistors_l reads 143 ohm a half at tt in `signoff sim signoff/primitives.toml resistors --corner tt`, because Magic's extraction adds about 5.5 ohm at each end of every segment for its poly contacts, local interconnect and metal1 pad. The res corner of the specification reaches both resistor types. In the signoff run named above the table of worst figures, resistors_m's halves read 11.09 kohm at the corners with res low and 14.99 kohm at those with res high, 15 % either side of tt and alike at -40 and 85 C, because ngspice gives the kit's res_xhigh_po body no temperature coefficient. resistors_l's halves, of res_high_po, span 120.4 ohm (res low, -40 C) to 166.4 ohm (res high, 85 C).
 
-Segment sizes must be multiples of 10 nm, because Magic draws a segment centred on its origin and an odd multiple of 5 nm comes out 5 nm larger. The fixed-width types start at 0.51 um, because at exactly the kit's minimum of 0.5 um Magic's P+poly.1a check finds a 10 nm sliver in the segment read back from GDS.
+The fixed-width types start at 0.51 um, because at exactly the kit's minimum of 0.5 um Magic's P+poly.1a check finds a 10 nm sliver in the segment read back from GDS.
 
 The schematic draws each half with the kit's scalable res_xhigh_po or res_high_po symbol and its width, not the fixed-width symbol. ngspice 45 multiplies a nested subcircuit by m only where some line instantiates that subcircuit with m itself, and the kit's fixed-width subcircuits pass mult, not m, to the scalable model, so m=4 on a fixed-width symbol simulates as one segment.
 
@@ -152,7 +152,7 @@ ladder_m is the ladder of stages 2 to 5. A ladder of resistance R across the out
 
 The on-resistance moves with the corner more than the Gain control section assumes. At ss_cold with the common mode at 0.84 V (`signoff sim signoff/primitives.toml ladder --corner ss_cold --at cm=0.84`), ladder_m reads 46.74 kohm at code 000, 2.93 times its value at tt, where the architecture counts 2.3 times. That ratio holds only for the shortest segments, and ladder_l at 0.35 um reads 2.13 times in the same run. With the loads at 13.2 kohm (res high), ladder_m then gives 3.9 dB a stage, 19.5 dB over five stages, which is below both the 20 dB of the span row and the 23 dB that the Gain control section keeps at ss_cold. At sf_cold with the common mode at 0.95 V (`--corner sf_cold --at cm=0.95`) it reads 1.73 times its tt value, where the architecture counts 1.4 times. The sizing study has to size the ladders with these ratios.
 
-Each segment is drawn by Magic's generator with guard 0, and the segments are placed in one row with G1 on the left. Every strip of A rises to a met2 trunk above the row and every strip of B falls to a trunk below it, and every finger's gate reaches a met2 track of its own segment above the A trunk and another below the B trunk. A and B therefore have the same diffusion, stubs and trunk under a half turn of each segment, and a segment must have an odd number of fingers so that A and B take the same number of strips. The pins of A and B are at the middle of their trunks and each gate's pin is on its upper track. Finger sizes must be multiples of 10 nm, for the reason given under the resistor array.
+Each segment is drawn by Magic's generator with guard 0, and the segments are placed in one row with G1 on the left. Every strip of A rises to a met2 trunk above the row and every strip of B falls to a trunk below it, and every finger's gate reaches a met2 track of its own segment above the A trunk and another below the B trunk. A and B therefore have the same diffusion, stubs and trunk under a half turn of each segment, and a segment must have an odd number of fingers so that A and B take the same number of strips. The pins of A and B are at the middle of their trunks and each gate's pin is on its upper track.
 
 ## Sizing
 
