@@ -660,3 +660,79 @@ that folder with PDK_ROOT set). No limit and no budget was changed.
        no current to hold it, and the nf row stands unmet in any case.
      - tests/test_sizecheck.py, test_stage2_noise_share_at_ff_hot, a strict
        expected failure that is a listed miss. spec:nf on the schematic (part 4).
+
+Findings of the random draw of legal sizes
+------------------------------------------
+
+A draw of random legal parameter sets at the review of the primitives, five a family
+from each of the seeds 20261221 and 4471, gave 52 of 60 cells clean in DRC and 56 of 60
+in LVS. The three faults below were repaired, and every failing case of the draw is a
+cell of the configuration signoff/edge_sizes.toml, whose cells and refused sizes are
+the fixed list tests/cases/edge_sizes.toml. Built with the layout code of commit
+b6dd2cf, before the repair, the same list failed DRC on all ten of its rings and LVS
+on the MIM array of the draw (``signoff run signoff/edge_sizes.toml --only drc,lvs``),
+and the draw's pair and mirrors at their own lengths failed LVS with every length
+5 nm long. Row D4 came up
+while the configuration's schematics were written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Case
+     - Severity
+     - Action
+     - Test or run
+   * - D1
+     - A guard ring with a side at an odd multiple of 5 nm broke licon.2 (0.165
+       against 0.17 um) and ct.2 (0.185 against 0.19 um) in KLayout's deck, and
+       licon.2 in Magic's for one ring, in eight of ten rings of the draw. The
+       contact centres of a side were snapped one by one, so a row whose centre
+       fell half a grid step off had one pitch 5 nm short. Every primitive draws
+       its ring with the same helper.
+     - high
+     - A row of cuts snaps its first centre and steps by the exact pitch from it.
+       The 24 sized cells are unchanged byte for byte.
+     - The eight rings of the draw and two more with both sides odd, in
+       signoff/edge_sizes.toml (drc). tests/test_edge_sizes.py holds the licon and
+       mcon pitch of three such rings and of a cut row at four right-hand edges.
+   * - D2
+     - In mim with w 4.17 um, l 2.01 um and counts (4, 3, 2) on a 3 x 3 grid,
+       capacitor 2 lies in the middle row only, so its met3 bottom-plate spine was
+       one trunk (0.4 um) tall against a 1 um pin box, and the B2 label at the
+       box's centre fell off the metal. LVS found the port open.
+     - high
+     - A bottom-plate spine is stretched to the height of its pin, as the top-plate
+       spines already were.
+     - The array of the draw in signoff/edge_sizes.toml (lvs).
+       tests/test_edge_sizes.py holds every bottom-plate label of that array on
+       its met3.
+   * - D3
+     - The pair and the mirror with its replica switch took lengths and widths at
+       odd multiples of 5 nm, which Magic's generators draw 5 nm larger. LVS read
+       L 0.16 against 0.155 um and 0.43 against 0.425 um. MIM units grew by 5 nm
+       too, inside LVS's 1 %.
+     - medium
+     - Every size that the library hands to a generator must be a multiple of
+       10 nm and is refused with that reason before Magic starts, as the ladder
+       and the resistor array already did. No sized cell and no size that the
+       sizing module writes is refused.
+     - The [[refused]] entries of tests/cases/edge_sizes.toml, each refused before
+       Magic starts in tests/test_edge_sizes.py, and the draw's pair and mirrors
+       at the nearest 10 nm sizes in signoff/edge_sizes.toml (drc, lvs).
+   * - D4
+     - The family schematics hold fewer combinations than the primitives draw. No
+       mirror schematic holds an nfet_01v8_lvt mirror with one output, an
+       nfet_01v8 mirror with two outputs and no switch, more than two outputs or an
+       nfet_01v8 replica switch. The series array's schematic holds two segments a
+       half, none holds res_generic_po, and the MIM schematics hold two or three
+       capacitors. The sized amplifier's sink mirrors, bias mirror and tail array
+       fall in these gaps, so their cells have no schematic for LVS yet.
+     - high
+     - Not fixed here. ``alnrfcells.wrappers`` refuses such a cell with the reason,
+       and the schematics must be widened before the stage cells are laid out
+       (part 5).
+     - tests/test_wrappers.py: test_a_combination_without_a_schematic_is_refused,
+       and strict expected failures for each gap and for the sized amplifier's
+       primitives, which are listed misses.

@@ -1,9 +1,10 @@
 import re
 
 import pytest
+from decks import ROOT
 from symbols import SYMBOLS, symbol, symbol_schematic
 
-from alnrfcells import cells, wrappers
+from alnrfcells import cells, sizing, wrappers
 
 
 @pytest.mark.parametrize("name", list(cells.SIZES))
@@ -83,3 +84,20 @@ def test_every_legal_resistor_array_has_a_schematic(params):
 @pytest.mark.xfail(strict=True, reason="the MIM schematics hold two or three capacitors")
 def test_every_legal_mim_array_has_a_schematic():
     wrappers.template(cells.FAMILIES["mim"], {"w": 5.0, "l": 5.0, "counts": (2, 2, 2, 2)})
+
+
+# the stage cells will call the primitives at the amplifier's own sizes
+@pytest.mark.xfail(strict=True, reason="the sinks' mirrors have an nfet_01v8 replica switch, the bias mirror one "
+                                       "output with a switch, and the tail array five capacitors, which no family "
+                                       "schematic holds")
+def test_every_primitive_of_the_sized_amplifier_has_a_schematic():
+    sizes = sizing.read_sizes(ROOT / "xschem" / "rf_vga" / "sizes.spice")
+    missing = []
+    for name, (function, params) in sizing.primitives(sizes).items():
+        if function is None:
+            continue
+        try:
+            wrappers.template(function, params)
+        except ValueError:
+            missing.append(name)
+    assert not missing, f"no schematic for {', '.join(missing)}"
