@@ -50,6 +50,9 @@ FAMILIES = {"pair": pair, "mirror": mirror, "resistors": resistors, "mim": mim, 
 # list parameters of a case file that the primitives take as tuples
 TUPLES = ("ratios", "counts", "w", "nf")
 
+# the families' xschem symbols and schematics, which a case cell's own wrapper must not shadow
+SYMBOLS = Path(__file__).resolve().parents[2] / "xschem" / "primitives"
+
 
 class CaseError(ValueError):
     pass
@@ -89,6 +92,9 @@ def load_cases(path):
             raise CaseError(f"{path}: cell {index}: {name!r} is not a cell name")
         if name in found or name in SIZES:
             raise CaseError(f"{path}: cell {name} is named twice")
+        if (SYMBOLS / f"{name}.sym").exists() or (SYMBOLS / f"{name}.sch").exists():
+            raise CaseError(f"{path}: cell {name} is named like a schematic of xschem/primitives, "
+                            "which xschem would take for its wrapper")
         found[name] = (function, params)
     refused = []
     for index, item in enumerate(data.get("refused", []), 1):

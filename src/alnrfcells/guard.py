@@ -4,7 +4,7 @@ import klayout.db as db
 
 from . import devices
 from .layout import DBU, RULES, Primitive, Sketch, import_cell, new_layout, snap, to_dbu
-from .rings import KINDS, RING_WIDTH, tap_ring
+from .rings import KINDS, LATCHUP_REACH, RING_WIDTH, tap_ring
 
 # the device inside is only there because LVS needs one; its body is the ring's net
 TEST_DEVICES = {
@@ -47,6 +47,12 @@ def check(kind, inner_width, inner_height, rows):
                              f"{TEST_DEVICES[kind]['device']} with {CLEARANCE:g} um on each side")
         if abs(value / DBU - to_dbu(value)) > 1e-6:
             raise ValueError(f"{key} = {value} um is off the 5 nm grid")
+
+    # the test device sits at the centre, so one side must bring the ring within reach of it
+    if min(inner_width, inner_height) > 2 * LATCHUP_REACH + 1e-9:
+        raise ValueError(f"an inner box of {inner_width:g} x {inner_height:g} um leaves the test device over "
+                         f"{LATCHUP_REACH:g} um from the ring in both x and y, which the latch-up rules LU.2 and LU.3 "
+                         f"refuse; one side must be at most {2 * LATCHUP_REACH:g} um")
 
 
 def guard_ring(kind="p", inner_width=4.0, inner_height=4.0, rows=1, name=None, layout=None, kit=None,

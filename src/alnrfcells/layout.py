@@ -1,5 +1,6 @@
 """Drawing helpers on klayout.db: micrometres at the API, 1 nm units inside."""
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -39,7 +40,7 @@ LAYERS = {
 # sky130 rules used by the drawing, in um
 RULES = {
     "licon": 0.17, "licon.space": 0.17,
-    "mcon": 0.17, "mcon.space": 0.19,
+    "mcon": 0.17, "mcon.space": 0.19, "met1.mcon": 0.03,
     "via1": 0.15, "via1.space": 0.17, "met1.via1.end": 0.085,
     "via2": 0.2, "via2.space": 0.2, "met2.via2.end": 0.085,
     "via4": 0.8, "via4.space": 0.8, "met5.via4": 0.31,
@@ -175,12 +176,19 @@ class Sketch:
 
 
 def channel_tracks(w, names, least=MIN_TRACK):
-    """Width and centre of one met2 track a net over a channel w wide, the first net on top."""
-    track = (w - 2 * TRACK_EDGE - (len(names) - 1) * TRACK_GAP) / len(names)
+    """Width and centre of one met2 track a net over a channel w wide, the first net on top.
+
+    The width is taken down to a multiple of 10 nm and the tracks are spread evenly about
+    the channel's axis, so every edge and centre lies on the grid.  A centre half a grid
+    step off once left a via 5 nm off the middle of its pad.
+    """
+    count = len(names)
+    track = (w - 2 * TRACK_EDGE - (count - 1) * TRACK_GAP) / count
     if track < least - 1e-9:
-        raise ValueError(f"w = {w} um is too narrow for {len(names)} tracks over the channel")
-    half = w / 2
-    return track, {net: half - TRACK_EDGE - track / 2 - i * (track + TRACK_GAP) for i, net in enumerate(names)}
+        raise ValueError(f"w = {w} um is too narrow for {count} tracks over the channel")
+    width = 2 * GRID * math.floor(round(track / DBU, 6) / (2 * GRID))
+    pitch = width + to_dbu(TRACK_GAP)
+    return width * DBU, {net: (count - 1 - 2 * i) * pitch // 2 * DBU for i, net in enumerate(names)}
 
 
 def new_layout():

@@ -9,6 +9,9 @@ DEVICES = ("nfet_01v8", "nfet_01v8_lvt")
 SWITCH_DEVICE = "nfet_01v8_lvt"
 RING_CLEARANCE = 0.5
 PLATE_SPACE = 0.14
+# met1 wider than 3 um needs 0.28 um to its neighbours (m1.3ab), which a long l makes of a dummy plate
+WIDE_METAL = 3.0
+WIDE_PLATE_SPACE = 0.28
 VIA2_HALF = 0.185
 JOG_WIDTH = 0.3
 # a track that lands a via2 needs 0.045 um of met2 beyond the 0.2 um cut on each side
@@ -144,7 +147,8 @@ def mirror(w=2.0, l=0.5, diode=2, ratios=(1, 1), device="nfet_01v8_lvt", switch=
         vdd_spine = replica_switch(sketch, switch, spine, jog, rows["DD"], track, kit, device_dir)
 
     # dummies: gate and outer strip under a met1 plate that runs to the ring, clear of the first source tap
-    plates = [(strips[0] - 0.13, strips[1] - 0.13 - PLATE_SPACE), (strips[-2] + 0.13 + PLATE_SPACE, strips[-1] + 0.13)]
+    space = PLATE_SPACE if strips[1] - strips[0] - PLATE_SPACE <= WIDE_METAL + 1e-9 else WIDE_PLATE_SPACE
+    plates = [(strips[0] - 0.13, strips[1] - 0.13 - space), (strips[-2] + 0.13 + space, strips[-1] + 0.13)]
     for x1, x2 in plates:
         sketch.rect("met1", x1, geo["pad_bottom"], x2, geo["pad_top"])
 

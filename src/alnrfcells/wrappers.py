@@ -7,12 +7,10 @@ from pathlib import Path
 
 from . import mim as mim_module
 from . import pair as pair_module
-from .cells import CaseError, load_cases
+from .cells import SYMBOLS, CaseError, load_cases
 from .devices import _number
 from .guard import TEST_DEVICES
 from .mirror import unit_counts
-
-SYMBOLS = Path(__file__).resolve().parents[2] / "xschem" / "primitives"
 
 
 def _pair(params):

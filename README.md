@@ -154,6 +154,21 @@ The on-resistance moves with the corner more than the Gain control section assum
 
 Each segment is drawn by Magic's generator with guard 0, and the segments are placed in one row with G1 on the left. Every strip of A rises to a met2 trunk above the row and every strip of B falls to a trunk below it, and every finger's gate reaches a met2 track of its own segment above the A trunk and another below the B trunk. A and B therefore have the same diffusion, stubs and trunk under a half turn of each segment, and a segment must have an odd number of fingers so that A and B take the same number of strips. The pins of A and B are at the middle of their trunks and each gate's pin is on its upper track.
 
+### Edge sizes
+
+signoff/edge_sizes.toml signs off cells at the edges of the primitives' legal sizes, so that a size the amplifier's layouts call for is not the first of its kind to reach DRC and LVS. Its cells and their parameters are the fixed list tests/cases/edge_sizes.toml:
+
+| cells | what they hold |
+| --- | --- |
+| ring_p_..., ring_n_... | ten guard rings whose sides are odd multiples of 5 nm, eight of them the rings of the random draw of legal sizes at review (seeds 20261221 and 4471) that broke licon.2 and ct.2 |
+| mim_w4p17_l2p01_n4_3_2 | the MIM array of that draw, whose capacitor 2 lies in one row and lost its bottom-plate pin |
+| pair_w2_l0p16_nf4, mirror_w5p94_l0p16_lvt, mirror_w1p97_l0p16_switch | the draw's pair and mirrors at the nearest sizes that Magic draws exactly |
+| one or two cells of every other family | sizes at odd multiples of 10 nm |
+
+The list also holds, as refused entries, the draw's sizes at odd multiples of 5 nm with the message that refuses each, and tests/test_edge_sizes.py holds every one refused before Magic starts. Design review, section Findings of the random draw of legal sizes, gives the faults and their repairs.
+
+`make edge-sizes`, part of `make views`, draws the cells into build/edge_sizes/gds with `python3 -m alnrfcells --cases tests/cases/edge_sizes.toml`. `python3 -m alnrfcells.wrappers` then writes a wrapper symbol for each cell from its family's schematic, in the form of the sized cells' wrappers, and a schematic that places them all, which xschem netlists into build/edge_sizes/edge_sizes.spice for LVS. The wrapper script fails on a cell that no family schematic can express: a mirror of another device or number of outputs than the three mirror schematics hold, a series array of more than two segments a half, a res_generic_po array, or a MIM array of more than three capacitors. These are listed misses in tests/test_wrappers.py.
+
 ## Sizing
 
 ### gm/ID table
