@@ -1,0 +1,103 @@
+* current mirror ratio testbench, edge sizes
+* ratio_error_pct is the largest magnitude over a cell's outputs of Iout / (ratio * Iin) - 1, in percent,
+* and ratio_error_signed_pct the signed error of OUT1
+* Iin is fed from vdd into IN and sets each diode near the gate voltage of the primitives' mirrors at
+* 10 uA (0.56 to 0.76 V at tt): 50 uA for the lvt cell, 20 uA for the nfet_01v8 cells
+* each output is held at V(IN) by a VCVS and read by a 0 V source
+* mirror_w1p97_l0p16_switch has the replica switch (3 fingers of 2.32 um / 0.43 um), so each of its
+* outputs reaches the held node through a bench switch of the same device, ratio times the replica's
+* width, gate at vdd
+
+.param iin_lvt=50u iin=20u
+
+vsupply vdd 0 {vdd}
+
+* mirror_w5p94_l0p16_lvt: outputs of ratio 1 and 0.5
+iin_mirror_w5p94_l0p16_lvt vdd feed_mirror_w5p94_l0p16_lvt {iin_lvt}
+vin_mirror_w5p94_l0p16_lvt feed_mirror_w5p94_l0p16_lvt in_mirror_w5p94_l0p16_lvt 0
+xmirror_w5p94_l0p16_lvt in_mirror_w5p94_l0p16_lvt out1_mirror_w5p94_l0p16_lvt out2_mirror_w5p94_l0p16_lvt 0 mirror_w5p94_l0p16_lvt
+ehold_mirror_w5p94_l0p16_lvt hold_mirror_w5p94_l0p16_lvt 0 in_mirror_w5p94_l0p16_lvt 0 1
+vout1_mirror_w5p94_l0p16_lvt hold_mirror_w5p94_l0p16_lvt out1_mirror_w5p94_l0p16_lvt 0
+vout2_mirror_w5p94_l0p16_lvt hold_mirror_w5p94_l0p16_lvt out2_mirror_w5p94_l0p16_lvt 0
+
+* mirror_w1p97_l0p16_switch: outputs of ratio 1.25 and 0.5
+* the bench switches keep the replica's finger and take m = 3 x ratio (3.75 and 1.5), a fractional
+* multiplier, so each is an exact scaled copy of the replica with no narrow-width effect of its own
+iin_mirror_w1p97_l0p16_switch vdd feed_mirror_w1p97_l0p16_switch {iin}
+vin_mirror_w1p97_l0p16_switch feed_mirror_w1p97_l0p16_switch in_mirror_w1p97_l0p16_switch 0
+xmirror_w1p97_l0p16_switch in_mirror_w1p97_l0p16_switch out1_mirror_w1p97_l0p16_switch out2_mirror_w1p97_l0p16_switch vdd 0 mirror_w1p97_l0p16_switch
+ehold_mirror_w1p97_l0p16_switch hold_mirror_w1p97_l0p16_switch 0 in_mirror_w1p97_l0p16_switch 0 1
+vout1_mirror_w1p97_l0p16_switch hold_mirror_w1p97_l0p16_switch switch1_mirror_w1p97_l0p16_switch 0
+xswitch1_mirror_w1p97_l0p16_switch switch1_mirror_w1p97_l0p16_switch vdd out1_mirror_w1p97_l0p16_switch 0 sky130_fd_pr__nfet_01v8_lvt L=0.43 W=2.32 nf=1 m=3.75
+vout2_mirror_w1p97_l0p16_switch hold_mirror_w1p97_l0p16_switch switch2_mirror_w1p97_l0p16_switch 0
+xswitch2_mirror_w1p97_l0p16_switch switch2_mirror_w1p97_l0p16_switch vdd out2_mirror_w1p97_l0p16_switch 0 sky130_fd_pr__nfet_01v8_lvt L=0.43 W=2.32 nf=1 m=1.5
+
+* mirror_w2p03_l0p57_single: one output of ratio 4
+iin_mirror_w2p03_l0p57_single vdd feed_mirror_w2p03_l0p57_single {iin}
+vin_mirror_w2p03_l0p57_single feed_mirror_w2p03_l0p57_single in_mirror_w2p03_l0p57_single 0
+xmirror_w2p03_l0p57_single in_mirror_w2p03_l0p57_single out1_mirror_w2p03_l0p57_single 0 mirror_w2p03_l0p57_single
+ehold_mirror_w2p03_l0p57_single hold_mirror_w2p03_l0p57_single 0 in_mirror_w2p03_l0p57_single 0 1
+vout1_mirror_w2p03_l0p57_single hold_mirror_w2p03_l0p57_single out1_mirror_w2p03_l0p57_single 0
+
+.control
+op
+
+* a failed operating point leaves no node voltages, so the first value stays
+let supply = 0
+let supply = v(vdd)
+if supply < 0.5
+  echo "Error: no operating point"
+  quit 1
+end
+
+let ratio1_mirror_w5p94_l0p16_lvt = 1
+let ratio2_mirror_w5p94_l0p16_lvt = 0.5
+let ratio1_mirror_w1p97_l0p16_switch = 1.25
+let ratio2_mirror_w1p97_l0p16_switch = 0.5
+let ratio1_mirror_w2p03_l0p57_single = 4
+let outputs_mirror_w5p94_l0p16_lvt = 2
+let outputs_mirror_w1p97_l0p16_switch = 2
+let outputs_mirror_w2p03_l0p57_single = 1
+
+foreach cell mirror_w5p94_l0p16_lvt mirror_w1p97_l0p16_switch mirror_w2p03_l0p57_single
+  let input = i(vin_{$cell})
+  let gate = v(in_{$cell})
+  if gate <= 0 | gate >= supply
+    echo "Error: IN of $cell sits at $&gate V, outside the supply"
+    quit 1
+  end
+  let count = outputs_{$cell}
+  let measured = 0
+  let worst = 0
+  let first = 0
+  foreach k 1 2
+    if $k <= count
+      let ratio = ratio{$k}_{$cell}
+      let output = i(vout{$k}_{$cell})
+      * an open output reads gmin's current, which is no measurement
+      if output < 0.01*ratio*input
+        echo "Error: OUT$k of $cell carries no current"
+        quit 1
+      end
+      let deviation = output/(ratio*input) - 1
+      if $k = 1
+        let first = deviation
+      end
+      if abs(deviation) > worst
+        let worst = abs(deviation)
+      end
+      let measured = measured + 1
+    end
+  end
+  if measured <> count | count < 1
+    echo "Error: $&measured of the outputs of $cell were measured"
+    quit 1
+  end
+  let ratio_error_pct = 100*worst
+  let ratio_error_signed_pct = 100*first
+  echo "figures of $cell"
+  print ratio_error_pct ratio_error_signed_pct
+end
+.endc
+
+.end
