@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 import pytest
-from decks import figures, models, run_deck, subcircuit
+from decks import expected_steps, figures, models, run_deck, stand_in, subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "ladder.sp"
@@ -90,24 +90,6 @@ def simulate(folder, netlist_text=None, netlist=None):
     results = {cell: {name: columns[name][index] for name in names}
                for index, cell in enumerate(CELLS[:counts.pop()])}
     return code, log, results
-
-
-def stand_in(conductances):
-    """A netlist of ideal ladders: for each cell (off, g1, g2, g3) in siemens, segment k on with Gk low."""
-    lines = []
-    for cell in CELLS:
-        off, *on = conductances[cell]
-        lines.append(f".subckt {cell} A B G1 G2 G3 VDD")
-        lines.append(f"Boff A B I = {off:.6e} * (v(A) - v(B))")
-        for k, value in enumerate(on, 1):
-            lines.append(f"Bseg{k} A B I = (v(G{k}) < 0.6) * {value:.6e} * (v(A) - v(B))")
-        lines.append(".ends")
-    return "\n".join(lines) + "\n"
-
-
-def expected_steps(off, g1, g2, g3):
-    totals = [off, off + g1, off + g1 + g2, off + g1 + g2 + g3]
-    return [100 * (1 - low / high) for low, high in zip(totals, totals[1:])]
 
 
 def patch(netlist, cell, old, new):

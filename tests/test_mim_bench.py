@@ -2,7 +2,7 @@ import re
 from pathlib import Path
 
 import pytest
-from decks import CASES, NETLIST, figures, run_deck, subcircuit
+from decks import CASES, NETLIST, edited, figures, run_deck
 
 from alnrfcells import cells
 
@@ -18,21 +18,6 @@ SUMMARY = re.compile(r"(?m)^(mim_\w) capacitances \(fF\): (\S+) (\S+) (\S+), wor
 
 def unit_ff(w, l):
     return 1e15 * DENSITY * (w + GROWTH) * (l + GROWTH)
-
-
-def edited(cell, changes):
-    """The schematic netlist with parameters of devices of one cell changed: {device: {key: value}}."""
-    text = NETLIST.read_text()
-    block = subcircuit(text, cell)
-    body = block.group(0)
-    for device, values in changes.items():
-        line = re.search(rf"(?m)^{device} .*$", body).group(0)
-        changed = line
-        for key, value in values.items():
-            changed, count = re.subn(rf"\b{key}=\S+", f"{key}={value}", changed)
-            assert count == 1, f"{device} has no {key}"
-        body = body.replace(line, changed)
-    return text[:block.start()] + body + text[block.end():]
 
 
 def simulate(folder, deck, netlist=NETLIST):
@@ -76,8 +61,8 @@ def test_capacitances_match_hand_calculation(nominal, cell):
     ("mim_s", "XC2", 3, 100 * (3 / 2 - 1)),
     ("mim_s", "XC1", 3, 100 * ((2 / 3) / 1 - 1)),
 ])
-def test_one_unit_more_reads_back(tmp_path, nominal, cell, device, units, expected):
-    code, log, figures, details = simulate(tmp_path, DECK.read_text(), edited(cell, {device: {"m": units}}))
+def test_one_unit_more_reads_back(tmp_path, netlist, nominal, cell, device, units, expected):
+    code, log, figures, details = simulate(tmp_path, DECK.read_text(), edited(netlist, cell, {device: {"m": units}}))
     assert code == 0, log
     assert list(figures) == CELLS, log
     assert details[cell][0] == pytest.approx(expected, rel=1e-4)
@@ -96,7 +81,7 @@ def test_one_unit_more_reads_back(tmp_path, nominal, cell, device, units, expect
 ])
 def test_worst_of_three_capacitors(tmp_path, netlist, second, third, expected):
     changes = {"XC2": {"m": second}, "XC3": {"m": third}}
-    code, log, figures, details = simulate(tmp_path, DECK.read_text(), edited("mim_l", changes))
+    code, log, figures, details = simulate(tmp_path, DECK.read_text(), edited(netlist, "mim_l", changes))
     assert code == 0, log
     assert details["mim_l"][0] == pytest.approx(expected, rel=1e-4)
     assert figures["mim_l"] == pytest.approx(abs(expected), rel=1e-4)
@@ -114,7 +99,7 @@ def test_capacitance_bounds(tmp_path, netlist, bound, factor, passes):
     w, l, counts = SIZES["mim_s"]
     target = bound * factor * counts[0] * DENSITY * w * l
     width = target / (counts[0] * DENSITY * (l + GROWTH)) - GROWTH
-    code, log, figures, details = simulate(tmp_path, DECK.read_text(), edited("mim_s", {"XC1": {"W": f"{width:.6f}"}}))
+    code, log, figures, details = simulate(tmp_path, DECK.read_text(), edited(netlist, "mim_s", {"XC1": {"W": f"{width:.6f}"}}))
     if passes:
         assert code == 0, log
         assert list(figures) == CELLS, log

@@ -1,22 +1,11 @@
-import re
 from pathlib import Path
 
 import pytest
-from decks import CASES, NETLIST, figures, run_deck, subcircuit
+from decks import CASES, NETLIST, figures, run_deck, widened
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "mirror.sp"
 CELLS = ["mirror_s", "mirror_m", "mirror_l"]
-
-
-def widened(netlist, cell, device, factor):
-    """The netlist with one device of a cell's subcircuit made wider by factor."""
-    block = subcircuit(netlist, cell)
-    line = re.search(rf"(?m)^X{device} .* W=(\S+) ", block[0])
-    assert line, f"no device X{device} in {cell}"
-    width = float(line[1]) * factor
-    text = block[0][:line.start(1)] + f"{width:.6g}" + block[0][line.end(1):]
-    return netlist[:block.start()] + text + netlist[block.end():]
 
 
 def simulate(folder, deck, netlist=None):

@@ -1,24 +1,11 @@
-import re
 from pathlib import Path
 
 import pytest
-from decks import CASES, NETLIST, figures, run_deck
+from decks import CASES, NETLIST, figures, in_series, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "pair.sp"
 CELLS = ["pair_s", "pair_m", "pair_l", "pair_split_s", "pair_split_m", "pair_split_l"]
-GATE_INDEX = {"G1": 2, "G2": 3}
-
-
-def in_series(deck, cell, gate, volts):
-    """The deck with a source of volts between the bench's gate node and the cell's pin, positive at the pin."""
-    found = list(re.finditer(rf"(?m)^(x\S+)[ \t]+(.*?)[ \t]+{cell}[ \t]*$", deck))
-    assert len(found) == 1, f"the bench instantiates {cell} {len(found)} times"
-    name, nodes = found[0][1], found[0][2].split()
-    driven = nodes[GATE_INDEX[gate]]
-    nodes[GATE_INDEX[gate]] = pin = f"{driven}_{cell}_series"
-    lines = f"{name} {' '.join(nodes)} {cell}\nvseries_{cell} {pin} {driven} {volts}"
-    return deck[:found[0].start()] + lines + deck[found[0].end():]
 
 
 def simulate(folder, deck, netlist=NETLIST):

@@ -2,54 +2,11 @@ import re
 from pathlib import Path
 
 import pytest
-from decks import CASES, figures, run_deck, subcircuit
+from decks import CASES, figures, lengthen, run_deck, segment_ohms, subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "resistors.sp"
 CELLS = ["resistors_s", "resistors_m", "resistors_l"]
-TEMP = 27.0
-
-
-def segment_ohms(kind, w, l):
-    """One segment at tt and 27 C from the kit's resistor model equations, voltage coefficients left out."""
-    crowding = 0.0672 * max(0.69 - w, 0.0)
-    if kind == "res_xhigh_po":
-        # two heads of 188.2 / (weff + 1.41), body 2000 ohm/sq over l - 0.0592; ngspice applies no tc here
-        weff = w - 0.056 - crowding
-        return 2 * 188.2 / (weff + 1.41) + 2000.0 * (l - 0.0592) / weff
-    if kind == "res_high_po":
-        # one head of 345.8312 ohm/sq over weff + 0.1558, body 325 ohm/sq over l + 0.247 with tc from 30 C
-        weff = w - 0.001 - crowding
-        tc = 1 + 0.514e-3 * (TEMP - 30) + 0.122e-5 * (TEMP - 30) ** 2
-        return 345.8312 / (weff + 0.1558) + 325.0 * (l + 0.247) / weff * tc
-    raise ValueError(kind)
-
-
-def lengthen(netlist, cell, half, extra):
-    """The netlist with one segment of a half made longer by extra um, and the expected R_A / R_B - 1."""
-    block = subcircuit(netlist, cell)
-    text = block.group(0)
-    lines = re.findall(rf"(?m)^(XR{half}\d?) (\S+) (\S+) (\S+) (sky130_fd_pr__(\S+) W=(\S+)) L=(\S+) mult=(\d+) m=\d+$",
-                       text)
-    assert lines, f"{cell} has no segment of half {half}"
-    name, node1, node2, body, model, kind, width, length, mult = lines[0]
-    width, length, mult = float(width), float(length), int(mult)
-    unit, long = segment_ohms(kind, width, length), segment_ohms(kind, width, length + extra)
-
-    old = re.search(rf"(?m)^{re.escape(name)} .*$", text).group(0)
-    if mult > 1:
-        new = (f"{name} {node1} {node2} {body} {model} L={length} mult={mult - 1} m={mult - 1}\n"
-               f"{name}long {node1} {node2} {body} {model} L={length + extra} mult=1 m=1")
-        changed = 1 / ((mult - 1) / unit + 1 / long)
-        same = unit / mult
-    else:
-        new = f"{name} {node1} {node2} {body} {model} L={length + extra} mult=1 m=1"
-        count = len(lines)
-        changed = (count - 1) * unit + long
-        same = count * unit
-    ratio = changed / same if half == "A" else same / changed
-    patched = netlist[:block.start()] + text.replace(old, new) + netlist[block.end():]
-    return patched, 100 * (ratio - 1)
 
 
 def open_half(netlist, cell, half):
