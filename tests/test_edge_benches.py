@@ -73,6 +73,9 @@ def test_pair_series_source_reads_back(tmp_path, edge_netlist, cell):
     ("mirror_w5p94_l0p16_lvt", "M1", 2.0),
     ("mirror_w1p97_l0p16_switch", "MD", -1.96),
     ("mirror_w2p03_l0p57_single", "M1", 2.0),
+    ("mirror_w2_l2p86_lvt", "M1", 2.0),
+    ("mirror_w1p96_l3p39_switch", "MD", -1.96),
+    ("mirror_w1p98_l0p15_switch_w0p99", "M1", 2.0),
 ])
 def test_mirror_wider_device_reads_back(tmp_path, edge_netlist, cell, device, expected):
     code, log, values, stdout = simulate(tmp_path, "mirror", widened(edge_netlist, cell, device, 1.02))

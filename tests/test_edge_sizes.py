@@ -4,8 +4,8 @@ import klayout.db as db
 import pytest
 from decks import CASES, ROOT
 
-from alnrfcells import cells, devices
-from alnrfcells.layout import DBU, LAYERS, Sketch, new_layout, write_gds
+from alnrfcells import cells, devices, guard, rings
+from alnrfcells.layout import DBU, LAYERS, Sketch, channel_tracks, new_layout, write_gds
 
 EDGE_CASES = CASES / "edge_sizes.toml"
 CONFIG = ROOT / "signoff" / "edge_sizes.toml"
@@ -46,7 +46,7 @@ def test_the_draws_odd_lengths_are_refused_entries(family, params):
 @pytest.mark.parametrize("function, params, message", REFUSED,
                          ids=[f"{entry[0].__name__}-{index}" for index, entry in enumerate(REFUSED, 1)])
 def test_refused_sizes_are_refused_before_drawing(kit, tmp_path, magic_forbidden, function, params, message):
-    with pytest.raises(devices.DeviceError, match=message.replace(".", r"\.")):
+    with pytest.raises((devices.DeviceError, ValueError), match=message.replace(".", r"\.")):
         function(kit=kit, device_dir=tmp_path, **params)
     assert not any(tmp_path.iterdir())
 
@@ -61,6 +61,8 @@ def test_refused_sizes_are_refused_before_drawing(kit, tmp_path, magic_forbidden
     ("[[cell]]\nname = 'a'\nfamily = 'pair'\nparams = 3\n", "params is not a table"),
     ("[[cell]]\nname = 'A-1'\nfamily = 'pair'\nparams = {}\n", "'A-1' is not a cell name"),
     ("[[cell]]\nname = 'pair_s'\nfamily = 'pair'\nparams = {}\n", "pair_s is named twice"),
+    ("[[cell]]\nname = 'ladder'\nfamily = 'ladder'\nparams = {}\n", "ladder is named like a schematic"),
+    ("[[cell]]\nname = 'mirror_switch'\nfamily = 'mirror'\nparams = {}\n", "named like a schematic"),
     ("[[cell]]\nname = 'a'\nfamily = 'pair'\nparams = {}\n" * 2, "a is named twice"),
     ("[[cell]]\nname = 'a'\nfamily = 'pair'\nparams = {}\n[[refused]]\nfamily = 'pair'\nparams = {}\n",
      "refused entry 1 needs exactly family, message, params"),
@@ -148,3 +150,63 @@ def test_one_row_bottom_spine_holds_its_pin_label(kit, tmp_path):
         point = text.trans.disp
         assert metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).count(), \
             f"{text.string} lies off its met3"
+
+
+@pytest.mark.parametrize("width, height", [(29.705, 29.705), (29.705, 40.0), (40.0, 29.705)])
+def test_ring_beyond_the_latchup_reach_is_refused(tmp_path, magic_forbidden, width, height):
+    with pytest.raises(ValueError, match="one side must be at most 29.7 um"):
+        cells.FAMILIES["guard_ring"](kind="p", inner_width=width, inner_height=height, device_dir=tmp_path)
+
+
+@pytest.mark.parametrize("width, height", [(29.7, 29.7), (29.7, 40.0), (40.0, 29.7)])
+def test_ring_within_the_latchup_reach_is_taken(width, height):
+    guard.check("n", width, height, 1)
+
+
+def test_primitive_whose_diffusion_the_ring_cannot_reach_is_refused(kit, tmp_path):
+    with pytest.raises(ValueError, match="over 14.85 um from the ring in both x and y"):
+        cells.FAMILIES["pair"](w=30.0, l=0.15, nf=32, layout=new_layout(), kit=kit, device_dir=tmp_path)
+
+
+def test_reach_is_judged_on_the_diffusion_alone():
+    layout = new_layout()
+    sketch = Sketch(layout, layout.create_cell("far"))
+    sketch.rect("met1", 0, 0, 40, 40)
+    sketch.rect("diff", 0, 0, 1, 1)
+    assert rings.ring_around(sketch) == (-0.5, -0.5, 40.5, 40.5)
+    sketch.rect("diff", 20, 20, 21, 21)
+    with pytest.raises(ValueError, match="latch-up"):
+        rings.ring_around(sketch)
+
+
+# five to seven licon rows left the mcon rows 0 to 20 nm of met1 across the band
+@pytest.mark.parametrize("kind, rows", [("p", 5), ("n", 6), ("p", 7), ("n", 4)])
+def test_mcon_rows_keep_met1_enclosure_across_the_band(kit, tmp_path, kind, rows):
+    layout = new_layout()
+    primitive = guard.guard_ring(kind=kind, inner_width=4.0, inner_height=4.0, rows=rows, layout=layout, kit=kit,
+                                 device_dir=tmp_path / "devices")
+    gds = write_gds(layout, primitive.cell, tmp_path / "ring.gds")
+    band = round(guard.ring_width(rows) / DBU)
+    inner = round(4.0 / DBU)
+    mcon = [centre for centre in cut_centres(gds, "mcon") if not (0 < centre[0] < inner and 0 < centre[1] < inner)]
+    half = round(0.085 / DBU)
+    margin = round(0.03 / DBU)
+    for x, y in mcon:
+        across = min(abs(x - (-band / 2)), abs(x - (inner + band / 2)), abs(y - (-band / 2)), abs(y - (inner + band / 2)))
+        assert across + half <= band / 2 - margin, f"mcon at ({x}, {y}) nm"
+
+
+@pytest.mark.parametrize("count", [2, 3, 4])
+def test_tracks_lie_on_the_grid_about_the_axis(count):
+    for hundredths in range(100, 800):
+        w = hundredths / 100
+        try:
+            track, rows = channel_tracks(w, [f"n{k}" for k in range(count)])
+        except ValueError:
+            continue
+        width = round(track / DBU)
+        centres = [round(y / DBU, 6) for y in rows.values()]
+        assert width % 10 == 0 and track <= (w - 0.2 - 0.2 * (count - 1)) / count + 1e-9
+        assert all(centre == int(centre) and int(centre) % 5 == 0 for centre in centres)
+        assert sorted(centres) == sorted(-centre for centre in centres)
+        assert max(centres) + width / 2 <= round((w / 2 - 0.1) / DBU)

@@ -2,13 +2,15 @@
 * ratio_error_pct is the largest magnitude over a cell's outputs of Iout / (ratio * Iin) - 1, in percent,
 * and ratio_error_signed_pct the signed error of OUT1
 * Iin is fed from vdd into IN and sets each diode near the gate voltage of the primitives' mirrors at
-* 10 uA (0.56 to 0.76 V at tt): 50 uA for the lvt cell, 20 uA for the nfet_01v8 cells
+* 10 uA (0.56 to 0.76 V at tt): 50 uA for the short lvt cell, 20 uA for the short nfet_01v8 cells;
+* the long-channel cells take the current a square of the primitives' mirrors of their device
+* (0.63 uA for nfet_01v8_lvt, 1.25 uA for nfet_01v8), 2 uA and 6 uA
 * each output is held at V(IN) by a VCVS and read by a 0 V source
 * mirror_w1p97_l0p16_switch has the replica switch (3 fingers of 2.32 um / 0.43 um), so each of its
 * outputs reaches the held node through a bench switch of the same device, ratio times the replica's
 * width, gate at vdd
 
-.param iin_lvt=50u iin=20u
+.param iin_lvt=50u iin=20u iin_long_lvt=2u iin_long=6u
 
 vsupply vdd 0 {vdd}
 
@@ -39,6 +41,36 @@ xmirror_w2p03_l0p57_single in_mirror_w2p03_l0p57_single out1_mirror_w2p03_l0p57_
 ehold_mirror_w2p03_l0p57_single hold_mirror_w2p03_l0p57_single 0 in_mirror_w2p03_l0p57_single 0 1
 vout1_mirror_w2p03_l0p57_single hold_mirror_w2p03_l0p57_single out1_mirror_w2p03_l0p57_single 0
 
+* mirror_w2_l2p86_lvt: two outputs of ratio 1, dummy plates over 3 um wide
+iin_mirror_w2_l2p86_lvt vdd feed_mirror_w2_l2p86_lvt {iin_long_lvt}
+vin_mirror_w2_l2p86_lvt feed_mirror_w2_l2p86_lvt in_mirror_w2_l2p86_lvt 0
+xmirror_w2_l2p86_lvt in_mirror_w2_l2p86_lvt out1_mirror_w2_l2p86_lvt out2_mirror_w2_l2p86_lvt 0 mirror_w2_l2p86_lvt
+ehold_mirror_w2_l2p86_lvt hold_mirror_w2_l2p86_lvt 0 in_mirror_w2_l2p86_lvt 0 1
+vout1_mirror_w2_l2p86_lvt hold_mirror_w2_l2p86_lvt out1_mirror_w2_l2p86_lvt 0
+vout2_mirror_w2_l2p86_lvt hold_mirror_w2_l2p86_lvt out2_mirror_w2_l2p86_lvt 0
+
+* mirror_w1p96_l3p39_switch: outputs of ratio 0.25 and 0.5, replica switch of 4 fingers of
+* 2.44 um / 5.08 um, so the bench switches take m = 1 and 2
+iin_mirror_w1p96_l3p39_switch vdd feed_mirror_w1p96_l3p39_switch {iin_long}
+vin_mirror_w1p96_l3p39_switch feed_mirror_w1p96_l3p39_switch in_mirror_w1p96_l3p39_switch 0
+xmirror_w1p96_l3p39_switch in_mirror_w1p96_l3p39_switch out1_mirror_w1p96_l3p39_switch out2_mirror_w1p96_l3p39_switch vdd 0 mirror_w1p96_l3p39_switch
+ehold_mirror_w1p96_l3p39_switch hold_mirror_w1p96_l3p39_switch 0 in_mirror_w1p96_l3p39_switch 0 1
+vout1_mirror_w1p96_l3p39_switch hold_mirror_w1p96_l3p39_switch switch1_mirror_w1p96_l3p39_switch 0
+xswitch1_mirror_w1p96_l3p39_switch switch1_mirror_w1p96_l3p39_switch vdd out1_mirror_w1p96_l3p39_switch 0 sky130_fd_pr__nfet_01v8_lvt L=5.08 W=2.44 nf=1 m=1
+vout2_mirror_w1p96_l3p39_switch hold_mirror_w1p96_l3p39_switch switch2_mirror_w1p96_l3p39_switch 0
+xswitch2_mirror_w1p96_l3p39_switch switch2_mirror_w1p96_l3p39_switch vdd out2_mirror_w1p96_l3p39_switch 0 sky130_fd_pr__nfet_01v8_lvt L=5.08 W=2.44 nf=1 m=2
+
+* mirror_w1p98_l0p15_switch_w0p99: two outputs of ratio 1, replica switch of 2 fingers of
+* 0.99 um / 0.15 um, so the bench switches take m = 2
+iin_mirror_w1p98_l0p15_switch_w0p99 vdd feed_mirror_w1p98_l0p15_switch_w0p99 {iin}
+vin_mirror_w1p98_l0p15_switch_w0p99 feed_mirror_w1p98_l0p15_switch_w0p99 in_mirror_w1p98_l0p15_switch_w0p99 0
+xmirror_w1p98_l0p15_switch_w0p99 in_mirror_w1p98_l0p15_switch_w0p99 out1_mirror_w1p98_l0p15_switch_w0p99 out2_mirror_w1p98_l0p15_switch_w0p99 vdd 0 mirror_w1p98_l0p15_switch_w0p99
+ehold_mirror_w1p98_l0p15_switch_w0p99 hold_mirror_w1p98_l0p15_switch_w0p99 0 in_mirror_w1p98_l0p15_switch_w0p99 0 1
+vout1_mirror_w1p98_l0p15_switch_w0p99 hold_mirror_w1p98_l0p15_switch_w0p99 switch1_mirror_w1p98_l0p15_switch_w0p99 0
+xswitch1_mirror_w1p98_l0p15_switch_w0p99 switch1_mirror_w1p98_l0p15_switch_w0p99 vdd out1_mirror_w1p98_l0p15_switch_w0p99 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.99 nf=1 m=2
+vout2_mirror_w1p98_l0p15_switch_w0p99 hold_mirror_w1p98_l0p15_switch_w0p99 switch2_mirror_w1p98_l0p15_switch_w0p99 0
+xswitch2_mirror_w1p98_l0p15_switch_w0p99 switch2_mirror_w1p98_l0p15_switch_w0p99 vdd out2_mirror_w1p98_l0p15_switch_w0p99 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.99 nf=1 m=2
+
 .control
 op
 
@@ -58,8 +90,17 @@ let ratio1_mirror_w2p03_l0p57_single = 4
 let outputs_mirror_w5p94_l0p16_lvt = 2
 let outputs_mirror_w1p97_l0p16_switch = 2
 let outputs_mirror_w2p03_l0p57_single = 1
+let ratio1_mirror_w2_l2p86_lvt = 1
+let ratio2_mirror_w2_l2p86_lvt = 1
+let ratio1_mirror_w1p96_l3p39_switch = 0.25
+let ratio2_mirror_w1p96_l3p39_switch = 0.5
+let ratio1_mirror_w1p98_l0p15_switch_w0p99 = 1
+let ratio2_mirror_w1p98_l0p15_switch_w0p99 = 1
+let outputs_mirror_w2_l2p86_lvt = 2
+let outputs_mirror_w1p96_l3p39_switch = 2
+let outputs_mirror_w1p98_l0p15_switch_w0p99 = 2
 
-foreach cell mirror_w5p94_l0p16_lvt mirror_w1p97_l0p16_switch mirror_w2p03_l0p57_single
+foreach cell mirror_w5p94_l0p16_lvt mirror_w1p97_l0p16_switch mirror_w2p03_l0p57_single mirror_w2_l2p86_lvt mirror_w1p96_l3p39_switch mirror_w1p98_l0p15_switch_w0p99
   let input = i(vin_{$cell})
   let gate = v(in_{$cell})
   if gate <= 0 | gate >= supply

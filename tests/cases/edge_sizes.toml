@@ -115,6 +115,62 @@ name = "ladder_l0p37_w0p43_0p51_0p67"
 family = "ladder"
 params = {w = [0.43, 0.51, 0.67], l = 0.37, nf = [1, 1, 3]}
 
+# faults of the draw at the review of the repair (seeds 7 and 2027) and of its probes
+
+[[cell]]
+name = "mirror_w2_l2p86_lvt"
+family = "mirror"
+params = {w = 2.0, l = 2.86, diode = 2, ratios = [1, 1], device = "nfet_01v8_lvt"}
+
+[[cell]]
+name = "mirror_w1p96_l3p39_switch"
+family = "mirror"
+params = {w = 1.96, l = 3.39, diode = 4, ratios = [0.25, 0.5], device = "nfet_01v8", switch = {w = 2.44, l = 5.08, nf = 4}}
+
+[[cell]]
+name = "mirror_w1p98_l0p15_switch_w0p99"
+family = "mirror"
+params = {w = 1.98, l = 0.15, diode = 2, ratios = [1, 1], device = "nfet_01v8", switch = {w = 0.99, l = 0.15, nf = 2}}
+
+[[cell]]
+name = "ring_p_4x4_r5"
+family = "guard_ring"
+params = {kind = "p", inner_width = 4.0, inner_height = 4.0, rows = 5}
+
+[[cell]]
+name = "ring_n_4x4_r6"
+family = "guard_ring"
+params = {kind = "n", inner_width = 4.0, inner_height = 4.0, rows = 6}
+
+[[cell]]
+name = "ring_p_1p985x2p925_r7"
+family = "guard_ring"
+params = {kind = "p", inner_width = 1.985, inner_height = 2.925, rows = 7}
+
+# the largest rings that keep the test device within the latch-up reach
+
+[[cell]]
+name = "ring_p_29p7x29p7_r1"
+family = "guard_ring"
+params = {kind = "p", inner_width = 29.7, inner_height = 29.7, rows = 1}
+
+[[cell]]
+name = "ring_n_29p7x40_r1"
+family = "guard_ring"
+params = {kind = "n", inner_width = 29.7, inner_height = 40.0, rows = 1}
+
+# refused: rings whose test device lies beyond the latch-up reach
+
+[[refused]]
+family = "guard_ring"
+params = {kind = "p", inner_width = 29.705, inner_height = 29.705, rows = 1}
+message = "one side must be at most 29.7 um"
+
+[[refused]]
+family = "guard_ring"
+params = {kind = "n", inner_width = 40.0, inner_height = 29.705, rows = 2}
+message = "one side must be at most 29.7 um"
+
 # refused: sizes at odd multiples of 5 nm, which Magic's generators draw 5 nm larger
 
 [[refused]]
