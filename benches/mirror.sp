@@ -1,6 +1,6 @@
 * current mirror ratio testbench
 * ratio_error_pct is the largest magnitude over a cell's outputs of Iout / (ratio * Iin) - 1, in percent,
-* and ratio_error_signed_pct the signed error of OUT1
+* and ratio_error_signed_pct_CELL the signed error of OUT1
 * Iin is 10 uA from vdd into IN; each output is held at V(IN) by a VCVS and read by a 0 V source
 * mirror_m has the replica switch, so each of its outputs reaches the held node through a bench switch
 * of the same device, ratio times the replica's width, gate at vdd
@@ -86,10 +86,11 @@ foreach cell mirror_s mirror_m mirror_l
     echo "Error: $&measured of the outputs of $cell were measured"
     quit 1
   end
+  * the sigma rows read one value a sample, so the signed figure carries the cell's name
   let ratio_error_pct = 100*worst
-  let ratio_error_signed_pct = 100*first
+  let ratio_error_signed_pct_{$cell} = 100*first
   echo "figures of $cell"
-  print ratio_error_pct ratio_error_signed_pct
+  print ratio_error_pct ratio_error_signed_pct_{$cell}
 end
 .endc
 

@@ -1,6 +1,7 @@
 * differential pair offset testbench
-* offset_signed_uv (uV) is the source in series with G1, positive at the gate, that an
-* ideal pair needs to give the measured outputs, that is -V(G1,G2) where V(D1) = V(D2)
+* offset_signed_uv_CELL (uV) is the source in series with G1, positive at the gate, that an
+* ideal pair needs to give the measured outputs, that is -V(G1,G2) where V(D1) = V(D2), and
+* offset_uv its magnitude
 * bias: 8, 30 and 55 uA a device (s, m, l) from ideal sinks, loads dropping 0.25 V,
 * gates at 0.75 V common mode
 
@@ -63,10 +64,11 @@ foreach cell pair_s pair_m pair_l pair_split_s pair_split_m pair_split_l
     echo "Error: $cell has no null within the sweep"
     quit 1
   end
-  let offset_signed_uv = -1e6*null
-  let offset_uv = abs(offset_signed_uv)
+  * the sigma rows read one value a sample, so the signed figure carries the cell's name
+  let offset_signed_uv_{$cell} = -1e6*null
+  let offset_uv = abs(offset_signed_uv_{$cell})
   echo "figures of $cell"
-  print offset_uv offset_signed_uv
+  print offset_uv offset_signed_uv_{$cell}
 end
 .endc
 

@@ -24,6 +24,15 @@ def figures(stdout, name):
     return [float(value) for value in re.findall(rf"(?m)^{name} = (\S+)$", stdout)]
 
 
+def cell_figures(stdout, name, cells):
+    """{cell: value} of a figure printed as NAME_CELL, in the order printed; a repeated or unknown cell fails."""
+    found = re.findall(rf"(?m)^{name}_(\w+) = (\S+)$", stdout)
+    printed = [cell for cell, _ in found]
+    assert len(set(printed)) == len(printed), f"{name} is printed twice for a cell: {printed}"
+    assert set(printed) <= set(cells), f"{name} is printed for a cell outside {cells}: {printed}"
+    return {cell: float(value) for cell, value in found}
+
+
 def run_deck(folder, deck, netlist=NETLIST):
     """Run a testbench at tt with the kit's models and a netlist put ahead of its body.
 

@@ -2,7 +2,7 @@ import re
 from pathlib import Path
 
 import pytest
-from decks import CASES, NETLIST, figures, run_deck, subcircuit
+from decks import CASES, NETLIST, cell_figures, figures, run_deck, subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "mirror.sp"
@@ -20,12 +20,12 @@ def widened(netlist, cell, device, factor):
 
 
 def simulate(folder, deck, netlist=None):
-    """Run the deck at tt. Returns (exit code, log, {cell: (ratio_error_pct, ratio_error_signed_pct)})."""
+    """Run the deck at tt. Returns (exit code, log, {cell: (ratio_error_pct, ratio_error_signed_pct_CELL)})."""
     code, stdout, log = run_deck(folder, deck, NETLIST if netlist is None else netlist)
     magnitudes = figures(stdout, "ratio_error_pct")
-    signed = figures(stdout, "ratio_error_signed_pct")
+    signed = cell_figures(stdout, "ratio_error_signed_pct", CELLS)
     assert len(magnitudes) == len(signed), log
-    return code, log, dict(zip(CELLS, zip(magnitudes, signed)))
+    return code, log, {cell: (magnitude, value) for magnitude, (cell, value) in zip(magnitudes, signed.items())}
 
 
 @pytest.fixture(scope="module")

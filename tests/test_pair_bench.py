@@ -2,7 +2,7 @@ import re
 from pathlib import Path
 
 import pytest
-from decks import CASES, NETLIST, figures, run_deck
+from decks import CASES, NETLIST, cell_figures, figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "pair.sp"
@@ -25,10 +25,9 @@ def simulate(folder, deck, netlist=NETLIST):
     """Run the deck at tt on the given netlist. Returns (exit code, log, {cell: signed offset in uV})."""
     code, stdout, log = run_deck(folder, deck, netlist)
     magnitudes = figures(stdout, "offset_uv")
-    signed = figures(stdout, "offset_signed_uv")
-    assert len(magnitudes) == len(signed)
-    assert magnitudes == pytest.approx([abs(value) for value in signed], rel=1e-6)
-    return code, log, dict(zip(CELLS, signed))
+    signed = cell_figures(stdout, "offset_signed_uv", CELLS)
+    assert magnitudes == pytest.approx([abs(value) for value in signed.values()], rel=1e-6)
+    return code, log, signed
 
 
 @pytest.fixture(scope="module")
