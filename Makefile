@@ -13,10 +13,6 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 CONFIGS := signoff/primitives.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
 
-PAIRS := pair_s pair_m pair_l pair_split_s pair_split_m pair_split_l
-MIRRORS := mirror_s mirror_m mirror_l
-SPEC := build/signoff/primitives/spec
-
 .PHONY: all install layouts netlists lef lef-update views rings gmid sizes sizing-check sizing-mismatch noise-bound signoff test pytest doc clean
 
 all: install views gmid signoff
@@ -85,12 +81,8 @@ noise-bound: gmid | $(VENV)/installed
 	done
 	$(PY) -m alnrfcells.noise build/gmid/table.csv --need
 
-# signoff takes one value a sample for a statistic, so the sigma rows of benches
-# that hold several cells are worked out here
-signoff: views | $(VENV)/installed
+signoff: views
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	$(PY) benches/sigma.py $(SPEC)/pair offset_signed_uv $(PAIRS)
-	$(PY) benches/sigma.py $(SPEC)/mirror ratio_error_signed_pct $(MIRRORS)
 
 # sizes of rf_vga from the gm/ID table that make gmid writes; the file is committed, and
 # tests/test_sizing.py holds it to a fresh one

@@ -34,7 +34,7 @@ def write_log(path, values, cells=None, figure="offset_uv", signed="offset_signe
     lines = ["", "Circuit: * run", "No. of Data Rows : 481"]
     for cell, value in zip(cells, values):
         lines += [f"null                =  {value:e}", f"figures of {cell}", f"{figure} = {abs(value):.10e}",
-                  f"{signed} = {value:.10e}"]
+                  f"{signed}_{cell} = {value:.10e}"]
     lines.append("Note: Simulation executed from .control section ")
     path.write_text("\n".join(lines) + "\n")
 
@@ -44,11 +44,11 @@ def write_pair_logs(run, by_corner):
         write_log(run / "spec" / "pair" / corner / "run.log", values)
 
 
-def write_samples(run, count=40):
-    for number in range(1, count + 1):
-        sign = 1 if number % 2 else -1
-        write_log(run / "spec" / "pair" / f"tt_sample_{number}" / "run.log",
-                  [sign * 1000.0 * (k + 1) for k in range(len(PAIR.cells))])
+SIGMA_ROWS = [row for row in ROWS if row.get("statistic") == "sigma"]
+
+# the sigma figures of a run's report, 1000 (k + 1) for the k-th sigma row of the specification
+SIGMAS = {"figures": {f"spec.{row['name']}": 1000.0 * (k + 1) for k, row in enumerate(SIGMA_ROWS)}}
+NO_SIGMAS = {"figures": {}}
 
 
 def steady(base=10.0):
@@ -110,12 +110,12 @@ def write_report(run, gds, cells, figures):
 
 
 def write_run(folder, by_corner=None):
-    """A run of the pair family alone: logs, samples, report and GDS files."""
+    """A run of the pair family alone: logs, report and GDS files."""
     run, gds = folder / "run", folder / "gds"
     by_corner = by_corner or steady()
     write_pair_logs(run, by_corner)
-    write_samples(run)
-    write_report(run, gds, PAIR.cells, {"spec.pair_offset": max(max(values) for values in by_corner.values())})
+    worst = max(max(values) for values in by_corner.values())
+    write_report(run, gds, PAIR.cells, {"spec.pair_offset": worst, **SIGMAS["figures"]})
     return run, gds
 
 
@@ -164,8 +164,7 @@ def test_worst_and_corner_from_the_logs(tmp_path, at):
     by_corner[CORNERS[at]] = [value + 5.0 for value in by_corner[CORNERS[at]]]
     by_corner[CORNERS[1]] = [value + 2.0 for value in by_corner[CORNERS[1]]]
     write_pair_logs(tmp_path, by_corner)
-    write_samples(tmp_path)
-    figures = make.characterise(tmp_path, PAIR, CORNERS, ROWS)
+    figures = make.characterise(tmp_path, PAIR, CORNERS, ROWS, SIGMAS)
     for index, cell in enumerate(PAIR.cells):
         assert figures.worst[(cell, "pair_offset")] == (pytest.approx(15.0 + index), CORNERS[at])
         assert figures.table[cell]["corner"] == CORNERS[at]
@@ -180,7 +179,7 @@ def test_worst_matches_the_cabe74f_table():
 
     # the fixture holds the nine corners only, so the sigma row is left out
     rows = [row for row in ROWS if row["name"] == "pair_offset"]
-    figures = make.characterise(FIXTURE, PAIR, CORNERS, rows)
+    figures = make.characterise(FIXTURE, PAIR, CORNERS, rows, NO_SIGMAS)
     worst = max(figures.worst.values())
     assert worst[0] == pytest.approx(26.322, abs=5e-4)
     assert worst[1] == "fs_cold"
@@ -195,7 +194,7 @@ def test_ladder_worst_is_the_least_step_and_its_corner(tmp_path, at):
     by_corner[CORNERS[at]] = [value - 20.0 for value in by_corner[CORNERS[at]]]
     by_corner[CORNERS[1]] = [value - 8.0 for value in by_corner[CORNERS[1]]]
     write_ladder_logs(tmp_path, by_corner)
-    figures = make.characterise(tmp_path, LADDER, CORNERS, ROWS)
+    figures = make.characterise(tmp_path, LADDER, CORNERS, ROWS, NO_SIGMAS)
     for index, cell in enumerate(LADDER.cells):
         assert figures.worst[(cell, "ladder_step")] == (pytest.approx(20.0 + 5.0 * index), CORNERS[at])
         assert figures.table[cell]["corner"] == CORNERS[at]
@@ -213,7 +212,7 @@ def test_ladder_worst_over_the_cells_is_held_to_the_report(tmp_path, least):
     by_corner["ss_cold"] = [30.0, 30.0, 30.0]
     by_corner["ss_cold"][least] = 12.5
     write_ladder_logs(tmp_path, by_corner)
-    figures = make.characterise(tmp_path, LADDER, CORNERS, ROWS)
+    figures = make.characterise(tmp_path, LADDER, CORNERS, ROWS, NO_SIGMAS)
     make.cross_check({"figures": {"spec.ladder_step": 12.5}}, figures)
     with pytest.raises(make.DocError, match="worst ladder_step read from the logs is 12.5, the run's report says 30"):
         make.cross_check({"figures": {"spec.ladder_step": 30.0}}, figures)
@@ -225,7 +224,7 @@ def test_ladder_log_without_a_resistance_fails(tmp_path):
     lines = [line for line in log.read_text().splitlines() if not line.startswith("r001_kohm")]
     log.write_text("\n".join(lines[:-1] + ["r001_kohm = 4.0e+01", lines[-1]]) + "\n")
     with pytest.raises(make.DocError, match="r001_kohm printed 1 times, 3 expected"):
-        make.characterise(tmp_path, LADDER, CORNERS, ROWS)
+        make.characterise(tmp_path, LADDER, CORNERS, ROWS, NO_SIGMAS)
 
 
 def set_figure(log, cell, figure, value):
@@ -243,7 +242,7 @@ def test_ladder_spread_is_highest_over_lowest(tmp_path, at):
     write_ladder_logs(tmp_path, ladder_steady())
     set_figure(tmp_path / "spec" / "ladder" / CORNERS[at] / "run.log", "ladder_m", "r000_kohm", 60.0)
     set_figure(tmp_path / "spec" / "ladder" / CORNERS[2] / "run.log", "ladder_m", "r000_kohm", 15.0)
-    figures = make.characterise(tmp_path, LADDER, CORNERS, ROWS)
+    figures = make.characterise(tmp_path, LADDER, CORNERS, ROWS, NO_SIGMAS)
     values = figures.spread[("R at 000", "kohm")]
     assert values["ladder_m"][CORNERS[at]] == 60.0
     assert values["ladder_s"] == {corner: 20.0 for corner in CORNERS}
@@ -262,7 +261,7 @@ def test_spread_of_a_value_that_is_not_positive_fails():
 
 def test_spread_table_in_the_family_text(tmp_path):
     write_ladder_logs(tmp_path, ladder_steady())
-    figures = make.characterise(tmp_path, LADDER, CORNERS, ROWS)
+    figures = make.characterise(tmp_path, LADDER, CORNERS, ROWS, NO_SIGMAS)
     layout = {cell: ["100.0", "20.00", "pass", "pass"] for cell in LADDER.cells}
     text = "\n".join(make.family_text("ladder", LADDER, "a run", figures, layout, "primitives"))
     assert ".. list-table:: Testbench benches/ladder.sp, R at 000 at each corner (kohm)" in text
@@ -271,7 +270,7 @@ def test_spread_table_in_the_family_text(tmp_path):
 
 def test_family_without_a_bench_has_no_figures_to_read(tmp_path):
     with pytest.raises(make.DocError, match="bench None has no row"):
-        make.characterise(tmp_path, RING, CORNERS, ROWS)
+        make.characterise(tmp_path, RING, CORNERS, ROWS, NO_SIGMAS)
 
 
 # run logs that cannot be read
@@ -280,7 +279,7 @@ def test_missing_log_fails(tmp_path):
     write_pair_logs(tmp_path, steady())
     (tmp_path / "spec" / "pair" / "fs_hot" / "run.log").unlink()
     with pytest.raises(make.DocError, match="fs_hot/run.log: missing"):
-        make.characterise(tmp_path, PAIR, CORNERS, ROWS)
+        make.characterise(tmp_path, PAIR, CORNERS, ROWS, SIGMAS)
 
 
 @pytest.mark.parametrize("garbled", ["offset_uv = 12.x3", "offset_uv = nan", "offset_uv", "offset_uv = "])
@@ -292,14 +291,14 @@ def test_garbled_log_fails(tmp_path, garbled):
     lines[index] = garbled
     log.write_text("\n".join(lines) + "\n")
     with pytest.raises(make.DocError, match="sf_cold"):
-        make.characterise(tmp_path, PAIR, CORNERS, ROWS)
+        make.characterise(tmp_path, PAIR, CORNERS, ROWS, SIGMAS)
 
 
 def test_empty_log_fails(tmp_path):
     write_pair_logs(tmp_path, steady())
     (tmp_path / "spec" / "pair" / "tt" / "run.log").write_text("")
     with pytest.raises(make.DocError, match="printed 0 times, 6 expected"):
-        make.characterise(tmp_path, PAIR, CORNERS, ROWS)
+        make.characterise(tmp_path, PAIR, CORNERS, ROWS, SIGMAS)
 
 
 @pytest.mark.parametrize("count", [5, 7])
@@ -308,14 +307,41 @@ def test_printed_count_must_match_the_cells(tmp_path, count):
     by_corner["ss_hot"] = [10.0 + k for k in range(count)]
     write_pair_logs(tmp_path, by_corner)
     with pytest.raises(make.DocError, match=f"printed {count} times, 6 expected"):
-        make.characterise(tmp_path, PAIR, CORNERS, ROWS)
+        make.characterise(tmp_path, PAIR, CORNERS, ROWS, SIGMAS)
 
 
-def test_missing_sample_fails(tmp_path):
+def rename_cell(log, old, new):
+    log.write_text(log.read_text().replace(f"figures of {old}\n", f"figures of {new}\n"))
+
+
+def test_cell_printed_twice_fails(tmp_path):
     write_pair_logs(tmp_path, steady())
-    write_samples(tmp_path, 39)
-    with pytest.raises(make.DocError, match="39 sample logs, 40 expected"):
-        make.characterise(tmp_path, PAIR, CORNERS, ROWS)
+    rename_cell(tmp_path / "spec" / "pair" / "ff_cold" / "run.log", "pair_m", "pair_s")
+    with pytest.raises(make.DocError, match="ff_cold/run.log: offset_uv is printed twice for pair_s"):
+        make.characterise(tmp_path, PAIR, CORNERS, ROWS, SIGMAS)
+
+
+def test_cell_outside_the_family_fails(tmp_path):
+    write_pair_logs(tmp_path, steady())
+    rename_cell(tmp_path / "spec" / "pair" / "ss_cold" / "run.log", "pair_l", "mirror_l")
+    with pytest.raises(make.DocError, match="ss_cold/run.log: offset_uv is printed for mirror_l, which is not one of"):
+        make.characterise(tmp_path, PAIR, CORNERS, ROWS, SIGMAS)
+
+
+def test_value_under_no_cell_name_fails(tmp_path):
+    write_pair_logs(tmp_path, steady())
+    log = tmp_path / "spec" / "pair" / "tt" / "run.log"
+    log.write_text(log.read_text().replace("figures of pair_s\n", ""))
+    with pytest.raises(make.DocError, match="before any 'figures of CELL' line"):
+        make.characterise(tmp_path, PAIR, CORNERS, ROWS, SIGMAS)
+
+
+def test_figure_whose_name_starts_another_is_read_alone(tmp_path):
+    # each cell's signed figure extends the name offset_signed_uv, and neither is taken for the other
+    write_pair_logs(tmp_path, steady())
+    assert make.read_log(tmp_path, "pair", "tt", "offset_signed_uv_pair_m", ["pair_m"]) == [11.0]
+    with pytest.raises(make.DocError, match="offset_signed_uv printed 0 times"):
+        make.read_log(tmp_path, "pair", "tt", "offset_signed_uv", PAIR.cells)
 
 
 def test_cells_printed_in_another_order_are_read_by_name(tmp_path):
@@ -324,8 +350,7 @@ def test_cells_printed_in_another_order_are_read_by_name(tmp_path):
     swapped = [PAIR.cells[1], PAIR.cells[0], *PAIR.cells[2:]]
     tt = by_corner["tt"]
     write_log(tmp_path / "spec" / "pair" / "tt" / "run.log", [tt[1], tt[0], *tt[2:]], swapped)
-    write_samples(tmp_path)
-    figures = make.characterise(tmp_path, PAIR, CORNERS, ROWS)
+    figures = make.characterise(tmp_path, PAIR, CORNERS, ROWS, SIGMAS)
     for index, cell in enumerate(PAIR.cells):
         assert figures.table[cell]["tt (uV)"] == make.number(tt[index])
 
@@ -334,7 +359,63 @@ def test_log_without_cell_names_fails():
     # the logs of the e18b77d run predate the 'figures of CELL' lines
     rows = [row for row in ROWS if row["name"] == "pair_offset"]
     with pytest.raises(make.DocError, match="before any 'figures of CELL' line"):
-        make.characterise(FIXTURE_UNNAMED, PAIR, CORNERS, rows)
+        make.characterise(FIXTURE_UNNAMED, PAIR, CORNERS, rows, NO_SIGMAS)
+
+
+# sigma columns, from the run's report
+
+def test_sigma_of_each_cell_is_the_reports_figure(tmp_path):
+    write_pair_logs(tmp_path, steady())
+    figures = make.characterise(tmp_path, PAIR, CORNERS, ROWS, SIGMAS)
+    assert figures.sigma_figures == ["offset_signed_uv"]
+    for index, cell in enumerate(PAIR.cells):
+        assert SIGMAS["figures"][f"spec.offset_sigma_{cell}"] == 1000.0 * (index + 1)
+        assert figures.table[cell]["sigma, 40 samples at tt (uV)"] == make.number(1000.0 * (index + 1))
+
+
+def test_mirror_sigma_is_in_percent(tmp_path):
+    mirror = make.FAMILIES["mirror"]
+    for corner in CORNERS:
+        write_log(tmp_path / "spec" / "mirror" / corner / "run.log", [0.1, 0.2, 0.3], mirror.cells,
+                  "ratio_error_pct", "ratio_error_signed_pct")
+    figures = make.characterise(tmp_path, mirror, CORNERS, ROWS, SIGMAS)
+    assert [figures.table[cell]["sigma, 40 samples at tt (%)"] for cell in mirror.cells] == ["7000", "8000", "9000"]
+
+
+def test_sigma_missing_from_the_report_fails(tmp_path):
+    write_pair_logs(tmp_path, steady())
+    report = {"figures": {key: value for key, value in SIGMAS["figures"].items() if key != "spec.offset_sigma_pair_m"}}
+    with pytest.raises(make.DocError, match="report has no figure spec.offset_sigma_pair_m"):
+        make.characterise(tmp_path, PAIR, CORNERS, ROWS, report)
+
+
+def test_sigma_row_of_a_cell_outside_the_family_fails(tmp_path):
+    write_pair_logs(tmp_path, steady())
+    rows = [dict(row, cell="mirror_l") if row["name"] == "offset_sigma_pair_l" else row for row in ROWS]
+    with pytest.raises(make.DocError, match="row offset_sigma_pair_l is for mirror_l, which is not one of"):
+        make.characterise(tmp_path, PAIR, CORNERS, rows, SIGMAS)
+
+
+def test_cell_without_a_sigma_row_fails(tmp_path):
+    write_pair_logs(tmp_path, steady())
+    rows = [row for row in ROWS if row["name"] != "offset_sigma_pair_split_s"]
+    with pytest.raises(make.DocError, match="no row gives the sigma of offset_signed_uv for pair_split_s$"):
+        make.characterise(tmp_path, PAIR, CORNERS, rows, SIGMAS)
+
+
+def test_two_sigma_rows_of_one_cell_fail(tmp_path):
+    write_pair_logs(tmp_path, steady())
+    again = {"cell": "pair_m", "figure": "pair.offset_signed_uv_pair_m"}
+    rows = [dict(row, **again) if row["name"] == "offset_sigma_pair_l" else row for row in ROWS]
+    with pytest.raises(make.DocError, match="two rows give the sigma of offset_signed_uv for pair_m"):
+        make.characterise(tmp_path, PAIR, CORNERS, rows, SIGMAS)
+
+
+def test_sigma_row_whose_figure_does_not_name_its_cell_fails(tmp_path):
+    write_pair_logs(tmp_path, steady())
+    rows = [dict(row, figure="pair.offset_signed_uv") if row["name"] == "offset_sigma_pair_s" else row for row in ROWS]
+    with pytest.raises(make.DocError, match="figure offset_signed_uv does not end in its cell's name"):
+        make.characterise(tmp_path, PAIR, CORNERS, rows, SIGMAS)
 
 
 def test_bench_without_a_row_fails():
@@ -368,9 +449,10 @@ def test_tables_and_pictures_of_a_run(tmp_path, pair_only):
     text = (out / "figures_pair.rst").read_text()
     assert text.startswith(".. Written by make.py RUN GDS\n   from the run of the test")
     assert "Figures from the run of the test." in text
-    assert "   * - pair_split_l\n     - 15.00\n     - 15.00\n     - tt\n     - at most 100\n" in text
-    # +-1000 (k + 1) over 40 samples
-    assert f"     - {make.number(6000 * (40 / 39) ** 0.5)}\n" in text
+    assert ("Testbench benches/pair.sp, pair_offset at 9 corners and the sigma of offset_signed_uv_CELL "
+            "over the samples at tt") in text
+    assert "     - sigma, 40 samples at tt (uV)\n" in text
+    assert "   * - pair_split_l\n     - 15.00\n     - 15.00\n     - tt\n     - at most 100\n     - 6000\n" in text
     for cell in PAIR.cells:
         assert png_size(out / f"{cell}.png")[0] == make.WIDTH
         assert f".. figure:: out/{cell}.png" in text

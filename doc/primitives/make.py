@@ -12,22 +12,24 @@ import hashlib
 import json
 import math
 import os
+import re
 import shlex
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from alnrfcells.cells import SIZES
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import sigma  # noqa: E402
-from alnrfcells.cells import SIZES  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 WIDTH = 640
 MARGIN = 0.06
+
+# every testbench echoes this line ahead of a cell's figures
+CELL_LINE = re.compile(r"^figures of (\S+)\s*$")
 
 
 class DocError(RuntimeError):
@@ -117,6 +119,8 @@ def bench_rows(rows, bench):
                 raise DocError(f"row {row['name']} needs exactly one of max and min for a worst value")
             figures.append(row)
         elif statistic == "sigma":
+            if "samples" not in row:
+                raise DocError(f"row {row['name']} gives no sample count")
             sigmas.append(row)
         else:
             raise DocError(f"row {row['name']}: statistic {statistic!r} is not one the manual shows")
@@ -142,14 +146,49 @@ def worst(values, row):
 
 # run logs
 
+def read_cells(log, figure, cells):
+    """The figure's value for each of the cells, in the order given, each from the lines under its name."""
+    line_format = re.compile(rf"^{re.escape(figure)}\s*=\s*(\S+)\s*$")
+    starts = re.compile(rf"^{re.escape(figure)}\b")
+    printed = []
+    cell = None
+    for line in Path(log).read_text().splitlines():
+        named = CELL_LINE.match(line)
+        if named:
+            cell = named.group(1)
+            continue
+        if not starts.match(line):
+            continue
+        match = line_format.match(line)
+        if not match:
+            raise DocError(f"{log}: cannot read {line!r}")
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            raise DocError(f"{log}: cannot read {line!r}") from None
+        if not math.isfinite(value):
+            raise DocError(f"{log}: {figure} {value} is not a number")
+        printed.append((cell, value))
+    if len(printed) != len(cells):
+        raise DocError(f"{log}: {figure} printed {len(printed)} times, {len(cells)} expected")
+
+    found = {}
+    for cell, value in printed:
+        if cell is None:
+            raise DocError(f"{log}: {figure} is printed before any 'figures of CELL' line")
+        if cell not in cells:
+            raise DocError(f"{log}: {figure} is printed for {cell}, which is not one of {', '.join(cells)}")
+        if cell in found:
+            raise DocError(f"{log}: {figure} is printed twice for {cell}")
+        found[cell] = value
+    return [found[name] for name in cells]
+
+
 def read_log(run, bench, corner, figure, cells):
     log = Path(run) / "spec" / bench / corner / "run.log"
     if not log.is_file():
         raise DocError(f"{log}: missing")
-    try:
-        return sigma.read_sample(log, figure, cells)
-    except sigma.SigmaError as error:
-        raise DocError(str(error)) from None
+    return read_cells(log, figure, cells)
 
 
 @dataclass
@@ -158,16 +197,41 @@ class Figures:
     table: dict
     worst: dict
     rows: list
-    sigma_rows: list
+    sigma_figures: list
     corners: list
     spread: dict = None
 
 
-def characterise(run, family, corners, rows):
+def sigma_columns(report, rows, cells):
+    """{heading: {cell: sigma}} from the run's report, a column for each figure that the rows take per cell."""
+    columns = {}
+    for row in rows:
+        cell = row.get("cell")
+        if cell not in cells:
+            raise DocError(f"row {row['name']} is for {cell}, which is not one of {', '.join(cells)}")
+        figure = row["figure"].partition(".")[2]
+        if not figure.endswith(f"_{cell}"):
+            raise DocError(f"row {row['name']}: figure {figure} does not end in its cell's name")
+        key = f"spec.{row['name']}"
+        if key not in report["figures"]:
+            raise DocError(f"the run's report has no figure {key}")
+        heading = (figure.removesuffix(f"_{cell}"), f"sigma, {row['samples']} samples at tt ({row.get('unit', '')})")
+        column = columns.setdefault(heading, {})
+        if cell in column:
+            raise DocError(f"two rows give the sigma of {heading[0]} for {cell}")
+        column[cell] = report["figures"][key]
+    for (figure, _), column in columns.items():
+        missing = [cell for cell in cells if cell not in column]
+        if missing:
+            raise DocError(f"no row gives the sigma of {figure} for {' '.join(missing)}")
+    return columns
+
+
+def characterise(run, family, corners, rows, report):
     """Each cell's entries under the column headings, and its worst value and corner for each row."""
     figure_rows, sigma_rows = bench_rows(rows, family.bench)
     cells = family.cells
-    result = Figures([], {cell: {} for cell in cells}, {}, figure_rows, sigma_rows, list(corners))
+    result = Figures([], {cell: {} for cell in cells}, {}, figure_rows, [], list(corners))
 
     for row in figure_rows:
         figure = row["figure"].partition(".")[2]
@@ -182,15 +246,9 @@ def characterise(run, family, corners, rows):
             entries = [number(by_corner["tt"][index]), number(value), corner, limit_text(row)]
             result.table[cell].update(zip(headings, entries))
 
-    for row in sigma_rows:
-        figure = row["figure"].partition(".")[2]
-        samples = row.get("samples", sigma.SAMPLES)
-        try:
-            found = sigma.sigmas(Path(run) / "spec" / family.bench, figure, list(cells), samples)
-        except sigma.SigmaError as error:
-            raise DocError(str(error)) from None
-        heading = f"sigma, {samples} samples at tt ({row.get('unit', '')})"
+    for (figure, heading), found in sigma_columns(report, sigma_rows, cells).items():
         result.columns.append(heading)
+        result.sigma_figures.append(figure)
         for cell in cells:
             result.table[cell][heading] = number(found[cell])
 
@@ -399,7 +457,7 @@ def family_text(name, family, description, figures, layout, pictures):
              "files that the run read.", ""]
     if figures:
         parts = [f"{row['name']} at {len(figures.corners)} corners" for row in figures.rows]
-        parts += [f"{row['name']} over the samples at tt" for row in figures.sigma_rows]
+        parts += [f"the sigma of {figure}_CELL over the samples at tt" for figure in figures.sigma_figures]
         title = f"Testbench benches/{family.bench}.sp, {' and '.join(parts)}"
         body = [[cell] + [figures.table[cell][column] for column in figures.columns] for cell in family.cells]
         lines += list_table(title, ["cell"] + figures.columns, body)
@@ -467,7 +525,7 @@ def make(run, gds_dir, description, out=HERE, limits=LIMITS, layer_properties=No
     for name, family in FAMILIES.items():
         figures = None
         if family.bench:
-            figures = characterise(run, family, corners, rows)
+            figures = characterise(run, family, corners, rows, report)
             cross_check(report, figures)
         gds = {cell: gds_file(report, gds_dir, cell) for cell in family.cells}
         for cell, path in gds.items():
