@@ -15,6 +15,7 @@ MANUAL = ROOT / "doc" / "primitives.rst"
 VIEWS = ROOT / "doc" / "primitives"
 FIXTURE = ROOT / "tests" / "fixtures" / "primitives_cabe74f"
 FIXTURE_UNNAMED = ROOT / "tests" / "fixtures" / "primitives_e18b77d"
+FIXTURE_SIGMA = ROOT / "tests" / "fixtures" / "primitives_088ec1b"
 
 _spec = importlib.util.spec_from_file_location("primitives_doc", VIEWS / "make.py")
 make = importlib.util.module_from_spec(_spec)
@@ -380,6 +381,48 @@ def test_mirror_sigma_is_in_percent(tmp_path):
                   "ratio_error_pct", "ratio_error_signed_pct")
     figures = make.characterise(tmp_path, mirror, CORNERS, ROWS, SIGMAS)
     assert [figures.table[cell]["sigma, 40 samples at tt (%)"] for cell in mirror.cells] == ["7000", "8000", "9000"]
+
+
+def table_rows(path):
+    """The rows of a spec/table.md by their first column, each as {heading: entry}."""
+    header, _, *lines = Path(path).read_text().splitlines()
+    headings = [cell.strip() for cell in header.strip("|").split("|")]
+    rows = [dict(zip(headings, [cell.strip() for cell in line.strip("|").split("|")])) for line in lines]
+    return {row["Row"]: row for row in rows}
+
+
+def test_sigma_of_the_088ec1b_run_is_its_own_table():
+    # signoff's table of that run gives each sigma row to five digits, the report in full
+    report = make.load_report(FIXTURE_SIGMA)
+    table = table_rows(FIXTURE_SIGMA / "spec" / "table.md")
+    for family, unit in ((PAIR, "uV"), (make.FAMILIES["mirror"], "%")):
+        _, rows = make.bench_rows(ROWS, family.bench)
+        columns = make.sigma_columns(report, rows, family.cells)
+        assert [heading for _, heading in columns] == [f"sigma, 40 samples at tt ({unit})"]
+        found = list(columns.values())[0]
+        for row in rows:
+            entry = table[row["name"]]
+            assert (entry["Status"], entry["Where"]) == ("measured (stretch)", "tt, sigma of 40 samples")
+            assert entry["Unit"] == unit
+            assert found[row["cell"]] == pytest.approx(float(entry["Worst"]), rel=1e-4)
+    assert make.number(report["figures"]["spec.offset_sigma_pair_s"]) == "7451"
+    assert make.number(report["figures"]["spec.ratio_sigma_mirror_l"]) == "1.392"
+
+
+@pytest.mark.parametrize("name, cell, worst, corner", [("pair", "pair_split_m", 26.32212, "fs_cold"),
+                                                       ("mirror", "mirror_s", 0.14287082229, "ff_cold")])
+def test_088ec1b_run_reads_whole(name, cell, worst, corner):
+    # the logs print each cell's signed figure under its own name beside the unsigned figure
+    family = make.FAMILIES[name]
+    report = make.load_report(FIXTURE_SIGMA)
+    figures = make.characterise(FIXTURE_SIGMA, family, CORNERS, ROWS, report)
+    make.cross_check(report, figures)
+    assert max(figures.worst.values()) == (pytest.approx(worst), corner)
+    assert max(figures.worst.items(), key=lambda item: item[1])[0][0] == cell
+    sigma = [column for column in figures.columns if column.startswith("sigma")]
+    assert len(sigma) == 1
+    for row in make.bench_rows(ROWS, name)[1]:
+        assert figures.table[row["cell"]][sigma[0]] == make.number(report["figures"][f"spec.{row['name']}"])
 
 
 def test_sigma_missing_from_the_report_fails(tmp_path):
