@@ -103,29 +103,34 @@ specification of the primitives configuration, which is locked.
 
 The pair and mirror testbenches also run at tt in 40 mismatch samples. Their
 sigma columns give the sample standard deviation of the signed figure of each
-cell over those samples, worked out by the reader of benches/sigma.py from the
-run's sample logs. signoff itself reports the two sigma rows (pair_offset_sigma
-and mirror_ratio_sigma) as not measured, because it takes one value a sample
-while these testbenches print one for each cell, and signoff/pending lists this
-as a tool limitation. These rows are stretch rows and have no limit. The
+cell over those samples. signoff takes one value a sample for a statistic, so
+each testbench prints the signed figure of every cell under a name of its own
+(offset_signed_uv_pair_s, ratio_error_signed_pct_mirror_s), and the
+specification has one sigma row for each cell (offset_sigma_pair_s,
+ratio_sigma_mirror_s). These rows are stretch rows and have no limit. The
 resistor, MIM and ladder testbenches run no mismatch samples. The guard rings
 have no testbench, so their tables give only the layout figures of the run.
 
 The figure tables and the layout pictures below are written by
 doc/primitives/make.py from one signoff run, named above each table, and are
-committed with it. The generator reads every figure through the reader of
-benches/sigma.py and stops on a missing or unreadable log, or on a log that
-prints a figure a different number of times than the testbench has cells. Every
-testbench echoes a line ``figures of CELL`` ahead of a cell's figures, and the
-reader takes each value for the cell so named, so it also stops on a value
-printed under no cell name, twice for one cell or for a cell of another family.
-It holds the worst value of each row to the figure in the run's own report, and it
-draws a picture only from a GDS file whose SHA-256 the run recorded as one of its
-inputs. The DRC and LVS columns give the status of signoff's items for the cell
-in the same run. The generator also stops when a sized cell belongs to no
+committed with it. The generator reads the figures at each corner from the run's
+logs and stops on a missing or unreadable log, or on a log that prints a figure
+a different number of times than the testbench has cells. Every testbench echoes
+a line ``figures of CELL`` ahead of a cell's figures, and the generator takes
+each value for the cell so named, so it also stops on a value printed under no
+cell name, twice for one cell or for a cell of another family. The sigma of each
+cell is the figure of its sigma row in the run's own report, and the generator
+stops when the report lacks one or a cell of the family has no sigma row. It
+holds the worst value of each row to the figure in the run's own report, and it
+draws a picture only from a GDS file whose SHA-256 the run recorded as one of
+its inputs. The DRC and LVS columns give the status of signoff's items for the
+cell in the same run. The generator also stops when a sized cell belongs to no
 family of the manual, or a row of the specification to no testbench that the
 manual shows. The figures are refreshed with ``make doc RUN='...'`` after a
-named run, where RUN describes that run.
+named run, where RUN describes that run. The tables below come from the run of
+commit ada3815, which predates the sigma row of each cell, so their sigma
+columns were worked out from that run's sample logs by the generator of that
+commit, under the row names pair_offset_sigma and mirror_ratio_sigma.
 
 Interdigitated pair (pair)
 --------------------------
@@ -268,8 +273,8 @@ device for the s, m and l sizes from ideal current sinks, resistor loads that
 drop 0.25 V, and the gates at a common mode of 0.75 V. In the split-source form
 each source has its own sink, and a 0 V source joins S1 and S2 in place of the
 tail capacitor. A DC sweep of the differential input from -60 to 60 mV in
-0.25 mV steps finds the input at which V(D1) equals V(D2). offset_signed_uv is
-the source in series with G1 that an ideal pair would need to give the same
+0.25 mV steps finds the input at which V(D1) equals V(D2). offset_signed_uv_CELL
+is the source in series with G1 that an ideal pair would need to give the same
 outputs, and its magnitude, offset_uv, is the figure of the pair_offset row.
 Because the two devices are drawn alike, the corner figures show the offset
 that the layout causes, while device mismatch shows only in the samples.
@@ -410,8 +415,8 @@ each output at the voltage of IN, and a 0 V source reads its current. The
 outputs of mirror_m reach the held node through a testbench switch of the
 replica's device, ratio times the replica's width, gate at VDD.
 ratio_error_pct, the figure of the mirror_ratio row, is the largest magnitude
-over the outputs of Iout / (ratio x Iin) - 1, and ratio_error_signed_pct is the
-signed error of OUT1. The testbench stops when IN sits outside the supply or an
+over the outputs of Iout / (ratio x Iin) - 1, and ratio_error_signed_pct_CELL is
+the signed error of OUT1. The testbench stops when IN sits outside the supply or an
 output carries less than a hundredth of its current.
 
 Because every output is held at the level of IN, the figures do not show the

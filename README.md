@@ -29,7 +29,7 @@ Every family is characterised on its extracted netlists at nine corners by its t
 | mim_ratio | mim.sp | 1 % | 0.016 % | ss_hot |
 | ladder_step | ladder.sp | at least 10 % | 35.09 % | ff_cold |
 
-The same run's 40 mismatch samples at tt, read by benches/sigma.py, give an offset sigma of 7.45, 3.23 and 2.93 mV for pair_s, pair_m and pair_l (5.86, 3.34 and 2.41 mV for the split pairs) and a ratio-error sigma of 6.97, 2.89 and 1.39 % for mirror_s, mirror_m and mirror_l.
+The same run's 40 mismatch samples at tt give an offset sigma of 7.45, 3.23 and 2.93 mV for pair_s, pair_m and pair_l (5.86, 3.34 and 2.41 mV for the split pairs) and a ratio-error sigma of 6.97, 2.89 and 1.39 % for mirror_s, mirror_m and mirror_l. These were worked out from that run's sample logs, because its specification had one sigma row for all the cells of a testbench. signoff now works out the sigma of each cell itself, in a stretch row of the specification for each cell (offset_sigma_pair_s, ratio_sigma_mirror_s and so on), for which the pair and mirror testbenches print each cell's signed figure under its own name (offset_signed_uv_pair_s, ratio_error_signed_pct_mirror_s).
 
 ### Pair
 
@@ -240,7 +240,7 @@ The writer fails on a missing, empty or unreadable GDS, on a GDS whose only top 
 
 ## Releases
 
-No release is tagged yet. `signoff run signoff/primitives.toml --release`, run in the clean clone of commit ada3815 after its .ci/run on 2026-12-21, ended with `SIGNOFF PASS primitives: 8 passed; not applicable: goals`. Release 1 of the primitives is still not cut, because signoff/pending holds rows (the amplifier's, its views', the next release's and the two tool rows of the sigma statistics) and no release is cut while it holds one.
+No release is tagged yet. `signoff run signoff/primitives.toml --release`, run in the clean clone of commit ada3815 after its .ci/run on 2026-12-21, ended with `SIGNOFF PASS primitives: 8 passed; not applicable: goals`. Release 1 of the primitives is still not cut, because signoff/pending holds rows (the amplifier's, its views' and the next release's) and no release is cut while it holds one.
 
 ## Layout of the repository
 
