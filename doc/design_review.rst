@@ -736,3 +736,93 @@ while the configuration's schematics were written.
      - tests/test_wrappers.py: test_a_combination_without_a_schematic_is_refused,
        and strict expected failures for each gap and for the sized amplifier's
        primitives, which are listed misses.
+
+Findings of the review of the repair
+------------------------------------
+
+The repair of rows D1 to D3 was given, with the specification and the architecture,
+to a reviewer who had no part in it. The reviewer drew 64 random legal parameter sets,
+32 from each of the seeds 7 and 2027 over every family and the whole legal range of
+each function, and ran them through ``signoff run --only drc,lvs``: 62 were clean in
+DRC and all 64 in LVS, and both failures were E2. Probes by reasoning and by sweep
+found the rest. Every failing case below is now a cell or a refused entry of
+tests/cases/edge_sizes.toml, and the configuration's run after the repairs gave
+SIGNOFF PASS with 28 of 28 cells clean in DRC and LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Case
+     - Severity
+     - Action
+     - Test or run
+   * - E1
+     - signoff/edge_sizes.toml had no row of the specification, and signoff's spec
+       group fails a configuration without a binding row that a bench measures, so
+       the configuration could only end in SIGNOFF FAIL.
+     - high
+     - The edge cells have testbenches of their own (benches/edge_sizes), and
+       signoff/edge_sizes.limits.toml holds the primitives' binding rows at the same
+       limits. The rings have no testbench and are judged by drc and lvs.
+     - ``signoff run signoff/edge_sizes.toml`` in .ci/run, and
+       tests/test_edge_benches.py, which holds each deck to its family's cells and
+       one figure of each kind to a second calculation.
+   * - E2
+     - A mirror with a length of 2.86 um or more failed m1.3ab in KLayout's deck and
+       met1.3a and met1.3b in Magic's, because its dummy plates grew over 3 um wide
+       and kept 0.14 um from the first source strip. The draw hit it twice (l 3.64
+       and 3.39 um).
+     - medium
+     - A plate that would be over 3 um wide stands 0.28 um from the strip.
+     - mirror_w2_l2p86_lvt and mirror_w1p96_l3p39_switch (the draw's case) in
+       signoff/edge_sizes.toml (drc, lvs, and the mirror_ratio row).
+   * - E3
+     - A replica switch of w 0.99 um failed via.5a, because its drain track's centre
+       fell half a grid step off, and the strip's met1 pad and its via1 were
+       snapped apart, leaving 80 nm of met1 on one side of the cut.
+     - low
+     - channel_tracks takes a track's width down to a multiple of 10 nm and spreads
+       the tracks evenly about the channel's axis, so every edge and centre is on
+       the grid. pair_s, pair_m, pair_l and mirror_l moved by up to 10 nm, and
+       their LEF views were renewed.
+     - mirror_w1p98_l0p15_switch_w0p99 in signoff/edge_sizes.toml.
+       tests/test_edge_sizes.py, test_tracks_lie_on_the_grid_about_the_axis, over
+       widths of 1 to 8 um in 10 nm steps for two to four tracks.
+   * - E4
+     - A case cell named like a schematic of xschem/primitives (ladder, mim3) was
+       netlisted from the family's own symbol with its default sizes.
+     - low
+     - ``load_cases`` refuses such a name.
+     - tests/test_edge_sizes.py, test_garbled_case_file_fails.
+   * - E5
+     - A guard ring of five, six or seven licon rows failed m1.4 and met1.4, because
+       the mcon rows were centred in the band with no met1 margin and kept 20, 10 and
+       0 nm of met1 across it.
+     - medium
+     - Across the band the mcon rows keep 0.03 um of met1. Rings of up to four rows
+       are unchanged.
+     - ring_p_4x4_r5, ring_n_4x4_r6 and ring_p_1p985x2p925_r7 in
+       signoff/edge_sizes.toml. tests/test_edge_sizes.py, which holds every mcon of
+       such rings inside the band's met1 by 0.03 um.
+   * - E6
+     - A p guard ring of 30 x 30 um failed Magic's LU.2, because its test device lay
+       beyond the 14.915 um that Magic counts from a tap contact. A probe placed the
+       edge between 29.85 and 29.9 um for the p ring, and the same holds for the
+       n ring under LU.3. Any primitive whose diffusion lies that far inside its
+       ring in both directions fails in the same way.
+     - medium
+     - ``ring_around`` refuses contents with diffusion more than 14.85 um inside the
+       ring in both x and y, and ``guard_ring`` refuses an inner box with both sides
+       over 29.7 um. The 30 x 16 um ring_p_l is unchanged.
+     - ring_p_29p7x29p7_r1 and ring_n_29p7x40_r1 in signoff/edge_sizes.toml, and
+       two refused entries just past the limit. tests/test_edge_sizes.py with both
+       orders of unequal sides, and a pair too large for its ring.
+
+The reviewer also found that a via2 box half a grid step off in both directions
+loses 5 nm of enclosure. No primitive draws such a box, so nothing was changed. The
+other cases worked (MIM arrays with capacitors in one row or one unit at unit sizes
+from 2 to 30 um, ``ring_around`` on contents with odd sides, cut arrays of via1,
+via2 and via4 in boxes of every 5 nm width, and the refusal of sizes at odd multiples
+of 5 nm against the sizes that the kit and the sizing module use) held.

@@ -158,7 +158,9 @@ plate that is tied to the substrate ring.
 
 The drains and sources reach met2 tracks over the channel, one track a net,
 placed symmetrically about the axis of the row (D1, S, D2 from the top, or D1,
-S1, S2, D2). Each gate has one met2 track above the row and one below: G1 takes
+S1, S2, D2). A track's width is taken down to a multiple of 10 nm, so that
+every track and the via pads on it have their edges and centres on the grid.
+The mirror's tracks are drawn the same way. Each gate has one met2 track above the row and one below: G1 takes
 the inner track above and the outer track below, and G2 the reverse. The gate
 tracks are joined by met3 spines, G1 on the left and G2 on the right. One nsdm
 and one lvtn shape cover the row, and a p-tap substrate ring on VSS encloses the
@@ -302,7 +304,9 @@ tail sink's drain sits one switch drop below the source of its pair.
 A unit is two fingers on either side of one drain strip, and neighbouring units
 share their source strips. The row has one dummy finger at each end, on the same
 diffusion, with its gate and outer strip under a met1 plate that runs to the
-substrate ring. A device with an odd number of units takes the centre of the
+substrate ring. The plate stands 0.14 um from the first source strip, or
+0.28 um where it would otherwise be over 3 um wide (a length of about 2.86 um or
+more), as m1.3ab asks of wide met1. A device with an odd number of units takes the centre of the
 row, so only one device may have an odd count. The drains and the sources reach
 met2 tracks over the channel, and every source strip also rises to the met3
 plate. The gate line runs on met2 above and below the row, and both tracks meet
@@ -875,8 +879,17 @@ inner box from (0, 0) to the given size, with a test device inside.
 A band with one row of licon is 0.29 um wide, and each further row adds
 0.34 um. Along the top and bottom sides the contacts stop 0.12 um short of the
 ends of the band, and along the left and right sides 0.2 um short of the
-corners. The implant reaches 0.125 um past the tap on every side, and the
-n ring's n-well 0.18 um.
+corners. Each row of cuts is placed from its first centre at the exact pitch,
+so a side whose length is an odd multiple of 5 nm keeps licon.2 and ct.2. The
+mcon rows keep 0.03 um of met1 across the band. The implant reaches 0.125 um
+past the tap on every side, and the n ring's n-well 0.18 um.
+
+Magic's latch-up rules LU.2 and LU.3 count a diffusion as tapped only within
+14.915 um of a tap contact, and the ring's innermost contacts stand 0.06 um
+outside its inner box. ``ring_around`` therefore refuses contents that hold
+diffusion more than 14.85 um inside the ring in both x and y, and
+``guard_ring`` refuses an inner box whose sides are both over 29.7 um, which
+would leave its test device out of reach.
 
 signoff's LVS refuses a schematic that holds no device, so each ring cell holds
 a test device at the centre of its inner box, drawn by Magic's generator with
@@ -903,7 +916,7 @@ device with 0.5 um to spare on every side.
      - 4.0, 4.0
      - anything but a number; off the 5 nm grid; below 1.98 x 2.92 um for the
        p ring or 2.29 x 3.01 um for the n ring, the test device's extent with
-       0.5 um on every side
+       0.5 um on every side; both sides over 29.7 um
    * - rows
      - licon rows
      - 1

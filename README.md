@@ -93,7 +93,7 @@ LVS needs a device to match, so each ring cell holds a test device at the centre
 | G | the test device's upper gate pad, metal1 |
 | VSS (p), VDD (n) | the ring's bottom side, at its middle, metal1 |
 
-The inner box must hold the test device with 0.5 um to spare on each side, so it is at least 1.98 x 2.92 um for the p ring and 2.29 x 3.01 um for the n ring. Sizes are on the 5 nm grid, and a band of n licon rows is 0.29 + 0.34 (n - 1) um wide.
+The inner box must hold the test device with 0.5 um to spare on each side, so it is at least 1.98 x 2.92 um for the p ring and 2.29 x 3.01 um for the n ring. Sizes are on the 5 nm grid, and a band of n licon rows is 0.29 + 0.34 (n - 1) um wide. Magic's latch-up rules (LU.2, LU.3) count a diffusion as tapped only within 14.915 um of a tap contact, so `ring_around` refuses contents with diffusion more than 14.85 um inside the ring in both x and y, and a ring cell whose inner sides are both over 29.7 um is refused.
 
 #### Ring check
 
