@@ -521,8 +521,9 @@ part's run covers it.
    * - P2-2
      - Over 40 mismatch samples at tt the ratio error of one output has a sigma
        of 6.97 % in mirror_s, 2.89 % in mirror_m and 1.39 % in mirror_l
-       (benches/sigma.py on the signoff run of the primitives configuration in
-       .ci/run on 2026-12-20), against the 2 % that the current budget takes
+       (worked out from the sample logs of the signoff run of the primitives
+       configuration in .ci/run on 2026-12-20, by a script that signoff's own
+       sigma rows have since replaced), against the 2 % that the current budget takes
        for a small, fast mirror.
      - medium
      - The sinks are sized from the gm/ID table for their share of the
