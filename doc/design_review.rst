@@ -747,8 +747,9 @@ to a reviewer who had no part in it. The reviewer drew 64 random legal parameter
 each function, and ran them through ``signoff run --only drc,lvs``: 62 were clean in
 DRC and all 64 in LVS, and both failures were E2. Probes by reasoning and by sweep
 found the rest. Every failing case below is now a cell or a refused entry of
-tests/cases/edge_sizes.toml, and the configuration's run after the repairs gave
-SIGNOFF PASS with 28 of 28 cells clean in DRC and LVS.
+tests/cases/edge_sizes.toml, and ``signoff run signoff/edge_sizes.toml`` after
+``make views`` on commit 25615bc gave SIGNOFF PASS with 28 of 28 cells clean in DRC
+and LVS.
 
 .. list-table::
    :header-rows: 1

@@ -169,6 +169,16 @@ The list also holds, as refused entries, the draw's sizes at odd multiples of 5 
 
 `make edge-sizes`, part of `make views`, draws the cells into build/edge_sizes/gds with `python3 -m alnrfcells --cases tests/cases/edge_sizes.toml`. `python3 -m alnrfcells.wrappers` then writes a wrapper symbol for each cell from its family's schematic, in the form of the sized cells' wrappers, and a schematic that places them all, which xschem netlists into build/edge_sizes/edge_sizes.spice for LVS. The wrapper script fails on a cell that no family schematic can express: a mirror of another device or number of outputs than the three mirror schematics hold, a series array of more than two segments a half, a res_generic_po array, or a MIM array of more than three capacitors. These are listed misses in tests/test_wrappers.py.
 
+The configuration's testbenches, in benches/edge_sizes, measure the edge cells as the primitives' testbenches measure theirs, and signoff/edge_sizes.limits.toml holds them to the binding rows of the primitives' specification at the same limits, at the same nine corners. The rings have no testbench and are judged by DRC and LVS alone. `signoff run signoff/edge_sizes.toml` after `make views` on commit 25615bc (2026-12-21) ended SIGNOFF PASS, with all 28 cells clean in DRC, LVS and extraction, and these worst figures:
+
+| row | limit | worst | cell | corner |
+| --- | --- | --- | --- | --- |
+| pair_offset | 100 uV | 7.58 uV | pair_w2_l0p16_nf4 | ss_cold |
+| mirror_ratio | 1 % | 0.191 % | mirror_w2p03_l0p57_single | ff_cold |
+| resistor_match | 0.5 % | 0.034 % | resistors_high_1p41_l2p07_parallel | sf_cold |
+| mim_ratio | 1 % | 0.285 % | mim_w4p17_l2p01_n4_3_2 | ss_hot |
+| ladder_step | at least 10 % | 54.10 % | ladder_l0p37_w0p43_0p51_0p67 | ff_cold |
+
 ## Sizing
 
 ### gm/ID table
