@@ -164,8 +164,11 @@ signoff/edge_sizes.toml signs off cells at the edges of the primitives' legal si
 | mim_w4p17_l2p01_n4_3_2 | the MIM array of that draw, whose capacitor 2 lies in one row and lost its bottom-plate pin |
 | pair_w2_l0p16_nf4, mirror_w5p94_l0p16_lvt, mirror_w1p97_l0p16_switch | the draw's pair and mirrors at the nearest sizes that Magic draws exactly |
 | one or two cells of every other family | sizes at odd multiples of 10 nm |
+| mirror_w2_l2p86_lvt, mirror_w1p96_l3p39_switch, mirror_w1p98_l0p15_switch_w0p99 | mirrors whose dummy plates are over 3 um wide, and a 0.99 um replica switch, from the review of the repair (seeds 7 and 2027) |
+| ring_p_4x4_r5, ring_n_4x4_r6, ring_p_1p985x2p925_r7 | rings of five to seven licon rows, from the same review |
+| ring_p_29p7x29p7_r1, ring_n_29p7x40_r1 | the largest rings that keep their test device within the latch-up reach |
 
-The list also holds, as refused entries, the draw's sizes at odd multiples of 5 nm with the message that refuses each, and tests/test_edge_sizes.py holds every one refused before Magic starts. Design review, section Findings of the random draw of legal sizes, gives the faults and their repairs.
+The list also holds, as refused entries, the draw's sizes at odd multiples of 5 nm and rings just past the latch-up reach, each with the message that refuses it, and tests/test_edge_sizes.py holds every one refused before Magic starts. Design review, sections Findings of the random draw of legal sizes and Findings of the review of the repair, gives the faults and their repairs.
 
 `make edge-sizes`, part of `make views`, draws the cells into build/edge_sizes/gds with `python3 -m alnrfcells --cases tests/cases/edge_sizes.toml`. `python3 -m alnrfcells.wrappers` then writes a wrapper symbol for each cell from its family's schematic, in the form of the sized cells' wrappers, and a schematic that places them all, which xschem netlists into build/edge_sizes/edge_sizes.spice for LVS. The wrapper script fails on a cell that no family schematic can express: a mirror of another device or number of outputs than the three mirror schematics hold, a series array of more than two segments a half, a res_generic_po array, or a MIM array of more than three capacitors. These are listed misses in tests/test_wrappers.py.
 
