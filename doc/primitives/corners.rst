@@ -1,4 +1,4 @@
-.. Written by python3 doc/primitives/make.py build/signoff/primitives build/gds --run 'the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815, 2026-12-21'
+.. Written by python3 doc/primitives/make.py build/signoff/primitives build/gds --run 'the signoff run of the primitives configuration in .ci/run on a clean clone of commit 2bb5b82, 2026-12-21'
    from signoff/primitives.limits.toml.
    Edit the generator rather than this file.
 

@@ -1,10 +1,10 @@
-.. Written by python3 doc/primitives/make.py build/signoff/primitives build/gds --run 'the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815, 2026-12-21'
-   from the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815, 2026-12-21 (run folder build/signoff/primitives, GDS folder build/gds).
+.. Written by python3 doc/primitives/make.py build/signoff/primitives build/gds --run 'the signoff run of the primitives configuration in .ci/run on a clean clone of commit 2bb5b82, 2026-12-21'
+   from the signoff run of the primitives configuration in .ci/run on a clean clone of commit 2bb5b82, 2026-12-21 (run folder build/signoff/primitives, GDS folder build/gds).
    Edit the generator rather than this file.
 
-Figures from the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815, 2026-12-21. The pictures are drawn by doc/primitives/make.py from the GDS files that the run read.
+Figures from the signoff run of the primitives configuration in .ci/run on a clean clone of commit 2bb5b82, 2026-12-21. The pictures are drawn by doc/primitives/make.py from the GDS files that the run read.
 
-.. list-table:: Testbench benches/mirror.sp, mirror_ratio at 9 corners and mirror_ratio_sigma over the samples at tt
+.. list-table:: Testbench benches/mirror.sp, mirror_ratio at 9 corners and the sigma of ratio_error_signed_pct_CELL over the samples at tt
    :header-rows: 1
 
    * - cell
@@ -26,8 +26,8 @@ Figures from the signoff run of the primitives configuration in .ci/run on a cle
      - at most 1
      - 2.888
    * - mirror_l
-     - 0.02984
-     - 0.03528
+     - 0.02978
+     - 0.03520
      - ff_cold
      - at most 1
      - 1.392
@@ -52,7 +52,7 @@ Figures from the signoff run of the primitives configuration in .ci/run on a cle
      - pass
    * - mirror_l
      - 309.5
-     - 53.62
+     - 53.48
      - pass
      - pass
 

@@ -1,10 +1,10 @@
-.. Written by python3 doc/primitives/make.py build/signoff/primitives build/gds --run 'the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815, 2026-12-21'
-   from the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815, 2026-12-21 (run folder build/signoff/primitives, GDS folder build/gds).
+.. Written by python3 doc/primitives/make.py build/signoff/primitives build/gds --run 'the signoff run of the primitives configuration in .ci/run on a clean clone of commit 2bb5b82, 2026-12-21'
+   from the signoff run of the primitives configuration in .ci/run on a clean clone of commit 2bb5b82, 2026-12-21 (run folder build/signoff/primitives, GDS folder build/gds).
    Edit the generator rather than this file.
 
-Figures from the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815, 2026-12-21. The pictures are drawn by doc/primitives/make.py from the GDS files that the run read.
+Figures from the signoff run of the primitives configuration in .ci/run on a clean clone of commit 2bb5b82, 2026-12-21. The pictures are drawn by doc/primitives/make.py from the GDS files that the run read.
 
-.. list-table:: Testbench benches/pair.sp, pair_offset at 9 corners and pair_offset_sigma over the samples at tt
+.. list-table:: Testbench benches/pair.sp, pair_offset at 9 corners and the sigma of offset_signed_uv_CELL over the samples at tt
    :header-rows: 1
 
    * - cell
@@ -14,8 +14,8 @@ Figures from the signoff run of the primitives configuration in .ci/run on a cle
      - limit (uV)
      - sigma, 40 samples at tt (uV)
    * - pair_s
-     - 6.776
-     - 6.881
+     - 6.749
+     - 6.854
      - ff_cold
      - at most 100
      - 7451
@@ -60,17 +60,17 @@ Figures from the signoff run of the primitives configuration in .ci/run on a cle
      - LVS
    * - pair_s
      - 85.54
-     - 16.66
+     - 16.63
      - pass
      - pass
    * - pair_m
      - 144.8
-     - 35.58
+     - 35.56
      - pass
      - pass
    * - pair_l
      - 217.0
-     - 59.47
+     - 59.44
      - pass
      - pass
    * - pair_split_s

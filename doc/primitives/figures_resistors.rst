@@ -1,8 +1,8 @@
-.. Written by python3 doc/primitives/make.py build/signoff/primitives build/gds --run 'the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815, 2026-12-21'
-   from the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815, 2026-12-21 (run folder build/signoff/primitives, GDS folder build/gds).
+.. Written by python3 doc/primitives/make.py build/signoff/primitives build/gds --run 'the signoff run of the primitives configuration in .ci/run on a clean clone of commit 2bb5b82, 2026-12-21'
+   from the signoff run of the primitives configuration in .ci/run on a clean clone of commit 2bb5b82, 2026-12-21 (run folder build/signoff/primitives, GDS folder build/gds).
    Edit the generator rather than this file.
 
-Figures from the signoff run of the primitives configuration in .ci/run on a clean clone of commit ada3815, 2026-12-21. The pictures are drawn by doc/primitives/make.py from the GDS files that the run read.
+Figures from the signoff run of the primitives configuration in .ci/run on a clean clone of commit 2bb5b82, 2026-12-21. The pictures are drawn by doc/primitives/make.py from the GDS files that the run read.
 
 .. list-table:: Testbench benches/resistors.sp, resistor_match at 9 corners
    :header-rows: 1

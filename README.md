@@ -29,7 +29,7 @@ Every family is characterised on its extracted netlists at nine corners by its t
 | mim_ratio | mim.sp | 1 % | 0.016 % | ss_hot |
 | ladder_step | ladder.sp | at least 10 % | 35.09 % | ff_cold |
 
-The same run's 40 mismatch samples at tt give an offset sigma of 7.45, 3.23 and 2.93 mV for pair_s, pair_m and pair_l (5.86, 3.34 and 2.41 mV for the split pairs) and a ratio-error sigma of 6.97, 2.89 and 1.39 % for mirror_s, mirror_m and mirror_l. These were worked out from that run's sample logs, because its specification had one sigma row for all the cells of a testbench. signoff now works out the sigma of each cell itself, in a stretch row of the specification for each cell (offset_sigma_pair_s, ratio_sigma_mirror_s and so on), for which the pair and mirror testbenches print each cell's signed figure under its own name (offset_signed_uv_pair_s, ratio_error_signed_pct_mirror_s).
+The same run's 40 mismatch samples at tt give an offset sigma of 7.45, 3.23 and 2.93 mV for pair_s, pair_m and pair_l (5.86, 3.34 and 2.41 mV for the split pairs) and a ratio-error sigma of 6.97, 2.89 and 1.39 % for mirror_s, mirror_m and mirror_l. These were worked out from that run's sample logs, because its specification had one sigma row for all the cells of a testbench. signoff now works out the sigma of each cell itself, in a stretch row of the specification for each cell (offset_sigma_pair_s, ratio_sigma_mirror_s and so on), for which the pair and mirror testbenches print each cell's signed figure under its own name (offset_signed_uv_pair_s, ratio_error_signed_pct_mirror_s). The signoff run of the primitives configuration in .ci/run on a clean clone of commit 2bb5b82 (2026-12-21), after the repairs of the edge sizes moved the tracks of pair_s, pair_m, pair_l and mirror_l onto the grid, also ended SIGNOFF PASS and gave the same worst figures to the digits above, and its nine sigma rows gave the same sigmas. The manual's figure tables are from that run.
 
 ### Pair
 
