@@ -84,6 +84,11 @@ def _number(value):
     return text if text not in ("-0", "") else "0"
 
 
+def parameter_text(value):
+    """A parameter as the generators, the cell names and the wrapper symbols write it."""
+    return _number(value) if isinstance(value, (int, float)) else str(value)
+
+
 def check_mosfet(device, params, kit=None):
     defaults = kit_defaults(device, kit)
     wmin = float(defaults["wmin"])
@@ -152,13 +157,13 @@ def cell_name(device, params):
     parts = [device]
     for key in sorted(params):
         value = params[key]
-        text = _number(value) if isinstance(value, (int, float)) else str(value)
+        text = parameter_text(value)
         parts.append(key + text.replace(".", "p").replace("-", "m"))
     return "_".join(parts)
 
 
 def tcl_script(device, params, gds_path, cell):
-    pairs = " ".join(f"{key} {_number(value) if isinstance(value, (int, float)) else value}"
+    pairs = " ".join(f"{key} {parameter_text(value)}"
                      for key, value in sorted(params.items()))
     return f"""\
 load {cell} -silent

@@ -8,7 +8,7 @@ from pathlib import Path
 from . import mim as mim_module
 from . import pair as pair_module
 from .cells import SYMBOLS, CaseError, load_cases
-from .devices import _number
+from .devices import parameter_text
 from .guard import TEST_DEVICES
 from .mirror import unit_counts
 
@@ -99,7 +99,7 @@ def template(function, params):
 def template_text(values):
     words = ["name=x1"]
     for key, value in values.items():
-        words.append(f"{key}={_number(value) if isinstance(value, (int, float)) else value}")
+        words.append(f"{key}={parameter_text(value)}")
     return " ".join(words)
 
 
