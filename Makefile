@@ -10,10 +10,12 @@ PY := $(VENV)/bin/python3
 # the tree's own sources ahead of any installed copy, so a patched copy of the project runs its own code
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-CONFIGS := signoff/primitives.toml signoff/edge_sizes.toml
-XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
+CONFIGS := signoff/primitives.toml signoff/edge_sizes.toml signoff/rf_vga.toml
+# xschem keeps only the last --tcl option, so a call that needs more settings repeats these in its own
+XSCHEM_SETTINGS := set lvs_netlist 1; set undo_type memory
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all install layouts netlists edge-sizes lef lef-update views rings gmid sizes sizing-check sizing-mismatch noise-bound signoff test pytest doc clean
+.PHONY: all install layouts netlists schematic-update edge-sizes lef lef-update views rings gmid sizes sizing-check sizing-mismatch noise-bound signoff test pytest doc clean
 
 all: install views gmid signoff
 
@@ -44,11 +46,23 @@ views: layouts netlists lef edge-sizes
 layouts: | $(VENV)/installed
 	$(PY) -m alnrfcells --out build/gds --devices build/devices
 
-# xschem exits 1 without a netlist when HOME has no .xschem folder
-netlists:
+# xschem exits 1 without a netlist when HOME has no .xschem folder; rf_vga is netlisted from the
+# build's sized views, which come ahead of the committed copies on the library path
+RF_VGA := build/xschem/rf_vga
+netlists: | $(VENV)/installed
 	mkdir -p build/xschem "$(HOME)/.xschem"
-	$(XSCHEM) -o build/xschem xschem/primitives/primitives.sch
+	$(XSCHEM) --tcl '$(XSCHEM_SETTINGS)' -o build/xschem xschem/primitives/primitives.sch
 	test -s build/xschem/primitives.spice
+	$(PY) -m alnrfcells.schematic --out $(RF_VGA)
+	rm -f build/xschem/rf_vga.spice
+	$(XSCHEM) --tcl '$(XSCHEM_SETTINGS); set top_is_subckt 1; set XSCHEM_LIBRARY_PATH $(CURDIR)/$(RF_VGA)/sized:$$XSCHEM_LIBRARY_PATH' -o build/xschem $(RF_VGA)/rf_vga.sch
+	test -s build/xschem/rf_vga.spice
+
+# xschem/rf_vga/sized holds the committed copies of the build's sized views, and only schematic-update
+# refreshes them
+schematic-update: netlists
+	rm -rf xschem/rf_vga/sized
+	cp -r $(RF_VGA)/sized xschem/rf_vga/sized
 
 # the cells of tests/cases/edge_sizes.toml, with wrapper symbols of the families' schematics
 EDGE := build/edge_sizes
@@ -56,7 +70,7 @@ edge-sizes: | $(VENV)/installed
 	$(PY) -m alnrfcells --cases tests/cases/edge_sizes.toml --out $(EDGE)/gds --devices build/devices
 	$(PY) -m alnrfcells.wrappers tests/cases/edge_sizes.toml --out $(EDGE)/xschem --top edge_sizes
 	mkdir -p "$(HOME)/.xschem"
-	$(XSCHEM) --tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(EDGE)/xschem' -o $(EDGE) $(EDGE)/xschem/edge_sizes.sch
+	$(XSCHEM) --tcl '$(XSCHEM_SETTINGS); append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(EDGE)/xschem' -o $(EDGE) $(EDGE)/xschem/edge_sizes.sch
 	test -s $(EDGE)/edge_sizes.spice
 
 # lef/ holds the committed copies of build/lef, and only lef-update refreshes them

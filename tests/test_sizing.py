@@ -49,8 +49,8 @@ def test_current_plan_within_budget():
                                                                    "load_segments", "ladder_length", "cj_units")})
               for stage in sizing.PLAN]
     total = sizing.total_current(stages)
-    # 10 uA, the replica's 2 units and 2 x (32 + 18 + 8 + 8 + 10) units of 10/6 uA
-    assert total == pytest.approx(10e-6 + (2 + 2 * 76) * 10e-6 / 6)
+    # 10 uA, the replica's 4 units and 2 x (32 + 18 + 8 + 8 + 10) units of 10/6 uA
+    assert total == pytest.approx(10e-6 + (4 + 2 * 76) * 10e-6 / 6)
     assert total <= sizing.CURRENT_BUDGET
 
 

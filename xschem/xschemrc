@@ -1,2 +1,3 @@
 source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
 append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]/primitives
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]/rf_vga/sized

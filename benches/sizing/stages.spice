@@ -71,8 +71,10 @@ xbias4 bias3 gate vss sky130_fd_pr__res_xhigh_po w={bias_width} l={bias_length} 
 cwire gate vss {wiring}
 
 * VB1 replica of the first stage's half circuit, always on, and its decoupling
-xrload1 vdd rload vss sky130_fd_pr__res_xhigh_po w={load_width} l={load_length} mult=1 m=1
-xrload2 rload vb1 vss sky130_fd_pr__res_xhigh_po w={load_width} l={load_length} mult=1 m=1
+xrload1 vdd rload1 vss sky130_fd_pr__res_xhigh_po w={load_width} l={load_length} mult=1 m=1
+xrload2 rload1 vb1 vss sky130_fd_pr__res_xhigh_po w={load_width} l={load_length} mult=1 m=1
+xrload3 vdd rload2 vss sky130_fd_pr__res_xhigh_po w={load_width} l={load_length} mult=1 m=1
+xrload4 rload2 vb1 vss sky130_fd_pr__res_xhigh_po w={load_width} l={load_length} mult=1 m=1
 xrdevice vb1 vb1 rsource vss sky130_fd_pr__nfet_01v8_lvt w={device_width} l={device_length} nf=1 mult={device_fingers} m={device_fingers}
 + ad={0.29*device_width} as={0.29*device_width} pd={2*(device_width+0.29)} ps={2*(device_width+0.29)}
 xrswitch rsource vdd rtail vss sky130_fd_pr__nfet_01v8_lvt w={switch_width} l={switch_length} nf=1 mult={switch_fingers} m={switch_fingers}
@@ -96,8 +98,8 @@ xinput rfin gate vb1 vdd vss vbn input
 + bias_width={bias_width} bias_length={bias_length}
 + mim_width={mim_width} mim_length={mim_length} coupling_units={coupling_units} decoupling_units={decoupling_units}
 + load_width={load_width} load_length={replica_load_length}
-+ device_width={replica_device_width} device_length={replica_device_length} device_fingers=1
-+ switch_width={replica_switch_width} switch_length={stage1_switch_length} switch_fingers=1
++ device_width={replica_device_width} device_length={replica_device_length} device_fingers={replica_device_fingers}
++ switch_width={replica_device_width} switch_length={replica_device_length} switch_fingers={replica_device_fingers}
 + sink_width={sink_width} sink_length={sink_length} sink_units={replica_sink_units} wiring={wiring}
 + mirror_switch_width={mirror_switch_width} mirror_switch_length={mirror_switch_length}
 + mirror_switch_fingers={mirror_switch_fingers}

@@ -99,8 +99,11 @@ SINK = {"w": 2.0, "l": 0.5}
 # always-on replica switch of each mirror's diode; long, so the diode's drain sits near the
 # sinks' drains at ss_cold (design review, finding P2-1), set by the sizing check at that corner
 MIRROR_SWITCH = {"w": 1.0, "l": 8.0, "nf": 1, "device": REPLICA_DEVICE}
-REPLICA_UNITS = 2
-REPLICA_SWITCH_WIDTH = 1.0
+# the VB1 replica is one split pair: device 1 on VB1 at stage 1's current density, device 2 its
+# always-on switch; the pair's ABBA row takes fingers in fours
+REPLICA_UNITS = 4
+REPLICA_FINGERS = 4
+SWITCH_FINGER = 2.0
 SHUNT = {"segments": 4, "target": 70.0}
 BIAS_RESISTOR = {"segments": 2, "l": 2.0}
 COUPLING_UNITS = 24
@@ -259,9 +262,10 @@ def size_switch(table, stage):
     point = table.at("nfet_01v8_lvt", 0.15, "ss", -40, 0.2, vgs=vgs)
     conductance_w = point["gm_id"] * point["id_w"]
     width = sink_current(stage) / 0.01 / conductance_w
-    finger = 2.0
-    fingers = max(2, math.ceil(width / finger))
-    stage.switch = (finger, 0.15, fingers)
+
+    # the two switches of a stage are one split pair, whose ABBA row takes fingers in fours
+    fingers = 4 * max(1, math.ceil(width / SWITCH_FINGER / 4))
+    stage.switch = (SWITCH_FINGER, 0.15, fingers)
 
 
 def at_density(table, device, l, corner, temp, vbs, id_w):
@@ -380,11 +384,13 @@ def parameters(stages):
         ("bias_segments", 2 * BIAS_RESISTOR["segments"]),
         ("coupling_units", COUPLING_UNITS),
         ("decoupling_units", DECOUPLING_UNITS),
+        # each half of the replica's load is two segments that make one stage-1 segment, and the
+        # two halves in parallel carry the replica's current at the stage-1 drop
         ("replica_load_length", grid(xhigh_length(xhigh_segment(first.load_length) / 2))),
-        # the replica carries one load segment's share of a stage-1 half, at the pair's current density
-        ("replica_device_width", grid(first.pair_width * first.fingers / first.load_segments)),
+        ("replica_device_width", grid(first.pair_width * first.fingers * REPLICA_UNITS
+                                      / first.sink_units / REPLICA_FINGERS)),
         ("replica_device_length", first.pair_length),
-        ("replica_switch_width", REPLICA_SWITCH_WIDTH),
+        ("replica_device_fingers", REPLICA_FINGERS),
         ("replica_sink_units", REPLICA_UNITS),
     ]
     for stage in stages:
@@ -472,8 +478,14 @@ def primitives(sizes):
         found[f"ladder{k}"] = (ladder.ladder, {"w": tuple(stage(f"ladder_width{n}") for n in (1, 2, 3)),
                                                "l": stage("ladder_length"),
                                                "nf": tuple(stage(f"ladder_fingers{n}") for n in (1, 2, 3))})
-        found[f"switch{k}"] = (None, {"device": "nfet_01v8_lvt", "w": stage("switch_width"),
-                                      "l": stage("switch_length"), "nf": stage("switch_fingers")})
+        # both tail switches in one split pair, gates on ENCLK
+        found[f"switch{k}"] = (pair.pair, {"w": stage("switch_width"), "l": stage("switch_length"),
+                                           "nf": stage("switch_fingers"), "split": True})
+        # C_J as two equal capacitors in antiparallel, so each source carries one bottom plate
+        if stage("tail_units") % 2:
+            raise SizingError(f"stage{k}_tail_units = {stage('tail_units')}: C_J needs an even unit count")
+        found[f"cj{k}"] = (mim.mim, {"w": sizes["mim_width"], "l": sizes["mim_length"],
+                                     "counts": (stage("tail_units") // 2, stage("tail_units") // 2)})
     found["mirror_bias"] = (mirror.mirror, {**sink, "diode": 1, "ratios": (sizes["replica_sink_units"],)})
     found["shunt"] = (resistors.resistors, {"kind": resistor_kind("res_high_po", sizes["shunt_width"]),
                                             "l": sizes["shunt_length"], "segments": sizes["shunt_segments"] // 2,
@@ -481,12 +493,14 @@ def primitives(sizes):
     found["bias_resistor"] = (resistors.resistors, {"kind": resistor_kind("res_xhigh_po", sizes["bias_width"]),
                                                     "l": sizes["bias_length"],
                                                     "segments": sizes["bias_segments"] // 2, "join": "series"})
-    # the VB1 replica's load is half A of a series array, two segments that make one stage-1 segment
+    # the VB1 replica: its load is a series array whose two halves, each one stage-1 segment, run in
+    # parallel; its device (on VB1) and always-on switch are one split pair
     found["replica_load"] = (resistors.resistors, {"kind": load_kind, "l": sizes["replica_load_length"],
                                                    "segments": 2, "join": "series"})
-    unit = {"w": sizes["mim_width"], "l": sizes["mim_length"]}
-    found["mim_input"] = (mim.mim, {**unit, "counts": (sizes["coupling_units"], sizes["decoupling_units"])})
-    found["mim_tail"] = (mim.mim, {**unit, "counts": tuple(sizes[f"stage{k}_tail_units"] for k in range(1, 6))})
+    found["replica"] = (pair.pair, {"w": sizes["replica_device_width"], "l": sizes["replica_device_length"],
+                                    "nf": sizes["replica_device_fingers"], "split": True})
+    found["mim_input"] = (mim.mim, {"w": sizes["mim_width"], "l": sizes["mim_length"],
+                                    "counts": (sizes["coupling_units"], sizes["decoupling_units"])})
     return found
 
 
@@ -517,7 +531,7 @@ def check(sizes, kit=None):
                 devices.check_capacitor(mim.DEVICE, {"w": params["w"], "l": params["l"]}, kit)
                 mim.plan(params["counts"])
             else:
-                devices.check_mosfet(params["device"], {key: params[key] for key in ("w", "l", "nf")}, kit)
+                raise ValueError(f"no parameter check for {function!r}")
         except (ValueError, devices.DeviceError) as error:
             raise SizingError(f"{name}: {error}") from error
 

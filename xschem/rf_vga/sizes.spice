@@ -19,10 +19,10 @@
 .param coupling_units=24
 .param decoupling_units=24
 .param replica_load_length=4.7
-.param replica_device_width=3.86
+.param replica_device_width=1.93
 .param replica_device_length=0.15
-.param replica_switch_width=1
-.param replica_sink_units=2
+.param replica_device_fingers=4
+.param replica_sink_units=4
 .param stage1_pair_width=3.86
 .param stage1_pair_length=0.15
 .param stage1_pair_fingers=16
@@ -30,7 +30,7 @@
 .param stage1_load_segments=16
 .param stage1_switch_width=2
 .param stage1_switch_length=0.15
-.param stage1_switch_fingers=6
+.param stage1_switch_fingers=8
 .param stage1_sink_units=32
 .param stage1_diode_units=1
 .param stage1_sink_current=5.33333e-05
@@ -68,7 +68,7 @@
 .param stage3_load_segments=4
 .param stage3_switch_width=2
 .param stage3_switch_length=0.15
-.param stage3_switch_fingers=2
+.param stage3_switch_fingers=4
 .param stage3_sink_units=8
 .param stage3_diode_units=1
 .param stage3_sink_current=1.33333e-05
@@ -87,7 +87,7 @@
 .param stage4_load_segments=4
 .param stage4_switch_width=2
 .param stage4_switch_length=0.15
-.param stage4_switch_fingers=2
+.param stage4_switch_fingers=4
 .param stage4_sink_units=8
 .param stage4_diode_units=1
 .param stage4_sink_current=1.33333e-05
@@ -106,7 +106,7 @@
 .param stage5_load_segments=4
 .param stage5_switch_width=2
 .param stage5_switch_length=0.15
-.param stage5_switch_fingers=2
+.param stage5_switch_fingers=4
 .param stage5_sink_units=10
 .param stage5_diode_units=1
 .param stage5_sink_current=1.66667e-05
