@@ -1,7 +1,7 @@
 Sizing of rf_vga
 ================
 
-rf_vga is sized as five differential common-source stages that draw 266.7 uA from
+rf_vga is sized as five differential common-source stages that draw 270.0 uA from
 VDD at nominal bias, IBIAS included. Stage 1 takes 106.7 uA for its noise and
 stage 2 takes 60 uA, so that stage 2 adds less than a fifth of stage 1's output
 noise at tt. Stages 3 and 4 run at 26.7 uA each and stage 5, which drives the 50 fF
@@ -10,11 +10,11 @@ loads, at 33.3 uA. Every output sits 0.23 V below VDD at tt, the low end of the 
 
 Every tail current is a whole number of mirror units. Each stage has its own mirror
 with one diode unit and two equal outputs, one for each half of the split tail, and
-a sixth mirror feeds the VB1 replica. The six diodes share VBN, so IBIAS divides
-evenly between them and a unit carries 10/6 = 1.667 uA. A unit is two fingers of
-nfet_01v8, 2 um by 0.5 um. The width is the least that carries the mirror's four
-met2 tracks, and the length is the longest that still lets VBN recover from the
-ENCLK edge in time.
+a sixth mirror, with one output of four units, feeds the VB1 replica. The six diodes
+share VBN, so IBIAS divides evenly between them and a unit carries 10/6 = 1.667 uA.
+A unit is two fingers of nfet_01v8, 2 um by 0.5 um. The width is the least that
+carries the mirror's four met2 tracks, and the length is the longest that still lets
+VBN recover from the ENCLK edge in time.
 
 The sizes are written by ``python3 -m alnrfcells.sizing`` (``make sizes``) from the
 gm/ID table that ``make gmid`` sweeps, to xschem/rf_vga/sizes.spice. The file is
@@ -36,8 +36,8 @@ Current plan
      - 1 each
      - 10 uA
    * - VB1 replica
-     - 2
-     - 3.33 uA
+     - 4
+     - 6.67 uA
    * - Stage 1
      - 32
      - 2 x 53.33 uA
@@ -52,7 +52,7 @@ Current plan
      - 2 x 16.67 uA
    * - Total
      -
-     - 266.7 uA
+     - 270.0 uA
 
 Devices
 -------
@@ -70,7 +70,7 @@ of the load at res low, gds, 20 fF of wiring, the drain's cdb and cgd and the ne
 gate's cgg with its Miller cgd, or 50 fF on stage 5. It settled on 0.25 um at
 gm/ID 18 /V. The split pair's finger cannot be narrower than 1.84 um, which carries
 its four met2 tracks. The hand model gives 8.91, 6.54, 6.02 and 4.57 dB for stages 2
-to 5, and the check reads 8.98, 6.76, 6.45 and 4.62 dB at ff_hot.
+to 5, and the check reads 8.98, 6.77, 6.46 and 4.64 dB at ff_hot.
 
 .. list-table:: Pairs, loads and tails (a device, or a half)
    :header-rows: 1
@@ -78,35 +78,38 @@ to 5, and the check reads 8.98, 6.76, 6.45 and 4.62 dB at ff_hot.
    * - Stage
      - Pair, nfet_01v8_lvt (split)
      - Load, res_xhigh_po_0p35 in parallel
-     - Tail switch, nfet_01v8_lvt
-     - C_J, 10 x 10 um MIM units
+     - Tail switches, nfet_01v8_lvt (split)
+     - C_J, 10 x 10 um MIM units in antiparallel
    * - 1
      - 16 x 3.86 / 0.15 um
      - 16 x 9.38 um, 4.31 kohm
-     - 6 x 2 / 0.15 um
-     - 24 (4.9 pF)
+     - 8 x 2 / 0.15 um
+     - 12 + 12 (4.9 pF)
    * - 2
      - 4 x 4.26 / 0.25 um
      - 4 x 4.19 um, 7.67 kohm
      - 4 x 2 / 0.15 um
-     - 6 (1.24 pF)
+     - 3 + 3 (1.24 pF)
    * - 3, 4
      - 4 x 1.89 / 0.25 um
      - 4 x 9.38 um, 17.2 kohm
-     - 2 x 2 / 0.15 um
-     - 6 (1.24 pF)
+     - 4 x 2 / 0.15 um
+     - 3 + 3 (1.24 pF)
    * - 5
      - 4 x 2.37 / 0.25 um
      - 4 x 7.51 um, 13.8 kohm
-     - 2 x 2 / 0.15 um
-     - 6 (1.24 pF)
+     - 4 x 2 / 0.15 um
+     - 3 + 3 (1.24 pF)
 
 The load resistances are the kit's equations at nominal sheet resistance. A tail
 switch is sized by taking its on-resistance as 1/gm of the same device in saturation
-at its gate drive, at ss_cold, for a drop under 10 mV.
+at its gate drive, at ss_cold, for a drop under 10 mV. The two switches of a stage
+are the two devices of one split pair, whose ABBA row takes fingers in fours, so the
+finger count is rounded up to a multiple of four. C_J is two equal capacitors in
+antiparallel across the sources, so each source carries one bottom plate.
 
 The ladders are sized at ss_cold for equal steps in dB, code 000 taking 5 dB of each
-stage by the hand model, 25.3 dB over the five stages. The check reads 32.46 dB there,
+stage by the hand model, 25.3 dB over the five stages. The check reads 32.43 dB there,
 and the difference is kept as margin for the extracted ladders. The on-resistance a
 micrometre is that of the extracted ladders of P2-6 (ladder_m read 46.74 kohm at
 ss_cold and 0.84 V, ladder_l 2.13 times its tt value), moved to this design's common
@@ -153,13 +156,13 @@ mode at that corner (0.936 V) by the table's gm at the two gate drives.
      - 24 units of 10 x 10 um
      - 4.9 pF
    * - VB1 replica load, res_xhigh_po_0p35
-     - half A of a series array, 2 segments of 4.7 um
-     - one stage-1 load segment (68.9 kohm)
+     - both halves of a series array in parallel, each 2 segments of 4.7 um
+     - one stage-1 load segment a half (68.9 kohm), 34.5 kohm in all
    * - VB1 replica device, nfet_01v8_lvt
-     - 1 x 3.86 / 0.15 um, gate and drain on VB1
-     - a sixteenth of a stage-1 device
+     - device 1 of a split pair, 4 x 1.93 / 0.15 um, gate and drain on VB1
+     - an eighth of a stage-1 device
    * - VB1 replica switch, nfet_01v8_lvt
-     - 1 x 1 / 0.15 um, gate on VDD
+     - device 2 of the same pair, 4 x 1.93 / 0.15 um, gate on VDD
      -
    * - Mirror units, nfet_01v8
      - 2 fingers of 2 / 0.5 um
@@ -168,20 +171,24 @@ mode at that corner (0.936 V) by the table's gm at the two gate drives.
      - 1 x 1 / 8 um, gate on VDD
      - one in each of the six diode branches
 
-The VB1 replica carries one load segment's share of a stage-1 half at the pair's
-current density, so VB1 sits at the output common mode of every stage and stage 1's
-sources sit where the later stages' do.
+The VB1 replica carries four mirror units, an eighth of a stage-1 half, at the pair's
+current density. Each half of its load carries a stage-1 segment's current, so VB1
+sits at the output common mode of every stage and stage 1's sources sit where the
+later stages' do.
 
 The replica switch of each mirror is a long regular-threshold device rather than a
 copy of the tail switch. A copy would drop about 0.2 V less than the sinks' drains
 sit below VBN, and the sinks at 0.5 um lose about 23 % of current a volt of drain
 voltage. The long switch puts the diode's drain at 0.224 V at ss_cold, beside the
-sinks' 0.22 to 0.24 V, which holds the sink currents within 0.6 % of their design
+sinks' 0.23 to 0.25 V, which holds the sink currents within 0.7 % of their design
 values there (P2-1). At tt and the hot corners the sinks' drains sit higher than the
-diodes', so the sinks run up to 2.9 % (tt) and 4.8 % (ff_hot) above design, and the
-nominal total reads 272.7 uA rather than 266.7 uA. A replica with its gate on VB1
-tracks the sinks at every corner, but the bias loop then has a second operating
-point with VB1 low and VBN high, which an ss_cold run found, so it was not taken.
+diodes', so the sinks run up to 3.0 % (tt) and 5.2 % (ff_hot) above design, and the
+nominal total reads 276.3 uA rather than 270.0 uA. The largest error at ff_hot rose
+from 4.8 % on commit be0ca51 to 5.2 % because it is now that of the VB1 replica's
+sink, whose switch is now as wide as its device, while the stages' own sinks read at
+most 4.84 %. A replica with its gate on VB1 tracks the sinks at every corner,
+but the bias loop then has a second operating point with VB1 low and VBN high, which
+an ss_cold run found, so it was not taken.
 
 Budgets
 -------
@@ -192,7 +199,7 @@ kit devices, with 20 fF of wiring on every output and 50 fF on each final output
 Each deck takes its corner's process section with the res and cap cards of that
 corner. At ss_cold and sf_cold the ladders' widths are scaled so that ladder_m's
 on-resistance matches the extracted figure of P2-6 (factors 0.991 and 0.986). The
-figures below are from ``make sizing-check`` on commit be0ca51.
+figures below are from ``make sizing-check`` on commit 2548198.
 
 .. list-table:: Budgets at their worst corners
    :header-rows: 1
@@ -207,44 +214,44 @@ figures below are from ``make sizing-check`` on commit be0ca51.
      - gain at code 111, ff_hot, res low
      - at least 31 dB
      - ff_hot
-     - 35.45 dB
-     - 4.45 dB
+     - 35.49 dB
+     - 4.49 dB
    * - Span (R2, P2-6)
      - gain of 111 less 000
      - at least 23 dB
      - ss_cold
-     - 32.46 dB
-     - 9.46 dB
+     - 32.43 dB
+     - 9.43 dB
    * - Steps (R2)
      - least of the three steps, nine corners
      - positive
      - ss_cold
-     - 10.27 dB
-     - 10.27 dB
+     - 10.26 dB
+     - 10.26 dB
    * - Headroom (R4)
      - least sink VDS - VDSAT
      - positive
      - ss_cold
-     - 0.176 V
-     - 0.176 V
+     - 0.180 V
+     - 0.180 V
    * - Headroom (R4)
      - largest sink current error
      - 2 %
      - ss_cold
-     - 0.59 %
-     - 1.41 %
+     - 0.65 %
+     - 1.35 %
    * - Current (R8)
      - supply current, IBIAS included
      - at most 280 uA
      - tt
-     - 272.7 uA
-     - 7.3 uA
+     - 276.3 uA
+     - 3.7 uA
    * - Recovery (R8)
      - tail current within 3 % after the ENCLK edge
      - under 30 ns
-     - sf_hot
-     - 27.7 ns
-     - 2.3 ns
+     - fs_hot
+     - 26.7 ns
+     - 3.3 ns
    * - S11 (R1)
      - largest from 300 to 330 MHz, every code
      - under -11 dB
@@ -252,11 +259,13 @@ figures below are from ``make sizing-check`` on commit be0ca51.
      - -12.42 dB
      - 1.42 dB
 
-Every budget is met. The recovery and S11 have the least margin. S11 is worst at the
-hot corners with res high, where RSH is at its highest. The smallest step is far
-above the specification's 0.1 dB at every corner.
+Every budget is met. The supply current and S11 have the least margin. The supply
+current at tt rose from 272.7 uA on commit be0ca51 to 276.3 uA, of which 3.3 uA is the
+replica's two more units, and ff_hot now reads 280.6 uA, over the figure that the
+budget holds at tt. S11 is worst at the hot corners with res high, where RSH is at its
+highest. The smallest step is far above the specification's 0.1 dB at every corner.
 
-.. list-table:: Every corner (make sizing-check, commit be0ca51)
+.. list-table:: Every corner (make sizing-check on commit 2548198)
    :header-rows: 1
 
    * - Corner
@@ -267,79 +276,79 @@ above the specification's 0.1 dB at every corner.
      - Sink margin (V)
      - Current error
    * - ff_cold
-     - 51.22, 31.03, 14.35, 0.81
-     - 50.41
+     - 51.24, 31.06, 14.39, 0.85
+     - 50.39
      - -13.24
-     - 269.5
-     - 0.239
-     - 1.91 %
+     - 273.1
+     - 0.242
+     - 1.95 %
    * - ff_hot
-     - 35.45, 13.69, -3.07, -16.43
-     - 51.88
+     - 35.49, 13.73, -3.03, -16.38
+     - 51.86
      - -19.61
-     - 276.9
-     - 0.327
-     - 4.83 %
+     - 280.6
+     - 0.328
+     - 5.22 %
    * - fs_cold
-     - 45.19, 22.26, 4.81, -9.03
-     - 54.22
+     - 45.22, 22.31, 4.87, -8.97
+     - 54.20
      - -22.10
-     - 271.5
-     - 0.220
-     - 2.19 %
+     - 275.1
+     - 0.225
+     - 2.29 %
    * - fs_hot
-     - 40.38, 20.51, 4.01, -9.45
-     - 49.82
+     - 40.41, 20.56, 4.07, -9.39
+     - 49.80
      - -12.42
-     - 272.3
-     - 0.198
-     - 2.81 %
+     - 276.0
+     - 0.202
+     - 2.92 %
    * - sf_cold
-     - 45.95, 33.08, 21.36, 10.81
-     - 35.14
+     - 45.97, 33.12, 21.41, 10.86
+     - 35.11
      - -22.11
-     - 273.0
-     - 0.305
-     - 3.04 %
+     - 276.6
+     - 0.309
+     - 3.10 %
    * - sf_hot
-     - 41.52, 27.81, 15.13, 3.84
-     - 37.68
+     - 41.55, 27.85, 15.18, 3.89
+     - 37.66
      - -12.43
-     - 274.1
+     - 277.7
      - 0.280
-     - 3.63 %
+     - 3.83 %
    * - ss_cold
-     - 50.56, 39.32, 28.36, 18.09
-     - 32.46
+     - 50.59, 39.37, 28.42, 18.16
+     - 32.43
      - -13.39
-     - 267.5
-     - 0.176
-     - 0.59 %
+     - 271.0
+     - 0.180
+     - 0.65 %
    * - ss_hot
-     - 35.12, 18.91, 5.07, -6.77
-     - 41.89
+     - 35.17, 18.97, 5.14, -6.70
+     - 41.86
      - -19.93
-     - 275.5
-     - 0.260
-     - 3.86 %
+     - 279.3
+     - 0.264
+     - 4.07 %
    * - tt
-     - 43.29, 25.14, 9.86, -2.90
-     - 46.18
+     - 43.32, 25.19, 9.91, -2.84
+     - 46.16
      - -15.62
-     - 272.7
-     - 0.254
-     - 2.91 %
+     - 276.3
+     - 0.258
+     - 3.00 %
 
 The DC balance of every stage is zero in these runs, which carry no mismatch.
 
 Headroom at ss_cold
 ~~~~~~~~~~~~~~~~~~~
 
-At ss_cold the outputs sit at 0.936 V and VB1 at 0.935 V, and the pairs' sources at
-0.23 to 0.25 V. With the loads scaled by the cold drift of 1.17 (the drift runs below)
-the outputs fall to 0.895 V. Every tail switch works in its linear region, as a
-switch should, so its VDS - VDSAT is negative (-0.14 to -0.13 V). Its drop is what it
-costs the sink.
+At ss_cold the outputs sit at 0.934 to 0.936 V and VB1 at 0.935 V, and the pairs'
+sources at 0.23 to 0.25 V. With the loads scaled by the cold drift of 1.17 (the drift
+runs below) the outputs fall to 0.892 to 0.894 V. Every tail switch works in its
+linear region, as a switch should, so its VDS - VDSAT is negative (-0.14 to -0.13 V).
+Its drop is what it costs the sink.
 
 .. list-table:: One half of each stage at ss_cold
    :header-rows: 1
@@ -350,78 +359,81 @@ costs the sink.
      - The same with the cold drift
      - Switch drop
    * - 1
-     - 53.63 uA
-     - 0.195 V
-     - 0.160 V
-     - 10.6 mV
+     - 53.68 uA
+     - 0.198 V
+     - 0.163 V
+     - 8.0 mV
    * - 2
      - 30.10 uA
      - 0.187 V
      - 0.153 V
      - 8.5 mV
    * - 3
-     - 13.33 uA
-     - 0.176 V
-     - 0.142 V
-     - 7.0 mV
-   * - 4
-     - 13.33 uA
-     - 0.177 V
-     - 0.143 V
-     - 7.0 mV
-   * - 5
-     - 16.67 uA
-     - 0.179 V
+     - 13.34 uA
+     - 0.180 V
      - 0.145 V
-     - 8.9 mV
+     - 3.5 mV
+   * - 4
+     - 13.35 uA
+     - 0.180 V
+     - 0.146 V
+     - 3.6 mV
+   * - 5
+     - 16.70 uA
+     - 0.183 V
+     - 0.149 V
+     - 4.5 mV
    * - VB1 replica
-     - 3.35 uA
-     - 0.196 V
-     - 0.161 V
-     - 9.5 mV
+     - 6.69 uA
+     - 0.190 V
+     - 0.154 V
+     - 2.0 mV
 
 Recovery after the ENCLK edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The enable deck starts from the operating point with ENCLK low, raises ENCLK in 1 ns
 at 5 ns and runs to 105 ns at a 50 ps step. The sinks' drains rise from 0 V at the
-edge and kick VBN up by about 50 mV, so the tails overshoot to 653 to 727 uA, and
+edge and kick VBN up by about 50 mV, so the tails overshoot to 672 to 741 uA, and
 the six diodes discharge VBN. The recovery is the time from the edge until the sum
 of the tail currents stays within the band of its value with ENCLK held high.
 
-.. list-table:: Recovery (make sizing-check, commit be0ca51)
+.. list-table:: Recovery (make sizing-check on commit 2548198)
    :header-rows: 1
 
    * - Corner
      - Within 3 %
      - Within 1 %
    * - ff_cold
-     - 21.1 ns
-     - 22.4 ns
+     - 22.3 ns
+     - 47.9 ns
    * - ff_hot
-     - 26.5 ns
-     - 30.9 ns
+     - 26.2 ns
+     - 30.2 ns
    * - fs_cold
-     - 19.9 ns
-     - 22.6 ns
+     - 18.4 ns
+     - 32.4 ns
    * - fs_hot
-     - 27.0 ns
-     - 30.9 ns
+     - 26.7 ns
+     - 28.4 ns
    * - sf_cold
-     - 19.2 ns
-     - 21.8 ns
+     - 17.8 ns
+     - 32.6 ns
    * - sf_hot
-     - 27.7 ns
-     - 34.3 ns
+     - 26.6 ns
+     - 33.2 ns
    * - ss_cold
-     - 21.1 ns
-     - 22.4 ns
+     - 22.1 ns
+     - 47.4 ns
    * - ss_hot
-     - 26.1 ns
-     - 28.9 ns
+     - 25.8 ns
+     - 37.7 ns
    * - tt
-     - 21.6 ns
-     - 24.5 ns
+     - 21.2 ns
+     - 40.5 ns
+
+The recovery to 1 %, which has no budget of its own, now takes up to 47.9 ns
+(ff_cold) where it took at most 34.3 ns on commit be0ca51.
 
 On an earlier current plan (40 units in stage 1, 8 in stage 2) the same deck read a
 worst recovery to 3 % of 32.9 ns with 0.4 um sinks and 29.5 ns with 0.45 um sinks,
@@ -439,7 +451,7 @@ Every run measures a 100 um reference segment and stops unless it reads nominal
 times the res corner times the drift within 1 %. The runs read 1.000, 0.850, 1.150,
 0.731 and 1.345 at tt, ff_hot, ss_cold, ff_hot with drift and ss_cold with drift.
 
-.. list-table:: With the load drift (make sizing-check, commit be0ca51)
+.. list-table:: With the load drift (make sizing-check on commit 2548198)
    :header-rows: 1
 
    * - Corner
@@ -449,50 +461,50 @@ times the res corner times the drift within 1 %. The runs read 1.000, 0.850, 1.1
      - Least step, drifted (dB)
    * - ss_cold
      - 1.17
-     - 50.56, 52.12
-     - 32.46, 27.23
-     - 8.96
+     - 50.59, 52.15
+     - 32.43, 27.18
+     - 8.94
    * - sf_cold
      - 1.17
-     - 45.95, 48.43
-     - 35.14, 31.78
-     - 9.94
+     - 45.97, 48.45
+     - 35.11, 31.75
+     - 9.93
    * - ff_cold
      - 1.17
-     - 51.22, 52.84
-     - 50.41, 47.14
-     - 13.20
+     - 51.24, 52.86
+     - 50.39, 47.11
+     - 13.19
    * - fs_cold
      - 1.17
-     - 45.19, 47.55
-     - 54.22, 53.18
+     - 45.22, 47.59
+     - 54.20, 53.16
      - 13.88
    * - ff_hot
      - 0.86
-     - 35.45, 32.57
-     - 51.88, 51.68
+     - 35.49, 32.61
+     - 51.86, 51.67
      - 13.16
    * - ss_hot
      - 0.86
-     - 35.12, 32.25
-     - 41.89, 42.25
+     - 35.17, 32.30
+     - 41.86, 42.23
      - 11.74
    * - sf_hot
      - 0.86
-     - 41.52, 39.41
-     - 37.68, 39.80
+     - 41.55, 39.44
+     - 37.66, 39.78
      - 11.56
    * - fs_hot
      - 0.86
-     - 40.38, 38.38
-     - 49.82, 50.79
+     - 40.41, 38.42
+     - 49.80, 50.77
      - 13.43
 
-The drift costs 2.9 dB of gain at ff_hot, which leaves 32.57 dB, 4.6 dB over the
+The drift costs 2.9 dB of gain at ff_hot, which leaves 32.61 dB, 4.6 dB over the
 specification's 28 dB before mismatch. The cold drift lowers the common mode, which
-weakens the ladders, so the span at ss_cold falls to 27.23 dB, still over 23 dB. At
-ss_cold with the drift every sink keeps 0.142 V or more of saturation margin and
-every current is within 1.3 % of design.
+weakens the ladders, so the span at ss_cold falls to 27.18 dB, still over 23 dB. At
+ss_cold with the drift every sink keeps 0.145 V or more of saturation margin and
+every current is within 1.2 % of design.
 
 Mismatch
 --------
@@ -500,8 +512,9 @@ Mismatch
 ``make sizing-mismatch`` runs the chain over 40 mismatch samples (seeds 1 to 40, the
 kit's mismatch drawn with ``.options seed``) at tt, at ff_hot and ss_hot with the loads
 scaled by the hot drift of 0.86, where the gain is least, and at ss_cold with the cold
-drift of 1.17, where the span and the steps are least. It runs outside ``make test``,
-and its report, doc/sizing/mismatch.txt, is from commit 75d4232.
+drift of 1.17, where the span and the steps are least. It runs outside ``make test``.
+Its report, doc/sizing/mismatch.txt, and the figures below are from
+``make sizing-mismatch`` on commit 2548198.
 
 .. list-table::
    :header-rows: 1
@@ -513,49 +526,50 @@ and its report, doc/sizing/mismatch.txt, is from commit 75d4232.
      - ss_cold, drift 1.17
      - Limit
    * - Supply current, mean and sigma
-     - 271.9 uA, 6.6 uA
-     - 277.3 uA, 6.0 uA
-     - 275.9 uA, 5.9 uA
-     - 263.6 uA, 7.0 uA
+     - 274.7 uA, 6.3 uA
+     - 280.3 uA, 5.7 uA
+     - 279.0 uA, 5.7 uA
+     - 266.2 uA, 6.7 uA
      -
    * - Supply current, largest
-     - 285.2 uA
-     - 289.2 uA
-     - 287.7 uA
-     - 278.1 uA
+     - 290.8 uA
+     - 294.9 uA
+     - 293.5 uA
+     - 283.4 uA
      - 300 uA
    * - DC balance, largest of any stage
-     - 20.2 mV
-     - 13.4 mV
-     - 13.3 mV
-     - 30.8 mV
+     - 24.0 mV
+     - 15.9 mV
+     - 15.8 mV
+     - 35.8 mV
      - 50 mV
    * - Gain at code 111, least
-     - 41.58 dB
-     - 31.01 dB
-     - 30.68 dB
-     - 50.26 dB
+     - 41.73 dB
+     - 31.18 dB
+     - 30.88 dB
+     - 50.39 dB
      - 28 dB
    * - Span, least
-     - 45.34 dB
-     - 51.27 dB
-     - 41.82 dB
-     - 25.56 dB
+     - 44.67 dB
+     - 50.92 dB
+     - 41.38 dB
+     - 24.04 dB
      - 20 dB
    * - Least step
-     - 12.52 dB
-     - 13.06 dB
-     - 11.58 dB
-     - 8.21 dB
+     - 12.50 dB
+     - 13.04 dB
+     - 11.56 dB
+     - 7.89 dB
      - 0.1 dB
 
-The supply current's sigma is 2.4 % at tt, and its largest sample lies 15 uA under the
-row. With the hot drift and mismatch together the gain keeps 2.68 dB over the
-specification's 28 dB, least at ss_hot, and the span keeps 5.56 dB over 20 dB at
-ss_cold with the cold drift. These samples carry 20 fF of wiring a node, and the
-review of the sized design (case S1 of the project's design review) shows the gain
-at 315 MHz falling by about 3.2 dB for each 10 fF more, so the margins hold only if
-the extracted node capacitance stays near that budget.
+The supply current's sigma is 2.3 % at tt. Its largest sample lies 9.2 uA under the
+row at tt and 5.1 uA under it at ff_hot, where commit 75d4232 left 10.8 uA. With the
+hot drift and mismatch together the gain keeps 2.88 dB over the specification's 28 dB,
+least at ss_hot, and the span keeps 4.04 dB over 20 dB at ss_cold with the cold drift,
+1.52 dB less than on commit 75d4232. These samples carry 20 fF of wiring a node, and
+the review of the sized design (case S1 of the project's design review) shows the
+gain at 315 MHz falling by about 3.2 dB for each 10 fF more, so the margins hold only
+if the extracted node capacitance stays near that budget.
 
 Noise
 -----
@@ -564,7 +578,7 @@ The check's noise deck runs ``.noise`` on the sized chain at 315 MHz, code 111, 
 the source resistor noiseless. The kit leaves the loads' thermal noise out (R10), so
 the figure reads low by that part.
 
-.. list-table:: Noise of the sized chain (make sizing-check, commit be0ca51)
+.. list-table:: Noise of the sized chain (make sizing-check on commit 2548198)
    :header-rows: 1
 
    * - Corner
@@ -684,7 +698,7 @@ Four stages
 Four stages do not hold the budgets with their margins. benches/probes/four_stages.py
 sizes a chain without stage 4, with five mirrors (2 uA a unit), 56, 28, 20 and 24 uA
 a half in stages 1, 2, 3 and 5 and 270 uA in all. Run on commit 0a8ac19, it reads
-31.54 dB at ff_hot, 0.54 dB over the budget where five stages keep 4.45 dB, and
+31.54 dB at ff_hot, 0.54 dB over the budget where five stages keep 4.49 dB, and
 25.21 dB of span at ss_cold. The hot drift, which costs the five-stage chain 2.9 dB,
 was not run on it, and would leave it near 28.6 dB with nothing for mismatch.
 
@@ -702,15 +716,16 @@ Cost
      - about 3 core-seconds
    * - make sizing-check
      - 9 chain, 8 drift, 9 enable, 2 noise, 4 ladder runs
-     - 60 core-seconds (31 s on 2 cores)
+     - 70 core-seconds (37 s on 2 cores)
    * - pytest tests/test_sizing.py tests/test_sizecheck.py
      - the check and 7 more chain runs
-     - 74 core-seconds (48 s on 2 cores)
+     - 90 core-seconds (57 s on 2 cores)
    * - make sizing-mismatch
-     - 40 chain runs at tt and 40 at ff_hot
-     - 114 core-seconds (58 s on 2 cores), outside make test
+     - 40 chain runs at each of tt, ff_hot, ss_hot and ss_cold
+     - 232 core-seconds (118 s on 2 cores), outside make test
 
-Every ngspice run has one thread, and at most two run at once.
+Every ngspice run has one thread, and at most two run at once. The costs were
+measured on commit 2548198 on a machine of 8 cores that other jobs were also using.
 
 Tests
 -----
