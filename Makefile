@@ -47,7 +47,9 @@ layouts: | $(VENV)/installed
 	$(PY) -m alnrfcells --out build/gds --devices build/devices
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder; rf_vga is netlisted from the
-# build's sized views, which come ahead of the committed copies on the library path
+# build's sized views, which come ahead of the committed copies on the library path. rf_vga takes
+# xschem's simulation format, because its LVS format drops mult, and the kit scales each device's
+# mismatch by mult, so a device of 64 fingers would simulate with the mismatch of one.
 RF_VGA := build/xschem/rf_vga
 netlists: | $(VENV)/installed
 	mkdir -p build/xschem "$(HOME)/.xschem"
@@ -55,7 +57,7 @@ netlists: | $(VENV)/installed
 	test -s build/xschem/primitives.spice
 	$(PY) -m alnrfcells.schematic --out $(RF_VGA)
 	rm -f build/xschem/rf_vga.spice
-	$(XSCHEM) --tcl '$(XSCHEM_SETTINGS); set top_is_subckt 1; set XSCHEM_LIBRARY_PATH $(CURDIR)/$(RF_VGA)/sized:$$XSCHEM_LIBRARY_PATH' -o build/xschem $(RF_VGA)/rf_vga.sch
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1; set XSCHEM_LIBRARY_PATH $(CURDIR)/$(RF_VGA)/sized:$$XSCHEM_LIBRARY_PATH' -o build/xschem $(RF_VGA)/rf_vga.sch
 	test -s build/xschem/rf_vga.spice
 
 # xschem/rf_vga/sized holds the committed copies of the build's sized views, and only schematic-update

@@ -52,6 +52,16 @@ def test_every_device_size_is_a_number(blocks):
                 assert re.fullmatch(r"[\d.]+(e-?\d+)?", params[key]), f"{cell}/{name} has {key}={params[key]}"
 
 
+def test_every_device_carries_its_finger_count_to_the_kits_mismatch(blocks):
+    # the kit scales a device's mismatch by mult, and ngspice multiplies it by m
+    for cell, devices in blocks.items():
+        for name, (_, model, params) in devices.items():
+            if "cap_mim" in model:
+                assert params["MF"] == params["m"], f"{cell}/{name}"
+            else:
+                assert params["mult"] == params["m"], f"{cell}/{name}"
+
+
 def test_stage_sizes_are_those_of_the_sizes_file(blocks, sizes):
     for k in range(1, 6):
         stage = lambda name: sizes[f"stage{k}_{name}"]
