@@ -37,9 +37,10 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # pip cannot see a klayout that a distribution's package put on the path (it has no
-# metadata), so where the environment imports one recent enough, only the test extras are added
+# metadata), so where the environment imports one recent enough, only the other dependencies and the
+# test extras are added
 export KLAYOUT_FOUND := import klayout.db as db; assert tuple(map(int, db.__version__.split(".")[:2])) >= (0, 28)
-export TEST_EXTRAS := import tomllib; print(*tomllib.load(open("pyproject.toml", "rb"))["project"]["optional-dependencies"]["test"])
+export TEST_EXTRAS := import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*[name for name in project["dependencies"] if not name.startswith("klayout")], *project["optional-dependencies"]["test"])
 
 views: layouts netlists lef edge-sizes
 

@@ -112,7 +112,7 @@ def test_settled_gain_must_agree_with_ac(tmp_path, capsys, offsets, agreed):
         assert (f"settle_{name}_ns" in values) == (name in agreed)
     assert ("settle_ns" in values) == (len(agreed) == 2)
     if len(agreed) < 2:
-        assert "settle_ns needs both codes" in output
+        assert "settle_ns needs every code" in output
 
 
 def garble(folder, how):

@@ -1,9 +1,10 @@
 """Settling of the enable testbench from its waveforms and log.
 
-    python3 benches/rf_vga/envelope.py [FOLDER]
+    python3 benches/rf_vga/envelope.py [FOLDER] [--level DBM] [--codes 111,000]
 
 FOLDER is $SIGNOFF_DIR unless given.
 """
+import argparse
 import math
 import os
 import sys
@@ -54,18 +55,18 @@ def settling(stamps, amplitudes, edge=EDGE, stop=STOP, window=FINAL_WINDOW, band
     return float(stamps[outside][-1] - edge), final
 
 
-def measure(folder):
+def measure(folder, codes=CODES, level_dbm=LEVEL_DBM):
     """The figures of one run as (name, value) pairs, and the reasons for any figure left out."""
     folder = Path(folder)
-    ac = read_figures(folder / "run.log", [f"gain_ac_{code}_db" for code in CODES])
+    ac = read_figures(folder / "run.log", [f"gain_ac_{code}_db" for code in codes])
     figures, missing, settled = [], [], {}
-    for code in CODES:
+    for code in codes:
         path = folder / f"enable_{code}.txt"
         times, values = read_waveform(path)
         if times[0] > 0 or times[-1] < STOP * (1 - 1e-6):
             raise MeasureError(f"{path} runs from {times[0]:.4g} to {times[-1]:.4g} s, not 0 to {STOP:g} s")
         settle, final = settling(*envelope(times, values))
-        gain = decibels(final / available_volts(LEVEL_DBM))
+        gain = decibels(final / available_volts(level_dbm))
         error = gain - ac[f"gain_ac_{code}_db"]
         figures += [(f"gain_settled_{code}_db", gain), (f"gain_error_{code}_db", error)]
         if abs(error) > AGREEMENT_DB:
@@ -74,20 +75,31 @@ def measure(folder):
         else:
             settled[code] = settle * 1e9
             figures.append((f"settle_{code}_ns", settled[code]))
-    if len(settled) == len(CODES):
+    if len(settled) == len(codes):
         figures.append(("settle_ns", max(settled.values())))
     else:
-        missing.append("settle_ns needs both codes, so it is not printed")
+        missing.append("settle_ns needs every code, so it is not printed")
     return figures, missing
 
 
+def code_list(text):
+    codes = tuple(text.split(","))
+    if not codes or any(code not in CODES for code in codes) or len(set(codes)) != len(codes):
+        raise argparse.ArgumentTypeError(f"{text!r}: give codes among {', '.join(CODES)}, each once")
+    return codes
+
+
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
+    parser = argparse.ArgumentParser(prog="envelope.py")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--level", type=float, default=LEVEL_DBM, help="available input power, dBm")
+    parser.add_argument("--codes", type=code_list, default=CODES)
+    args = parser.parse_args(argv[1:])
+    if not args.folder:
         print("envelope.py: give the run's folder, or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        figures, missing = measure(folder)
+        figures, missing = measure(args.folder, args.codes, args.level)
     except MeasureError as error:
         print(f"envelope.py: {error}", file=sys.stderr)
         return 1
