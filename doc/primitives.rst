@@ -420,6 +420,48 @@ own.
      - none
      - xschem/primitives/mirror_single.sch
 
+Five schematics in xschem/primitives hold the mirrors that the family draws,
+and ``alnrfcells.wrappers`` writes the wrapper symbol of a drawn mirror from the
+one that matches it. A mirror of any other device, switch or number of outputs
+is refused there with the reason, so it cannot be checked by LVS yet. The
+amplifier's mirrors all have an nfet_01v8 replica switch. The five stage sinks,
+with two equal outputs, take mirror_replica.sch, and the sink of the VB1
+replica, with one output, takes mirror_replica_single.sch.
+
+.. list-table:: Schematics of the mirror family
+   :header-rows: 1
+
+   * - schematic
+     - device
+     - outputs
+     - replica switch
+     - ports
+   * - mirror.sch
+     - nfet_01v8_lvt
+     - 2
+     - none
+     - IN OUT1 OUT2 VSS
+   * - mirror_single.sch
+     - nfet_01v8
+     - 1
+     - none
+     - IN OUT1 VSS
+   * - mirror_switch.sch
+     - nfet_01v8
+     - 2
+     - nfet_01v8_lvt
+     - IN OUT1 OUT2 VDD VSS
+   * - mirror_replica.sch
+     - nfet_01v8
+     - 2
+     - nfet_01v8
+     - IN OUT1 OUT2 VDD VSS
+   * - mirror_replica_single.sch
+     - nfet_01v8
+     - 1
+     - nfet_01v8
+     - IN OUT1 VDD VSS
+
 The testbench feeds 10 uA into IN from VDD. A voltage-controlled source holds
 each output at the voltage of IN, and a 0 V source reads its current. The
 outputs of mirror_m reach the held node through a testbench switch of the
@@ -577,7 +619,7 @@ less than 1 nA.
 MIM capacitor array (mim)
 -------------------------
 
-The array holds cap_mim_m3_1 units of one size in a grid, split into two or
+The array holds cap_mim_m3_1 units of one size in a grid, split into one or
 more capacitors of a given number of units each. Every unit has a partner
 point-symmetric about the centre of the array, so every capacitor has its
 centroid at the centre. A capacitor with an odd count takes the centre cell
@@ -624,8 +666,8 @@ its outer edge.
    * - counts
      - units a capacitor
      - (2, 2)
-     - fewer than two capacitors, a count that is not a whole number of at
-       least 1, or counts that cannot be placed point-symmetrically with at
+     - no capacitor, a count that is not a whole number of at least 1, or
+       counts that cannot be placed point-symmetrically with at
        most two capacitors a row
    * - columns, rows
      - units
@@ -693,6 +735,30 @@ array holds far less than 2 fF/um2 of its area (Design review, finding
 P2-3), so the amplifier gathers its capacitors in as few arrays as the floor
 plan allows.
 
+An array of one capacitor has the ports T1 B1 VSS and is drawn in the same way,
+with its ring of dummies and any spare cell of its grid on VSS. It takes the
+same grid as the others, so 24 units of 10 x 10 um fill 4 x 6 cells and 6 units
+fill 2 x 3. The split-tail capacitor of each stage of the amplifier is such an
+array. The family has a schematic for one, two and three capacitors, and
+``alnrfcells.wrappers`` refuses an array of four or more, which it cannot
+express.
+
+.. list-table:: Schematics of the MIM family
+   :header-rows: 1
+
+   * - schematic
+     - capacitors
+     - ports
+   * - mim1.sch
+     - 1
+     - T1 B1 VSS
+   * - mim.sch
+     - 2
+     - T1 B1 T2 B2 VSS
+   * - mim3.sch
+     - 3
+     - T1 B1 T2 B2 T3 B3 VSS
+
 The testbench instances each array once a capacitor and drives only that
 capacitor's top plate, with 1 V ac at 1 MHz, while every other plate is at ac
 ground. Ck is the current into a 0 V source at Bk divided by 2 pi f. The top
@@ -701,7 +767,8 @@ decades below the corner of the plates' wiring, so the series resistance moves
 Ck by less than 1e-7. ratio_error_pct, the figure of the mim_ratio row, is the
 largest magnitude over the capacitors k of (Ck / C1) / (nk / n1) - 1. The
 testbench stops when a capacitance lies outside half to twice its drawn value,
-which means an open or shorted plate.
+which means an open or shorted plate. An array of one capacitor has no ratio,
+so the testbench of the edge sizes holds it to that range alone.
 
 .. include:: primitives/figures_mim.rst
 

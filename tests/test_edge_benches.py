@@ -17,6 +17,18 @@ def family(name):
     return [case["name"] for case in cases if case["family"] == name]
 
 
+def single_capacitors():
+    """{cell: units} of the MIM arrays of one capacitor."""
+    cases = tomllib.loads((CASES / "edge_sizes.toml").read_text())["cell"]
+    return {case["name"]: case["params"]["counts"][0] for case in cases
+            if case["family"] == "mim" and len(case["params"]["counts"]) == 1}
+
+
+def measured(bench):
+    """The cells of a family that print its figure; an array of one capacitor has no ratio."""
+    return [cell for cell in family(bench) if cell not in single_capacitors()]
+
+
 def instantiated(deck):
     """The cells that the deck's x lines name, kit devices left out."""
     names = set()
@@ -55,8 +67,8 @@ def test_deck_holds_its_family(tmp_path, edge_netlist, bench):
 
     code, log, values, stdout = simulate(tmp_path, bench, edge_netlist)
     assert code == 0, log
-    assert list(values) == cells, log
-    assert len(figures(stdout, FIGURE[bench])) == len(cells), log
+    assert list(values) == measured(bench), log
+    assert len(figures(stdout, FIGURE[bench])) == len(measured(bench)), log
 
 
 # 1 mV in series with G1 reads back as +1000 uV
@@ -75,6 +87,9 @@ def test_pair_series_source_reads_back(tmp_path, edge_netlist, cell):
     ("mirror_w2p03_l0p57_single", "M1", 2.0),
     ("mirror_w2_l2p86_lvt", "M1", 2.0),
     ("mirror_w1p96_l3p39_switch", "MD", -1.96),
+    ("mirror_w2_l0p5_replica_single", "M1", 2.0),
+    ("mirror_w2_l0p5_replica_u1_32", "MD", -1.96),
+    ("mirror_w2p03_l0p57_replica", "M1", 2.0),
     # at 1.98 um by 0.15 um the nfet_01v8's current rises 2.47 % for 2 % more width (0.69 % for
     # 0.5 %), its narrow-width effect, so the premise of a current in proportion to the width
     # misses by more than the 0.3 % allowed; a listed miss of the test, not of the deck
@@ -109,6 +124,31 @@ def test_mim_one_unit_more_reads_back(tmp_path, edge_netlist, cell, device, unit
     code, log, values, stdout = simulate(tmp_path, "mim", edited(edge_netlist, cell, {device: {"m": units}}))
     assert code == 0, log
     assert values[cell] == pytest.approx(abs(expected), rel=1e-4)
+
+
+def capacitance(stdout, cell):
+    found = re.findall(rf"(?m)^{cell} capacitance \(fF\): (\S+)$", stdout)
+    assert len(found) == 1, stdout
+    return float(found[0])
+
+
+# a tenth more of the units reads a tenth more capacitance, and a plate that reaches a third or
+# over twice its units is taken for an open or a short
+@pytest.mark.parametrize("cell, units", single_capacitors().items())
+def test_mim_one_capacitor_reads_back(tmp_path, edge_netlist, cell, units):
+    code, log, _, stdout = simulate(tmp_path / "drawn", "mim", edge_netlist)
+    assert code == 0, log
+    drawn = capacitance(stdout, cell)
+    code, log, _, stdout = simulate(tmp_path / "more", "mim",
+                                    edited(edge_netlist, cell, {"XC1": {"m": f"{1.1 * units:g}"}}))
+    assert code == 0, log
+    assert capacitance(stdout, cell) / drawn == pytest.approx(1.1, rel=1e-4)
+
+    for scaled in (units / 3, 2.5 * units):
+        code, log, _, stdout = simulate(tmp_path / f"m{scaled}", "mim",
+                                        edited(edge_netlist, cell, {"XC1": {"m": f"{scaled:g}"}}))
+        assert code != 0, log
+        assert f"Error: {cell} capacitance out of range" in stdout, log
 
 
 # ideal segments of 10, 30 and 5 uS put the smallest step last

@@ -44,21 +44,32 @@ def test_unit_outside_kit_range_is_refused(kit, tmp_path, magic_forbidden, w, l)
     assert not any(tmp_path.iterdir())
 
 
-@pytest.mark.parametrize("counts", [(0, 2), (2, 0), (4,), (), (2, 1.5)])
-def test_bad_counts_are_refused(kit, tmp_path, magic_forbidden, counts):
-    with pytest.raises(ValueError, match="counts"):
+@pytest.mark.parametrize("counts, message", [
+    ((0, 2), "whole number of units"),
+    ((2, 0), "whole number of units"),
+    ((0,), "whole number of units"),
+    ((-1,), "whole number of units"),
+    ((1.5,), "whole number of units"),
+    ((True,), "whole number of units"),
+    ((), "at least one capacitor"),
+    ((2, 1.5), "whole number of units"),
+])
+def test_bad_counts_are_refused(kit, tmp_path, magic_forbidden, counts, message):
+    with pytest.raises(ValueError, match=f"counts = .*{message}"):
         mim(counts=counts, kit=kit, device_dir=tmp_path)
     assert not any(tmp_path.iterdir())
 
 
-@pytest.mark.parametrize("rows, columns, message", [
-    (2, 3, "cannot hold"),
-    (1, 7, "cannot hold"),
-    (0, 4, "at least 1"),
+@pytest.mark.parametrize("counts, rows, columns, message", [
+    ((4, 4), 2, 3, "cannot hold"),
+    ((4, 4), 1, 7, "cannot hold"),
+    ((4, 4), 0, 4, "at least 1"),
+    ((5,), 2, 2, "cannot hold"),
+    ((1,), None, 0, "at least 1"),
 ])
-def test_grid_too_small_is_refused(kit, tmp_path, magic_forbidden, rows, columns, message):
+def test_grid_too_small_is_refused(kit, tmp_path, magic_forbidden, counts, rows, columns, message):
     with pytest.raises(ValueError, match=message):
-        mim(counts=(4, 4), rows=rows, columns=columns, kit=kit, device_dir=tmp_path)
+        mim(counts=counts, rows=rows, columns=columns, kit=kit, device_dir=tmp_path)
     assert not any(tmp_path.iterdir())
 
 
@@ -67,6 +78,8 @@ def test_grid_too_small_is_refused(kit, tmp_path, magic_forbidden, rows, columns
     {"w": 2.0, "l": 2.0, "counts": (2, 2)},
     {"w": 30.0, "l": 30.0, "counts": (1, 1)},
     {"w": 2.0, "l": 2.0, "counts": (4, 2), "rows": 2, "columns": 3},
+    {"w": 2.0, "l": 2.0, "counts": (1,)},
+    {"w": 30.0, "l": 2.0, "counts": (3,)},
 ])
 def test_units_inside_limits_are_drawn(kit, tmp_path, params):
     primitive, gds = draw(tmp_path, kit, **params)
@@ -157,3 +170,27 @@ def test_centre_cell_goes_to_the_odd_capacitor():
 def test_three_capacitors_that_cannot_keep_two_a_row_are_refused():
     with pytest.raises(ValueError, match="at most two capacitors a row"):
         plan((2, 2, 2), 2, 3)
+
+
+# an array of one capacitor takes the squarest grid with the fewest spares, as the others do
+@pytest.mark.parametrize("count, rows, columns, spares", [
+    (1, 1, 1, 0),
+    (2, 1, 2, 0),
+    (5, 2, 3, 1),
+    (6, 2, 3, 0),
+    (9, 3, 3, 0),
+    (24, 4, 6, 0),
+])
+def test_one_capacitor_plan(count, rows, columns, spares):
+    found_rows, found_columns, pattern = plan((count,))
+    assert (found_rows, found_columns) == (rows, columns)
+    assert sum(row.count(0) for row in pattern) == count
+    assert sum(row.count(None) for row in pattern) == spares
+    up, down = directions(pattern)
+    for r, row in enumerate(pattern):
+        assert (up[r] == 0) != (down[r] == 0)
+
+
+def test_one_capacitor_keeps_a_given_grid():
+    assert plan((2,), 1, 3) == (1, 3, [[0, None, 0]])
+    assert plan((3,), 1, 3) == (1, 3, [[0, 0, 0]])

@@ -79,6 +79,8 @@ def test_size_outside_the_kit_is_refused(kit, tmp_path, magic_forbidden, params,
     ({"w": 1.96}, [2, 2, 2]),
     ({"w": 1.47, "ratios": (1,)}, [2, 2]),
     ({"switch": {**SWITCH, "w": 0.98}}, [2, 2, 2]),
+    ({"diode": 1, "ratios": (4,), "device": "nfet_01v8",
+      "switch": {"w": 0.98, "l": 8.0, "nf": 1, "device": "nfet_01v8"}}, [1, 4]),
 ])
 def test_parameters_at_the_limits_are_drawn(kit, tmp_path, params, units):
     layout, primitive = draw(tmp_path, **params)

@@ -7,6 +7,8 @@
 * resistance moves Ck by under 1e-7
 * each array is instanced once a capacitor, and only that capacitor's top plate is driven
 * top plates sit at vdd, bottom plates and VSS at 0 V
+* an array of one capacitor has no ratio, so it prints no figure; its capacitance is only held to
+* the range that finds an open or shorted plate
 
 vsupply vdd 0 {vdd}
 
@@ -29,6 +31,26 @@ xmim_w3p01_l2p55_n3_5_2 vdd 0 t2_mim_w3p01_l2p55_n3_5_2 b2_mim_w3p01_l2p55_n3_5_
 vt2_mim_w3p01_l2p55_n3_5_2 t2_mim_w3p01_l2p55_n3_5_2 vdd dc 0 ac 1
 vb2_mim_w3p01_l2p55_n3_5_2 b2_mim_w3p01_l2p55_n3_5_2 0 0
 
+* mim_w10_l10_n6
+xmim_w10_l10_n6_1 t1_mim_w10_l10_n6_1 b1_mim_w10_l10_n6_1 0 mim_w10_l10_n6
+vt1_mim_w10_l10_n6_1 t1_mim_w10_l10_n6_1 vdd dc 0 ac 1
+vb1_mim_w10_l10_n6_1 b1_mim_w10_l10_n6_1 0 0
+
+* mim_w10_l10_n24
+xmim_w10_l10_n24_1 t1_mim_w10_l10_n24_1 b1_mim_w10_l10_n24_1 0 mim_w10_l10_n24
+vt1_mim_w10_l10_n24_1 t1_mim_w10_l10_n24_1 vdd dc 0 ac 1
+vb1_mim_w10_l10_n24_1 b1_mim_w10_l10_n24_1 0 0
+
+* mim_w4p17_l2p01_n5
+xmim_w4p17_l2p01_n5_1 t1_mim_w4p17_l2p01_n5_1 b1_mim_w4p17_l2p01_n5_1 0 mim_w4p17_l2p01_n5
+vt1_mim_w4p17_l2p01_n5_1 t1_mim_w4p17_l2p01_n5_1 vdd dc 0 ac 1
+vb1_mim_w4p17_l2p01_n5_1 b1_mim_w4p17_l2p01_n5_1 0 0
+
+* mim_w2_l2_n1
+xmim_w2_l2_n1_1 t1_mim_w2_l2_n1_1 b1_mim_w2_l2_n1_1 0 mim_w2_l2_n1
+vt1_mim_w2_l2_n1_1 t1_mim_w2_l2_n1_1 vdd dc 0 ac 1
+vb1_mim_w2_l2_n1_1 b1_mim_w2_l2_n1_1 0 0
+
 .control
 ac lin 1 1meg 1meg
 let omega = 2*pi*real(frequency)
@@ -36,8 +58,16 @@ let omega = 2*pi*real(frequency)
 * unit area (um2) and units a capacitor as drawn; a missing third capacitor counts 0
 let area_mim_w4p17_l2p01_n4_3_2 = 4.17*2.01
 let area_mim_w3p01_l2p55_n3_5 = 3.01*2.55
+let area_mim_w10_l10_n6 = 10*10
+let area_mim_w10_l10_n24 = 10*10
+let area_mim_w4p17_l2p01_n5 = 4.17*2.01
+let area_mim_w2_l2_n1 = 2*2
 compose n_mim_w4p17_l2p01_n4_3_2 values 4 3 2
 compose n_mim_w3p01_l2p55_n3_5 values 3 5 0
+let n_mim_w10_l10_n6 = 6
+let n_mim_w10_l10_n24 = 24
+let n_mim_w4p17_l2p01_n5 = 5
+let n_mim_w2_l2_n1 = 1
 
 foreach cell mim_w4p17_l2p01_n4_3_2 mim_w3p01_l2p55_n3_5
   let n = n_{$cell}
@@ -80,6 +110,19 @@ foreach cell mim_w4p17_l2p01_n4_3_2 mim_w3p01_l2p55_n3_5
   let ratio_error_pct = abs(worst)
   echo "figures of $cell"
   print ratio_error_pct
+end
+
+foreach cell mim_w10_l10_n6 mim_w10_l10_n24 mim_w4p17_l2p01_n5 mim_w2_l2_n1
+  let n = n_{$cell}
+  let unit = 2e-15*area_{$cell}
+  let c1 = 0
+  let c1 = imag(i(vb1_{$cell}_1))/omega
+  if (c1 < 0.5*unit*n) | (c1 > 2*unit*n)
+    echo "Error: $cell capacitance out of range, a plate is open or shorted"
+    quit 1
+  end
+  let c1_ff = 1e15*c1
+  echo "$cell capacitance (fF): $&c1_ff"
 end
 .endc
 

@@ -9,8 +9,10 @@
 * mirror_w1p97_l0p16_switch has the replica switch (3 fingers of 2.32 um / 0.43 um), so each of its
 * outputs reaches the held node through a bench switch of the same device, ratio times the replica's
 * width, gate at vdd
+* the cells with an nfet_01v8 replica switch take the amplifier's 1.667 uA a diode unit (IBIAS over
+* its six diodes), and their bench switches are nfet_01v8
 
-.param iin_lvt=50u iin=20u iin_long_lvt=2u iin_long=6u
+.param iin_lvt=50u iin=20u iin_long_lvt=2u iin_long=6u iin_unit=1.667u
 
 vsupply vdd 0 {vdd}
 
@@ -71,6 +73,37 @@ xswitch1_mirror_w1p98_l0p15_switch_w0p99 switch1_mirror_w1p98_l0p15_switch_w0p99
 vout2_mirror_w1p98_l0p15_switch_w0p99 hold_mirror_w1p98_l0p15_switch_w0p99 switch2_mirror_w1p98_l0p15_switch_w0p99 0
 xswitch2_mirror_w1p98_l0p15_switch_w0p99 switch2_mirror_w1p98_l0p15_switch_w0p99 vdd out2_mirror_w1p98_l0p15_switch_w0p99 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.99 nf=1 m=2
 
+* mirror_w2_l0p5_replica_single: one output of ratio 4, replica switch of 1 finger of 1 um / 8 um,
+* so the bench switch takes m = 4
+iin_mirror_w2_l0p5_replica_single vdd feed_mirror_w2_l0p5_replica_single {iin_unit}
+vin_mirror_w2_l0p5_replica_single feed_mirror_w2_l0p5_replica_single in_mirror_w2_l0p5_replica_single 0
+xmirror_w2_l0p5_replica_single in_mirror_w2_l0p5_replica_single out1_mirror_w2_l0p5_replica_single vdd 0 mirror_w2_l0p5_replica_single
+ehold_mirror_w2_l0p5_replica_single hold_mirror_w2_l0p5_replica_single 0 in_mirror_w2_l0p5_replica_single 0 1
+vout1_mirror_w2_l0p5_replica_single hold_mirror_w2_l0p5_replica_single switch1_mirror_w2_l0p5_replica_single 0
+xswitch1_mirror_w2_l0p5_replica_single switch1_mirror_w2_l0p5_replica_single vdd out1_mirror_w2_l0p5_replica_single 0 sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 m=4
+
+* mirror_w2_l0p5_replica_u1_32: two outputs of ratio 32, replica switch of 1 finger of 1 um / 8 um,
+* so the bench switches take m = 32
+iin_mirror_w2_l0p5_replica_u1_32 vdd feed_mirror_w2_l0p5_replica_u1_32 {iin_unit}
+vin_mirror_w2_l0p5_replica_u1_32 feed_mirror_w2_l0p5_replica_u1_32 in_mirror_w2_l0p5_replica_u1_32 0
+xmirror_w2_l0p5_replica_u1_32 in_mirror_w2_l0p5_replica_u1_32 out1_mirror_w2_l0p5_replica_u1_32 out2_mirror_w2_l0p5_replica_u1_32 vdd 0 mirror_w2_l0p5_replica_u1_32
+ehold_mirror_w2_l0p5_replica_u1_32 hold_mirror_w2_l0p5_replica_u1_32 0 in_mirror_w2_l0p5_replica_u1_32 0 1
+vout1_mirror_w2_l0p5_replica_u1_32 hold_mirror_w2_l0p5_replica_u1_32 switch1_mirror_w2_l0p5_replica_u1_32 0
+xswitch1_mirror_w2_l0p5_replica_u1_32 switch1_mirror_w2_l0p5_replica_u1_32 vdd out1_mirror_w2_l0p5_replica_u1_32 0 sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 m=32
+vout2_mirror_w2_l0p5_replica_u1_32 hold_mirror_w2_l0p5_replica_u1_32 switch2_mirror_w2_l0p5_replica_u1_32 0
+xswitch2_mirror_w2_l0p5_replica_u1_32 switch2_mirror_w2_l0p5_replica_u1_32 vdd out2_mirror_w2_l0p5_replica_u1_32 0 sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 m=32
+
+* mirror_w2p03_l0p57_replica: outputs of ratio 1 and 0.5 on two diode units, replica switch of
+* 2 fingers of 0.98 um / 7.99 um, so the bench switches take m = 2 and 1
+iin_mirror_w2p03_l0p57_replica vdd feed_mirror_w2p03_l0p57_replica {2*iin_unit}
+vin_mirror_w2p03_l0p57_replica feed_mirror_w2p03_l0p57_replica in_mirror_w2p03_l0p57_replica 0
+xmirror_w2p03_l0p57_replica in_mirror_w2p03_l0p57_replica out1_mirror_w2p03_l0p57_replica out2_mirror_w2p03_l0p57_replica vdd 0 mirror_w2p03_l0p57_replica
+ehold_mirror_w2p03_l0p57_replica hold_mirror_w2p03_l0p57_replica 0 in_mirror_w2p03_l0p57_replica 0 1
+vout1_mirror_w2p03_l0p57_replica hold_mirror_w2p03_l0p57_replica switch1_mirror_w2p03_l0p57_replica 0
+xswitch1_mirror_w2p03_l0p57_replica switch1_mirror_w2p03_l0p57_replica vdd out1_mirror_w2p03_l0p57_replica 0 sky130_fd_pr__nfet_01v8 L=7.99 W=0.98 nf=1 m=2
+vout2_mirror_w2p03_l0p57_replica hold_mirror_w2p03_l0p57_replica switch2_mirror_w2p03_l0p57_replica 0
+xswitch2_mirror_w2p03_l0p57_replica switch2_mirror_w2p03_l0p57_replica vdd out2_mirror_w2p03_l0p57_replica 0 sky130_fd_pr__nfet_01v8 L=7.99 W=0.98 nf=1 m=1
+
 .control
 op
 
@@ -99,8 +132,16 @@ let ratio2_mirror_w1p98_l0p15_switch_w0p99 = 1
 let outputs_mirror_w2_l2p86_lvt = 2
 let outputs_mirror_w1p96_l3p39_switch = 2
 let outputs_mirror_w1p98_l0p15_switch_w0p99 = 2
+let ratio1_mirror_w2_l0p5_replica_single = 4
+let ratio1_mirror_w2_l0p5_replica_u1_32 = 32
+let ratio2_mirror_w2_l0p5_replica_u1_32 = 32
+let ratio1_mirror_w2p03_l0p57_replica = 1
+let ratio2_mirror_w2p03_l0p57_replica = 0.5
+let outputs_mirror_w2_l0p5_replica_single = 1
+let outputs_mirror_w2_l0p5_replica_u1_32 = 2
+let outputs_mirror_w2p03_l0p57_replica = 2
 
-foreach cell mirror_w5p94_l0p16_lvt mirror_w1p97_l0p16_switch mirror_w2p03_l0p57_single mirror_w2_l2p86_lvt mirror_w1p96_l3p39_switch mirror_w1p98_l0p15_switch_w0p99
+foreach cell mirror_w5p94_l0p16_lvt mirror_w1p97_l0p16_switch mirror_w2p03_l0p57_single mirror_w2_l2p86_lvt mirror_w1p96_l3p39_switch mirror_w1p98_l0p15_switch_w0p99 mirror_w2_l0p5_replica_single mirror_w2_l0p5_replica_u1_32 mirror_w2p03_l0p57_replica
   let input = i(vin_{$cell})
   let gate = v(in_{$cell})
   if gate <= 0 | gate >= supply

@@ -43,8 +43,8 @@ def ports(count):
 
 def check_counts(counts):
     counts = tuple(counts)
-    if len(counts) < 2:
-        raise ValueError(f"counts = {counts}: an array needs at least two capacitors")
+    if not counts:
+        raise ValueError(f"counts = {counts}: an array needs at least one capacitor")
     for count in counts:
         if isinstance(count, bool) or not isinstance(count, int) or count < 1:
             raise ValueError(f"counts = {counts}: every capacitor needs a whole number of units, at least 1")
@@ -382,7 +382,7 @@ def unit_geometry(layout, cell):
 
 def mim(w=5.0, l=5.0, counts=(2, 2), columns=None, rows=None, name=None, layout=None, kit=None,
         device_dir=devices.DEVICE_DIR):
-    """Draw an array of w x l um units split into capacitors of counts units each.
+    """Draw an array of w x l um units split into capacitors of counts units each, one capacitor or more.
 
     The active units fill a rows x columns grid in a common-centroid pattern, and
     a ring of dummy units encloses them.  Top plates reach met4 trunks in the

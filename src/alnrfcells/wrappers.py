@@ -30,19 +30,23 @@ def _mirror(params):
     template.update({f"out{k}": 2 * count for k, count in enumerate(counts[1:], 1)})
     template["dummies"] = 2
 
-    # each schematic holds one device type and one number of outputs
+    # each schematic holds one device type, one switch type and one number of outputs
+    outputs = len(counts) - 1
     if switch:
         switch_device = switch.get("device", "nfet_01v8_lvt")
-        if device != "nfet_01v8" or switch_device != "nfet_01v8_lvt" or len(counts) != 3:
+        schematics = {("nfet_01v8_lvt", 2): "mirror_switch", ("nfet_01v8", 2): "mirror_replica",
+                      ("nfet_01v8", 1): "mirror_replica_single"}
+        schematic = schematics.get((switch_device, outputs)) if device == "nfet_01v8" else None
+        if schematic is None:
             raise ValueError(f"no mirror schematic has {device} with a {switch_device} switch and "
-                             f"{len(counts) - 1} outputs")
+                             f"{outputs} outputs")
         template.update({"switch_w": switch["w"], "switch_l": switch["l"], "switch_nf": switch.get("nf", 1)})
-        return "mirror_switch", template
-    if device == "nfet_01v8_lvt" and len(counts) == 3:
+        return schematic, template
+    if device == "nfet_01v8_lvt" and outputs == 2:
         return "mirror", template
-    if device == "nfet_01v8" and len(counts) == 2:
+    if device == "nfet_01v8" and outputs == 1:
         return "mirror_single", template
-    raise ValueError(f"no mirror schematic has {device} with {len(counts) - 1} outputs and no switch")
+    raise ValueError(f"no mirror schematic has {device} with {outputs} outputs and no switch")
 
 
 def _resistors(params):
@@ -64,13 +68,14 @@ def _resistors(params):
 
 def _mim(params):
     counts = tuple(params["counts"])
-    if len(counts) not in (2, 3):
+    schematics = {1: "mim1", 2: "mim", 3: "mim3"}
+    if len(counts) not in schematics:
         raise ValueError(f"no MIM schematic holds {len(counts)} capacitors")
     rows, columns, _ = mim_module.plan(counts, params.get("rows"), params.get("columns"))
     template = {"w": params["w"], "l": params["l"]}
     template.update({f"n{k}": count for k, count in enumerate(counts, 1)})
     template["dummies"] = (rows + 2) * (columns + 2) - sum(counts)
-    return "mim" if len(counts) == 2 else "mim3", template
+    return schematics[len(counts)], template
 
 
 def _ladder(params):

@@ -159,6 +159,47 @@ name = "ring_n_29p7x40_r1"
 family = "guard_ring"
 params = {kind = "n", inner_width = 29.7, inner_height = 40.0, rows = 1}
 
+# mirrors with an nfet_01v8 replica switch: the bias mirror and stage 1's sink mirror at the
+# amplifier's sizes, and two outputs at odd multiples of 10 nm with the narrowest switch
+
+[[cell]]
+name = "mirror_w2_l0p5_replica_single"
+family = "mirror"
+params = {w = 2.0, l = 0.5, diode = 1, ratios = [4], device = "nfet_01v8", switch = {w = 1.0, l = 8.0, nf = 1, device = "nfet_01v8"}}
+
+[[cell]]
+name = "mirror_w2_l0p5_replica_u1_32"
+family = "mirror"
+params = {w = 2.0, l = 0.5, diode = 1, ratios = [32, 32], device = "nfet_01v8", switch = {w = 1.0, l = 8.0, nf = 1, device = "nfet_01v8"}}
+
+[[cell]]
+name = "mirror_w2p03_l0p57_replica"
+family = "mirror"
+params = {w = 2.03, l = 0.57, diode = 2, ratios = [1, 0.5], device = "nfet_01v8", switch = {w = 0.98, l = 7.99, nf = 2, device = "nfet_01v8"}}
+
+# MIM arrays of one capacitor: the split-tail capacitors of stages 2 to 5 and of stage 1, an odd
+# count of a unit under 2.3 um that leaves a spare in the grid, and one smallest unit
+
+[[cell]]
+name = "mim_w10_l10_n6"
+family = "mim"
+params = {w = 10.0, l = 10.0, counts = [6]}
+
+[[cell]]
+name = "mim_w10_l10_n24"
+family = "mim"
+params = {w = 10.0, l = 10.0, counts = [24]}
+
+[[cell]]
+name = "mim_w4p17_l2p01_n5"
+family = "mim"
+params = {w = 4.17, l = 2.01, counts = [5]}
+
+[[cell]]
+name = "mim_w2_l2_n1"
+family = "mim"
+params = {w = 2.0, l = 2.0, counts = [1]}
+
 # refused: rings whose test device lies beyond the latch-up reach
 
 [[refused]]
@@ -207,6 +248,16 @@ message = "w = 4.175 um is not a multiple of 10 nm"
 family = "mim"
 params = {w = 4.17, l = 2.015, counts = [4, 3, 2]}
 message = "l = 2.015 um is not a multiple of 10 nm"
+
+[[refused]]
+family = "mim"
+params = {w = 10.005, l = 10.0, counts = [6]}
+message = "w = 10.005 um is not a multiple of 10 nm"
+
+[[refused]]
+family = "mirror"
+params = {w = 2.0, l = 0.5, diode = 1, ratios = [4], device = "nfet_01v8", switch = {w = 1.0, l = 7.995, nf = 1, device = "nfet_01v8"}}
+message = "l = 7.995 um is not a multiple of 10 nm"
 
 [[refused]]
 family = "resistors"

@@ -49,6 +49,8 @@ The same run's 40 mismatch samples at tt give an offset sigma of 7.45, 3.23 and 
 
 A mirror unit is two fingers around one drain strip, and the units are ordered as a palindrome, so every device has its centroid at the middle of the row. The sources leave through a met3 plate over the row whose VSS pin is at the plate's centre, and the level above must join VSS there to keep the source resistance of the diode and of every output alike. The gates and the diode's drain meet at the IN spine on the left, and the outputs are pinned at the right. With the replica switch, the gate line is tied to IN above the switch, so the diode's drain sits one switch drop below its gate, as a tail sink's drain sits one switch drop below its pair's source. The testbench holds every output, through a matching switch, at the voltage of IN.
 
+The family's schematics hold five combinations: nfet_01v8_lvt with two outputs, nfet_01v8 with one output and nfet_01v8 with two outputs and an nfet_01v8_lvt replica switch, as the sized cells use, and nfet_01v8 with an nfet_01v8 replica switch and two outputs or one (mirror_replica.sch and mirror_replica_single.sch), as the amplifier's stage sinks and the VB1 replica's sink use. Any other mirror is drawn but has no schematic for LVS.
+
 ### Resistor array
 
 | size | resistor type | join | segments a half | segment length | a half at tt |
@@ -74,6 +76,8 @@ The schematic draws each half with the kit's scalable res_xhigh_po or res_high_p
 | l | 11 x 11 um | 16, 8, 4 | 4 x 7 | 54 | 3.98 pF, 1.99 pF, 0.99 pF |
 
 The MIM capacitances are the kit's model at tt, 2 fF/um2 over the unit grown by 0.15 um on each axis. mim_l holds a 4 pF capacitor, the size of the first stage's split-tail capacitor or input coupling capacitor, beside 2 pF and 1 pF ones for the later stages' split tails. Each capacitor's top plate (Tk) is its port on met5 at the left side of the array and its bottom plate (Bk) is on met3 at the right, with VSS beside the bottom plates. A substrate ring encloses the array and is joined to the VSS spine by a met3 strap and a via stack on the ring's right side, so the ring has no port of its own.
+
+An array may also hold a single capacitor, with the ports T1 B1 VSS and the schematic mim1.sch, as the split-tail capacitor of each stage does. The family's schematics hold one, two and three capacitors, and an array of more is drawn but has no schematic for LVS.
 
 ### Guard rings
 
@@ -167,12 +171,14 @@ signoff/edge_sizes.toml signs off cells at the edges of the primitives' legal si
 | mirror_w2_l2p86_lvt, mirror_w1p96_l3p39_switch, mirror_w1p98_l0p15_switch_w0p99 | mirrors whose dummy plates are over 3 um wide, and a 0.99 um replica switch, from the review of the repair (seeds 7 and 2027) |
 | ring_p_4x4_r5, ring_n_4x4_r6, ring_p_1p985x2p925_r7 | rings of five to seven licon rows, from the same review |
 | ring_p_29p7x29p7_r1, ring_n_29p7x40_r1 | the largest rings that keep their test device within the latch-up reach |
+| mirror_w2_l0p5_replica_single, mirror_w2_l0p5_replica_u1_32, mirror_w2p03_l0p57_replica | mirrors with an nfet_01v8 replica switch: the VB1 replica's sink (one diode unit to four) and stage 1's sink mirror at the amplifier's sizes, with a switch of 1 / 8 um, and two outputs at odd multiples of 10 nm with a switch of two 0.98 / 7.99 um fingers, the narrowest width |
+| mim_w10_l10_n6, mim_w10_l10_n24, mim_w4p17_l2p01_n5, mim_w2_l2_n1 | MIM arrays of one capacitor: the split-tail capacitors of stages 2 to 5 and of stage 1, an odd count of a non-square unit under 2.3 um, and one unit of the smallest size |
 
 The list also holds, as refused entries, the draw's sizes at odd multiples of 5 nm and rings just past the latch-up reach, each with the message that refuses it, and tests/test_edge_sizes.py holds every one refused before Magic starts. Design review, sections Findings of the random draw of legal sizes and Findings of the review of the repair, gives the faults and their repairs.
 
-`make edge-sizes`, part of `make views`, draws the cells into build/edge_sizes/gds with `python3 -m alnrfcells --cases tests/cases/edge_sizes.toml`. `python3 -m alnrfcells.wrappers` then writes a wrapper symbol for each cell from its family's schematic, in the form of the sized cells' wrappers, and a schematic that places them all, which xschem netlists into build/edge_sizes/edge_sizes.spice for LVS. The wrapper script fails on a cell that no family schematic can express: a mirror of another device or number of outputs than the three mirror schematics hold, a series array of more than two segments a half, a res_generic_po array, or a MIM array of more than three capacitors. These are listed misses in tests/test_wrappers.py.
+`make edge-sizes`, part of `make views`, draws the cells into build/edge_sizes/gds with `python3 -m alnrfcells --cases tests/cases/edge_sizes.toml`. `python3 -m alnrfcells.wrappers` then writes a wrapper symbol for each cell from its family's schematic, in the form of the sized cells' wrappers, and a schematic that places them all, which xschem netlists into build/edge_sizes/edge_sizes.spice for LVS. The wrapper script fails on a cell that no family schematic can express: a mirror of another device, replica switch or number of outputs than the five mirror schematics hold, a series array of more than two segments a half, a res_generic_po array, or a MIM array of more than three capacitors. These are listed misses in tests/test_wrappers.py.
 
-The configuration's testbenches, in benches/edge_sizes, measure the edge cells as the primitives' testbenches measure theirs, and signoff/edge_sizes.limits.toml holds them to the binding rows of the primitives' specification at the same limits, at the same nine corners. The rings have no testbench and are judged by DRC and LVS alone. `signoff run signoff/edge_sizes.toml` after `make views` on commit 25615bc (2026-12-21) ended SIGNOFF PASS, with all 28 cells clean in DRC, LVS and extraction, and these worst figures:
+The configuration's testbenches, in benches/edge_sizes, measure the edge cells as the primitives' testbenches measure theirs, and signoff/edge_sizes.limits.toml holds them to the binding rows of the primitives' specification at the same limits, at the same nine corners. The rings have no testbench and are judged by DRC and LVS alone. An array of one capacitor has no ratio, so the MIM testbench only holds its capacitance to half to twice its drawn value, which finds an open or shorted plate. `signoff run signoff/edge_sizes.toml` after `make views` on commit 25615bc (2026-12-21) ended SIGNOFF PASS, with all 28 cells clean in DRC, LVS and extraction, and these worst figures:
 
 | row | limit | worst | cell | corner |
 | --- | --- | --- | --- | --- |
