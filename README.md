@@ -188,6 +188,8 @@ The configuration's testbenches, in benches/edge_sizes, measure the edge cells a
 | mim_ratio | 1 % | 0.285 % | mim_w4p17_l2p01_n4_3_2 | ss_hot |
 | ladder_step | at least 10 % | 54.10 % | ladder_l0p37_w0p43_0p51_0p67 | ff_cold |
 
+`signoff run signoff/edge_sizes.toml` after `make edge-sizes` on commit 415cac5, which added the mirrors with an nfet_01v8 replica switch and the MIM arrays of one capacitor, also ended SIGNOFF PASS, with all 35 cells clean in DRC, LVS and extraction and the same worst figures as above. The worst ratio errors of the three mirrors with an nfet_01v8 replica switch were 0.032 % (mirror_w2_l0p5_replica_single, fs_cold), 0.072 % (mirror_w2_l0p5_replica_u1_32, fs_cold) and 0.049 % (mirror_w2p03_l0p57_replica, ff_cold). The one-capacitor arrays read 1.30 pF (mim_w10_l10_n6) and 5.20 pF (mim_w10_l10_n24) at tt, 12 % lower and 13 % higher at the cap corners.
+
 ## Sizing
 
 ### gm/ID table
