@@ -75,13 +75,13 @@ def test_replica_and_one_capacitor_schematics_have_the_primitives_ports(schemati
     assert pins(SYMBOLS / f"{schematic}.sch", r"^C \{iopin\.sym\} .*\{name=p\d+ lab=(\S+)\}$") == ports
 
 
-# the same invocation as the edge-sizes target of the Makefile
+# the same invocation as the edge-sizes target of the Makefile; xschem keeps only the last --tcl
 def netlist(folder, top):
     home = folder / "home"
     (home / ".xschem").mkdir(parents=True)
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
-               "--tcl", "set lvs_netlist 1; set undo_type memory",
-               "--tcl", f"append XSCHEM_LIBRARY_PATH :{folder}", "-o", str(folder), str(top)]
+               "--tcl", f"set lvs_netlist 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :{folder}",
+               "-o", str(folder), str(top)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120,
                           env=os.environ | {"HOME": str(home)})
     path = folder / f"{top.stem}.spice"
@@ -194,14 +194,10 @@ def test_every_legal_mim_array_has_a_schematic():
 
 
 # the stage cells will call the primitives at the amplifier's own sizes
-AMPLIFIER = {name: entry for name, entry in sizing.primitives(
-    sizing.read_sizes(ROOT / "xschem" / "rf_vga" / "sizes.spice")).items() if entry[0] is not None}
-MISSES = {"mim_tail": "the tail array holds five capacitors, which no MIM schematic holds"}
+AMPLIFIER = sizing.primitives(sizing.read_sizes(ROOT / "xschem" / "rf_vga" / "sizes.spice"))
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(strict=True, raises=ValueError, reason=MISSES[name]))
-    if name in MISSES else name for name in AMPLIFIER])
+@pytest.mark.parametrize("name", list(AMPLIFIER))
 def test_every_primitive_of_the_sized_amplifier_has_a_schematic(name):
     function, params = AMPLIFIER[name]
     wrappers.template(function, params)
