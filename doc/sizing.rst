@@ -682,7 +682,39 @@ spurious root. The enable deck's first run at ENCLK low settled with VB1 at 132.
 sf_cold, and the tails then read 2 % off their ENCLK-high values for the whole run.
 The decks therefore carry ``.nodeset v(vb1)=1 v(gate)=1``, the chain deck stops when
 VBN or VB1 lies outside the supply, and the enable deck stops when either leaves it
-at any time step. The amplifier's own benches need the same guard.
+at any time step.
+
+The loads give the stage outputs spurious roots of their own. With only VB1 and GATE
+set, the ac deck at ss_hot, mismatch sample 8, code 001 settled with OUT4P at 2.85 V
+and OUT4N at 85.9 V while VB1 and IBIAS were normal, and printed -8.6 dB for that
+code. The seven decks of benches/rf_vga therefore set the ten stage outputs (OUT1P to
+OUT4N, OUTP and OUTN) to 1 V as well, which is their level with ENCLK high. After
+every op and at the start of every transient, each deck reads VB1, IBIAS and the ten
+outputs, and stops with a line that begins ``bias guard:`` and names the first net
+lying more than 1 uV outside 0 to VDD. The 1 uV is there because a stage output with
+ENCLK low sits at VDD, and a stand-in whose outputs are tied to VDD reads 4e-16 V
+above it.
+
+.. list-table:: Runs of the guarded decks on the schematic
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - Every deck at the nine corners
+     - No guard fired. With ENCLK low the outputs sat 0.076 uV (fs_cold) to 17.9 uV
+       (ff_hot) below VDD.
+   * - supply, 40 mismatch samples at tt and at the four cold corners
+     - No guard fired. With ENCLK low the outputs sat at least 0.07 uV below VDD.
+   * - ac, 40 mismatch samples at ss_hot and at ss_cold
+     - No guard fired, and every stage output lay between 0.907 and 1.020 V. Sample 8
+       at ss_hot reads -4.18, 8.11, 23.26 and 42.88 dB for the codes 000, 001, 011
+       and 111, and the smallest step of the 82 runs is 10.33 dB.
+   * - ac as above, with only VB1 and GATE set
+     - The guard stopped sample 8 at ss_hot at code 001, with OUT4P at 2.85 V. No
+       other run left the supply.
+
+The s11, noise, enable, enable_weak and p1db decks were not run over mismatch samples
+with the guard, nor was the ac deck at the other seven corners.
 
 ``set rndseed`` in .spiceinit leaves the kit's mismatch unseeded in ngspice 45: three
 runs of seed 5 read 274.5, 277.5 and 272.0 uA. ``.options seed`` in the deck repeats

@@ -71,27 +71,6 @@ def ramp_band_time(tau, rise, band_db=1.0):
     return tau * math.log((tau / rise) * math.expm1(rise / tau) / (1 - 10 ** (-band_db / 20)))
 
 
-def interface_kept(deck):
-    """Check a deck's fixed interface, and return how many operating points it guards, one after each op and
-    at the start of each transient."""
-    assert not deck.startswith(("*", ".")), "the deck has no title line"
-    for line in ["xdut rfin outp outn out1p out1n out2p out2n out3p out3n out4p out4n enclk gain2 gain1 gain0 ibias "
-                 "vdd 0 rf_vga", "ibias vdd ibias 10u", ".nodeset v(xdut.vb1)=1 v(xdut.gate)=1",
-                 ".csparam vdd_level={vdd}", "vsupply vdd 0 {vdd}", "rsource source rfin 50", "cloadp outp 0 50f",
-                 "cloadn outn 0 50f"]:
-        assert f"\n{line}\n" in deck, line
-    analyses = re.findall(r"(?m)^(?:tran|op)\b", deck)
-    guards = []
-    for analysis, suffix, index in (("tran .*", "start", r"\[0\]"), ("op", "op", "")):
-        vb1, ibias = f"vb1_{suffix}", f"ibias_{suffix}"
-        guards += re.findall(rf"(?m)^{analysis}\nlet {vb1} = v\(xdut\.vb1\){index}\n"
-                             rf"let {ibias} = v\(ibias\){index}\n"
-                             rf"if \({vb1} < 0\) \| \({vb1} > vdd_level\) \| \({ibias} < 0\) \| \({ibias} > vdd_level\)\n"
-                             rf"  echo \"bias guard: [^\"]*\"\n  quit 1\nend$", deck)
-    assert len(guards) == len(analyses), "an operating point goes unchecked"
-    return len(guards)
-
-
 def deck_number(text):
     """A SPICE number with its scale suffix."""
     found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.lower())

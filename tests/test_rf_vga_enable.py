@@ -2,8 +2,9 @@ import re
 
 import numpy as np
 import pytest
-from rf_vga_transients import (BENCHES, CASES, band_time, burst, configuration, deck_number, interface_kept,
-                               ramp_band_time, simulate, write_waveform)
+from rf_vga_transients import (BENCHES, CASES, band_time, burst, configuration, deck_number, ramp_band_time,
+                               simulate, write_waveform)
+from standins import interface_kept
 
 import carrier
 import envelope

@@ -3,7 +3,8 @@ import re
 
 import numpy as np
 import pytest
-from rf_vga_transients import BENCHES, CASES, configuration, deck_number, interface_kept, simulate, write_waveform
+from rf_vga_transients import BENCHES, CASES, configuration, deck_number, simulate, write_waveform
+from standins import interface_kept
 
 import carrier
 import compression

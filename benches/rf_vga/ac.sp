@@ -1,5 +1,8 @@
 rf_vga ac: gain at 315 MHz for the codes 000, 001, 011 and 111
 .csparam vdd_level={vdd}
+* the guard lets a net stand 1 uV (vntol) beyond the supply, because a stage output with ENCLK low sits at
+* VDD and can read a rounding error above it
+.csparam guard_margin=1u
 
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u
@@ -14,8 +17,10 @@ xdut rfin outp outn out1p out1n out2p out2n out3p out3n out4p out4n enclk gain2 
 cloadp outp 0 50f
 cloadn outn 0 50f
 
-* the res_xhigh_po body's voltage terms give the operating point a second root with VB1 far above VDD
+* the res_xhigh_po body's voltage terms give the operating point spurious roots with VB1 or a stage
+* output far above VDD, so these nodes start near their level and every operating point is checked
 .nodeset v(xdut.vb1)=1 v(xdut.gate)=1
++ v(out1p)=1 v(out1n)=1 v(out2p)=1 v(out2n)=1 v(out3p)=1 v(out3n)=1 v(out4p)=1 v(out4n)=1 v(outp)=1 v(outn)=1
 
 .control
 set num_threads=1
@@ -35,11 +40,12 @@ foreach code 0 1 2 3
 
   * ac repeats this operating point, so a run on the wrong root stops here
   op
-  let vb1_level = v(xdut.vb1)
-  let ibias_level = v(ibias)
-  if vb1_level < 0 or vb1_level > vdd_level or ibias_level < 0 or ibias_level > vdd_level
-    echo "bias guard: VB1 $&vb1_level V, IBIAS $&ibias_level V, outside 0 to $&vdd_level V at code index $code"
-    quit 1
+  foreach net xdut.vb1 ibias out1p out1n out2p out2n out3p out3n out4p out4n outp outn
+    let voltage = v($net)
+    if voltage < -guard_margin or voltage > vdd_level + guard_margin
+      echo "bias guard: $net at $&voltage V, outside 0 to $&vdd_level V at code index $code"
+      quit 1
+    end
   end
 
   * the available source voltage is half the EMF of 1 V

@@ -1,5 +1,8 @@
 rf_vga enable testbench at -90 dBm: output envelope after the ENCLK edge at code 111, with the ac gain to check it against
 .csparam vdd_level={vdd}
+* the guard lets a net stand 1 uV (vntol) beyond the supply, because a stage output with ENCLK low sits at
+* VDD and can read a rounding error above it
+.csparam guard_margin=1u
 
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u
@@ -16,10 +19,11 @@ xdut rfin outp outn out1p out1n out2p out2n out3p out3n out4p out4n enclk gain2 
 cloadp outp 0 50f
 cloadn outn 0 50f
 
-* the res_xhigh_po body's voltage terms give the operating point a spurious root with VB1 far above
-* VDD, so the bias nodes start near their level and every operating point is checked
+* the res_xhigh_po body's voltage terms give the operating point spurious roots with VB1 or a stage
+* output far above VDD, so these nodes start near their level and every operating point is checked
 .nodeset v(xdut.vb1)=1 v(xdut.gate)=1
-.save outp outn xdut.vb1 ibias
++ v(out1p)=1 v(out1n)=1 v(out2p)=1 v(out2n)=1 v(out3p)=1 v(out3n)=1 v(out4p)=1 v(out4n)=1 v(outp)=1 v(outn)=1
+.save outp outn out1p out1n out2p out2n out3p out3n out4p out4n xdut.vb1 ibias
 
 .control
 set wr_singlescale
@@ -27,22 +31,24 @@ set wr_vecnames
 
 * code 111
 tran 50p 360n 0 50p
-let vb1_start = v(xdut.vb1)[0]
-let ibias_start = v(ibias)[0]
-if (vb1_start < 0) | (vb1_start > vdd_level) | (ibias_start < 0) | (ibias_start > vdd_level)
-  echo "bias guard: VB1 $&vb1_start V, IBIAS $&ibias_start V at the start of the transient at code 111"
-  quit 1
+foreach net xdut.vb1 ibias out1p out1n out2p out2n out3p out3n out4p out4n outp outn
+  let voltage = v($net)[0]
+  if voltage < -guard_margin or voltage > vdd_level + guard_margin
+    echo "bias guard: $net at $&voltage V, outside 0 to $&vdd_level V at the start of the transient at code 111"
+    quit 1
+  end
 end
 wrdata enable_111.txt v(outp)-v(outn)
 
 * ac gain with ENCLK high, over half the EMF
 alter venclk dc = $&vdd_level
 op
-let vb1_op = v(xdut.vb1)
-let ibias_op = v(ibias)
-if (vb1_op < 0) | (vb1_op > vdd_level) | (ibias_op < 0) | (ibias_op > vdd_level)
-  echo "bias guard: VB1 $&vb1_op V, IBIAS $&ibias_op V at the operating point with ENCLK high, code 111"
-  quit 1
+foreach net xdut.vb1 ibias out1p out1n out2p out2n out3p out3n out4p out4n outp outn
+  let voltage = v($net)
+  if voltage < -guard_margin or voltage > vdd_level + guard_margin
+    echo "bias guard: $net at $&voltage V, outside 0 to $&vdd_level V at the operating point with ENCLK high, code 111"
+    quit 1
+  end
 end
 ac lin 1 315meg 315meg
 let gain = db((v(outp) - v(outn))/0.5)

@@ -1,5 +1,8 @@
 rf_vga noise: noise figure at 315 MHz, code 111, from .noise, and with the loads' thermal noise added
 .csparam vdd_level={vdd}
+* the guard lets a net stand 1 uV (vntol) beyond the supply, because a stage output with ENCLK low sits at
+* VDD and can read a rounding error above it
+.csparam guard_margin=1u
 .include $ROOT/xschem/rf_vga/sizes.spice
 
 vsupply vdd 0 {vdd}
@@ -16,8 +19,10 @@ xdut rfin outp outn out1p out1n out2p out2n out3p out3n out4p out4n enclk gain2 
 cloadp outp 0 50f
 cloadn outn 0 50f
 
-* the res_xhigh_po body's voltage terms give the operating point a second root with VB1 far above VDD
+* the res_xhigh_po body's voltage terms give the operating point spurious roots with VB1 or a stage
+* output far above VDD, so these nodes start near their level and every operating point is checked
 .nodeset v(xdut.vb1)=1 v(xdut.gate)=1
++ v(out1p)=1 v(out1n)=1 v(out2p)=1 v(out2n)=1 v(out3p)=1 v(out3n)=1 v(out4p)=1 v(out4n)=1 v(outp)=1 v(outn)=1
 
 * The kit's res_xhigh_po body is noiseless in ngspice, so each load's body noise is put back by an
 * ideal resistor held at 0 V whose noise current a CCCS copies from VDD into the stage output.
@@ -47,11 +52,12 @@ xnoise5n vdd outn loadnoise length={stage5_load_length} segments={stage5_load_se
 set num_threads=1
 
 op
-let vb1_level = v(xdut.vb1)
-let ibias_level = v(ibias)
-if vb1_level < 0 or vb1_level > vdd_level or ibias_level < 0 or ibias_level > vdd_level
-  echo "bias guard: VB1 $&vb1_level V, IBIAS $&ibias_level V, outside 0 to $&vdd_level V"
-  quit 1
+foreach net xdut.vb1 ibias out1p out1n out2p out2n out3p out3n out4p out4n outp outn
+  let voltage = v($net)
+  if voltage < -guard_margin or voltage > vdd_level + guard_margin
+    echo "bias guard: $net at $&voltage V, outside 0 to $&vdd_level V before the noise run without the loads' body noise"
+    quit 1
+  end
 end
 
 * loads at this operating point, the body alone because .noise counts the heads
@@ -76,11 +82,12 @@ foreach side 1p 1n 2p 2n 3p 3n 4p 4n 5p 5n
   alter @f.xnoise{$side}.fnoise[gain] = 1
 end
 op
-let vb1_level = v(xdut.vb1)
-let ibias_level = v(ibias)
-if vb1_level < 0 or vb1_level > vdd_level or ibias_level < 0 or ibias_level > vdd_level
-  echo "bias guard: VB1 $&vb1_level V, IBIAS $&ibias_level V, outside 0 to $&vdd_level V"
-  quit 1
+foreach net xdut.vb1 ibias out1p out1n out2p out2n out3p out3n out4p out4n outp outn
+  let voltage = v($net)
+  if voltage < -guard_margin or voltage > vdd_level + guard_margin
+    echo "bias guard: $net at $&voltage V, outside 0 to $&vdd_level V before the noise run with the loads' body noise"
+    quit 1
+  end
 end
 noise v(outp, outn) vsource lin 1 315meg 315meg
 let inoise = inoise_spectrum

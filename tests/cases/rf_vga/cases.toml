@@ -41,7 +41,7 @@ temp = -40
 res = "high"
 cap = "high"
 
-# levels of VB1 and IBIAS in guard.spice, 10 mV either side of each end of the supply
+# levels of VB1, IBIAS and the stage outputs in guard.spice, 10 mV either side of each end of the supply
 
 [[corner]]
 name = "vb1_over"
@@ -76,14 +76,14 @@ name = "inside_high"
 process = "tt"
 vdd = 1.2
 temp = 27
-params = {guard_vb1 = 1.19, guard_ibias = 1.19}
+params = {guard_vb1 = 1.19, guard_ibias = 1.19, guard_common = 1.19}
 
 [[corner]]
 name = "inside_low"
 process = "tt"
 vdd = 1.2
 temp = 27
-params = {guard_vb1 = 0.01, guard_ibias = 0.01}
+params = {guard_vb1 = 0.01, guard_ibias = 0.01, guard_common = 0.01}
 
 # VB1 10 mV above VDD with ENCLK low only, and at the code 111 only
 
@@ -101,14 +101,177 @@ vdd = 1.2
 temp = 27
 params = {guard_top_shift = 0.61}
 
-# stage outputs 10 mV above VDD, so that the loads carry no current from it
+# one stage output 10 mV either side of the supply, the others at 1 V
 
 [[corner]]
-name = "outputs_over_supply"
+name = "out1p_over"
 process = "tt"
 vdd = 1.2
 temp = 27
-params = {guard_common = 1.21}
+params = {guard_output = 1, guard_level = 1.21}
+
+[[corner]]
+name = "out1p_under"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 1, guard_level = -0.01}
+
+[[corner]]
+name = "out1n_over"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 2, guard_level = 1.21}
+
+[[corner]]
+name = "out1n_under"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 2, guard_level = -0.01}
+
+[[corner]]
+name = "out2p_over"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 3, guard_level = 1.21}
+
+[[corner]]
+name = "out2p_under"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 3, guard_level = -0.01}
+
+[[corner]]
+name = "out2n_over"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 4, guard_level = 1.21}
+
+[[corner]]
+name = "out2n_under"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 4, guard_level = -0.01}
+
+[[corner]]
+name = "out3p_over"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 5, guard_level = 1.21}
+
+[[corner]]
+name = "out3p_under"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 5, guard_level = -0.01}
+
+[[corner]]
+name = "out3n_over"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 6, guard_level = 1.21}
+
+[[corner]]
+name = "out3n_under"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 6, guard_level = -0.01}
+
+[[corner]]
+name = "out4p_over"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 7, guard_level = 1.21}
+
+[[corner]]
+name = "out4p_under"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 7, guard_level = -0.01}
+
+[[corner]]
+name = "out4n_over"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 8, guard_level = 1.21}
+
+[[corner]]
+name = "out4n_under"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 8, guard_level = -0.01}
+
+[[corner]]
+name = "outp_over"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 9, guard_level = 1.21}
+
+[[corner]]
+name = "outp_under"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 9, guard_level = -0.01}
+
+[[corner]]
+name = "outn_over"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 10, guard_level = 1.21}
+
+[[corner]]
+name = "outn_under"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 10, guard_level = -0.01}
+
+# one stage output either side of the guard's margin of 1 uV beyond each end of the supply
+
+[[corner]]
+name = "out4n_margin_over"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 8, guard_level = 1.200002}
+
+[[corner]]
+name = "out4n_margin_inside"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 8, guard_level = 1.2000005}
+
+[[corner]]
+name = "out1p_margin_under"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 1, guard_level = -2e-6}
+
+[[corner]]
+name = "out1p_margin_inside"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {guard_output = 1, guard_level = -5e-7}
 
 [[bench]]
 name = "ac"
@@ -129,3 +292,18 @@ post = "python3 benches/rf_vga/supply.py"
 name = "noise"
 deck = "benches/rf_vga/noise.sp"
 post = "python3 benches/rf_vga/noise.py"
+
+[[bench]]
+name = "enable"
+deck = "benches/rf_vga/enable.sp"
+post = "python3 benches/rf_vga/envelope.py"
+
+[[bench]]
+name = "enable_weak"
+deck = "benches/rf_vga/enable_weak.sp"
+post = "python3 benches/rf_vga/envelope.py --level -90 --codes 111"
+
+[[bench]]
+name = "p1db"
+deck = "benches/rf_vga/p1db.sp"
+post = "python3 benches/rf_vga/compression.py"
