@@ -13,10 +13,14 @@ PERIOD = carrier.PERIOD
 DECK = (BENCHES / "enable.sp").read_text()
 
 
-def run_folder(folder, taus=(10e-9, 20e-9), gains=(100.0, 10.0), offsets=(0.0, 0.0)):
-    """A run's folder of synthetic bursts for codes 111 and 000, with ac gains off the settled ones by offsets."""
-    lines = []
-    for code, tau, gain, offset in zip(envelope.CODES, taus, gains, offsets):
+def run_folder(folder, taus=(10e-9, 20e-9), gains=(100.0, 10.0), offsets=(0.0, 0.0), sample=0):
+    """A run's folder of synthetic bursts for codes 111 and 000, with ac gains off the settled ones by offsets.
+
+    A mismatch sample gets code 111's burst alone, as the deck writes it.
+    """
+    lines = [f"mismatch_sample = {sample}"]
+    codes = envelope.CODES if not sample else envelope.CODES[:1]
+    for code, tau, gain, offset in zip(codes, taus, gains, offsets):
         times, values = burst(tau, gain)
         write_waveform(folder / f"enable_{code}.txt", times, values)
         stamps, amplitudes = envelope.envelope(times, values)
@@ -156,6 +160,33 @@ def test_bad_input_fails(tmp_path, capsys, how):
     assert values == {}
 
 
+def test_mismatch_sample_settles_on_code_111_alone(tmp_path, capsys):
+    code, values, output = printed(capsys, run_folder(tmp_path, taus=(20e-9, 10e-9), sample=1))
+    assert code == 0, output
+    assert "settle_000_ns" not in values and "gain_settled_000_db" not in values
+    assert float(values["settle_ns"]) == float(values["settle_111_ns"])
+
+
+@pytest.mark.parametrize("flag, message", [(None, "printed 0 times"), ("2", "not 0 or 1"),
+                                           ("yes", "is not a number")])
+def test_missing_or_garbled_sample_flag_fails(tmp_path, capsys, flag, message):
+    folder = run_folder(tmp_path)
+    text = re.sub(r"(?m)^mismatch_sample = .*\n", "" if flag is None else f"mismatch_sample = {flag}\n",
+                  (folder / "run.log").read_text())
+    (folder / "run.log").write_text(text)
+    code = envelope.main(["envelope.py", str(folder)])
+    captured = capsys.readouterr()
+    assert code == 1
+    assert message in captured.err
+    assert "settle_ns" not in captured.out
+
+
+def test_corner_without_the_code_000_waveform_fails(tmp_path, capsys):
+    folder = run_folder(tmp_path)
+    (folder / "enable_000.txt").unlink()
+    assert envelope.main(["envelope.py", str(folder)]) == 1
+
+
 def test_no_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert envelope.main(["envelope.py"]) == 2
@@ -168,13 +199,14 @@ def test_deck_follows_the_definition():
     assert deck_number(emf) / 2 == pytest.approx(carrier.available_volts(-75), rel=1e-4)
     [edge] = re.findall(r"(?m)^venclk enclk 0 dc 0 pulse\(0 \{vdd\} (\S+) 1n 1n ", DECK)
     assert deck_number(edge) == envelope.EDGE
-    runs = re.findall(r"(?m)^tran (\S+) (\S+) 0 (\S+)$", DECK)
+    runs = re.findall(r"(?m)^ *tran (\S+) (\S+) 0 (\S+)$", DECK)
     assert len(runs) == 2
     for step, stop, most in runs:
         assert deck_number(most) <= 50e-12
         assert deck_number(stop) == pytest.approx(envelope.STOP)
     for name in ("enable_111.txt", "enable_000.txt"):
-        assert re.search(rf"(?m)^wrdata {name} v\(outp\)-v\(outn\)$", DECK)
+        assert re.search(rf"(?m)^ *wrdata {name} v\(outp\)-v\(outn\)$", DECK)
+    assert re.search(r"(?m)^\.csparam mismatch_sample=\{MC_MM_SWITCH\}$", DECK)
 
 
 def test_deck_keeps_the_interface():

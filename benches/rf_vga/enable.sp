@@ -3,6 +3,8 @@ rf_vga enable testbench: output envelope after the ENCLK edge at codes 111 and 0
 * the guard lets a net stand 1 uV (vntol) beyond the supply, because a stage output with ENCLK low sits at
 * VDD and can read a rounding error above it
 .csparam guard_margin=1u
+* a mismatch sample runs code 111 alone, and its code-000 run is left to the crossings run outside CI
+.csparam mismatch_sample={MC_MM_SWITCH}
 
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u
@@ -40,21 +42,26 @@ foreach net xdut.vb1 ibias out1p out1n out2p out2n out3p out3n out4p out4n outp 
 end
 wrdata enable_111.txt v(outp)-v(outn)
 
-* code 000
+* code 000, at a corner
+if mismatch_sample = 0
+  alter vgain2 dc = 0
+  alter vgain1 dc = 0
+  alter vgain0 dc = 0
+  tran 50p 360n 0 50p
+  foreach net xdut.vb1 ibias out1p out1n out2p out2n out3p out3n out4p out4n outp outn
+    let voltage = v($net)[0]
+    if voltage < -guard_margin or voltage > vdd_level + guard_margin
+      echo "bias guard: $net at $&voltage V, outside 0 to $&vdd_level V at the start of the transient at code 000"
+      quit 1
+    end
+  end
+  wrdata enable_000.txt v(outp)-v(outn)
+end
+
+* ac gain with ENCLK high, over half the EMF, code 000 then 111
 alter vgain2 dc = 0
 alter vgain1 dc = 0
 alter vgain0 dc = 0
-tran 50p 360n 0 50p
-foreach net xdut.vb1 ibias out1p out1n out2p out2n out3p out3n out4p out4n outp outn
-  let voltage = v($net)[0]
-  if voltage < -guard_margin or voltage > vdd_level + guard_margin
-    echo "bias guard: $net at $&voltage V, outside 0 to $&vdd_level V at the start of the transient at code 000"
-    quit 1
-  end
-end
-wrdata enable_000.txt v(outp)-v(outn)
-
-* ac gain with ENCLK high, over half the EMF, code 000 then 111
 alter venclk dc = $&vdd_level
 op
 foreach net xdut.vb1 ibias out1p out1n out2p out2n out3p out3n out4p out4n outp outn
@@ -82,6 +89,7 @@ end
 ac lin 1 315meg 315meg
 let gain = db((v(outp) - v(outn))/0.5)
 echo "gain_ac_111_db = $&gain"
+echo "mismatch_sample = $&mismatch_sample"
 .endc
 
 .end

@@ -82,6 +82,14 @@ def measure(folder, codes=CODES, level_dbm=LEVEL_DBM):
     return figures, missing
 
 
+def sample_codes(folder):
+    """Both codes at a corner; code 111 alone in a mismatch sample, whose code-000 run is left out of CI."""
+    flag = read_figures(Path(folder) / "run.log", ["mismatch_sample"])["mismatch_sample"]
+    if flag not in (0, 1):
+        raise MeasureError(f"mismatch_sample = {flag:g}, not 0 or 1")
+    return CODES if flag == 0 else CODES[:1]
+
+
 def code_list(text):
     codes = tuple(text.split(","))
     if not codes or any(code not in CODES for code in codes) or len(set(codes)) != len(codes):
@@ -93,13 +101,15 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="envelope.py")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--level", type=float, default=LEVEL_DBM, help="available input power, dBm")
-    parser.add_argument("--codes", type=code_list, default=CODES)
+    parser.add_argument("--codes", type=code_list, help="codes to read; the deck's mismatch_sample line decides "
+                        "when not given")
     args = parser.parse_args(argv[1:])
     if not args.folder:
         print("envelope.py: give the run's folder, or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        figures, missing = measure(args.folder, args.codes, args.level)
+        codes = args.codes or sample_codes(args.folder)
+        figures, missing = measure(args.folder, codes, args.level)
     except MeasureError as error:
         print(f"envelope.py: {error}", file=sys.stderr)
         return 1
