@@ -99,10 +99,11 @@ def test_input_and_bias_sizes_are_those_of_the_sizes_file(blocks, sizes):
     assert blocks["shunt"]["XRA"][1] == "sky130_fd_pr__res_high_po"
     assert size(blocks["mim_input"]["XC1"]) == (sizes["mim_width"], sizes["mim_length"], sizes["coupling_units"])
     assert size(blocks["mim_input"]["XC2"]) == (sizes["mim_width"], sizes["mim_length"], sizes["decoupling_units"])
+    assert size(blocks["mim_input"]["XC3"]) == (sizes["mim_width"], sizes["mim_length"], sizes["coupling_units"])
     bias = [size(blocks["bias_resistor"][name]) for name in ("XRA1", "XRA2", "XRB1", "XRB2")]
     assert bias == [(sizes["bias_width"], sizes["bias_length"], 1)] * sizes["bias_segments"]
-    replica_load = [size(blocks["replica_load"][name]) for name in ("XRA1", "XRA2", "XRB1", "XRB2")]
-    assert replica_load == [(sizes["load_width"], sizes["replica_load_length"], 1)] * 4
+    replica_load = [size(blocks["replica_load"][name]) for name in ("XRA", "XRB")]
+    assert replica_load == [(sizes["load_width"], sizes["replica_load_length"], 2)] * 2
     replica = (sizes["replica_device_width"], sizes["replica_device_length"], sizes["replica_device_fingers"])
     assert size(blocks["replica"]["XM1"]) == replica
     assert size(blocks["replica"]["XM2"]) == replica
@@ -115,11 +116,16 @@ def test_block_wiring():
     top = instances("rf_vga")
     # RSH returns to VSS, never through VB1; CC's bottom plate is on RFIN, the decoupling's on VSS
     assert top["xshunt"][:4] == ["RFIN", "VSS", "RFIN", "VSS"]
-    assert top["xcoupling"][:4] == ["GATE", "RFIN", "VB1", "VSS"]
+    assert top["xcoupling"][:6] == ["GATE", "RFIN", "VB1", "VSS", "GATE_REF", "VSS"]
     assert top["xbias"][0] == "VB1" and top["xbias"][3] == "GATE"
+
+    # stage 1's reference gate follows VB1 through an RB and a capacitor of its own, like GATE
+    assert top["xbias_ref"][0] == "VB1" and top["xbias_ref"][3] == "GATE_REF"
+    assert top["xbias_ref"][-1] == top["xbias"][-1]
+    assert top["xreplica_load"][:4] == ["VDD", "VB1", "VDD", "VB1"]
     assert top["xreplica"][:6] == ["VB1", "REPLICA_SOURCE", "VB1", "VDD", "REPLICA_SOURCE", "REPLICA_TAIL"]
     assert top["xmirror_bias"][:2] == ["IBIAS", "REPLICA_TAIL"]
-    chain = [("GATE", "VB1")] + [(f"OUT{k}P", f"OUT{k}N") for k in range(1, 5)] + [("OUTP", "OUTN")]
+    chain = [("GATE", "GATE_REF")] + [(f"OUT{k}P", f"OUT{k}N") for k in range(1, 5)] + [("OUTP", "OUTN")]
     for k in range(1, 6):
         assert top[f"x{k}"][:4] == [*chain[k - 1], *chain[k]]
         assert top[f"x{k}"][4:] == ["ENCLK", "GAIN2", "GAIN1", "GAIN0", "IBIAS", "VDD", "VSS", f"stage{k}"]

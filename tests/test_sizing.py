@@ -84,9 +84,10 @@ def test_load_drop_is_the_design_drop(sizes):
         assert resistance * sizes[f"stage{k}_sink_current"] == pytest.approx(sizing.DROP, abs=0.002)
 
 
-def test_replica_load_is_one_stage1_segment(sizes):
-    replica = 2 * sizing.xhigh_segment(sizes["replica_load_length"])
-    assert replica == pytest.approx(sizing.xhigh_segment(sizes["stage1_load_length"]), rel=0.003)
+def test_replica_load_carries_four_units_at_the_stage1_drop(sizes):
+    # four segments in parallel, against a stage-1 segment that carries two units
+    replica = sizing.xhigh_segment(sizes["replica_load_length"]) / 4
+    assert replica == pytest.approx(sizing.xhigh_segment(sizes["stage1_load_length"]) / 2, rel=0.003)
 
 
 # picking the worst

@@ -135,7 +135,7 @@ let gain = db((v(out5p) - v(out5n))/0.5)
 let gain_g3_db = gain[3]
 let s11 = db(2*v(rfin) - 1)
 let s11_g3_db = vecmax(s11)
-let stage1_g3_db = db((v(out1p) - v(out1n))/(v(gate) - v(vb1)))[3]
+let stage1_g3_db = db((v(out1p) - v(out1n))/(v(gate) - v(xamp.gate_ref)))[3]
 let stage2_g3_db = db((v(out2p) - v(out2n))/(v(out1p) - v(out1n)))[3]
 let stage3_g3_db = db((v(out3p) - v(out3n))/(v(out2p) - v(out2n)))[3]
 let stage4_g3_db = db((v(out4p) - v(out4n))/(v(out3p) - v(out3n)))[3]
@@ -149,7 +149,7 @@ let gain = db((v(out5p) - v(out5n))/0.5)
 let gain_g2_db = gain[3]
 let s11 = db(2*v(rfin) - 1)
 let s11_g2_db = vecmax(s11)
-let stage1_g2_db = db((v(out1p) - v(out1n))/(v(gate) - v(vb1)))[3]
+let stage1_g2_db = db((v(out1p) - v(out1n))/(v(gate) - v(xamp.gate_ref)))[3]
 let stage2_g2_db = db((v(out2p) - v(out2n))/(v(out1p) - v(out1n)))[3]
 let stage3_g2_db = db((v(out3p) - v(out3n))/(v(out2p) - v(out2n)))[3]
 let stage4_g2_db = db((v(out4p) - v(out4n))/(v(out3p) - v(out3n)))[3]
@@ -163,7 +163,7 @@ let gain = db((v(out5p) - v(out5n))/0.5)
 let gain_g1_db = gain[3]
 let s11 = db(2*v(rfin) - 1)
 let s11_g1_db = vecmax(s11)
-let stage1_g1_db = db((v(out1p) - v(out1n))/(v(gate) - v(vb1)))[3]
+let stage1_g1_db = db((v(out1p) - v(out1n))/(v(gate) - v(xamp.gate_ref)))[3]
 let stage2_g1_db = db((v(out2p) - v(out2n))/(v(out1p) - v(out1n)))[3]
 let stage3_g1_db = db((v(out3p) - v(out3n))/(v(out2p) - v(out2n)))[3]
 let stage4_g1_db = db((v(out4p) - v(out4n))/(v(out3p) - v(out3n)))[3]
@@ -177,7 +177,7 @@ let gain = db((v(out5p) - v(out5n))/0.5)
 let gain_g0_db = gain[3]
 let s11 = db(2*v(rfin) - 1)
 let s11_g0_db = vecmax(s11)
-let stage1_g0_db = db((v(out1p) - v(out1n))/(v(gate) - v(vb1)))[3]
+let stage1_g0_db = db((v(out1p) - v(out1n))/(v(gate) - v(xamp.gate_ref)))[3]
 let stage2_g0_db = db((v(out2p) - v(out2n))/(v(out1p) - v(out1n)))[3]
 let stage3_g0_db = db((v(out3p) - v(out3n))/(v(out2p) - v(out2n)))[3]
 let stage4_g0_db = db((v(out4p) - v(out4n))/(v(out3p) - v(out3n)))[3]

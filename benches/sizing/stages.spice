@@ -51,7 +51,7 @@ cwirep outp vss {wiring}
 cwiren outn vss {wiring}
 .ends stage
 
-.subckt input rfin gate vb1 vdd vss vbn
+.subckt input rfin gate gate_ref vb1 vdd vss vbn
 + shunt_width=2.85 shunt_length=3.66 shunt_segments=8
 + bias_width=0.35 bias_length=2 bias_segments=4
 + mim_width=10 mim_length=10 coupling_units=4 decoupling_units=4
@@ -70,11 +70,16 @@ xbias3 bias2 bias3 vss sky130_fd_pr__res_xhigh_po w={bias_width} l={bias_length}
 xbias4 bias3 gate vss sky130_fd_pr__res_xhigh_po w={bias_width} l={bias_length} mult=1 m=1
 cwire gate vss {wiring}
 
+* stage 1's reference gate follows VB1 through its own RB and a capacitor like CC
+xref1 vb1 ref1 vss sky130_fd_pr__res_xhigh_po w={bias_width} l={bias_length} mult=1 m=1
+xref2 ref1 ref2 vss sky130_fd_pr__res_xhigh_po w={bias_width} l={bias_length} mult=1 m=1
+xref3 ref2 ref3 vss sky130_fd_pr__res_xhigh_po w={bias_width} l={bias_length} mult=1 m=1
+xref4 ref3 gate_ref vss sky130_fd_pr__res_xhigh_po w={bias_width} l={bias_length} mult=1 m=1
+xrefcap gate_ref vss sky130_fd_pr__cap_mim_m3_1 w={mim_width} l={mim_length} mult={coupling_units} m={coupling_units}
+cwire_ref gate_ref vss {wiring}
+
 * VB1 replica of the first stage's half circuit, always on, and its decoupling
-xrload1 vdd rload1 vss sky130_fd_pr__res_xhigh_po w={load_width} l={load_length} mult=1 m=1
-xrload2 rload1 vb1 vss sky130_fd_pr__res_xhigh_po w={load_width} l={load_length} mult=1 m=1
-xrload3 vdd rload2 vss sky130_fd_pr__res_xhigh_po w={load_width} l={load_length} mult=1 m=1
-xrload4 rload2 vb1 vss sky130_fd_pr__res_xhigh_po w={load_width} l={load_length} mult=1 m=1
+xrload vdd vb1 vss sky130_fd_pr__res_xhigh_po w={load_width} l={load_length} mult=4 m=4
 xrdevice vb1 vb1 rsource vss sky130_fd_pr__nfet_01v8_lvt w={device_width} l={device_length} nf=1 mult={device_fingers} m={device_fingers}
 + ad={0.29*device_width} as={0.29*device_width} pd={2*(device_width+0.29)} ps={2*(device_width+0.29)}
 xrswitch rsource vdd rtail vss sky130_fd_pr__nfet_01v8_lvt w={switch_width} l={switch_length} nf=1 mult={switch_fingers} m={switch_fingers}
@@ -93,7 +98,7 @@ xdecoupling vb1 vss sky130_fd_pr__cap_mim_m3_1 w={mim_width} l={mim_length} mult
 * the chain as the sizes file gives it
 .subckt amplifier rfin gate vb1 out1p out1n out2p out2n out3p out3n out4p out4n out5p out5n
 + vdd vss vbn enclk gain2 gain1 gain0
-xinput rfin gate vb1 vdd vss vbn input
+xinput rfin gate gate_ref vb1 vdd vss vbn input
 + shunt_width={shunt_width} shunt_length={shunt_length} shunt_segments={shunt_segments}
 + bias_width={bias_width} bias_length={bias_length}
 + mim_width={mim_width} mim_length={mim_length} coupling_units={coupling_units} decoupling_units={decoupling_units}
@@ -104,7 +109,7 @@ xinput rfin gate vb1 vdd vss vbn input
 + mirror_switch_width={mirror_switch_width} mirror_switch_length={mirror_switch_length}
 + mirror_switch_fingers={mirror_switch_fingers}
 
-x1 gate vb1 out1p out1n vdd vss vbn vb1 enclk gain2 gain1 gain0 stage
+x1 gate gate_ref out1p out1n vdd vss vbn vb1 enclk gain2 gain1 gain0 stage
 + pair_width={stage1_pair_width} pair_length={stage1_pair_length} pair_fingers={stage1_pair_fingers}
 + load_width={load_width} load_length={stage1_load_length} load_segments={stage1_load_segments}
 + switch_width={stage1_switch_width} switch_length={stage1_switch_length} switch_fingers={stage1_switch_fingers}

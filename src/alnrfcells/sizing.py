@@ -384,9 +384,10 @@ def parameters(stages):
         ("bias_segments", 2 * BIAS_RESISTOR["segments"]),
         ("coupling_units", COUPLING_UNITS),
         ("decoupling_units", DECOUPLING_UNITS),
-        # each half of the replica's load is two segments that make one stage-1 segment, and the
-        # two halves in parallel carry the replica's current at the stage-1 drop
-        ("replica_load_length", grid(xhigh_length(xhigh_segment(first.load_length) / 2))),
+        # the replica's load is four segments in parallel, each of twice a stage-1 segment's
+        # resistance, so it carries the replica's four units at the stage-1 drop; a series joint
+        # between segments gave the operating point a spurious root at sf_cold and fs_cold
+        ("replica_load_length", grid(xhigh_length(2 * xhigh_segment(first.load_length)))),
         ("replica_device_width", grid(first.pair_width * first.fingers * REPLICA_UNITS
                                       / first.sink_units / REPLICA_FINGERS)),
         ("replica_device_length", first.pair_length),
@@ -493,14 +494,17 @@ def primitives(sizes):
     found["bias_resistor"] = (resistors.resistors, {"kind": resistor_kind("res_xhigh_po", sizes["bias_width"]),
                                                     "l": sizes["bias_length"],
                                                     "segments": sizes["bias_segments"] // 2, "join": "series"})
-    # the VB1 replica: its load is a series array whose two halves, each one stage-1 segment, run in
-    # parallel; its device (on VB1) and always-on switch are one split pair
+    # the VB1 replica: its load is a parallel array whose two halves also run in parallel; its
+    # device (on VB1) and always-on switch are one split pair
     found["replica_load"] = (resistors.resistors, {"kind": load_kind, "l": sizes["replica_load_length"],
-                                                   "segments": 2, "join": "series"})
+                                                   "segments": 2, "join": "parallel"})
     found["replica"] = (pair.pair, {"w": sizes["replica_device_width"], "l": sizes["replica_device_length"],
                                     "nf": sizes["replica_device_fingers"], "split": True})
+    # CC, the VB1 decoupling, and the capacitor of stage 1's reference gate, which matches CC so
+    # that both gates follow VB1 through the same RB and capacitance
     found["mim_input"] = (mim.mim, {"w": sizes["mim_width"], "l": sizes["mim_length"],
-                                    "counts": (sizes["coupling_units"], sizes["decoupling_units"])})
+                                    "counts": (sizes["coupling_units"], sizes["decoupling_units"],
+                                               sizes["coupling_units"])})
     return found
 
 

@@ -6,7 +6,7 @@ S {}
 E {}
 T {rf_vga: 315 MHz low-noise variable-gain amplifier, five differential stages from the alnrfcells primitives} -400 -300 0 0 0.4 0.4 {}
 T {the sized symbols are written by python3 -m alnrfcells.schematic from sizes.spice} -400 -260 0 0 0.3 0.3 {}
-T {RSH terminates RFIN to VSS, CC couples it to GATE, RB biases GATE from VB1, a replica of a stage-1 half sets VB1} -400 -230 0 0 0.3 0.3 {}
+T {RSH terminates RFIN to VSS, CC couples it to GATE, RB biases GATE from VB1, and GATE_REF, stage 1's reference gate, has its own RB and a capacitor like CC} -400 -230 0 0 0.3 0.3 {}
 T {IBIAS is the VBN line of the six mirrors; OUT1P to OUT4N are test points} -400 -200 0 0 0.3 0.3 {}
 C {shunt.sym} 0 0 0 0 {name=xshunt}
 C {lab_pin.sym} -60 0 0 0 {name=l1 lab=RFIN}
@@ -15,17 +15,25 @@ C {lab_pin.sym} -60 40 0 0 {name=l3 lab=RFIN}
 C {lab_pin.sym} -60 60 0 0 {name=l4 lab=VSS}
 C {lab_pin.sym} -60 80 0 0 {name=l5 lab=VSS}
 C {mim_input.sym} 0 200 0 0 {name=xcoupling}
-C {lab_pin.sym} -60 200 0 0 {name=l6 lab=GATE}
-C {lab_pin.sym} -60 220 0 0 {name=l7 lab=RFIN}
-C {lab_pin.sym} -60 240 0 0 {name=l8 lab=VB1}
-C {lab_pin.sym} -60 260 0 0 {name=l9 lab=VSS}
-C {lab_pin.sym} -60 280 0 0 {name=l10 lab=VSS}
+C {lab_pin.sym} -60 200 0 0 {name=l87 lab=GATE}
+C {lab_pin.sym} -60 220 0 0 {name=l88 lab=RFIN}
+C {lab_pin.sym} -60 240 0 0 {name=l89 lab=VB1}
+C {lab_pin.sym} -60 260 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} -60 280 0 0 {name=l91 lab=GATE_REF}
+C {lab_pin.sym} -60 300 0 0 {name=l92 lab=VSS}
+C {lab_pin.sym} -60 320 0 0 {name=l93 lab=VSS}
 C {bias_resistor.sym} 0 400 0 0 {name=xbias}
 C {lab_pin.sym} -60 400 0 0 {name=l11 lab=VB1}
 C {lab_pin.sym} -60 420 0 0 {name=l12 lab=RB_MID}
 C {lab_pin.sym} -60 440 0 0 {name=l13 lab=RB_MID}
 C {lab_pin.sym} -60 460 0 0 {name=l14 lab=GATE}
 C {lab_pin.sym} -60 480 0 0 {name=l15 lab=VSS}
+C {bias_resistor.sym} 0 550 0 0 {name=xbias_ref}
+C {lab_pin.sym} -60 550 0 0 {name=l94 lab=VB1}
+C {lab_pin.sym} -60 570 0 0 {name=l95 lab=RB_REF_MID}
+C {lab_pin.sym} -60 590 0 0 {name=l96 lab=RB_REF_MID}
+C {lab_pin.sym} -60 610 0 0 {name=l97 lab=GATE_REF}
+C {lab_pin.sym} -60 630 0 0 {name=l98 lab=VSS}
 C {replica_load.sym} 300 0 0 0 {name=xreplica_load}
 C {lab_pin.sym} 240 0 0 0 {name=l16 lab=VDD}
 C {lab_pin.sym} 240 20 0 0 {name=l17 lab=VB1}
@@ -47,7 +55,7 @@ C {lab_pin.sym} 240 440 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} 240 460 0 0 {name=l31 lab=VSS}
 C {stage1.sym} 600 700 0 0 {name=x1}
 C {lab_pin.sym} 520 700 0 0 {name=l32 lab=GATE}
-C {lab_pin.sym} 520 720 0 0 {name=l33 lab=VB1}
+C {lab_pin.sym} 520 720 0 0 {name=l33 lab=GATE_REF}
 C {lab_pin.sym} 520 740 0 0 {name=l34 lab=ENCLK}
 C {lab_pin.sym} 520 760 0 0 {name=l35 lab=GAIN2}
 C {lab_pin.sym} 520 780 0 0 {name=l36 lab=GAIN1}

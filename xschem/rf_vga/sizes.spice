@@ -18,7 +18,7 @@
 .param bias_segments=4
 .param coupling_units=24
 .param decoupling_units=24
-.param replica_load_length=4.7
+.param replica_load_length=18.73
 .param replica_device_width=1.93
 .param replica_device_length=0.15
 .param replica_device_fingers=4

@@ -2,17 +2,17 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1 w=10 l=10 n1=24 n2=24 dummies=32"
-schematic=mim.sch
+template="name=x1 w=10 l=10 n1=24 n2=24 n3=24 dummies=38"
+schematic=mim3.sch
 }
 V {}
 S {}
 E {}
-T {written by python3 -m alnrfcells.schematic from mim.sym at the sizes of sizes.spice; do not edit} -40 -70 0 0 0.15 0.15 {}
+T {written by python3 -m alnrfcells.schematic from mim3.sym at the sizes of sizes.spice; do not edit} -40 -70 0 0 0.15 0.15 {}
 L 4 -40 -20 40 -20 {}
-L 4 -40 100 40 100 {}
-L 4 -40 -20 -40 100 {}
-L 4 40 -20 40 100 {}
+L 4 -40 140 40 140 {}
+L 4 -40 -20 -40 140 {}
+L 4 40 -20 40 140 {}
 L 7 -60 0 -40 0 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=T1 dir=inout}
 T {T1} -35 -6 0 0 0.2 0.2 {}
@@ -26,7 +26,13 @@ L 7 -60 60 -40 60 {}
 B 5 -62.5 57.5 -57.5 62.5 {name=B2 dir=inout}
 T {B2} -35 54 0 0 0.2 0.2 {}
 L 7 -60 80 -40 80 {}
-B 5 -62.5 77.5 -57.5 82.5 {name=VSS dir=inout}
-T {VSS} -35 74 0 0 0.2 0.2 {}
+B 5 -62.5 77.5 -57.5 82.5 {name=T3 dir=inout}
+T {T3} -35 74 0 0 0.2 0.2 {}
+L 7 -60 100 -40 100 {}
+B 5 -62.5 97.5 -57.5 102.5 {name=B3 dir=inout}
+T {B3} -35 94 0 0 0.2 0.2 {}
+L 7 -60 120 -40 120 {}
+B 5 -62.5 117.5 -57.5 122.5 {name=VSS dir=inout}
+T {VSS} -35 114 0 0 0.2 0.2 {}
 T {@symname} -35 -40 0 0 0.25 0.25 {}
 T {@name} 45 -40 0 0 0.2 0.2 {}

@@ -2,14 +2,14 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1 kind=res_xhigh_po w=0.35 l=4.7 segments=2 dummies=2"
-schematic=resistors_series.sch
+template="name=x1 kind=res_xhigh_po w=0.35 l=18.73 segments=2 dummies=2"
+schematic=resistors.sch
 extra="kind"
 }
 V {}
 S {}
 E {}
-T {written by python3 -m alnrfcells.schematic from resistors_series.sym at the sizes of sizes.spice; do not edit} -40 -70 0 0 0.15 0.15 {}
+T {written by python3 -m alnrfcells.schematic from resistors.sym at the sizes of sizes.spice; do not edit} -40 -70 0 0 0.15 0.15 {}
 L 4 -40 -20 40 -20 {}
 L 4 -40 100 40 100 {}
 L 4 -40 -20 -40 100 {}
