@@ -828,3 +828,73 @@ other cases worked (MIM arrays with capacitors in one row or one unit at unit si
 from 2 to 30 um, ``ring_around`` on contents with odd sides, cut arrays of via1,
 via2 and via4 in boxes of every 5 nm width, and the refusal of sizes at odd multiples
 of 5 nm against the sizes that the kit and the sizing module use) held.
+
+Findings of the schematic
+-------------------------
+
+Rows N1 to N5 came up while the schematic was drawn and its testbenches were first
+run through ``signoff run signoff/rf_vga.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Case
+     - Severity
+     - Action
+     - Test or run
+   * - N1
+     - xschem's LVS format drops mult from every device line, and the kit scales a
+       device's mismatch by mult, so a sink of 64 fingers simulated with the
+       mismatch of one finger. The two sinks of stage 1 differed by up to 44 % at
+       tt, 17 of 40 samples missed the dc_balance row (91.3 mV at worst) and one
+       read 304.2 uA of supply current.
+     - high
+     - rf_vga is netlisted in xschem's simulation format, in which every device
+       carries mult equal to m. The worst samples then read 26.1 mV and 290.5 uA.
+     - tests/test_schematic.py, which holds mult equal to m on every device, and
+       the dc_balance_mc and idd_on_mc rows on the schematic.
+   * - N2
+     - The stage outputs have spurious roots of their own. At ss_hot, mismatch
+       sample 8, code 001, the operating point put OUT4P at 2.85 V and OUT4N at
+       85.9 V while VB1 and IBIAS were normal, and the ac bench read -8.6 dB for
+       that code, so the monotonic_mc row failed at -4.44 dB.
+     - high
+     - Every testbench sets a nodeset on the ten stage outputs as well as VB1 and
+       GATE, and its guard stops the run when any of them lies outside the
+       supply. The same sample then reads 8.11 dB at code 001.
+     - tests/test_rf_vga_guard.py, which drives each of the twelve nets of a
+       stand-in cell past each end of the supply in every testbench.
+   * - N3
+     - The two tail switches of a stage are one split pair, whose ABBA row takes
+       fingers in fours, and the VB1 replica's device and switch are one split
+       pair, whose finger cannot be narrower than 1.84 um. The sizing study's
+       6, 4, 2, 2 and 2 switch fingers and its single 3.86 um replica device could
+       not be drawn.
+     - medium
+     - The switches have 8 fingers of 2 um in stage 1 and 4 in the other stages,
+       and the replica is a split pair of 4 fingers of 1.93 um at 4 mirror units,
+       stage 1's current density. The nominal supply current rises to 276.3 uA at
+       tt, 3.7 uA under the sizing budget of 280 uA.
+     - ``make sizing-check`` and tests/test_sizecheck.py; *Sizing of rf_vga*.
+   * - N4
+     - input_pair_shrunk moves gain_max_db at tt by +0.006 dB on the schematic,
+       because the narrower gate loads the input less as it loses gm, so no least
+       bound on the typical gain can catch it. It moves nf_db by +0.372 dB.
+     - medium
+     - The held rows nf_held (at most 22.55 dB) and gain_held (at least 50.67 dB)
+       take a tolerance of 0.185 dB, half the noise figure's shift. The fault's
+       gain entry stays in as a listed miss. signoff's faults cannot name goals,
+       so the held figures are rows of the configuration as well as goals.
+     - The faults input_pair_shrunk (caught by nf_held/schematic) and
+       input_pair_shrunk_gain (a listed miss) of signoff/rf_vga.toml.
+   * - N5
+     - The enable testbench costs 33 s a run on the schematic, and the settle_mc
+       row runs it in 40 samples beside the nine corners.
+     - low
+     - As the rule of Settling codes above allows, a mismatch sample runs code 111
+       alone and the code-000 samples are left to the crossings run outside CI.
+       The nine corners run both codes.
+     - tests/test_rf_vga_enable.py, which holds a sample's figure to code 111 and
+       fails a log without its sample flag.
