@@ -898,3 +898,98 @@ run through ``signoff run signoff/rf_vga.toml``.
        The nine corners run both codes.
      - tests/test_rf_vga_enable.py, which holds a sample's figure to code 111 and
        fails a log without its sample flag.
+
+Findings of the review of the schematic
+---------------------------------------
+
+The schematic of commit 8f94958 was given, with the specification, the architecture
+and *Sizing of rf_vga*, to a reviewer who had no part in it. The reviewer wrote
+ngspice decks of its own and ran them through ``signoff sim`` on the schematic's
+netlist: the operating point with and without a nodeset and a power-up ramp at the
+nine corners, the enable edge at -75, -90, -100 and -110 dBm at codes 111 and 000,
+every code at ss_cold and ff_hot, and 160 mismatch samples of the supply at tt. It
+did not run the noise, compression or area rows, any extracted netlist, mismatch away
+from tt, the ENCLK falling edge, or LVS. Rows V1 and V2 were repaired, and the
+repair was reviewed in turn (Findings of the review of the change).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Case
+     - Severity
+     - Action
+     - Test or run
+   * - V1
+     - Without a nodeset the operating point with ENCLK low landed on a spurious
+       root at sf_cold and fs_cold, with VB1 at 10.83 and 10.82 V, the supply at
+       -4416 uA and the joint between two series segments of the replica's load at
+       -2.56e15 V. The kit's res_xhigh_po body factor turns negative above about
+       72 V across a 4.7 um segment. Every nodeset from 0 to 2 V and a power-up
+       ramp landed on the right root.
+     - medium
+     - The replica's load is four 18.73 um segments in parallel, with no series
+       joint, each twice a stage-1 segment's resistance.
+     - tests/test_rf_vga_startup.py, operating points with no nodeset at the nine
+       corners, ENCLK low and high.
+   * - V2
+     - The ENCLK edge kicks VBN by about 50 mV, the replica's sink on VBN pulls VB1
+       down by about 17 mV, and stage 1's reference gate sat on VB1 while GATE
+       followed only through RB into CC. Stage 1 saw a 10 to 18 mV differential
+       step, which the chain turned into a 0.65 to 0.97 V differential swing at
+       the outputs, a false pulse at the comparator after every enable. Because
+       the swing does not shrink with the input, the settling grew as the input
+       fell: 112.46 ns at fs_hot at -90 dBm, 156.9 ns at sf_hot and fs_hot at
+       -100 dBm, 179.1 ns at fs_hot at -110 dBm.
+     - high
+     - Stage 1's reference gate, GATE_REF, follows VB1 through an RB of its own
+       and a capacitor like CC to VSS, the third capacitor of the input MIM array,
+       so both gates move together (Changes to the plan of the schematic below).
+     - spec:settle and settle_mc on the schematic, and the stretch row
+       settle_weak at -90 dBm and sf_hot in signoff/rf_vga.toml.
+   * - V3
+     - VB1 and the two gates settle with time constants of about 90 and 530 ns by
+       hand. After a 100 ns power-up ramp at ss_cold VB1 reads 0.83 V at 1 us and
+       lies within 0.3 mV only after 5 us. No row covers power-up.
+     - low
+     - The time to enable after power-up is a figure of the datasheet.
+     - alnrfcells:view:datasheet (pending).
+   * - V4
+     - IBIAS is the VBN line, so capacitance on the pin adds to VBN. At fs_hot and
+       -90 dBm, 1, 2 and 5 pF on IBIAS moved VBN's recovery to 1 mV from 27.5 ns to
+       47.6, 64.8 and 103.5 ns.
+     - low
+     - The manual *Schematic of rf_vga*, section Ports, bounds the capacitance on
+       IBIAS.
+     - The datasheet's port table (pending).
+   * - V5
+     - Every code passes at ss_cold and ff_hot, but the gain at a fixed code moves
+       by 17 dB at 111 and 35 dB at 000 between them. No row bounds it.
+     - low
+     - Stated in the datasheet.
+     - The ac bench's table of every code at the nine corners (spec/table.md of
+       the signoff run).
+   * - V6
+     - Over 160 samples at tt the supply current has a mean of 276.2 uA and a sigma
+       of 6.37 uA, so 300 uA lies 3.7 sigma above the mean. The worst of 40
+       samples reads 290.47 uA, and the worst DC balance 26.15 mV (stage 2).
+     - low
+     - None.
+     - spec:idd_on_mc and dc_balance_mc on the schematic.
+   * - V7
+     - VB1 comes from one 4-finger replica device and a 4-unit mirror output, and
+       ranges from 0.939 to 0.983 V over 40 samples. A 3 sigma error takes about
+       34 mV from stage 1's sink margin.
+     - low
+     - None beyond the sizing check's sink margin at ss_cold.
+     - tests/test_sizecheck.py, the sinks' saturation at ss_cold with the cold
+       drift.
+   * - V8
+     - The netlist names res_xhigh_po and res_high_po by their scalable models with
+       a width, where Magic's extraction may name the fixed-width devices, which
+       netgen would keep apart.
+     - low
+     - The primitives' schematics use the same names, and their LVS passes.
+     - The lvs check of signoff/primitives.toml (resistors_s, resistors_m,
+       resistors_l).

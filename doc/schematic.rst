@@ -45,9 +45,14 @@ Ports
      - 1.2 V and ground
 
 The subcircuit's ports come in the order RFIN, OUTP, OUTN, OUT1P to OUT4N, ENCLK,
-GAIN2, GAIN1, GAIN0, IBIAS, VDD, VSS. Two inner nets are named at the top for the
-testbenches: VB1, the bias line of stage 1's reference gate, and GATE, the input gate
-behind CC.
+GAIN2, GAIN1, GAIN0, IBIAS, VDD, VSS. Three inner nets are named at the top: VB1, the
+replica's bias line, GATE, the input gate behind CC, and GATE_REF, stage 1's other
+gate. The testbenches probe VB1 and GATE.
+
+Capacitance on IBIAS adds to VBN, which only IBIAS recharges after the ENCLK edge, so
+the reference source and its routing must keep it under 1 pF. At fs_hot, 1, 2 and 5 pF
+moved VBN's recovery to within 1 mV from 27.5 ns to 47.6, 64.8 and 103.5 ns in the
+review of the schematic (design review, row V4).
 
 Stage
 -----
@@ -90,15 +95,20 @@ Stage
      - resistor array of res_high_po, parallel
      - RSH, both halves from RFIN to VSS
    * - xcoupling
-     - MIM array of two capacitors
-     - CC from RFIN (bottom plate) to GATE (top plate), and the VB1 decoupling from
-       VB1 (top plate) to VSS
+     - MIM array of three capacitors (mim3)
+     - CC from RFIN (bottom plate) to GATE (top plate), the VB1 decoupling from VB1
+       (top plate) to VSS, and GATE_REF's capacitor, equal to CC, from GATE_REF
+       (top plate) to VSS
    * - xbias
      - resistor array of res_xhigh_po, series
      - RB, half A from VB1 to RB_MID and half B from RB_MID to GATE
+   * - xbias_ref
+     - the same array as xbias
+     - stage 1's reference gate's own RB, from VB1 to GATE_REF
    * - xreplica_load
-     - resistor array of res_xhigh_po, series
-     - the replica's load, both halves from VDD to VB1
+     - resistor array of res_xhigh_po, parallel
+     - the replica's load, both halves from VDD to VB1, four segments of twice a
+       stage-1 segment's resistance in all
    * - xreplica
      - split pair
      - device 1 from VB1 to REPLICA_SOURCE with its gate on VB1, device 2 from
@@ -107,12 +117,19 @@ Stage
      - mirror with a replica switch, one output (mirror_replica_single)
      - diode on IBIAS, output on REPLICA_TAIL
 
-Three choices differ from the sizing study's chain of kit devices (*Sizing of
-rf_vga*). The two tail switches of a stage are one split pair, whose ABBA row takes
-fingers in fours, so the switches are 8 fingers of 2 um in stage 1 and 4 in the other
-stages. The VB1 replica's device and its switch are one split pair of 4 fingers of
-1.93 um, which holds stage 1's current density at 4 mirror units. C_J is two equal
-capacitors in antiparallel.
+Stage 1 takes GATE on INP and GATE_REF on INN. Both gates follow VB1 through equal RB
+arrays into equal capacitors, so the kick that the ENCLK edge gives VB1 through the
+replica's sink reaches them together, as a common-mode step. With the reference gate
+on VB1 itself, stage 1 saw a differential step of 10 to 18 mV after every enable, and
+the settling grew as the input fell (design review, row V2).
+
+The two tail switches of a stage are one split pair, whose ABBA row takes fingers in
+fours, so the switches are 8 fingers of 2 um in stage 1 and 4 in the other stages.
+The VB1 replica's device and its switch are one split pair of 4 fingers of 1.93 um,
+which holds stage 1's current density at 4 mirror units. C_J is two equal capacitors
+in antiparallel. The replica's load has no series joint, because a joint between two
+short res_xhigh_po segments gave the operating point a spurious root without a
+nodeset (design review, row V1).
 
 Netlist
 -------
@@ -174,3 +191,117 @@ The res_xhigh_po body's voltage terms give the amplifier's operating point spuri
 roots, with VB1 or a stage output far above VDD. Every deck therefore sets a
 nodeset on VB1, GATE and the stage outputs, and stops with a line starting
 ``bias guard:`` when any of them lies outside the supply after an operating point.
+
+Figures on the schematic
+------------------------
+
+``signoff run signoff/rf_vga.toml`` on commit 977d368 ended SIGNOFF OPEN. Every row
+passes on the schematic at the nine corners and over its samples, except the noise
+figure, which is out of reach for this topology within the supply row (*Noise bound
+of the input stage*). The schematic has no wiring capacitance, so the gains read about
+7 dB above those of the sizing check, which puts 20 fF on every node. Each layout
+item fails until the layout is drawn, and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Corner
+   * - gain_max
+     - at least 28 dB
+     - 41.83 dB
+     - ff_hot
+   * - gain_max_mc
+     - at least 28 dB
+     - 40.20 dB
+     - ff_hot, a sample
+   * - span
+     - at least 20 dB
+     - 38.67 dB
+     - ss_cold
+   * - span_mc
+     - at least 20 dB
+     - 36.63 dB
+     - ss_cold, a sample
+   * - monotonic
+     - at least 0.1 dB
+     - 11.27 dB
+     - sf_cold
+   * - monotonic_mc
+     - at least 0.1 dB
+     - 10.59 dB
+     - ss_cold, a sample
+   * - nf
+     - at most 9 dB
+     - 24.90 dB, unmet
+     - ff_hot
+   * - nf_mc
+     - at most 9 dB
+     - 22.60 dB, unmet
+     - tt, a sample
+   * - s11
+     - at most -10 dB
+     - -12.42 dB
+     - fs_hot
+   * - idd_on
+     - at most 300 uA
+     - 280.33 uA
+     - ff_hot
+   * - idd_on_mc
+     - at most 300 uA
+     - 283.81 uA
+     - tt, a sample
+   * - settle
+     - at most 150 ns
+     - 36.27 ns
+     - sf_hot
+   * - settle_mc
+     - at most 150 ns
+     - 39.44 ns
+     - tt, a sample
+   * - dc_balance
+     - at most 50 mV
+     - under 1e-9 mV
+     - every corner
+   * - dc_balance_mc
+     - at most 50 mV
+     - 24.58 mV
+     - tt, a sample
+
+Of the stretch rows, idd_off reads 17.04 uA against 1 uA, because with ENCLK low
+IBIAS and the VB1 replica still draw their current, as the architecture intends.
+ip1db reads -37.65 dBm at ss_cold, where the lowest code still has 20.4 dB of gain,
+against -30 dBm, and settle_weak reads 29.92 ns at -90 dBm at sf_hot. The noise
+testbench's figure with the loads' thermal noise added reads 0.55 dB above nf_db at
+tt.
+
+Held figures and faults
+-----------------------
+
+The typical figures that the datasheet will print are held at tt by the rows nf_held
+(at most 22.55 dB, against 22.36 dB) and gain_held (at least 50.67 dB, against
+50.86 dB) of signoff/rf_vga.toml, and by goals on the same figures. Each tolerance is
+about 0.19 dB, half the noise figure's shift under input_pair_shrunk. signoff's faults
+cannot name goals, so the faults name the rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by, on the schematic
+   * - input_pair_shrunk
+     - stage 1's pair width from 3.86 to 2.57 um in sizes.spice
+     - nf_held: 22.73 dB against 22.55 dB at tt
+   * - input_pair_shrunk_gain
+     - the same patch
+     - not caught, a listed miss: gain_max_db moves by +0.006 dB at tt
+   * - load_segment_shorted
+     - a 0 V source from VDD to OUT3P, for a strap across one parallel segment of
+       stage 3's load
+     - dc_balance: 270.8 mV at sf_hot
+
+shunt_resistor_open comes with the layout, because the specification opens RSH in
+the layout.
