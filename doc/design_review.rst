@@ -13,7 +13,9 @@ and the figures in them are that review's own. Rows I7-1 to I7-3 are the three c
 of a second review of the plan, each probed with a short ngspice deck in
 benches/probes, and every figure in them names its deck. Rows P2-1 to P2-6 came up
 while the primitives were built, and rows S1 to S4 are the findings of a review of
-the sized design of part 3. A test or run that belongs
+the sized design of part 3. Rows N1 to N5 came up while the schematic was drawn, rows
+V1 to V8 are the findings of a review of the schematic, and rows W1 to W8 those of a
+review of its repair. A test or run that belongs
 to a later part of the work names that part, numbered as in the architecture,
 section Order of work.
 
@@ -881,10 +883,10 @@ run through ``signoff run signoff/rf_vga.toml``.
    * - N4
      - input_pair_shrunk moves gain_max_db at tt by +0.006 dB on the schematic,
        because the narrower gate loads the input less as it loses gm, so no least
-       bound on the typical gain can catch it. It moves nf_db by +0.372 dB.
+       bound on the typical gain can catch it. It moves nf_db by +0.373 dB.
      - medium
      - The held rows nf_held (at most 22.55 dB) and gain_held (at least 50.67 dB)
-       take a tolerance of 0.185 dB, half the noise figure's shift. The fault's
+       take a tolerance of about 0.19 dB, half the noise figure's shift. The fault's
        gain entry stays in as a listed miss. signoff's faults cannot name goals,
        so the held figures are rows of the configuration as well as goals.
      - The faults input_pair_shrunk (caught by nf_held/schematic) and
@@ -910,7 +912,7 @@ nine corners, the enable edge at -75, -90, -100 and -110 dBm at codes 111 and 00
 every code at ss_cold and ff_hot, and 160 mismatch samples of the supply at tt. It
 did not run the noise, compression or area rows, any extracted netlist, mismatch away
 from tt, the ENCLK falling edge, or LVS. Rows V1 and V2 were repaired, and the
-repair was reviewed in turn (Findings of the review of the change).
+repair was given to a second reviewer (Findings of the review of the change).
 
 .. list-table::
    :header-rows: 1
@@ -993,3 +995,110 @@ repair was reviewed in turn (Findings of the review of the change).
      - The primitives' schematics use the same names, and their LVS passes.
      - The lvs check of signoff/primitives.toml (resistors_s, resistors_m,
        resistors_l).
+
+Changes to the plan of the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Stage 1's reference gate (V2)
+   The architecture, section Block, puts stage 1's second gate on VB1 itself. It is
+   now its own net, GATE_REF, biased from VB1 through an RB equal to the first and
+   decoupled to VSS by a capacitor equal to CC, the third capacitor of the input MIM
+   array. Both gates then follow VB1 through the same RB and capacitance, so the kick
+   that the ENCLK edge gives VB1 reaches stage 1 as a common-mode step.
+
+The VB1 replica's load (V1)
+   The replica's load is four res_xhigh_po segments in parallel, each twice a stage-1
+   segment's resistance, with no series joint between segments.
+
+Findings of the review of the change
+------------------------------------
+
+The two changes above were given, with the specification and the architecture, to a
+second reviewer who had no part in them, with the netlist of commit 9898a69. The
+reviewer rebuilt the netlist as it was before the change and three variants of its
+own (the reference RB 10 % long, the VB1 decoupling removed, both RB ideal and
+matched), and ran the enable edge at -75, -90 and -110 dBm at tt, ss_cold, sf_hot and
+fs_hot, 40 mismatch samples of the supply and of the enable edge, the noise figure,
+S11 and gain, the operating point with no nodeset at the nine corners and at VDD of
+1.08 and 1.32 V, and power-up ramps of 100 ns and 1 us at the nine corners. After the
+change the worst settling at -110 dBm is 58.5 ns (sf_hot, code 000), where it was
+179.1 ns before, and every operating point without a nodeset is right. The noise
+figure (22.360 against 22.364 dB at tt), S11, gain, supply current and DC balance do
+not move beyond their mismatch spread. Not run: any layout, mismatch of noise, S11
+or gain, p1db, and the load drift.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Case
+     - Severity
+     - Action
+     - Test or run
+   * - W1
+     - At -110 dBm, code 111, 40 samples read 80.7 to 147.4 ns at sf_hot and 74.4
+       to 109.3 ns at tt, with ideal matched RB as well, so the spread comes from
+       mismatch elsewhere in the chain and was there before the change. The
+       settle_mc row, at -75 dBm and tt, does not see it.
+     - medium
+     - Not fixed here. The recovery of the later stages from their own offsets
+       (C_J's relaxation) is to be studied with the crossings.
+     - alnrfcells:study:crossings (pending), which is to run the enable edge at
+       the receiver's sensitivity in samples at the hot corners.
+   * - W2
+     - The settling depends on how well RB and RB_ref match. RB_ref 10 % long
+       raises the settling at -110 dBm, code 111, from 52.1 to 74.4 ns at sf_hot.
+       The two are separate arrays, not interleaved.
+     - medium
+     - The layout is to draw RB and RB_ref side by side with CC and GATE_REF's
+       capacitor in one MIM array. One interleaved array would need a series
+       schematic of four segments a half, which the family does not hold (D4).
+     - The enable rows on the extracted netlist (part 5).
+   * - W3
+     - The reviewer's envelope, half the peak-to-peak output of each period, reads
+       42.6 ns at -90 dBm, code 111, at sf_hot and fs_hot, where the project's
+       testbench, which fits the fundamental of each period and stamps it at the
+       period's end, reads 29.9 ns. The edge's ringing beats with the carrier near
+       41 ns.
+     - low
+     - The testbench's envelope is the one that Enable bench level and envelope
+       above defines, and *Schematic of rf_vga* states it.
+     - tests/test_rf_vga_enable.py, its hand comparison against an RC-filtered
+       burst.
+   * - W4
+     - The sizing check's budget of the tail currents within 3 % after the edge in
+       30 ns reads 30.3 ns at sf_hot after the change, against 26.6 ns before. The
+       envelope settles sooner.
+     - low
+     - A listed miss.
+     - tests/test_sizecheck.py, test_tail_recovery_after_the_edge, a strict
+       expected failure.
+   * - W5
+     - VB1 and both gates settle more slowly at power-up, with a time constant of
+       about 0.95 us against 0.66 us: at sf_hot with a 1 us ramp, the gates are
+       68 mV low 2 us after VDD and 8.0 mV low after 4 us.
+     - low
+     - The datasheet gives a wait of about 5 us from power-up to ENCLK.
+     - alnrfcells:view:datasheet (pending).
+   * - W6
+     - The input MIM array grows from 80 to 110 units with its dummies, at least
+       3,000 um2. Removing the VB1 decoupling to pay for it costs settling (68.0 ns
+       against 52.1 ns at -110 dBm at sf_hot).
+     - low
+     - The VB1 decoupling stays.
+     - The area row after the layout (part 5).
+   * - W7
+     - RB_ref's four 2 um segments have three inner joints, and the model's
+       resistance turns negative above about 38 V across one. No spurious root was
+       found in 114 operating points without a nodeset and 72 power-ups.
+     - low
+     - None.
+     - tests/test_rf_vga_startup.py.
+   * - W8
+     - The match of the two gates assumes RFIN is low-impedance on the edge's time
+       scale. CC returns through RSH and the source (about 29 ohm), GATE_REF's
+       capacitor straight to VSS, which leaves a 3.1 mV spike under 1 ns at tt.
+     - low
+     - The settling holds for a 50 ohm source, as the testbench drives it.
+     - spec:settle on the schematic.

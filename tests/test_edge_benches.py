@@ -46,10 +46,11 @@ def printed(stdout, name):
 
 @pytest.fixture(scope="module")
 def edge_netlist():
-    # the wrapper's top level joins every cell to floating nets, which leave no operating point
+    # the wrapper's top level joins every cell to floating nets, which leave no operating point; xschem's
+    # LVS format writes it as a subcircuit, its simulation format as comments
     assert NETLIST.is_file(), f"{NETLIST} is missing; run make edge-sizes"
     text = NETLIST.read_text()
-    top = re.search(r"(?ms)^\*\*\.subckt edge_sizes$.*?^\*\*\.ends$", text)
+    top = re.search(r"(?ms)^(\*\*)?\.subckt edge_sizes$.*?^(\*\*)?\.ends$", text)
     assert top, "the netlist has no edge_sizes top level"
     return text[:top.start()] + text[top.end():]
 

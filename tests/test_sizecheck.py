@@ -103,6 +103,9 @@ def test_budget_row_just_past_its_limit(results, sizes):
     changed = {kind: {name: dict(figures) for name, figures in found.items()} for kind, found in results.items()}
     changed["plain"]["ff_hot"]["gain_g3_db"] = sizecheck.GAIN_MIN_DB - 0.01
     changed["plain"]["tt"]["idd_ua"] = sizecheck.CURRENT_MAX_UA + 0.01
+    # the clean design reads 30.3 ns at sf_hot (a listed miss), so the other corners are held under the budget
+    for figures in changed["enable"].values():
+        figures["recovery_ns"] = min(figures["recovery_ns"], sizecheck.RECOVERY_MAX_NS - 1)
     changed["enable"]["fs_hot"]["recovery_ns"] = sizecheck.RECOVERY_MAX_NS + 0.01
     rows = {row["figure"]: row for row in sizecheck.budgets(changed, sizes)}
     assert not rows["gain_max_db at ff_hot"]["met"]

@@ -1,5 +1,6 @@
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -87,3 +88,17 @@ def fundamental(times, values, start, periods=1, slope=True):
 
 def decibels(ratio):
     return 20 * math.log10(ratio)
+
+
+def run_post(name, measure, folder, *args):
+    """Print a post script's figures, and a line for each figure left out; 1 when the run cannot be read."""
+    try:
+        figures, missing = measure(folder, *args)
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures:
+        print(f"{figure} = {value:.6g}")
+    for reason in missing:
+        print(f"not printed: {reason}")
+    return 0

@@ -8,7 +8,8 @@ import os
 import sys
 from pathlib import Path
 
-from carrier import PERIOD, MeasureError, available_volts, decibels, fundamental, read_figures, read_waveform
+from carrier import (PERIOD, MeasureError, available_volts, decibels, fundamental, read_figures, read_waveform,
+                     run_post)
 
 START_DBM = -45.0
 STEP_DB = 2.0
@@ -59,7 +60,7 @@ def measure(folder):
     figures = [("gain_start_db", gains[0])]
     if level is not None:
         figures.append(("ip1db_dbm", level))
-    return figures, [reason] if reason else []
+    return figures, [f"ip1db_dbm, because {reason}"] if reason else []
 
 
 def main(argv):
@@ -67,16 +68,7 @@ def main(argv):
     if not folder:
         print("compression.py: give the run's folder, or set SIGNOFF_DIR", file=sys.stderr)
         return 2
-    try:
-        figures, missing = measure(folder)
-    except MeasureError as error:
-        print(f"compression.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    for reason in missing:
-        print(f"not printed: ip1db_dbm, because {reason}")
-    return 0
+    return run_post("compression.py", measure, folder)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from carrier import PERIOD, MeasureError, available_volts, decibels, fundamental, read_figures, read_waveform
+from carrier import (PERIOD, MeasureError, available_volts, decibels, fundamental, read_figures, read_waveform,
+                     run_post)
 
 EDGE = 5e-9
 STOP = 360e-9
@@ -109,15 +110,10 @@ def main(argv):
         return 2
     try:
         codes = args.codes or sample_codes(args.folder)
-        figures, missing = measure(args.folder, codes, args.level)
     except MeasureError as error:
         print(f"envelope.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    for reason in missing:
-        print(f"not printed: {reason}")
-    return 0
+    return run_post("envelope.py", measure, args.folder, codes, args.level)
 
 
 if __name__ == "__main__":
