@@ -155,9 +155,15 @@ mode at that corner (0.936 V) by the table's gm at the two gate drives.
    * - VB1 decoupling, MIM
      - 24 units of 10 x 10 um
      - 4.9 pF
+   * - GATE_REF's RB, res_xhigh_po_0p35
+     - 2 halves of 2 segments of 2 um, all in series
+     - 58.2 kohm, equal to RB
+   * - GATE_REF decoupling, MIM
+     - 24 units of 10 x 10 um, the third capacitor of the input array
+     - 4.9 pF, equal to CC
    * - VB1 replica load, res_xhigh_po_0p35
-     - both halves of a series array in parallel, each 2 segments of 4.7 um
-     - one stage-1 load segment a half (68.9 kohm), 34.5 kohm in all
+     - both halves of a parallel array in parallel, each 2 segments of 18.73 um
+     - four segments of twice a stage-1 load segment (137.9 kohm), 34.5 kohm in all
    * - VB1 replica device, nfet_01v8_lvt
      - device 1 of a split pair, 4 x 1.93 / 0.15 um, gate and drain on VB1
      - an eighth of a stage-1 device
@@ -172,9 +178,19 @@ mode at that corner (0.936 V) by the table's gm at the two gate drives.
      - one in each of the six diode branches
 
 The VB1 replica carries four mirror units, an eighth of a stage-1 half, at the pair's
-current density. Each half of its load carries a stage-1 segment's current, so VB1
-sits at the output common mode of every stage and stage 1's sources sit where the
-later stages' do.
+current density. Each of its four load segments carries half a stage-1 segment's
+current through twice its resistance, so VB1 sits at the output common mode of every
+stage and stage 1's sources sit where the later stages' do. The load has no series
+joint, because the joint between two 4.7 um segments of the earlier load gave the
+operating point a spurious root at sf_cold and fs_cold without a nodeset (design
+review, row V1).
+
+Stage 1's second gate is its own net, GATE_REF, rather than VB1 itself. It is biased
+from VB1 through an RB equal to the first and decoupled to VSS by a capacitor equal
+to CC, so both gates follow VB1 together after the ENCLK edge. The kick that the edge
+gives VB1 through the replica's sink then reaches stage 1 as a common-mode step. With
+the reference gate on VB1, stage 1 saw a differential step of 10 to 18 mV after every
+enable (design review, row V2).
 
 The replica switch of each mirror is a long regular-threshold device rather than a
 copy of the tail switch. A copy would drop about 0.2 V less than the sinks' drains
@@ -186,7 +202,7 @@ diodes', so the sinks run up to 3.0 % (tt) and 5.2 % (ff_hot) above design, and 
 nominal total reads 276.3 uA rather than 270.0 uA. The largest error at ff_hot rose
 from 4.8 % on commit be0ca51 to 5.2 % because it is now that of the VB1 replica's
 sink, whose switch is now as wide as its device, while the stages' own sinks read at
-most 4.84 %. A replica with its gate on VB1 tracks the sinks at every corner,
+most 4.83 %. A replica with its gate on VB1 tracks the sinks at every corner,
 but the bias loop then has a second operating point with VB1 low and VBN high, which
 an ss_cold run found, so it was not taken.
 
@@ -194,12 +210,12 @@ Budgets
 -------
 
 The schematic-level check runs the decks of benches/sizing on the sized stages with
-their mirrors, switches and ladders, the input network and the VB1 replica, all from
-kit devices, with 20 fF of wiring on every output and 50 fF on each final output.
-Each deck takes its corner's process section with the res and cap cards of that
-corner. At ss_cold and sf_cold the ladders' widths are scaled so that ladder_m's
-on-resistance matches the extracted figure of P2-6 (factors 0.991 and 0.986). The
-figures below are from ``make sizing-check`` on commit 2548198.
+their mirrors, switches and ladders, the input network with stage 1's reference gate
+and the VB1 replica, all from kit devices, with 20 fF of wiring on every output and
+50 fF on each final output. Each deck takes its corner's process section with the res
+and cap cards of that corner. At ss_cold and sf_cold the ladders' widths are scaled so
+that ladder_m's on-resistance matches the extracted figure of P2-6 (factors 0.991 and
+0.986). The figures below are from ``make sizing-check`` on commit 5df66b7.
 
 .. list-table:: Budgets at their worst corners
    :header-rows: 1
@@ -249,9 +265,9 @@ figures below are from ``make sizing-check`` on commit 2548198.
    * - Recovery (R8)
      - tail current within 3 % after the ENCLK edge
      - under 30 ns
-     - fs_hot
-     - 26.7 ns
-     - 3.3 ns
+     - sf_hot
+     - 30.3 ns
+     - -0.3 ns, missed
    * - S11 (R1)
      - largest from 300 to 330 MHz, every code
      - under -11 dB
@@ -259,13 +275,20 @@ figures below are from ``make sizing-check`` on commit 2548198.
      - -12.42 dB
      - 1.42 dB
 
-Every budget is met. The supply current and S11 have the least margin. The supply
-current at tt rose from 272.7 uA on commit be0ca51 to 276.3 uA, of which 3.3 uA is the
-replica's two more units, and ff_hot now reads 280.6 uA, over the figure that the
-budget holds at tt. S11 is worst at the hot corners with res high, where RSH is at its
-highest. The smallest step is far above the specification's 0.1 dB at every corner.
+Every budget but the recovery is met. The tail currents at sf_hot take 30.3 ns to
+settle within 3 %, where commit 2548198 read at most 26.7 ns (fs_hot). This is a
+listed miss (design review, row W4), because the enable row's envelope settles sooner
+than the tails. The check prints NO on that row, so ``make sizing-check`` ends with an
+error after it has written its report.
 
-.. list-table:: Every corner (make sizing-check on commit 2548198)
+Of the budgets that are met, the supply current and S11 have the least margin. The
+supply current at tt rose from 272.7 uA on commit be0ca51 to 276.3 uA, of which 3.3 uA
+is the replica's two more units, and ff_hot now reads 280.6 uA, over the figure that
+the budget holds at tt. S11 is worst at the hot corners with res high, where RSH is at
+its highest. The smallest step is far above the specification's 0.1 dB at every
+corner.
+
+.. list-table:: Every corner (make sizing-check on commit 5df66b7)
    :header-rows: 1
 
    * - Corner
@@ -284,11 +307,11 @@ highest. The smallest step is far above the specification's 0.1 dB at every corn
      - 1.95 %
    * - ff_hot
      - 35.49, 13.73, -3.03, -16.38
-     - 51.86
+     - 51.87
      - -19.61
      - 280.6
      - 0.328
-     - 5.22 %
+     - 5.21 %
    * - fs_cold
      - 45.22, 22.31, 4.87, -8.97
      - 54.20
@@ -304,7 +327,7 @@ highest. The smallest step is far above the specification's 0.1 dB at every corn
      - 0.202
      - 2.92 %
    * - sf_cold
-     - 45.97, 33.12, 21.41, 10.86
+     - 45.98, 33.12, 21.41, 10.86
      - 35.11
      - -22.11
      - 276.6
@@ -316,7 +339,7 @@ highest. The smallest step is far above the specification's 0.1 dB at every corn
      - -12.43
      - 277.7
      - 0.280
-     - 3.83 %
+     - 3.82 %
    * - ss_cold
      - 50.59, 39.37, 28.42, 18.16
      - 32.43
@@ -346,7 +369,7 @@ Headroom at ss_cold
 
 At ss_cold the outputs sit at 0.934 to 0.936 V and VB1 at 0.935 V, and the pairs'
 sources at 0.23 to 0.25 V. With the loads scaled by the cold drift of 1.17 (the drift
-runs below) the outputs fall to 0.892 to 0.894 V. Every tail switch works in its
+runs below) the outputs fall to 0.893 to 0.894 V. Every tail switch works in its
 linear region, as a switch should, so its VDS - VDSAT is negative (-0.14 to -0.13 V).
 Its drop is what it costs the sink.
 
@@ -385,9 +408,9 @@ Its drop is what it costs the sink.
      - 4.5 mV
    * - VB1 replica
      - 6.69 uA
-     - 0.190 V
-     - 0.154 V
-     - 2.0 mV
+     - 0.189 V
+     - 0.153 V
+     - 1.9 mV
 
 Recovery after the ENCLK edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -398,42 +421,46 @@ edge and kick VBN up by about 50 mV, so the tails overshoot to 672 to 741 uA, an
 the six diodes discharge VBN. The recovery is the time from the edge until the sum
 of the tail currents stays within the band of its value with ENCLK held high.
 
-.. list-table:: Recovery (make sizing-check on commit 2548198)
+.. list-table:: Recovery (make sizing-check on commit 5df66b7)
    :header-rows: 1
 
    * - Corner
      - Within 3 %
      - Within 1 %
    * - ff_cold
-     - 22.3 ns
-     - 47.9 ns
+     - 24.4 ns
+     - 29.9 ns
    * - ff_hot
-     - 26.2 ns
-     - 30.2 ns
+     - 27.6 ns
+     - 32.8 ns
    * - fs_cold
-     - 18.4 ns
-     - 32.4 ns
+     - 21.7 ns
+     - 25.1 ns
    * - fs_hot
-     - 26.7 ns
-     - 28.4 ns
+     - 29.6 ns
+     - 34.4 ns
    * - sf_cold
-     - 17.8 ns
-     - 32.6 ns
+     - 21.1 ns
+     - 24.6 ns
    * - sf_hot
-     - 26.6 ns
-     - 33.2 ns
+     - 30.3 ns
+     - 37.2 ns
    * - ss_cold
-     - 22.1 ns
-     - 47.4 ns
+     - 23.5 ns
+     - 28.1 ns
    * - ss_hot
-     - 25.8 ns
-     - 37.7 ns
+     - 26.9 ns
+     - 30.0 ns
    * - tt
-     - 21.2 ns
-     - 40.5 ns
+     - 24.1 ns
+     - 27.7 ns
 
-The recovery to 1 %, which has no budget of its own, now takes up to 47.9 ns
-(ff_cold) where it took at most 34.3 ns on commit be0ca51.
+With stage 1's reference gate behind its own RB and capacitor and the replica's new
+load, the recovery to 3 % is 1.1 to 3.7 ns longer at every corner than on commit
+2548198, most at sf_hot, which now misses the budget. The recovery to 1 %, which has
+no budget of its own, now takes at most 37.2 ns (sf_hot), where it took up to 47.9 ns
+(ff_cold). It is shorter at tt, ss_hot and the four cold corners, and longer at
+ff_hot, fs_hot and sf_hot.
 
 On an earlier current plan (40 units in stage 1, 8 in stage 2) the same deck read a
 worst recovery to 3 % of 32.9 ns with 0.4 um sinks and 29.5 ns with 0.45 um sinks,
@@ -451,7 +478,7 @@ Every run measures a 100 um reference segment and stops unless it reads nominal
 times the res corner times the drift within 1 %. The runs read 1.000, 0.850, 1.150,
 0.731 and 1.345 at tt, ff_hot, ss_cold, ff_hot with drift and ss_cold with drift.
 
-.. list-table:: With the load drift (make sizing-check on commit 2548198)
+.. list-table:: With the load drift (make sizing-check on commit 5df66b7)
    :header-rows: 1
 
    * - Corner
@@ -462,7 +489,7 @@ times the res corner times the drift within 1 %. The runs read 1.000, 0.850, 1.1
    * - ss_cold
      - 1.17
      - 50.59, 52.15
-     - 32.43, 27.18
+     - 32.43, 27.19
      - 8.94
    * - sf_cold
      - 1.17
@@ -496,13 +523,13 @@ times the res corner times the drift within 1 %. The runs read 1.000, 0.850, 1.1
      - 11.56
    * - fs_hot
      - 0.86
-     - 40.41, 38.42
+     - 40.41, 38.43
      - 49.80, 50.77
      - 13.43
 
 The drift costs 2.9 dB of gain at ff_hot, which leaves 32.61 dB, 4.6 dB over the
 specification's 28 dB before mismatch. The cold drift lowers the common mode, which
-weakens the ladders, so the span at ss_cold falls to 27.18 dB, still over 23 dB. At
+weakens the ladders, so the span at ss_cold falls to 27.19 dB, still over 23 dB. At
 ss_cold with the drift every sink keeps 0.145 V or more of saturation margin and
 every current is within 1.2 % of design.
 
@@ -514,7 +541,7 @@ kit's mismatch drawn with ``.options seed``) at tt, at ff_hot and ss_hot with th
 scaled by the hot drift of 0.86, where the gain is least, and at ss_cold with the cold
 drift of 1.17, where the span and the steps are least. It runs outside ``make test``.
 Its report, doc/sizing/mismatch.txt, and the figures below are from
-``make sizing-mismatch`` on commit 2548198.
+``make sizing-mismatch`` on commit 5df66b7.
 
 .. list-table::
    :header-rows: 1
@@ -526,50 +553,54 @@ Its report, doc/sizing/mismatch.txt, and the figures below are from
      - ss_cold, drift 1.17
      - Limit
    * - Supply current, mean and sigma
-     - 274.7 uA, 6.3 uA
-     - 280.3 uA, 5.7 uA
-     - 279.0 uA, 5.7 uA
-     - 266.2 uA, 6.7 uA
+     - 276.3 uA, 5.2 uA
+     - 281.8 uA, 4.8 uA
+     - 280.5 uA, 4.7 uA
+     - 267.9 uA, 5.6 uA
      -
    * - Supply current, largest
-     - 290.8 uA
-     - 294.9 uA
-     - 293.5 uA
-     - 283.4 uA
+     - 290.1 uA
+     - 294.3 uA
+     - 292.8 uA
+     - 282.6 uA
      - 300 uA
    * - DC balance, largest of any stage
-     - 24.0 mV
-     - 15.9 mV
-     - 15.8 mV
-     - 35.8 mV
+     - 24.4 mV
+     - 17.3 mV
+     - 17.2 mV
+     - 33.5 mV
      - 50 mV
    * - Gain at code 111, least
-     - 41.73 dB
-     - 31.18 dB
-     - 30.88 dB
-     - 50.39 dB
+     - 41.15 dB
+     - 30.57 dB
+     - 30.26 dB
+     - 49.85 dB
      - 28 dB
    * - Span, least
-     - 44.67 dB
-     - 50.92 dB
-     - 41.38 dB
-     - 24.04 dB
+     - 45.33 dB
+     - 51.19 dB
+     - 41.61 dB
+     - 25.56 dB
      - 20 dB
    * - Least step
-     - 12.50 dB
-     - 13.04 dB
-     - 11.56 dB
-     - 7.89 dB
+     - 12.55 dB
+     - 13.06 dB
+     - 11.60 dB
+     - 8.15 dB
      - 0.1 dB
 
-The supply current's sigma is 2.3 % at tt. Its largest sample lies 9.2 uA under the
-row at tt and 5.1 uA under it at ff_hot, where commit 75d4232 left 10.8 uA. With the
-hot drift and mismatch together the gain keeps 2.88 dB over the specification's 28 dB,
-least at ss_hot, and the span keeps 4.04 dB over 20 dB at ss_cold with the cold drift,
-1.52 dB less than on commit 75d4232. These samples carry 20 fF of wiring a node, and
-the review of the sized design (case S1 of the project's design review) shows the
-gain at 315 MHz falling by about 3.2 dB for each 10 fF more, so the margins hold only
-if the extracted node capacitance stays near that budget.
+Commit 9898a69 added the reference gate's RB and capacitor, five devices that draw the
+kit's mismatch, and made the replica's load one instance of four segments. A seed
+therefore no longer draws the sample it drew on commit 2548198 (the largest supply
+current moved from seed 31 to seed 10), and the two runs compare as separate sets of
+40 samples. The supply current's sigma is 1.9 % at tt. Its largest sample lies 9.9 uA
+under the row at tt and 5.8 uA under it at ff_hot. With the hot drift and mismatch
+together the gain keeps 2.26 dB over the specification's 28 dB, least at ss_hot and
+0.62 dB less than on commit 2548198. The span keeps 5.56 dB over 20 dB at ss_cold with
+the cold drift, 1.52 dB more than on commit 2548198. These samples carry 20 fF of
+wiring a node, and the review of the sized design (case S1 of the project's design
+review) shows the gain at 315 MHz falling by about 3.2 dB for each 10 fF more, so the
+margins hold only if the extracted node capacitance stays near that budget.
 
 Noise
 -----
@@ -578,7 +609,7 @@ The check's noise deck runs ``.noise`` on the sized chain at 315 MHz, code 111, 
 the source resistor noiseless. The kit leaves the loads' thermal noise out (R10), so
 the figure reads low by that part.
 
-.. list-table:: Noise of the sized chain (make sizing-check on commit 2548198)
+.. list-table:: Noise of the sized chain (make sizing-check on commit 5df66b7)
    :header-rows: 1
 
    * - Corner
@@ -682,7 +713,9 @@ spurious root. The enable deck's first run at ENCLK low settled with VB1 at 132.
 sf_cold, and the tails then read 2 % off their ENCLK-high values for the whole run.
 The decks therefore carry ``.nodeset v(vb1)=1 v(gate)=1``, the chain deck stops when
 VBN or VB1 lies outside the supply, and the enable deck stops when either leaves it
-at any time step.
+at any time step. The replica's load no longer has the series joint on which the
+review of the schematic found such a root (design review, row V1), but the decks keep
+the nodeset and the guards.
 
 The loads give the stage outputs spurious roots of their own. With only VB1 and GATE
 set, the ac deck at ss_hot, mismatch sample 8, code 001 settled with OUT4P at 2.85 V
@@ -745,19 +778,20 @@ Cost
      - Cost
    * - make sizes
      - none (the gm/ID table)
-     - about 3 core-seconds
+     - about 2 core-seconds
    * - make sizing-check
      - 9 chain, 8 drift, 9 enable, 2 noise, 4 ladder runs
-     - 70 core-seconds (37 s on 2 cores)
+     - 70 core-seconds (39 s on 2 cores)
    * - pytest tests/test_sizing.py tests/test_sizecheck.py
      - the check and 7 more chain runs
-     - 90 core-seconds (57 s on 2 cores)
+     - 87 core-seconds (56 s on 2 cores)
    * - make sizing-mismatch
      - 40 chain runs at each of tt, ff_hot, ss_hot and ss_cold
-     - 232 core-seconds (118 s on 2 cores), outside make test
+     - 250 core-seconds (128 s on 2 cores), outside make test
 
 Every ngspice run has one thread, and at most two run at once. The costs were
-measured on commit 2548198 on a machine of 8 cores that other jobs were also using.
+measured on commit 5df66b7 as user and system time, on a machine of 8 cores that
+other jobs were also using.
 
 Tests
 -----
@@ -780,5 +814,7 @@ comparisons are:
 - the recovery of an exponential of known time constant, and the noise figure of a
   density equal to the source's own (3.01 dB).
 
-Stage 2's share of the noise at ff_hot (0.31, over a fifth) is a strict expected
-failure.
+Three tests are strict expected failures: the recovery to 3 % at sf_hot, which reads
+30.3 ns against 30 ns (design review, row W4), stage 2's share of the noise at ff_hot
+(0.31, over a fifth), and the gain at ff_hot with 40 fF of wiring a node, which falls
+under 31 dB (design review, row S1).
