@@ -229,14 +229,14 @@ tests/fixtures/gmid/table.csv is a reduced table (two corners, two temperatures,
 
 `make sizes` runs `python3 -m alnrfcells.sizing` on the gm/ID table and writes xschem/rf_vga/sizes.spice, the one file of device sizes that the amplifier's schematic includes and its layout generator reads through `alnrfcells.sizing.primitives`, in each primitive's own parameters. The file is committed, and pytest holds it equal to a fresh one. `make sizing-check` runs the plain ngspice decks of benches/sizing on the sized stages with their mirrors and switches at every corner, and pytest holds each budget of the sizing step. The sized design, its budgets at their worst corners, the load-drift study and the noise bound of the input stage are in *Sizing of rf_vga*, in doc/, and the three attempts at the noise bound in doc/attempts.
 
-| budget | limit | worst in `make sizing-check` on commit 2548198 | corner |
+| budget | limit | worst in `make sizing-check` on commit 5df66b7 | corner |
 | --- | --- | --- | --- |
 | gain at code 111 | at least 31 dB | 35.49 dB | ff_hot |
 | span | at least 23 dB | 32.43 dB | ss_cold |
 | least step, nine corners | positive | 10.26 dB | ss_cold |
 | sink current error | at most 2 % | 0.65 % | ss_cold |
 | supply current, IBIAS included | at most 280 uA | 276.3 uA | tt |
-| tail recovery after ENCLK to 3 % | under 30 ns | 26.7 ns | fs_hot |
+| tail recovery after ENCLK to 3 % | under 30 ns | 30.3 ns, missed (design review W4) | sf_hot |
 | S11, 300 to 330 MHz, every code | under -11 dB | -12.42 dB | fs_hot |
 
     make sizes           # xschem/rf_vga/sizes.spice from build/gmid/table.csv
