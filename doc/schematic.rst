@@ -179,7 +179,9 @@ sources for GAIN and ENCLK.
    * - enable
      - settle_111_ns, settle_000_ns, settle_ns
      - a 360 ns transient at a 50 ps step from ENCLK low at -75 dBm, at codes 111
-       and 000, then the ac gain of each code to check the settled envelope
+       and 000, then the ac gain of each code to check the settled envelope; the
+       envelope is the carrier's fundamental fitted over each period and stamped at
+       the period's end, and a mismatch sample runs code 111 alone
    * - enable_weak
      - settle_ns at -90 dBm, code 111
      - the same at -90 dBm, at sf_hot (review finding S3)
