@@ -10,12 +10,12 @@ PY := $(VENV)/bin/python3
 # the tree's own sources ahead of any installed copy, so a patched copy of the project runs its own code
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-CONFIGS := signoff/primitives.toml signoff/edge_sizes.toml signoff/rf_vga.toml
+CONFIGS := signoff/primitives.toml signoff/edge_sizes.toml signoff/stages.toml signoff/rf_vga.toml
 # xschem keeps only the last --tcl option, so a call that needs more settings repeats these in its own
 XSCHEM_SETTINGS := set lvs_netlist 1; set undo_type memory
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all install layouts netlists schematic-update edge-sizes lef lef-update views rings gmid sizes sizing-check sizing-mismatch noise-bound signoff test pytest doc clean
+.PHONY: all install layouts stages netlists schematic-update edge-sizes lef lef-update views rings gmid sizes sizing-check sizing-mismatch noise-bound signoff test pytest doc clean
 
 all: install views gmid signoff
 
@@ -42,10 +42,14 @@ $(VENV)/installed: pyproject.toml
 export KLAYOUT_FOUND := import klayout.db as db; assert tuple(map(int, db.__version__.split(".")[:2])) >= (0, 28)
 export TEST_EXTRAS := import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*[name for name in project["dependencies"] if not name.startswith("klayout")], *project["optional-dependencies"]["test"])
 
-views: layouts netlists lef edge-sizes
+views: layouts stages netlists lef edge-sizes
 
 layouts: | $(VENV)/installed
 	$(PY) -m alnrfcells --out build/gds --devices build/devices
+
+# the five stage cells of rf_vga at the sizes of xschem/rf_vga/sizes.spice
+stages: | $(VENV)/installed
+	$(PY) -m alnrfcells.stage --out build/stages/gds --devices build/devices
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder; rf_vga is netlisted from the
 # build's sized views, which come ahead of the committed copies on the library path. rf_vga takes
@@ -77,8 +81,10 @@ edge-sizes: | $(VENV)/installed
 	test -s $(EDGE)/edge_sizes.spice
 
 # lef/ holds the committed copies of build/lef, and only lef-update refreshes them
-lef: layouts netlists | $(VENV)/installed
+lef: layouts stages netlists | $(VENV)/installed
 	$(PY) -m alnrfcells.lef --gds build/gds --out build/lef --netlist build/xschem/primitives.spice
+	$(PY) -m alnrfcells.lef stage1 stage2 stage3 stage4 stage5 --gds build/stages/gds --out build/lef \
+	    --netlist build/xschem/rf_vga.spice
 
 lef-update: lef
 	mkdir -p lef

@@ -52,7 +52,16 @@ DIRECTIONS = {
     "ring": {
         "D": ("OUTPUT", "ANALOG"), "G": ("INPUT", "ANALOG"), "S": ("INOUT", "ANALOG"),
     },
+    "stage": {
+        "INP": ("INPUT", "ANALOG"), "INN": ("INPUT", "ANALOG"),
+        "OUTP": ("OUTPUT", "ANALOG"), "OUTN": ("OUTPUT", "ANALOG"),
+        "ENCLK": ("INPUT", "SIGNAL"), "GAIN2": ("INPUT", "SIGNAL"), "GAIN1": ("INPUT", "SIGNAL"),
+        "GAIN0": ("INPUT", "SIGNAL"), "VBN": ("INPUT", "ANALOG"),
+    },
 }
+
+# the amplifier's stage cells, drawn by python3 -m alnrfcells.stage
+STAGE_CELLS = tuple(f"stage{index}" for index in (1, 2, 3, 4, 5))
 
 # Magic's names for the LEF directions
 PORT_CLASSES = {"INPUT": "input", "OUTPUT": "output", "INOUT": "inout"}
@@ -63,6 +72,8 @@ class LefError(RuntimeError):
 
 
 def family(cell):
+    if cell in STAGE_CELLS:
+        return "stage"
     return next((name for name in DIRECTIONS if cell.startswith(name + "_")), None)
 
 
@@ -298,12 +309,12 @@ def main(argv=None):
     parser.add_argument("--kit", default=None)
     args = parser.parse_args(argv)
     names = args.cells or list(cells.SIZES)
-    unknown = [name for name in names if name not in cells.SIZES]
+    unknown = [name for name in names if name not in cells.SIZES and name not in STAGE_CELLS]
     if unknown:
         parser.error(f"unknown cells: {' '.join(unknown)}")
     out = Path(args.out)
     if not args.cells:
-        remove_strays(out, names)
+        remove_strays(out, names + list(STAGE_CELLS))
     try:
         for name in names:
             ports = netlist_ports(args.netlist, name)
