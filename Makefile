@@ -15,7 +15,7 @@ CONFIGS := signoff/primitives.toml signoff/edge_sizes.toml signoff/rf_vga.toml
 XSCHEM_SETTINGS := set lvs_netlist 1; set undo_type memory
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all install layouts netlists schematic-update edge-sizes lef lef-update views rings gmid sizes sizing-check sizing-mismatch noise-bound signoff test pytest doc clean
+.PHONY: all install layouts netlists schematic-update edge-sizes lef lef-update views rings gmid sizes sizing-check sizing-mismatch node-capacitance noise-bound signoff test pytest doc clean
 
 all: install views gmid signoff
 
@@ -114,6 +114,13 @@ signoff: views
 # tests/test_sizing.py holds it to a fresh one
 sizes: gmid | $(VENV)/installed
 	$(PY) -m alnrfcells.sizing --table build/gmid/table.csv --out xschem/rf_vga/sizes.spice
+
+# capacitance of the stage outputs from the extracted stage cells at ff_hot; the file is committed
+STAGES := stage1 stage2 stage3 stage4 stage5
+node-capacitance: gmid | $(VENV)/installed
+	signoff extract signoff/stages.toml $(STAGES)
+	$(PY) -m alnrfcells.nodecap --extracted build/extracted --sizes xschem/rf_vga/sizes.spice \
+	    --table build/gmid/table.csv --corner ff_hot --out xschem/rf_vga/node_capacitance.toml
 
 # the schematic-level check of the sized stages at every corner, report in build/sizing
 sizing-check: | $(VENV)/installed

@@ -757,6 +757,52 @@ The primitives' track rules set floors that the sizes meet: the split pair's fin
 at least 1.84 um wide, a mirror unit with two outputs at least 1.96 um (2.45 um with
 three) and the mirror's replica switch at least 0.98 um.
 
+Extracted node capacitance
+--------------------------
+
+The sizer takes 20 fF of wiring on every output. Once the stage cells are drawn,
+``make node-capacitance`` extracts stage1 to stage5 with ``signoff extract
+signoff/stages.toml`` and runs ``python3 -m alnrfcells.nodecap``, which reads the flat
+netlists in build/extracted with the sizes and the gm/ID table and writes
+xschem/rf_vga/node_capacitance.toml at ff_hot. The file is committed and read back by
+``alnrfcells.nodecap.read``.
+
+An output node of stage k is its OUTP (or OUTN) net with, for k under 5, the INP (or
+INN) net of stage k+1 as extracted in that stage's own cell. The pieces of a net
+that resistance extraction splits (``OUTP__label3xn1``) are merged under the name
+before the first ``__``, and a capacitor between two pieces of one net is left out
+and counted in a note. Every net but the other side of the pair is taken as AC
+ground, the stage's own inputs included. A capacitance to the other side is counted
+twice in the total, because the two sides swing in opposite directions.
+
+.. list-table:: Figures of a stage, in fF
+   :header-rows: 1
+
+   * - Key
+     - Figure
+   * - outp_ground_ff, outn_ground_ff
+     - extracted capacitance to AC ground
+   * - outp_other_ff, outn_other_ff
+     - extracted capacitance to the other side
+   * - ground_ff
+     - the larger of the two sides' ground figures
+   * - coupling_ff
+     - the mean of the two sides' figures to the other side
+   * - pair_drain_ff
+     - pair width times (cdb_w + cgd_w)
+   * - next_gate_ff
+     - stage k+1's pair width times (cgg_w + 3 cgd_w), or the 50 fF load on stage 5
+   * - outp_total_ff, outn_total_ff
+     - ground + 2 x other + pair drain + next gate
+
+The two device parts are those of the sizer's hand model, taken from the table at the
+corner and at stage k's own current density. The reader fails on a missing netlist,
+file or net, a netlist without ``.subckt``, an element other than X, R or C, and a
+capacitor value that is not a number. No stage cell has been extracted yet, so the
+file has not been written and no figure is given here. tests/test_nodecap.py reads
+the extracted split pair of the edge sizes and hand-made netlists in
+tests/cases/nodecap.
+
 Four stages
 -----------
 

@@ -227,7 +227,7 @@ tests/fixtures/gmid/table.csv is a reduced table (two corners, two temperatures,
 
 ### Sizes and the schematic-level check
 
-`make sizes` runs `python3 -m alnrfcells.sizing` on the gm/ID table and writes xschem/rf_vga/sizes.spice, the one file of device sizes that the amplifier's schematic includes and its layout generator reads through `alnrfcells.sizing.primitives`, in each primitive's own parameters. The file is committed, and pytest holds it equal to a fresh one. `make sizing-check` runs the plain ngspice decks of benches/sizing on the sized stages with their mirrors and switches at every corner, and pytest holds each budget of the sizing step. The sized design, its budgets at their worst corners, the load-drift study and the noise bound of the input stage are in *Sizing of rf_vga*, in doc/, and the three attempts at the noise bound in doc/attempts.
+`make sizes` runs `python3 -m alnrfcells.sizing` on the gm/ID table and writes xschem/rf_vga/sizes.spice, the one file of device sizes that the amplifier's schematic includes and its layout generator reads through `alnrfcells.sizing.primitives`, in each primitive's own parameters. The file is committed, and pytest holds it equal to a fresh one. `make sizing-check` runs the plain ngspice decks of benches/sizing on the sized stages with their mirrors and switches at every corner, and pytest holds each budget of the sizing step. `make node-capacitance` reads the extracted stage cells and writes the capacitance of every stage output to xschem/rf_vga/node_capacitance.toml, beside the 20 fF of wiring that the sizer takes. No stage cell has been extracted yet, so that file does not exist. The sized design, its budgets at their worst corners, the load-drift study and the noise bound of the input stage are in *Sizing of rf_vga*, in doc/, and the three attempts at the noise bound in doc/attempts.
 
 | budget | limit | worst in `make sizing-check` on commit 5df66b7 | corner |
 | --- | --- | --- | --- |
@@ -241,6 +241,7 @@ tests/fixtures/gmid/table.csv is a reduced table (two corners, two temperatures,
 
     make sizes           # xschem/rf_vga/sizes.spice from build/gmid/table.csv
     make sizing-check    # the schematic-level check, report in build/sizing
+    make node-capacitance  # xschem/rf_vga/node_capacitance.toml from the extracted stage cells
     make noise-bound     # the noise-bound study of the input stage, not part of make test
 
 ## Amplifier schematic
