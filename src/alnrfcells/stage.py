@@ -20,11 +20,14 @@ GAP = 2.0
 GAP_LADDER = 3.4
 GAP_MIRROR = 3.0
 
-# right channel: met3 trunks, nearest the column first, then the MIM array
+# right channel: met3 trunks, nearest the column first, then the MIM array; the two output trunks
+# stand apart, because side by side over 17 um they coupled 6.8 fF (stage3, first extraction)
 RIGHT_NETS = ("OUTN", "OUTP", "TAILP", "TAILN", "SOURCEP", "SOURCEN")
 CHANNEL_GAP = 1.5
 TRUNK = 0.5
 TRUNK_PITCH = 0.8
+OUTPUT_TRUNK = 0.4
+OUTPUT_PITCH = 2.5
 MIM_GAP = 2.0
 WRAP = 0.5
 WRAP_REACH = 1.0
@@ -52,7 +55,7 @@ T_CLEAR = 0.35
 # each primitive's ports, by stage net (the stage schematic's connections)
 NETS = {
     "pair": {"D1": "OUTN", "D2": "OUTP", "S1": "SOURCEP", "S2": "SOURCEN"},
-    "load": {"A2": "OUTP", "B2": "OUTN"},
+    "load": {"A2": "OUTP", "B1": "OUTN"},
     "ladder": {"A": "OUTP", "B": "OUTN"},
     "switch": {"D1": "SOURCEP", "D2": "SOURCEN", "S1": "TAILP", "S2": "TAILN"},
     "mirror": {"OUT1": "TAILP", "OUT2": "TAILN"},
@@ -167,15 +170,19 @@ class StageSketch(Sketch):
             {"met1": self.via1, "met2": self.via2, "met3": self.via3}[lower](x1, y1, x2, y2)
 
 
-def right_stub(sketch, placed, port, trunk_x):
+def trunk_width(net):
+    return OUTPUT_TRUNK if net in ("OUTP", "OUTN") else TRUNK
+
+
+def right_stub(sketch, placed, port, trunk_x, width=TRUNK):
     """A port's met2 track carried right to its trunk, with a via2 on the trunk."""
     x1, y1, x2, y2 = placed.track(port, "met2")
     edge = placed.bbox()[2]
     clear_path(placed, "met2", (x1, y1, x2, y2), (x2, y1, edge, y2))
-    sketch.rect("met2", x2, y1, trunk_x + TRUNK / 2, y2)
+    sketch.rect("met2", x2, y1, trunk_x + width / 2, y2)
     middle = (y1 + y2) / 2
     pad = max(y2 - y1, VIA_PAD)
-    sketch.via2_pad(trunk_x - TRUNK / 2, middle - pad / 2, trunk_x + TRUNK / 2, middle + pad / 2)
+    sketch.via2_pad(trunk_x - width / 2, middle - pad / 2, trunk_x + width / 2, middle + pad / 2)
     return middle - pad / 2 - MET3_GROW, middle + pad / 2 + MET3_GROW
 
 
@@ -266,7 +273,10 @@ def stage(index, sizes=None, name=None, layout=None, kit=None, device_dir=device
         cursor = y + y1 - gaps[role]
 
     # right channel and the MIM array beside it, bottoms level with the mirror
-    trunk_x = {net: snap(CHANNEL_GAP + TRUNK / 2 + k * TRUNK_PITCH) for k, net in enumerate(RIGHT_NETS)}
+    trunk_x = {"OUTN": snap(CHANNEL_GAP + OUTPUT_TRUNK / 2)}
+    trunk_x["OUTP"] = snap(trunk_x["OUTN"] + OUTPUT_PITCH)
+    for k, net in enumerate(RIGHT_NETS[2:]):
+        trunk_x[net] = snap(trunk_x["OUTP"] + OUTPUT_TRUNK / 2 + TRUNK_PITCH - TRUNK / 2 + k * TRUNK_PITCH)
     x1, y1, x2, y2 = box_um(primitives["cj"].cell.bbox())
     mirror_box = placed["mirror"].bbox()
     x, y = snap(trunk_x[RIGHT_NETS[-1]] + TRUNK / 2 + MIM_GAP - x1), snap(mirror_box[1] - y1)
@@ -283,7 +293,7 @@ def stage(index, sizes=None, name=None, layout=None, kit=None, device_dir=device
     reach = {net: [] for net in RIGHT_NETS}
     for role, ports in NETS.items():
         for port, net in ports.items():
-            reach[net] += right_stub(sketch, placed[role], port, trunk_x[net])
+            reach[net] += right_stub(sketch, placed[role], port, trunk_x[net], trunk_width(net))
 
     # C_J: top plates from the source trunks by met4 onto the met5 spines, bottom plates round the array by met3
     cj = placed["cj"]
@@ -313,12 +323,16 @@ def stage(index, sizes=None, name=None, layout=None, kit=None, device_dir=device
     if min(reach["SOURCEN"]) < wrap_bottom + WRAP / 2 + SPACE["met3"]:
         raise StageError(f"{name}: the SOURCEN trunk reaches down to the wrap of B2")
 
-    # the trunks, with OUTP and OUTN labelled at their upper ends
+    # the trunks, with OUTP and OUTN labelled at their upper ends; OUTN takes the load's upper end and
+    # OUTP its lower one, so each output track lies beside a VDD track, and OUTP's trunk runs as high
+    # as OUTN's so that both carry the same wire
+    reach["OUTP"].append(max(reach["OUTN"]))
     for net, x in trunk_x.items():
         low, high = min(reach[net]), max(reach[net])
-        sketch.rect("met3", x - TRUNK / 2, low, x + TRUNK / 2, high)
+        half = trunk_width(net) / 2
+        sketch.rect("met3", x - half, low, x + half, high)
         if net in ("OUTP", "OUTN"):
-            sketch.pin("met3", net, x - TRUNK / 2, high - PIN_LENGTH, x + TRUNK / 2, high)
+            sketch.pin("met3", net, x - half, high - PIN_LENGTH, x + half, high)
 
     # the gates of the pair and of the tail switches, out to the left
     gates = gate_tracks(placed["pair"])
@@ -349,7 +363,7 @@ def stage(index, sizes=None, name=None, layout=None, kit=None, device_dir=device
 
     # supplies: the load's upper tracks and the ladder's n-well ring to VDD, every other ring to VSS
     vdd_reach, vss_reach = [], []
-    for port in ("A1", "B1"):
+    for port in ("A1", "B2"):
         box = placed["load"].track(port, "met2")
         left_stub(sketch, placed["load"], box, vdd_x - SUPPLY / 2)
         middle = (box[1] + box[3]) / 2

@@ -18,8 +18,8 @@ C {lab_pin.sym} -60 120 0 0 {name=l7 lab=VSS}
 C {resistors.sym} 300 0 0 0 {name=xload role=load}
 C {lab_pin.sym} 240 0 0 0 {name=l8 lab=VDD}
 C {lab_pin.sym} 240 20 0 0 {name=l9 lab=OUTP}
-C {lab_pin.sym} 240 40 0 0 {name=l10 lab=VDD}
-C {lab_pin.sym} 240 60 0 0 {name=l11 lab=OUTN}
+C {lab_pin.sym} 240 40 0 0 {name=l10 lab=OUTN}
+C {lab_pin.sym} 240 60 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 240 80 0 0 {name=l12 lab=VSS}
 C {ladder.sym} 600 0 0 0 {name=xladder role=ladder}
 C {lab_pin.sym} 540 0 0 0 {name=l13 lab=OUTP}
