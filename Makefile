@@ -91,9 +91,10 @@ lef-update: lef
 	rm -f lef/*.lef
 	cp build/lef/*.lef lef/
 
-# guard rings of every sized cell, closed and tied; a cell with no GDS fails
-rings: layouts | $(VENV)/installed
-	$(PY) -m alnrfcells.ringcheck --built build/gds
+# guard rings of every sized cell and of the stage cells, closed and tied; a cell with no GDS fails
+rings: layouts stages | $(VENV)/installed
+	$(PY) -m alnrfcells.ringcheck --built build/gds build/stages/gds/stage1.gds build/stages/gds/stage2.gds \
+	    build/stages/gds/stage3.gds build/stages/gds/stage4.gds build/stages/gds/stage5.gds
 
 # gm/ID table of the amplifier's devices, one ngspice run a corner, two at a time
 gmid: build/gmid/table.csv

@@ -381,3 +381,31 @@ def test_command_without_files_fails():
     with pytest.raises(SystemExit) as stop:
         ringcheck.main([])
     assert stop.value.code != 0
+
+
+def placed_in_a_top(gds, path, top_label):
+    """A copy of gds placed as the only child of a new top cell, with top_label on the ring at the top."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    child = layout.top_cell()
+    top = layout.create_cell("wrapper")
+    top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+    if top_label:
+        top.shapes(layout.layer(*LAYERS["met1.pin"])).insert(db.Text(top_label, db.Trans(db.Point(-145, 4000))))
+    return save(layout, top, path)
+
+
+def test_labels_of_a_placed_cell_name_none_of_the_top_cells_nets(built, tmp_path):
+    layout = db.Layout()
+    layout.read(str(built["ring_p_m"]))
+    child = layout.top_cell()
+    child.shapes(layout.layer(*LAYERS["met1.pin"])).insert(db.Text("OUT", db.Trans(db.Point(-145, 4000))))
+    save(layout, child, tmp_path / "child.gds")
+    passed, lines = ringcheck.check(placed_in_a_top(tmp_path / "child.gds", tmp_path / "a.gds", "VSS"))
+    assert passed, lines
+
+
+def test_ring_of_a_placed_cell_needs_a_label_in_the_top_cell(built, tmp_path):
+    passed, lines = ringcheck.check(placed_in_a_top(built["ring_p_m"], tmp_path / "a.gds", None))
+    assert not passed
+    assert any("is not tied: its net carries no label, VSS expected" in line for line in lines), lines

@@ -87,6 +87,13 @@ def read(path):
         names = ", ".join(cell.name for cell in tops)
         raise Unreadable(f"holds {len(tops)} top cells{' (' + names + ')' if names else ''}, not one")
     top = tops[0]
+    # a cell's ports are the labels of its own top cell; a placed primitive's labels name its own ports
+    for cell in layout.each_cell():
+        if cell.cell_index() != top.cell_index():
+            for index in layout.layer_indexes():
+                texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
+                for shape in texts:
+                    cell.shapes(index).erase(shape)
     top.flatten(-1, True)
     if all(top.shapes(index).is_empty() for index in layout.layer_indexes()):
         raise Unreadable(f"its top cell {top.name} holds no shapes")

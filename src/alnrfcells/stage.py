@@ -324,9 +324,10 @@ def stage(index, sizes=None, name=None, layout=None, kit=None, device_dir=device
         raise StageError(f"{name}: the SOURCEN trunk reaches down to the wrap of B2")
 
     # the trunks, with OUTP and OUTN labelled at their upper ends; OUTN takes the load's upper end and
-    # OUTP its lower one, so each output track lies beside a VDD track, and OUTP's trunk runs as high
-    # as OUTN's so that both carry the same wire
-    reach["OUTP"].append(max(reach["OUTN"]))
+    # OUTP its lower one, so each output track lies beside a VDD track, and both output trunks span
+    # the same height so that they carry the same wire
+    both = reach["OUTP"] + reach["OUTN"]
+    reach["OUTP"] = reach["OUTN"] = [min(both), max(both)]
     for net, x in trunk_x.items():
         low, high = min(reach[net]), max(reach[net])
         half = trunk_width(net) / 2
