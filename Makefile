@@ -15,7 +15,7 @@ CONFIGS := signoff/primitives.toml signoff/edge_sizes.toml signoff/stages.toml s
 XSCHEM_SETTINGS := set lvs_netlist 1; set undo_type memory
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all install layouts stages netlists schematic-update edge-sizes lef lef-update views rings gmid sizes sizing-check sizing-mismatch node-capacitance noise-bound signoff test pytest doc clean
+.PHONY: all install layouts stages netlists schematic-update edge-sizes lef lef-update views rings gmid sizes sizing-check sizing-mismatch node-capacitance node-capacitance-check noise-bound signoff test pytest doc clean
 
 all: install views gmid signoff
 
@@ -129,6 +129,12 @@ node-capacitance: gmid | $(VENV)/installed
 	$(PY) -m alnrfcells.nodecap --extracted build/extracted --sizes xschem/rf_vga/sizes.spice \
 	    --table build/gmid/table.csv --corner ff_hot --out xschem/rf_vga/node_capacitance.toml
 
+# the loop's stop: the drawn stage cells must give the capacitance that the sizes were made for
+node-capacitance-check: stages gmid | $(VENV)/installed
+	signoff extract signoff/stages.toml $(STAGES)
+	$(PY) -m alnrfcells.nodecap --extracted build/extracted --sizes xschem/rf_vga/sizes.spice \
+	    --table build/gmid/table.csv --corner ff_hot --check
+
 # the schematic-level check of the sized stages at every corner, report in build/sizing
 sizing-check: | $(VENV)/installed
 	$(PY) -m alnrfcells.sizecheck --out build/sizing
@@ -142,7 +148,7 @@ sizing-mismatch: | $(VENV)/installed
 pytest: views gmid | $(VENV)/installed
 	$(PY) -m pytest -q
 
-test: install views rings gmid pytest signoff
+test: install views rings gmid node-capacitance-check pytest signoff
 
 # pictures and figure tables of the primitives manual, refreshed after a named run and
 # committed; RUN names that run, for example RUN='the signoff run of ... of commit abc1234, 2027-01-05'

@@ -243,3 +243,35 @@ def test_table_shows_the_sizer_wiring(written):
     row = lines[1].split()
     assert row[:4] == ["stage1", "OUTP", "4.250", "0.700"]
     assert row[-1] == "20.000"
+
+
+# the loop's stop: the drawn cells against the sizes
+def sized(found, scale=1.0, coupling_scale=1.0):
+    sizes = {}
+    for k in range(1, 6):
+        sizes[f"stage{k}_wiring"] = found[f"stage{k}"]["ground_ff"] * scale * nodecap.FEMTO
+        sizes[f"stage{k}_coupling"] = found[f"stage{k}"]["coupling_ff"] * coupling_scale * nodecap.FEMTO
+    return sizes
+
+
+@pytest.mark.parametrize("scale, met", [(1.0, True), (1 / 1.099, True), (1 / 0.901, True),
+                                        (1 / 1.101, False), (1 / 0.899, False)])
+def test_measured_within_ten_percent_of_the_sizes(written, scale, met):
+    found = nodecap.read(written)
+    rows = nodecap.compare(found, sized(found, scale))
+    assert all(row[4] == met for row in rows if row[1] == "ground_ff")
+    assert all(row[4] for row in rows if row[1] == "coupling_ff")
+
+
+def test_coupling_past_ten_percent_fails(written):
+    found = nodecap.read(written)
+    rows = nodecap.compare(found, sized(found, coupling_scale=1.2))
+    assert [row[4] for row in rows if row[1] == "coupling_ff"] == [False] * 5
+
+
+def test_sizes_without_stage_wiring_fail(written):
+    found = nodecap.read(written)
+    sizes = sized(found)
+    del sizes["stage3_coupling"]
+    with pytest.raises(NodeCapacitanceError, match="the sizes give no stage3_coupling"):
+        nodecap.compare(found, sizes)

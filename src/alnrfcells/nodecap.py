@@ -321,6 +321,31 @@ def format_table(found, wiring_ff):
     return "\n".join(line.rstrip() for line in lines) + "\n"
 
 
+# the drawn cells must give the capacitance that the sizes were made for, within this fraction
+TOLERANCE = 0.10
+
+
+def compare(found, sizes, tolerance=TOLERANCE, stages=STAGES):
+    """Rows (stage, figure, sized fF, measured fF, met) of the sizes' wiring and coupling against a report.
+
+    A stage that the sizes give no wiring or coupling for fails: sizes made before the layout
+    assumed one value for every node.
+    """
+    rows = []
+    for k in range(1, stages + 1):
+        section = found[f"stage{k}"]
+        for key, name in (("ground_ff", "wiring"), ("coupling_ff", "coupling")):
+            param = f"stage{k}_{name}"
+            if param not in sizes:
+                raise NodeCapacitanceError(f"the sizes give no {param}, so they were not made from a measured "
+                                           "capacitance")
+            sized = sizes[param] / FEMTO
+            measured = section[key]
+            met = abs(measured - sized) <= tolerance * sized
+            rows.append((f"stage{k}", key, sized, measured, met))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description="capacitance of rf_vga's stage outputs")
     parser.add_argument("--extracted", default=str(EXTRACTED), help="folder of stage1.spice to stage5.spice")
@@ -328,6 +353,8 @@ def main(argv=None):
     parser.add_argument("--table", default=str(sizing.TABLE))
     parser.add_argument("--corner", default="ff_hot")
     parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--check", action="store_true",
+                        help="write nothing; fail unless every stage's capacitance lies within 10 %% of the sizes'")
     args = parser.parse_args(argv)
     try:
         netlists = [parse(Path(args.extracted, f"stage{k}.spice")) for k in range(1, STAGES + 1)]
@@ -337,6 +364,19 @@ def main(argv=None):
     except (NodeCapacitanceError, sizing.SizingError, TableError) as error:
         print(f"nodecap: {error}", file=sys.stderr)
         return 1
+
+    if args.check:
+        try:
+            rows = compare(found, sizes)
+        except NodeCapacitanceError as error:
+            print(f"nodecap: {error}", file=sys.stderr)
+            return 1
+        print("stage   figure        sized fF  measured fF  within 10 %")
+        for stage, key, sized, measured, met in rows:
+            print(f"{stage:7s} {key:12s} {sized:9.3f} {measured:12.3f}  {'yes' if met else 'NO'}")
+        missed = [row for row in rows if not row[4]]
+        print(f"nodecap: {len(rows) - len(missed)} of {len(rows)} figures within 10 % of the sizes")
+        return 1 if missed else 0
 
     text = render(found, header(args.extracted, args.sizes, args.table, args.corner))
     out = Path(args.out)
