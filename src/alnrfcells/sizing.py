@@ -167,13 +167,15 @@ def greatest(values, key=lambda item: item):
 
 
 # gain of one stage at 315 MHz, hand model from the table
-def stage_gain(table, stage, next_width, next_gain, width, length, gm_id, corner="ff", temp=85, load=None):
+# wiring=None takes WIRING; the schematic testbenches, which have no wiring, pass 0
+def stage_gain(table, stage, next_width, next_gain, width, length, gm_id, corner="ff", temp=85, load=None,
+               wiring=None):
     point = table.at(PAIR_DEVICE, length, corner, temp, 0.2, gm_id=gm_id)
     current = sink_current(stage)
     gm = gm_id * current
     gds = gm / point["gm_gds"]
     resistance = RES_LOW * DROP / current
-    capacitance = WIRING + width * (point["cdb_w"] + point["cgd_w"])
+    capacitance = (WIRING if wiring is None else wiring) + width * (point["cdb_w"] + point["cgd_w"])
     if next_width:
         capacitance += next_width * (point["cgg_w"] + point["cgd_w"] * next_gain)
     if load:
@@ -289,7 +291,7 @@ def ladder_resistance_w(table, length, corner):
     return measured["ohm_um"] * scale
 
 
-def output_admittance(table, stage, next_stage, corner):
+def output_admittance(table, stage, next_stage, corner, wiring=None):
     """Admittance of one output of a stage at 315 MHz with its ladder open, from the table."""
     process, temp = CORNERS[corner]
     res = RES_HIGH if corner == "ss_cold" else RES_LOW
@@ -297,7 +299,7 @@ def output_admittance(table, stage, next_stage, corner):
     width = stage.pair_width * stage.fingers
     point = at_density(table, PAIR_DEVICE, stage.pair_length, process, temp, 0.2, current / width)
     gds = point["gm_id"] * current / point["gm_gds"]
-    capacitance = WIRING + width * (point["cdb_w"] + point["cgd_w"])
+    capacitance = (WIRING if wiring is None else wiring) + width * (point["cdb_w"] + point["cgd_w"])
     if next_stage:
         capacitance += next_stage.pair_width * next_stage.fingers * (point["cgg_w"] + 3 * point["cgd_w"])
     else:
