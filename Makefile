@@ -10,12 +10,13 @@ PY := $(VENV)/bin/python3
 # the tree's own sources ahead of any installed copy, so a patched copy of the project runs its own code
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
+STAGES := stage1 stage2 stage3 stage4 stage5
 CONFIGS := signoff/primitives.toml signoff/edge_sizes.toml signoff/stages.toml signoff/rf_vga.toml
 # xschem keeps only the last --tcl option, so a call that needs more settings repeats these in its own
 XSCHEM_SETTINGS := set lvs_netlist 1; set undo_type memory
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all install layouts stages netlists schematic-update edge-sizes lef lef-update views rings gmid sizes sizing-check sizing-mismatch node-capacitance node-capacitance-check noise-bound signoff test pytest doc clean
+.PHONY: all install layouts stages stage-netlists netlists schematic-update edge-sizes lef lef-update views rings gmid sizes sizing-check sizing-mismatch node-capacitance node-capacitance-check noise-bound signoff test pytest doc clean
 
 all: install views gmid signoff
 
@@ -42,7 +43,7 @@ $(VENV)/installed: pyproject.toml
 export KLAYOUT_FOUND := import klayout.db as db; assert tuple(map(int, db.__version__.split(".")[:2])) >= (0, 28)
 export TEST_EXTRAS := import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*[name for name in project["dependencies"] if not name.startswith("klayout")], *project["optional-dependencies"]["test"])
 
-views: layouts stages netlists lef edge-sizes
+views: layouts stages netlists lef edge-sizes stage-netlists
 
 layouts: | $(VENV)/installed
 	$(PY) -m alnrfcells --out build/gds --devices build/devices
@@ -123,15 +124,17 @@ sizes: gmid | $(VENV)/installed
 	$(PY) -m alnrfcells.sizing --table build/gmid/table.csv --out xschem/rf_vga/sizes.spice
 
 # capacitance of the stage outputs from the extracted stage cells at ff_hot; the file is committed
-STAGES := stage1 stage2 stage3 stage4 stage5
-node-capacitance: gmid | $(VENV)/installed
-	signoff extract signoff/stages.toml $(STAGES)
+node-capacitance: stage-netlists gmid | $(VENV)/installed
 	$(PY) -m alnrfcells.nodecap --extracted build/extracted --sizes xschem/rf_vga/sizes.spice \
 	    --table build/gmid/table.csv --corner ff_hot --out xschem/rf_vga/node_capacitance.toml
 
+# Magic's rc netlists of the stage cells, and the copies with ideal supplies that their testbench runs
+stage-netlists: stages netlists | $(VENV)/installed
+	signoff extract signoff/stages.toml $(STAGES) -D reduced=
+	$(PY) -m alnrfcells.reduce $(STAGES:%=build/extracted/%.spice) --out build/stages/extracted
+
 # the loop's stop: the drawn stage cells must give the capacitance that the sizes were made for
-node-capacitance-check: stages gmid | $(VENV)/installed
-	signoff extract signoff/stages.toml $(STAGES)
+node-capacitance-check: stage-netlists gmid | $(VENV)/installed
 	$(PY) -m alnrfcells.nodecap --extracted build/extracted --sizes xschem/rf_vga/sizes.spice \
 	    --table build/gmid/table.csv --corner ff_hot --check
 
