@@ -332,9 +332,9 @@ def hand_gain_db(table, stages, k):
     return 20 * math.log10(gain)
 
 
-# the schematic read 0.00 to 0.14 dB under the hand model at ff_hot (8.41, 9.56, 8.65, 8.30 and 6.25 dB against
-# 8.50, 9.68, 8.79, 8.30 and 6.31 dB), from what the model leaves out: the open ladder's and the load array's own
-# capacitance and C_J's impedance; 0.5 dB is a twelfth of the 6 dB of a factor of 2 in gain
+# the schematic of commit 7187318 read 0.00 to 0.14 dB under the hand model at ff_hot (8.41, 9.56, 8.65, 8.30 and
+# 6.25 dB against 8.50, 9.68, 8.79, 8.30 and 6.31 dB); the model leaves out the open ladder's and the load array's
+# own capacitance and C_J's impedance, and 0.5 dB is a twelfth of the 6 dB of a factor of 2 in gain
 HAND_TOLERANCE_DB = 0.5
 
 

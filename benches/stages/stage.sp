@@ -6,6 +6,10 @@ stages: gain of each stage of rf_vga at 315 MHz for the codes 000, 001, 011 and 
 * stage 1's input common mode must end within this of its output common mode
 .csparam level_tolerance=1m
 
+* KLU took 44 s in one run at tt on the reduced rc-extracted cells, where ngspice's default Sparse 1.3 took
+* 73 s, and every figure agreed within 1e-7 dB
+.option klu
+
 * IBIAS of rf_vga (10 uA) over its six diode units, as unit_current of the sizes
 .param unit_current={10u/6}
 * nominal load drop, the first guess of stage 1's output level
