@@ -75,6 +75,16 @@ def test_supply_current_at_tt(rows):
     assert budget(rows, "idd_ua at tt")["value"] <= sizecheck.CURRENT_MAX_UA
 
 
+def test_gain_with_the_hot_drift(rows):
+    row = budget(rows, "gain_max_db with the hot drift")
+    assert row["value"] >= sizecheck.GAIN_DRIFT_MIN_DB
+    assert CORNERS[row["corner"]]["temp"] == 85
+
+
+def test_span_with_the_cold_drift(rows):
+    assert budget(rows, "span_db with the cold drift at ss_cold")["value"] >= sizecheck.SPAN_MIN_DB
+
+
 @pytest.mark.xfail(strict=True, reason="with stage 1's reference gate behind its own RB and capacitor, the tails "
                    "read 30.3 ns to 3 % at sf_hot against the 30 ns budget, while the enable row settles faster")
 def test_tail_recovery_after_the_edge(rows):
@@ -112,6 +122,60 @@ def test_budget_row_just_past_its_limit(results, sizes):
     assert not rows["idd_ua at tt (uA)"]["met"]
     recovery = rows["recovery_ns, tails within 3 % after the ENCLK edge"]
     assert not recovery["met"] and recovery["corner"] == "fs_hot"
+
+
+def synthetic(hot=None, cold_span=30.0):
+    """Results of a check with only the figures that the gain, span and current rows read."""
+    plain = {name: {"gain_g3_db": 40.0, "span_db": 30.0, "step_min_db": 5.0, "s11_db": -15.0, "idd_ua": 270.0}
+             for name in ("tt", "ff_hot")}
+    hot = hot or {"ff_hot": 33.0, "ss_hot": 32.0, "sf_hot": 38.0, "fs_hot": 37.0}
+    drift = {name: {"gain_g3_db": value, "span_db": 40.0} for name, value in hot.items()}
+    drift["ss_cold"] = {"gain_g3_db": 50.0, "span_db": cold_span}
+    return {"plain": plain, "drift": drift, "enable": {}, "noise": {}}
+
+
+def synthetic_rows(results):
+    return {row["figure"]: row for row in sizecheck.budgets(results, {})}
+
+
+def test_mismatch_allowance_and_the_specification():
+    # the allowance is what 40 samples took at ss_hot with the hot drift on commit 5df66b7
+    assert sizecheck.MISMATCH_GAIN_DB == pytest.approx(2.04)
+    assert sizecheck.GAIN_DRIFT_MIN_DB == pytest.approx(30.04)
+    import tomllib
+    limits = tomllib.loads(sizecheck.LIMITS.read_text())
+    spec = [item for item in limits["spec"] if item["name"] == "gain_max_mc"]
+    assert len(spec) == 1 and spec[0]["min"] == sizecheck.GAIN_SPEC_DB
+
+
+def test_drift_rows_just_past_their_limits():
+    figure = "gain_max_db with the hot drift, least of the hot corners"
+    limit = sizecheck.GAIN_DRIFT_MIN_DB
+    for value, met in ((limit - 0.01, False), (limit + 0.01, True)):
+        row = synthetic_rows(synthetic(hot={"ff_hot": 40.0, "ss_hot": value, "sf_hot": 40.0}))[figure]
+        assert row["met"] is met and row["corner"] == "ss_hot" and row["limit"] == pytest.approx(30.04)
+    for value, met in ((sizecheck.SPAN_MIN_DB - 0.01, False), (sizecheck.SPAN_MIN_DB + 0.01, True)):
+        row = synthetic_rows(synthetic(cold_span=value))["span_db with the cold drift at ss_cold"]
+        assert row["met"] is met and row["corner"] == "ss_cold"
+
+
+def test_hot_drift_row_takes_the_least_corner_in_both_orders():
+    figure = "gain_max_db with the hot drift, least of the hot corners"
+    for order in ({"ff_hot": 31.0, "ss_hot": 32.0}, {"ss_hot": 32.0, "ff_hot": 31.0}):
+        row = synthetic_rows(synthetic(hot=order))[figure]
+        assert (row["corner"], row["value"]) == ("ff_hot", 31.0)
+    for order in ({"fs_hot": 30.5, "sf_hot": 30.6}, {"sf_hot": 30.6, "fs_hot": 30.5}):
+        row = synthetic_rows(synthetic(hot=order))[figure]
+        assert (row["corner"], row["value"]) == ("fs_hot", 30.5)
+    # the cold drift run is no hot corner, however low its gain
+    results = synthetic(hot={"ff_hot": 31.0})
+    results["drift"]["ss_cold"]["gain_g3_db"] = 10.0
+    assert synthetic_rows(results)[figure]["corner"] == "ff_hot"
+
+
+def test_drift_run_at_an_unknown_corner_fails():
+    with pytest.raises(sizecheck.CheckError, match="no corner"):
+        sizecheck.budgets(synthetic(hot={"ff_hot": 31.0, "hot_ff": 31.0}), {})
 
 
 # hand comparisons
@@ -313,12 +377,16 @@ def test_stage2_noise_share_at_ff_hot(results):
     assert results["noise"]["ff_hot"]["stage2_share"] < 0.2
 
 
-def with_wiring(tmp_path, farads):
+def with_wiring(tmp_path, farads, stages=(1, 2, 3, 4, 5), name="wiring", base=2e-14):
     text = sizecheck.SIZES.read_text()
-    if ".param wiring=2e-14" not in text:
-        raise ValueError("the sizes file no longer gives 20 fF of wiring a node")
+    for k in stages:
+        line = f".param stage{k}_{name}={base:g}"
+        if line not in text:
+            raise ValueError(f"the sizes file no longer gives {line}")
+        text = text.replace(line, f".param stage{k}_{name}={farads:g}")
+    tmp_path.mkdir(parents=True, exist_ok=True)
     sizes = tmp_path / "sizes.spice"
-    sizes.write_text(text.replace(".param wiring=2e-14", f".param wiring={farads:g}"))
+    sizes.write_text(text)
     return sizes
 
 
@@ -330,6 +398,16 @@ def test_gain_at_ff_hot_with_40_ff_a_node(tmp_path):
     sizes = with_wiring(tmp_path, 40e-15)
     figures = sizecheck.chain("ff_hot", CORNERS["ff_hot"], tmp_path / "run", sizes=sizes)
     assert figures["gain_g3_db"] >= 31
+
+
+def test_coupling_counts_twice(tmp_path, results):
+    # 8 fF between stage 3's outputs loads each output as 16 fF to ground does, for a differential signal
+    across = with_wiring(tmp_path / "across", 8e-15, (3,), "coupling", 0)
+    grounded = with_wiring(tmp_path / "grounded", 36e-15, (3,))
+    gains = [sizecheck.chain("tt", CORNERS["tt"], tmp_path / name / "run", sizes=sizes)["stage3_g3_db"]
+             for name, sizes in (("across", across), ("grounded", grounded))]
+    assert gains[0] == pytest.approx(gains[1], abs=0.05)
+    assert results["plain"]["tt"]["stage3_g3_db"] - gains[0] > 0.5
 
 
 def test_noise_figure_by_hand():

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -10,6 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "build" / "gmid" / "table.csv"
 FIXTURE = ROOT / "tests" / "fixtures" / "gmid" / "table.csv"
 COMMITTED = ROOT / "xschem" / "rf_vga" / "sizes.spice"
+CAPACITANCE_CASE = ROOT / "tests" / "cases" / "sizing" / "node_capacitance.toml"
+CAPACITANCE_LINE = ("# written by python3 -m alnrfcells.nodecap from tests/cases/sizing; "
+                    "do not edit, run make node-capacitance\n")
 
 
 @pytest.fixture(scope="module")
@@ -36,7 +40,8 @@ def test_committed_sizes_pass_the_primitives_checks(kit, sizes, magic_forbidden)
 
 def test_first_line_names_generator_and_table():
     first = COMMITTED.read_text().splitlines()[0]
-    assert first == "* written by python3 -m alnrfcells.sizing from build/gmid/table.csv; do not edit, run make sizes"
+    assert first == ("* written by python3 -m alnrfcells.sizing from build/gmid/table.csv with 20 fF of assumed "
+                     "wiring a node; do not edit, run make sizes")
 
 
 def test_every_name_is_a_whole_word(sizes):
@@ -112,7 +117,7 @@ def test_reader_refuses_a_garbled_line(tmp_path):
 
 def test_reader_refuses_a_name_given_twice(tmp_path):
     path = tmp_path / "sizes.spice"
-    path.write_text(COMMITTED.read_text() + ".param wiring=1e-14\n")
+    path.write_text(COMMITTED.read_text() + ".param stage3_wiring=1e-14\n")
     with pytest.raises(sizing.SizingError, match="twice"):
         sizing.read_sizes(path)
 
@@ -167,3 +172,137 @@ def test_gain_model_by_hand(table):
     assert sizing.stage_gain(table, stage, 0, 0, width, 0.25, 18) == pytest.approx(expected)
     # with no capacitance and no gds the model is gm R
     assert expected < gm * resistance
+
+
+def test_gain_model_takes_the_stage_own_wiring(table):
+    # 30 fF to ground and 3 fF across the outputs, which a differential signal sees twice, at a 0.25 V drop
+    stage = sizing.Stage(3, sink_units=8, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6,
+                         pair_width=1.89, pair_length=0.25, wiring=30e-15, coupling=3e-15, drop=0.25)
+    point = table.at("nfet_01v8_lvt", 0.25, "ff", 85, 0.2, gm_id=18)
+    current = 8 * 10e-6 / 6
+    width = 4 * 1.89
+    capacitance = 36e-15 + width * (point["cdb_w"] + point["cgd_w"])
+    gm = 18 * current
+    expected = gm / abs(current / (0.85 * 0.25) + gm / point["gm_gds"] + 2j * math.pi * 315e6 * capacitance)
+    assert sizing.stage_gain(table, stage, 0, 0, width, 0.25, 18) == pytest.approx(expected)
+    admittance, _ = sizing.output_admittance(table, stage, None, "ss_cold")
+    plain, _ = sizing.output_admittance(table, dataclasses.replace(stage, wiring=20e-15, coupling=0.0), None, "ss_cold")
+    assert admittance.imag - plain.imag == pytest.approx(2 * math.pi * 315e6 * 16e-15)
+
+
+# the node capacitance file
+def capacitance_file(tmp_path, text=None):
+    path = tmp_path / "node_capacitance.toml"
+    path.write_text(CAPACITANCE_LINE + (CAPACITANCE_CASE.read_text() if text is None else text))
+    return path
+
+
+def test_capacitance_reader(tmp_path):
+    found = sizing.read_capacitance(capacitance_file(tmp_path))
+    expected = {1: (31.5e-15, 1.25e-15), 2: (28e-15, 2e-15), 3: (26e-15, 2.5e-15), 4: (27e-15, 3e-15), 5: (22e-15, 0.0)}
+    assert list(found) == list(expected)
+    for k, values in expected.items():
+        assert found[k] == pytest.approx(values, abs=1e-20)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[stage4]", "[stage9]", "stage9 is not a stage"),
+    ("[stage4]\nground_ff = 27.0\n", "[stage4]\n", "stage4.*no ground_ff"),
+    ("coupling_ff = 2.5\n", "", "stage3.*no coupling_ff"),
+    ("ground_ff = 28.0", 'ground_ff = "28.0"', "stage2.*not a capacitance"),
+    ("ground_ff = 28.0", "ground_ff = -28.0", "stage2.*not a capacitance"),
+    ("ground_ff = 28.0", "ground_ff = nan", "stage2.*not a capacitance"),
+    ("ground_ff = 28.0", "ground_ff = true", "stage2.*not a capacitance"),
+    ("ground_ff = 28.0", "ground_ff = 28.0 fF", "node_capacitance.toml"),
+])
+def test_capacitance_reader_refuses(tmp_path, old, new, message):
+    text = CAPACITANCE_CASE.read_text()
+    assert old in text
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.read_capacitance(capacitance_file(tmp_path, text.replace(old, new, 1)))
+
+
+def test_capacitance_reader_refuses_a_missing_stage(tmp_path):
+    text = CAPACITANCE_CASE.read_text()
+    with pytest.raises(sizing.SizingError, match="no \\[stage5\\]"):
+        sizing.read_capacitance(capacitance_file(tmp_path, text[:text.index("[stage5]")]))
+
+
+def test_capacitance_reader_refuses_another_generator_and_no_file(tmp_path):
+    with pytest.raises(sizing.SizingError, match="first line"):
+        sizing.read_capacitance(CAPACITANCE_CASE)
+    with pytest.raises(sizing.SizingError, match="make node-capacitance"):
+        sizing.read_capacitance(tmp_path / "none.toml")
+
+
+def test_sizes_from_the_node_capacitance(tmp_path, table):
+    out = tmp_path / "sizes.spice"
+    path = capacitance_file(tmp_path)
+    sizing.write(TABLE, out, path)
+    found = sizing.read_sizes(out)
+    assert out.read_text().splitlines()[0] == (f"* written by python3 -m alnrfcells.sizing from {TABLE.as_posix()} and "
+                                               f"{path.as_posix()}; do not edit, run make sizes")
+    for k, (ground, coupling) in sizing.read_capacitance(path).items():
+        assert found[f"stage{k}_wiring"] == pytest.approx(ground)
+        assert found[f"stage{k}_coupling"] == pytest.approx(coupling)
+    # the assumed wiring stays on the input gates, which the file does not cover
+    assert found["input_wiring"] == sizing.WIRING
+    # every ladder is sized for its own node, so stage 4's, with 33 fF, is wider than at the assumed 20 fF
+    committed = sizing.read_sizes(COMMITTED)
+    assert found["stage4_ladder_width3"] > committed["stage4_ladder_width3"]
+    for stage in sizing.size(table, capacitance=sizing.read_capacitance(path)):
+        assert stage.estimate["span_ss_db"] == pytest.approx(5, abs=0.3)
+
+
+def test_capacitance_must_give_the_plan_stages(table):
+    with pytest.raises(sizing.SizingError, match="stages"):
+        sizing.size(table, capacitance={k: (20e-15, 0.0) for k in (1, 2, 3, 5)})
+
+
+# plans of the resize study
+def test_plan_by_the_largest_node(tmp_path):
+    case = sizing.read_capacitance(capacitance_file(tmp_path))
+    # stage 1 carries 31.5 + 2 x 1.25 = 34 fF, the most that resize30 was run at
+    assert sizing.plan_for(case) == "resize30"
+    assert sizing.plan_for({**case, 3: (26e-15, 4.01e-15)}) == "resize40"
+    assert sizing.plan_for({1: (24e-15, 0.0), 2: (20e-15, 2e-15)}) == "current"
+    assert sizing.plan_for({1: (24.01e-15, 0.0), 2: (20e-15, 2e-15)}) == "resize30"
+    assert sizing.plan_for({1: (20e-15, 2e-15), 2: (24.01e-15, 0.0)}) == "resize30"
+    assert sizing.plan_for({1: (44e-15, 0.0)}) == "resize40"
+    with pytest.raises(sizing.SizingError, match="44 fF"):
+        sizing.plan_for({1: (40e-15, 2.01e-15), 2: (20e-15, 0.0)})
+    with pytest.raises(sizing.SizingError, match="44 fF"):
+        sizing.plan_for({1: (20e-15, 0.0), 2: (40e-15, 2.01e-15)})
+    with pytest.raises(sizing.SizingError):
+        sizing.plan_for({})
+
+
+def test_plan_auto_needs_the_capacitance(tmp_path, capsys):
+    assert sizing.main(["--plan", "auto", "--out", str(tmp_path / "sizes.spice")]) == 1
+    assert "--capacitance" in capsys.readouterr().err
+
+
+def test_plan_auto_names_its_plan(tmp_path, table):
+    out = tmp_path / "sizes.spice"
+    path = capacitance_file(tmp_path)
+    assert sizing.main(["--table", str(TABLE), "--capacitance", str(path), "--plan", "auto", "--out", str(out)]) == 0
+    first = out.read_text().splitlines()[0]
+    assert first.endswith(f"and {path.as_posix()}, plan resize30; do not edit, run make sizes")
+    assert sizing.read_sizes(out)["stage1_sink_units"] == 30
+
+
+@pytest.mark.parametrize("name, ground", [("resize30", 30e-15), ("resize40", 40e-15)])
+def test_resize_plans(kit, magic_forbidden, table, name, ground):
+    stages = sizing.size(table, sizing.PLANS[name], {k: (ground, 2e-15) for k in range(1, 6)})
+    assert sizing.total_current(stages) <= sizing.CURRENT_BUDGET
+    sizes = sizing.parse_sizes(sizing.render(stages, "build/gmid/table.csv", "case"))
+    sizing.check(sizes, kit)
+    # every load at the plan's 0.25 V, the replica's at stage 1's
+    for k in range(1, 6):
+        resistance = sizing.xhigh_segment(sizes[f"stage{k}_load_length"]) / sizes[f"stage{k}_load_segments"]
+        assert resistance * sizes[f"stage{k}_sink_current"] == pytest.approx(0.25, abs=0.002)
+    replica = sizing.xhigh_segment(sizes["replica_load_length"]) / 4
+    assert replica * sizes["replica_sink_units"] * sizes["unit_current"] == pytest.approx(0.25, abs=0.002)
+    assert {sizes[f"stage{k}_pair_length"] for k in range(1, 6)} == {0.25}
+    # stage 1 keeps the most current of any stage, for its noise
+    assert stages[0].sink_units == max(stage.sink_units for stage in stages)

@@ -1,4 +1,4 @@
-* sized stages of rf_vga for the schematic-level check, from kit devices; the wiring capacitors are bench elements
+* sized stages of rf_vga for the schematic-level check, from kit devices; the wiring and coupling capacitors are bench elements
 
 .subckt stage inp inn outp outn vdd vss vbn vb1 enclk gain2 gain1 gain0
 + pair_width=4 pair_length=0.15 pair_fingers=4
@@ -8,7 +8,7 @@
 + mirror_switch_width=1 mirror_switch_length=8 mirror_switch_fingers=1
 + ladder_length=0.5 ladder_width1=0.42 ladder_width2=0.45 ladder_width3=0.48
 + ladder_fingers1=1 ladder_fingers2=1 ladder_fingers3=1
-+ mim_width=10 mim_length=10 tail_units=4 wiring=15f
++ mim_width=10 mim_length=10 tail_units=4 wiring=15f coupling=0
 
 * loads
 xloadp vdd outp vss sky130_fd_pr__res_xhigh_po w={load_width} l={load_length} mult={load_segments} m={load_segments}
@@ -46,9 +46,10 @@ xladder2 outp gain1 outn vdd sky130_fd_pr__pfet_01v8_lvt w={ladder_width2*ladder
 xladder3 outp gain0 outn vdd sky130_fd_pr__pfet_01v8_lvt w={ladder_width3*ladder_scale} l={ladder_length} nf=1 mult={ladder_fingers3} m={ladder_fingers3}
 + ad={0.29*ladder_width3*ladder_scale} as={0.29*ladder_width3*ladder_scale} pd={2*(ladder_width3*ladder_scale+0.29)} ps={2*(ladder_width3*ladder_scale+0.29)}
 
-* wiring
+* wiring of each output to ground and between the outputs
 cwirep outp vss {wiring}
 cwiren outn vss {wiring}
+ccouple outp outn {coupling}
 .ends stage
 
 .subckt input rfin gate gate_ref vb1 vdd vss vbn
@@ -105,7 +106,7 @@ xinput rfin gate gate_ref vb1 vdd vss vbn input
 + load_width={load_width} load_length={replica_load_length}
 + device_width={replica_device_width} device_length={replica_device_length} device_fingers={replica_device_fingers}
 + switch_width={replica_device_width} switch_length={replica_device_length} switch_fingers={replica_device_fingers}
-+ sink_width={sink_width} sink_length={sink_length} sink_units={replica_sink_units} wiring={wiring}
++ sink_width={sink_width} sink_length={sink_length} sink_units={replica_sink_units} wiring={input_wiring}
 + mirror_switch_width={mirror_switch_width} mirror_switch_length={mirror_switch_length}
 + mirror_switch_fingers={mirror_switch_fingers}
 
@@ -119,7 +120,7 @@ x1 gate gate_ref out1p out1n vdd vss vbn vb1 enclk gain2 gain1 gain0 stage
 + ladder_length={stage1_ladder_length} ladder_width1={stage1_ladder_width1} ladder_width2={stage1_ladder_width2}
 + ladder_width3={stage1_ladder_width3} ladder_fingers1={stage1_ladder_fingers1} ladder_fingers2={stage1_ladder_fingers2}
 + ladder_fingers3={stage1_ladder_fingers3} mim_width={mim_width} mim_length={mim_length} tail_units={stage1_tail_units}
-+ wiring={wiring}
++ wiring={stage1_wiring} coupling={stage1_coupling}
 x2 out1p out1n out2p out2n vdd vss vbn vb1 enclk gain2 gain1 gain0 stage
 + pair_width={stage2_pair_width} pair_length={stage2_pair_length} pair_fingers={stage2_pair_fingers}
 + load_width={load_width} load_length={stage2_load_length} load_segments={stage2_load_segments}
@@ -130,7 +131,7 @@ x2 out1p out1n out2p out2n vdd vss vbn vb1 enclk gain2 gain1 gain0 stage
 + ladder_length={stage2_ladder_length} ladder_width1={stage2_ladder_width1} ladder_width2={stage2_ladder_width2}
 + ladder_width3={stage2_ladder_width3} ladder_fingers1={stage2_ladder_fingers1} ladder_fingers2={stage2_ladder_fingers2}
 + ladder_fingers3={stage2_ladder_fingers3} mim_width={mim_width} mim_length={mim_length} tail_units={stage2_tail_units}
-+ wiring={wiring}
++ wiring={stage2_wiring} coupling={stage2_coupling}
 x3 out2p out2n out3p out3n vdd vss vbn vb1 enclk gain2 gain1 gain0 stage
 + pair_width={stage3_pair_width} pair_length={stage3_pair_length} pair_fingers={stage3_pair_fingers}
 + load_width={load_width} load_length={stage3_load_length} load_segments={stage3_load_segments}
@@ -141,7 +142,7 @@ x3 out2p out2n out3p out3n vdd vss vbn vb1 enclk gain2 gain1 gain0 stage
 + ladder_length={stage3_ladder_length} ladder_width1={stage3_ladder_width1} ladder_width2={stage3_ladder_width2}
 + ladder_width3={stage3_ladder_width3} ladder_fingers1={stage3_ladder_fingers1} ladder_fingers2={stage3_ladder_fingers2}
 + ladder_fingers3={stage3_ladder_fingers3} mim_width={mim_width} mim_length={mim_length} tail_units={stage3_tail_units}
-+ wiring={wiring}
++ wiring={stage3_wiring} coupling={stage3_coupling}
 x4 out3p out3n out4p out4n vdd vss vbn vb1 enclk gain2 gain1 gain0 stage
 + pair_width={stage4_pair_width} pair_length={stage4_pair_length} pair_fingers={stage4_pair_fingers}
 + load_width={load_width} load_length={stage4_load_length} load_segments={stage4_load_segments}
@@ -152,7 +153,7 @@ x4 out3p out3n out4p out4n vdd vss vbn vb1 enclk gain2 gain1 gain0 stage
 + ladder_length={stage4_ladder_length} ladder_width1={stage4_ladder_width1} ladder_width2={stage4_ladder_width2}
 + ladder_width3={stage4_ladder_width3} ladder_fingers1={stage4_ladder_fingers1} ladder_fingers2={stage4_ladder_fingers2}
 + ladder_fingers3={stage4_ladder_fingers3} mim_width={mim_width} mim_length={mim_length} tail_units={stage4_tail_units}
-+ wiring={wiring}
++ wiring={stage4_wiring} coupling={stage4_coupling}
 x5 out4p out4n out5p out5n vdd vss vbn vb1 enclk gain2 gain1 gain0 stage
 + pair_width={stage5_pair_width} pair_length={stage5_pair_length} pair_fingers={stage5_pair_fingers}
 + load_width={load_width} load_length={stage5_load_length} load_segments={stage5_load_segments}
@@ -163,5 +164,5 @@ x5 out4p out4n out5p out5n vdd vss vbn vb1 enclk gain2 gain1 gain0 stage
 + ladder_length={stage5_ladder_length} ladder_width1={stage5_ladder_width1} ladder_width2={stage5_ladder_width2}
 + ladder_width3={stage5_ladder_width3} ladder_fingers1={stage5_ladder_fingers1} ladder_fingers2={stage5_ladder_fingers2}
 + ladder_fingers3={stage5_ladder_fingers3} mim_width={mim_width} mim_length={mim_length} tail_units={stage5_tail_units}
-+ wiring={wiring}
++ wiring={stage5_wiring} coupling={stage5_coupling}
 .ends amplifier

@@ -37,6 +37,12 @@ MEASURED_LADDER = {"ss_cold": (0.84, 46.74e3), "sf_cold": (0.95, 1.73 * 15.93e3)
 # budgets
 GAIN_MIN_DB = 31.0
 SPAN_MIN_DB = 23.0
+# the specification's least gain over mismatch samples, and what 40 samples took from the least gain with
+# the hot drift: 32.30 dB at ss_hot in the drift run against 30.26 dB for the least sample (Sizing of
+# rf_vga, section Mismatch, make sizing-check and make sizing-mismatch on commit 5df66b7)
+GAIN_SPEC_DB = 28.0
+MISMATCH_GAIN_DB = 32.30 - 30.26
+GAIN_DRIFT_MIN_DB = GAIN_SPEC_DB + MISMATCH_GAIN_DB
 STEP_MIN_DB = 0.0
 CURRENT_MAX_UA = 280.0
 CURRENT_ERROR_MAX = 0.02
@@ -460,11 +466,25 @@ def budgets(results, sizes):
         rows.append({"budget": budget, "figure": figure, "limit": limit, "corner": corner, "value": value,
                      "margin": margin, "met": margin > 0})
 
+    drifted = results.get("drift", {})
     if "ff_hot" in plain:
         row("gain", "gain_max_db at ff_hot", GAIN_MIN_DB, "ff_hot", plain["ff_hot"]["gain_g3_db"], False)
+    table = corners() if drifted else {}
+    hot = {}
+    for name, figures in drifted.items():
+        if name not in table:
+            raise CheckError(f"a drift run at {name}, which is no corner of the specification")
+        if table[name]["temp"] == HOT:
+            hot[name] = figures["gain_g3_db"]
+    if hot:
+        row("gain", "gain_max_db with the hot drift, least of the hot corners",
+            GAIN_DRIFT_MIN_DB, *least(hot), False)
     cold = {name: plain[name]["span_db"] for name in ("ss_cold", "sf_cold") if name in plain}
     if cold:
         row("span", "span_db at ss_cold and sf_cold", SPAN_MIN_DB, *least(cold), False)
+    if "ss_cold" in drifted:
+        row("span", "span_db with the cold drift at ss_cold", SPAN_MIN_DB, "ss_cold", drifted["ss_cold"]["span_db"],
+            False)
     row("span", "step_min_db at every corner", STEP_MIN_DB, *least({name: figures["step_min_db"]
                                                                      for name, figures in plain.items()}), False)
     if "ss_cold" in plain:

@@ -1,12 +1,15 @@
 """Sizes of every device of rf_vga, worked out from the gm/ID table.
 
     python3 -m alnrfcells.sizing [--table build/gmid/table.csv] [--out xschem/rf_vga/sizes.spice]
+        [--capacitance xschem/rf_vga/node_capacitance.toml] [--plan NAME]
 """
 
 import argparse
+import dataclasses
 import math
 import re
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -17,6 +20,7 @@ from .layout import channel_tracks
 TABLE = Path("build/gmid/table.csv")
 SIZES = Path("xschem/rf_vga/sizes.spice")
 GENERATOR = "python3 -m alnrfcells.sizing"
+CAPACITANCE_GENERATOR = "python3 -m alnrfcells.nodecap"
 
 VDD = 1.2
 IBIAS = 10e-6
@@ -25,6 +29,7 @@ OMEGA = 2 * math.pi * FREQUENCY
 
 # nominal load drop, at the low end of 0.2 to 0.25 V to leave the sinks their headroom at ss_cold
 DROP = 0.23
+# assumed wiring of every stage output and of the input gates until the extracted node capacitance is read
 WIRING = 20e-15
 OUTPUT_LOAD = 50e-15
 # the res corners' sheet resistance against nominal
@@ -46,8 +51,8 @@ MEASURED_LADDER = {
                 0.35: {"ohm_um": 1.73 * 2.68e3 * 5.4, "common_mode": 0.95}},
 }
 CORNERS = {"ss_cold": ("ss", -40), "sf_cold": ("sf", -40), "ff_hot": ("ff", 85), "tt": ("tt", 27)}
-# common mode of an output: res high at ss_cold, res low at sf_cold
-COMMON_MODE = {"ss_cold": VDD - RES_HIGH * DROP, "sf_cold": VDD - RES_LOW * DROP, "tt": VDD - DROP}
+# the res corner that sets an output's common mode: res high at ss_cold, res low at sf_cold
+COMMON_MODE_RES = {"ss_cold": RES_HIGH, "sf_cold": RES_LOW, "tt": 1.0}
 LADDER_FINGER = 4.0
 
 # the kit's res_xhigh_po_0p35 and res_high_po_2p85 at nominal sheet resistance and zero bias
@@ -84,7 +89,16 @@ class Stage:
     switch: tuple = (2.0, 0.15, 2)
     ladder_widths: tuple = ()
     ladder_fingers: tuple = (1, 1, 1)
+    span_db: float = 5.0
+    drop: float = DROP
+    pair_lengths: tuple = ()
+    wiring: float = WIRING
+    coupling: float = 0.0
     estimate: dict = field(default_factory=dict)
+
+    def node(self):
+        """Wiring capacitance of one output to AC ground for a differential signal."""
+        return self.wiring + 2 * self.coupling
 
 
 # the current plan (sink units a half) and the parts that the table does not decide
@@ -95,6 +109,45 @@ PLAN = [
     Stage(4, sink_units=8, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
     Stage(5, sink_units=10, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
 ]
+
+
+def resize_plan(units, first_length):
+    """A plan of the resize study for more node capacitance than the current plan holds.
+
+    Every load drops 0.25 V, the top of the 0.2 to 0.25 V range, for gain in the stages whose gain is
+    set by the load, the later pairs take 0.25 um, whose output conductance the hand model reads low
+    at 0.15 um, and the later ladders take 0.35 um for less capacitance at the same on-resistance.
+    """
+    stages = []
+    for k, sink_units in enumerate(units, 1):
+        first = k == 1
+        stages.append(Stage(k, sink_units=sink_units, fingers=16 if first else 4, load_segments=16 if first else 4,
+                            ladder_length=0.35, cj_units=24 if first else 6, drop=0.25,
+                            pair_lengths=(first_length,) if first else (0.25,)))
+    return stages
+
+
+PLANS = {
+    "current": PLAN,
+    "resize30": resize_plan((30, 14, 10, 10, 12), 0.25),
+    "resize40": resize_plan((24, 14, 12, 12, 14), 0.25),
+}
+# the largest node capacitance a side, to ground and twice the coupling, at which the resize study
+# found each plan to hold the sizing check's budgets
+PLAN_CAPACITANCE = ((24e-15, "current"), (34e-15, "resize30"), (44e-15, "resize40"))
+
+
+def plan_for(capacitance):
+    """The plan of the resize study for the stage with the most node capacitance."""
+    ground, coupling = greatest(capacitance.values(), key=lambda pair: pair[0] + 2 * pair[1])
+    node = ground + 2 * coupling
+    for limit, name in PLAN_CAPACITANCE:
+        if node <= limit * (1 + 1e-9):
+            return name
+    raise SizingError(f"{node * 1e15:.1f} fF a node lies past {PLAN_CAPACITANCE[-1][0] * 1e15:g} fF, the most that a "
+                      "plan of the resize study holds")
+
+
 SINK = {"w": 2.0, "l": 0.5}
 # always-on replica switch of each mirror's diode; long, so the diode's drain sits near the
 # sinks' drains at ss_cold (design review, finding P2-1), set by the sizing check at that corner
@@ -108,7 +161,6 @@ SHUNT = {"segments": 4, "target": 70.0}
 BIAS_RESISTOR = {"segments": 2, "l": 2.0}
 COUPLING_UNITS = 24
 DECOUPLING_UNITS = 24
-SPAN_TARGET_STAGE_DB = 5.0
 
 
 def unit_current():
@@ -172,8 +224,8 @@ def stage_gain(table, stage, next_width, next_gain, width, length, gm_id, corner
     current = sink_current(stage)
     gm = gm_id * current
     gds = gm / point["gm_gds"]
-    resistance = RES_LOW * DROP / current
-    capacitance = WIRING + width * (point["cdb_w"] + point["cgd_w"])
+    resistance = RES_LOW * stage.drop / current
+    capacitance = stage.node() + width * (point["cdb_w"] + point["cgd_w"])
     if next_width:
         capacitance += next_width * (point["cgg_w"] + point["cgd_w"] * next_gain)
     if load:
@@ -190,9 +242,10 @@ def size_pairs(table, stages):
     """
     floor = pair_width_floor()
     later = [stage for stage in stages if stage.index > 1]
+    named = [set(stage.pair_lengths) for stage in later if stage.pair_lengths]
     candidates = []
     for length in table.lengths(PAIR_DEVICE):
-        if length > 0.5:
+        if length > 0.5 or any(length not in lengths for lengths in named):
             continue
         # a missing corner or bias fails here; only a gm/ID off the curve is passed over below
         table.at(PAIR_DEVICE, length, "ff", 85, 0.2, vgs=0.6)
@@ -230,7 +283,7 @@ def size_first_pair(table, stage, gm_id=22.4):
     The noise deck of the sizing check read the least noise figure near gm/ID 22.4 /V at tt; the
     curve is flat above it, so 24 /V would already ask for a device ten times as wide.
     """
-    length = min(table.lengths(PAIR_DEVICE))
+    length = min(stage.pair_lengths or table.lengths(PAIR_DEVICE))
     point = table.at(PAIR_DEVICE, length, "tt", 27, 0.2, gm_id=gm_id)
     stage.pair_length = length
     stage.gm_id = gm_id
@@ -249,7 +302,7 @@ def pair_width_floor():
 
 
 def size_loads(stage):
-    resistance = DROP / sink_current(stage)
+    resistance = stage.drop / sink_current(stage)
     stage.load_length = grid(xhigh_length(resistance * stage.load_segments))
 
 
@@ -273,7 +326,7 @@ def at_density(table, device, l, corner, temp, vbs, id_w):
     return table.at(device, l, corner, temp, vbs, vgs=table.vgs_at_density(device, l, corner, temp, vbs, id_w))
 
 
-def ladder_resistance_w(table, length, corner):
+def ladder_resistance_w(table, length, corner, drop=DROP):
     """On-resistance of one micrometre of ladder segment (ohm um) at ss_cold or sf_cold.
 
     The extracted ladders' own figures at those corners (P2-6) are moved to this design's common
@@ -282,7 +335,7 @@ def ladder_resistance_w(table, length, corner):
     """
     measured = MEASURED_LADDER[corner][length]
     process, temp = CORNERS[corner]
-    common = COMMON_MODE[corner]
+    common = VDD - COMMON_MODE_RES[corner] * drop
     at_measured = table.at(ladder.DEVICE, length, process, temp, 0.0, vgs=measured["common_mode"])
     at_design = table.at(ladder.DEVICE, length, process, temp, 0.0, vgs=common)
     scale = (at_measured["gm_id"] * at_measured["id_w"]) / (at_design["gm_id"] * at_design["id_w"])
@@ -297,25 +350,25 @@ def output_admittance(table, stage, next_stage, corner):
     width = stage.pair_width * stage.fingers
     point = at_density(table, PAIR_DEVICE, stage.pair_length, process, temp, 0.2, current / width)
     gds = point["gm_id"] * current / point["gm_gds"]
-    capacitance = WIRING + width * (point["cdb_w"] + point["cgd_w"])
+    capacitance = stage.node() + width * (point["cdb_w"] + point["cgd_w"])
     if next_stage:
         capacitance += next_stage.pair_width * next_stage.fingers * (point["cgg_w"] + 3 * point["cgd_w"])
     else:
         capacitance += OUTPUT_LOAD
-    return 1 / (res * DROP / current) + gds + 1j * OMEGA * capacitance, point["gm_id"] * current
+    return 1 / (res * stage.drop / current) + gds + 1j * OMEGA * capacitance, point["gm_id"] * current
 
 
 def size_ladder(table, stage, next_stage):
-    """Segments for equal steps in dB at ss_cold, code 000 taking SPAN_TARGET_STAGE_DB.
+    """Segments for equal steps in dB at ss_cold, code 000 taking the stage's span_db.
 
     A ladder of conductance G across the outputs adds 2 G to each output's admittance.
     """
     length = stage.ladder_length
-    per_w = ladder_resistance_w(table, length, "ss_cold")
+    per_w = ladder_resistance_w(table, length, "ss_cold", stage.drop)
     admittance, _ = output_admittance(table, stage, next_stage, "ss_cold")
     conductances = []
     for step in (1, 2, 3):
-        target = abs(admittance) * 10 ** (SPAN_TARGET_STAGE_DB * step / 3 / 20)
+        target = abs(admittance) * 10 ** (stage.span_db * step / 3 / 20)
         # |Y + 2G| = target, G real
         conductances.append((math.sqrt(target ** 2 - admittance.imag ** 2) - admittance.real) / 2)
     segments = [conductances[0], conductances[1] - conductances[0], conductances[2] - conductances[1]]
@@ -341,14 +394,20 @@ def size_ladder(table, stage, next_stage):
 def span_estimate(table, stage, next_stage, corner):
     """Hand estimate of one stage's share of the span at a cold corner."""
     admittance, _ = output_admittance(table, stage, next_stage, corner)
-    per_w = ladder_resistance_w(table, stage.ladder_length, corner)
+    per_w = ladder_resistance_w(table, stage.ladder_length, corner, stage.drop)
     conductance = sum(w * n for w, n in zip(stage.ladder_widths, stage.ladder_fingers)) / per_w
     return 20 * math.log10(abs(admittance + 2 * conductance) / abs(admittance))
 
 
-def size(table):
-    stages = [Stage(**{key: getattr(stage, key) for key in ("index", "sink_units", "fingers", "load_segments",
-                                                             "ladder_length", "cj_units")}) for stage in PLAN]
+def size(table, plan=None, capacitance=None):
+    """Sizes of a plan's stages; capacitance, as read_capacitance gives it, replaces the assumed wiring."""
+    stages = [dataclasses.replace(stage, estimate={}) for stage in (PLAN if plan is None else plan)]
+    if capacitance is not None:
+        indices = sorted(stage.index for stage in stages)
+        if sorted(capacitance) != indices:
+            raise SizingError(f"the node capacitance gives stages {sorted(capacitance)}, the plan has {indices}")
+        for stage in stages:
+            stage.wiring, stage.coupling = capacitance[stage.index]
     size_first_pair(table, stages[0])
     size_pairs(table, stages)
     for position, stage in enumerate(stages):
@@ -360,6 +419,44 @@ def size(table):
     return stages
 
 
+def read_capacitance(path, stages=5):
+    """Wiring of every stage output from the node capacitance file, as {stage: (to ground, coupling)} in farads.
+
+    A missing file, stage or key, a stage the amplifier does not have and a value that is not a
+    plain number of femtofarads all fail.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no node capacitance file {path}; make node-capacitance writes it")
+    text = path.read_text()
+    if not text.startswith(f"# written by {CAPACITANCE_GENERATOR} "):
+        raise SizingError(f"{path}: the first line does not name {CAPACITANCE_GENERATOR}")
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+    names = [f"stage{k}" for k in range(1, stages + 1)]
+    extra = sorted(set(data) - set(names))
+    if extra:
+        raise SizingError(f"{path}: {', '.join(extra)} is not a stage of the amplifier")
+    found = {}
+    for k, name in enumerate(names, 1):
+        section = data.get(name)
+        if not isinstance(section, dict):
+            raise SizingError(f"{path}: no [{name}]")
+        values = []
+        for key in ("ground_ff", "coupling_ff"):
+            value = section.get(key)
+            if value is None:
+                raise SizingError(f"{path}: [{name}] has no {key}")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value < 0:
+                raise SizingError(f"{path}: [{name}] {key} = {value!r} is not a capacitance in fF")
+            values.append(value * 1e-15)
+        found[k] = tuple(values)
+    return found
+
+
 def parameters(stages):
     """The sizes as (name, value) pairs, in the order of the file."""
     first = stages[0]
@@ -368,7 +465,7 @@ def parameters(stages):
         ("bias_current", IBIAS),
         ("unit_current", unit_current()),
         ("load_width", XHIGH_WIDTH),
-        ("wiring", WIRING),
+        ("input_wiring", WIRING),
         ("sink_width", SINK["w"]),
         ("sink_length", SINK["l"]),
         ("mirror_switch_width", MIRROR_SWITCH["w"]),
@@ -384,10 +481,11 @@ def parameters(stages):
         ("bias_segments", 2 * BIAS_RESISTOR["segments"]),
         ("coupling_units", COUPLING_UNITS),
         ("decoupling_units", DECOUPLING_UNITS),
-        # the replica's load is four segments in parallel, each of twice a stage-1 segment's
-        # resistance, so it carries the replica's four units at the stage-1 drop; a series joint
-        # between segments gave the operating point a spurious root at sf_cold and fs_cold
-        ("replica_load_length", grid(xhigh_length(2 * xhigh_segment(first.load_length)))),
+        # the replica's load is four segments in parallel, each carrying a quarter of the replica's
+        # units at the stage-1 drop (twice a stage-1 segment's resistance in the current plan); a series
+        # joint between segments gave the operating point a spurious root at sf_cold and fs_cold
+        ("replica_load_length", grid(xhigh_length(xhigh_segment(first.load_length) * first.sink_units
+                                                  / first.load_segments / (REPLICA_UNITS / 4)))),
         ("replica_device_width", grid(first.pair_width * first.fingers * REPLICA_UNITS
                                       / first.sink_units / REPLICA_FINGERS)),
         ("replica_device_length", first.pair_length),
@@ -410,6 +508,8 @@ def parameters(stages):
             (f"stage{k}_sink_current", sink_current(stage)),
             (f"stage{k}_tail_units", stage.cj_units),
             (f"stage{k}_ladder_length", stage.ladder_length),
+            (f"stage{k}_wiring", stage.wiring),
+            (f"stage{k}_coupling", stage.coupling),
         ]
         for segment in range(3):
             values.append((f"stage{k}_ladder_width{segment + 1}", stage.ladder_widths[segment]))
@@ -422,8 +522,14 @@ def number(value):
     return str(value) if isinstance(value, int) else f"{value:.6g}"
 
 
-def render(stages, table_name):
-    lines = [f"* written by {GENERATOR} from {table_name}; do not edit, run make sizes"]
+def render(stages, table_name, capacitance_name=None, plan_name="current"):
+    if capacitance_name:
+        source = f"{table_name} and {capacitance_name}"
+    else:
+        source = f"{table_name} with {WIRING * 1e15:g} fF of assumed wiring a node"
+    if plan_name != "current":
+        source += f", plan {plan_name}"
+    lines = [f"* written by {GENERATOR} from {source}; do not edit, run make sizes"]
     lines += [f".param {name}={number(value)}" for name, value in parameters(stages)]
     return "\n".join(lines) + "\n"
 
@@ -540,10 +646,14 @@ def check(sizes, kit=None):
             raise SizingError(f"{name}: {error}") from error
 
 
-def write(table_path=TABLE, out=SIZES):
+def write(table_path=TABLE, out=SIZES, capacitance_path=None, plan="current"):
+    if plan not in PLANS:
+        raise SizingError(f"no plan {plan!r}; the plans are {', '.join(PLANS)}")
     table = Table.load(table_path)
-    stages = size(table)
-    text = render(stages, Path(table_path).as_posix())
+    capacitance = None if capacitance_path is None else read_capacitance(capacitance_path)
+    stages = size(table, PLANS[plan], capacitance)
+    text = render(stages, Path(table_path).as_posix(),
+                  None if capacitance_path is None else Path(capacitance_path).as_posix(), plan)
     check(parse_sizes(text))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -555,9 +665,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description="size rf_vga from the gm/ID table")
     parser.add_argument("--table", default=str(TABLE))
     parser.add_argument("--out", default=str(SIZES))
+    parser.add_argument("--capacitance", help="node capacitance file of the extracted stages, in place of "
+                                              f"{WIRING * 1e15:g} fF of assumed wiring a node")
+    parser.add_argument("--plan", choices=[*PLANS, "auto"], default="current",
+                        help="current plan, a plan of the resize study, or auto to pick one by the node capacitance")
     args = parser.parse_args(argv)
     try:
-        stages = write(args.table, args.out)
+        if args.plan == "auto":
+            if not args.capacitance:
+                raise SizingError("--plan auto picks the plan by the node capacitance, so it needs --capacitance")
+            name = plan_for(read_capacitance(args.capacitance))
+            print(f"plan {name}")
+        else:
+            name = args.plan
+        stages = write(args.table, args.out, args.capacitance, name)
     except (SizingError, TableError, devices.DeviceError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
@@ -565,7 +686,8 @@ def main(argv=None):
         estimate = ", ".join(f"{key} {value:.2f}" if isinstance(value, float) else f"{key} "
                              + " ".join(f"{v:.1f}" for v in value) for key, value in stage.estimate.items())
         print(f"stage {stage.index}: {2 * sink_current(stage) * 1e6:.1f} uA, pair {stage.fingers} x "
-              f"{stage.pair_width:g}/{stage.pair_length:g} um at gm/ID {stage.gm_id:g}; {estimate}")
+              f"{stage.pair_width:g}/{stage.pair_length:g} um at gm/ID {stage.gm_id:g}, "
+              f"wiring {stage.wiring * 1e15:.1f} fF and {stage.coupling * 1e15:.1f} fF across; {estimate}")
     print(f"total = {total_current(stages) * 1e6:.1f} uA")
     print(f"wrote {args.out}")
     return 0

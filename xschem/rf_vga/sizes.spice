@@ -1,8 +1,8 @@
-* written by python3 -m alnrfcells.sizing from build/gmid/table.csv; do not edit, run make sizes
+* written by python3 -m alnrfcells.sizing from build/gmid/table.csv with 20 fF of assumed wiring a node; do not edit, run make sizes
 .param bias_current=1e-05
 .param unit_current=1.66667e-06
 .param load_width=0.35
-.param wiring=2e-14
+.param input_wiring=2e-14
 .param sink_width=2
 .param sink_length=0.5
 .param mirror_switch_width=1
@@ -36,6 +36,8 @@
 .param stage1_sink_current=5.33333e-05
 .param stage1_tail_units=24
 .param stage1_ladder_length=0.35
+.param stage1_wiring=2e-14
+.param stage1_coupling=0
 .param stage1_ladder_width1=0.98
 .param stage1_ladder_width2=1.13
 .param stage1_ladder_width3=1.32
@@ -55,6 +57,8 @@
 .param stage2_sink_current=3e-05
 .param stage2_tail_units=6
 .param stage2_ladder_length=0.5
+.param stage2_wiring=2e-14
+.param stage2_coupling=0
 .param stage2_ladder_width1=0.91
 .param stage2_ladder_width2=1.02
 .param stage2_ladder_width3=1.19
@@ -74,6 +78,8 @@
 .param stage3_sink_current=1.33333e-05
 .param stage3_tail_units=6
 .param stage3_ladder_length=0.5
+.param stage3_wiring=2e-14
+.param stage3_coupling=0
 .param stage3_ladder_width1=0.74
 .param stage3_ladder_width2=0.75
 .param stage3_ladder_width3=0.82
@@ -93,6 +99,8 @@
 .param stage4_sink_current=1.33333e-05
 .param stage4_tail_units=6
 .param stage4_ladder_length=0.5
+.param stage4_wiring=2e-14
+.param stage4_coupling=0
 .param stage4_ladder_width1=0.83
 .param stage4_ladder_width2=0.84
 .param stage4_ladder_width3=0.89
@@ -112,6 +120,8 @@
 .param stage5_sink_current=1.66667e-05
 .param stage5_tail_units=6
 .param stage5_ladder_length=0.5
+.param stage5_wiring=2e-14
+.param stage5_coupling=0
 .param stage5_ladder_width1=1.4
 .param stage5_ladder_width2=1.41
 .param stage5_ladder_width3=1.42

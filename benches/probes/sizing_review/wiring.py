@@ -14,7 +14,9 @@ name, drift, wiring = sys.argv[1], float(sys.argv[2]), float(sys.argv[3])
 seed = int(sys.argv[4]) if len(sys.argv) > 4 else None
 sizes = HERE / "runs" / f"sizes_w{wiring:g}.spice"
 sizes.parent.mkdir(parents=True, exist_ok=True)
-text = sizecheck.SIZES.read_text().replace(".param wiring=2e-14", f".param wiring={wiring:g}e-15")
+text = sizecheck.SIZES.read_text()
+for k in range(1, 6):
+    text = text.replace(f".param stage{k}_wiring=2e-14", f".param stage{k}_wiring={wiring:g}e-15")
 sizes.write_text(text)
 corner = sizecheck.corners()[name]
 folder = HERE / "runs" / f"wiring_{name}_d{drift:g}_w{wiring:g}_s{seed}"
