@@ -338,6 +338,16 @@ def test_recovery_not_settled_fails():
         sizecheck.recovery_time(times, [1.0] * 9 + [1.5], 1.0)
 
 
+def test_tails_on_before_the_edge_fail():
+    # a run at sf_cold of the resize study started with 6.1 mA in the tails and ENCLK low
+    sizecheck.check_start([0.0, 1e-6, 300e-6], 258e-6)
+    sizecheck.check_start([2.5e-6, 300e-6], 258e-6)
+    with pytest.raises(sizecheck.CheckError, match="spurious"):
+        sizecheck.check_start([2.6e-6, 300e-6], 258e-6)
+    with pytest.raises(sizecheck.CheckError, match="spurious"):
+        sizecheck.check_start([6.1e-3, 11e-3], 258e-6)
+
+
 def test_waveform_reader_refuses_garbled_and_spurious(tmp_path):
     path = tmp_path / "enable.txt"
     path.write_text("0 1e-4 0 0.6 0 0.9\n1e-9 1e-4 1e-9 0.6\n")

@@ -16,9 +16,10 @@ rsource source rfin 50 noisy=0
 xamp rfin gate vb1 out1p out1n out2p out2n out3p out3n out4p out4n out5p out5n
 + vdd 0 vbn enclk gain2 gain1 gain0 amplifier
 
-* the res_xhigh_po body's voltage terms give the operating point a spurious root with VB1 far above
-* VDD, so the bias nodes start near their level
+* the res_xhigh_po body's voltage terms give the operating point spurious roots with VB1 or a stage
+* output far above VDD, so the bias nodes and the outputs start near their level
 .nodeset v(vb1)=1 v(gate)=1
+.nodeset v(out1p)=1 v(out1n)=1 v(out2p)=1 v(out2n)=1 v(out3p)=1 v(out3n)=1 v(out4p)=1 v(out4n)=1 v(out5p)=1 v(out5n)=1
 
 cloadp out5p 0 50f
 cloadn out5n 0 50f

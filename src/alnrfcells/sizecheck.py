@@ -330,7 +330,7 @@ def chain(corner_name, corner, folder, sizes=SIZES, drift=1.0, scale=None, seed=
     scale = ladder_scale(corner_name, corner, Path(folder) / "ladder", sizes) if scale is None else scale
     figures = run(CHAIN, corner, folder, chain_names(), sizes=sizes, drift=drift,
                   params={"ladder_scale": f"{scale:.5f}"}, seed=seed)
-    for name in ("vbn_v", "vb1_v"):
+    for name in ("vbn_v", "vb1_v", *(f"stage{k}_common_v" for k in STAGES)):
         if not 0 < figures[name] < corner["vdd"]:
             raise CheckError(f"{name} = {figures[name]:g} lies outside the supply, a spurious operating point")
     figures["reference_ratio"] = guard(figures["reference_ohm"], corner, drift, 0.01 if seed is None else 0.05)
@@ -343,13 +343,25 @@ def chain(corner_name, corner, folder, sizes=SIZES, drift=1.0, scale=None, seed=
     return figures
 
 
+def check_start(tails, final, share=0.01):
+    """The tails must be off before the edge; a run that starts with them on found a spurious operating point."""
+    if not tails or abs(tails[0]) > share * final:
+        start = tails[0] if tails else float("nan")
+        raise CheckError(f"the tails carry {start * 1e6:.1f} uA with ENCLK low, against {final * 1e6:.1f} uA on, "
+                         "a spurious operating point")
+
+
 def enable(corner, folder, sizes=SIZES):
     figures = run(ENABLE, corner, folder, ["tail_on_ua", "vbn_on_v", "tail_end_ua"], sizes=sizes,
                   params={"ladder_scale": 1})
     times, tails, _ = read_waveform(Path(folder) / "enable.txt", corner["vdd"])
     final = figures["tail_on_ua"] * 1e-6
-    figures["recovery_ns"] = 1e9 * recovery_time(times, tails, final)
-    figures["recovery_1pct_ns"] = 1e9 * recovery_time(times, tails, final, band=0.01)
+    try:
+        check_start(tails, final)
+        figures["recovery_ns"] = 1e9 * recovery_time(times, tails, final)
+        figures["recovery_1pct_ns"] = 1e9 * recovery_time(times, tails, final, band=0.01)
+    except CheckError as error:
+        raise CheckError(f"{Path(folder).name}: {error}") from None
     figures["tail_peak_ua"] = 1e6 * max(tails)
     return figures
 

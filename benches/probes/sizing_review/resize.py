@@ -97,7 +97,11 @@ def main():
         rows = sizecheck.budgets(found, sizing.read_sizes(sizes))
         noise = "not run"
     else:
-        found = sizecheck.study(out / "check", sizes)
+        try:
+            found = sizecheck.study(out / "check", sizes)
+        except sizecheck.CheckError as error:
+            print(f"C {args.ground:g} fF, {args.coupling:g} fF across: the check failed, {error}")
+            return 1
         values = sizing.read_sizes(sizes)
         (out / "report.txt").write_text(sizecheck.report(found, values, f"sizes {sizes}, {sizecheck.revision()}"))
         rows = sizecheck.budgets(found, values)
@@ -117,7 +121,8 @@ def main():
     missed = [row["figure"] for row in rows if not row["met"]]
     print(f"C {args.ground:g} fF, {args.coupling:g} fF across: " + ", ".join(parts) + f", nf tt {noise}")
     print("missed: " + ("; ".join(missed) if missed else "none"))
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
