@@ -338,6 +338,17 @@ def test_recovery_not_settled_fails():
         sizecheck.recovery_time(times, [1.0] * 9 + [1.5], 1.0)
 
 
+def test_output_outside_the_supply_fails(tmp_path, monkeypatch, results):
+    # the ac deck of the schematic once settled with OUT4N at 85.9 V at ss_hot
+    figures = {name: results["plain"]["tt"][name] for name in sizecheck.chain_names()}
+    figures["stage4_common_v"] = (2.85 + 85.9) / 2
+    monkeypatch.setattr(sizecheck, "run", lambda *args, **kwargs: dict(figures))
+    with pytest.raises(sizecheck.CheckError, match="stage4_common_v.*spurious"):
+        sizecheck.chain("tt", CORNERS["tt"], tmp_path / "run", scale=1.0)
+    figures["stage4_common_v"] = results["plain"]["tt"]["stage4_common_v"]
+    assert sizecheck.chain("tt", CORNERS["tt"], tmp_path / "run", scale=1.0)["gain_g3_db"] == figures["gain_g3_db"]
+
+
 def test_tails_on_before_the_edge_fail():
     # a run at sf_cold of the resize study started with 6.1 mA in the tails and ENCLK low
     sizecheck.check_start([0.0, 1e-6, 300e-6], 258e-6)

@@ -288,7 +288,7 @@ def test_plan_auto_names_its_plan(tmp_path, table):
     assert sizing.main(["--table", str(TABLE), "--capacitance", str(path), "--plan", "auto", "--out", str(out)]) == 0
     first = out.read_text().splitlines()[0]
     assert first.endswith(f"and {path.as_posix()}, plan resize30; do not edit, run make sizes")
-    assert sizing.read_sizes(out)["stage1_sink_units"] == 30
+    assert sizing.read_sizes(out)["stage1_sink_units"] == 32
 
 
 @pytest.mark.parametrize("name, ground", [("resize30", 30e-15), ("resize40", 40e-15)])

@@ -129,7 +129,7 @@ def resize_plan(units, first_length):
 
 PLANS = {
     "current": PLAN,
-    "resize30": resize_plan((30, 14, 10, 10, 12), 0.25),
+    "resize30": resize_plan((32, 12, 10, 10, 12), 0.25),
     "resize40": resize_plan((24, 14, 12, 12, 14), 0.25),
 }
 # the largest node capacitance a side, to ground and twice the coupling, at which the resize study
