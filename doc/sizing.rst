@@ -757,6 +757,139 @@ The primitives' track rules set floors that the sizes meet: the split pair's fin
 at least 1.84 um wide, a mirror unit with two outputs at least 1.96 um (2.45 um with
 three) and the mirror's replica switch at least 0.98 um.
 
+Node capacitance
+----------------
+
+Until the stages are extracted, the sizer assumes 20 fF of wiring on every stage
+output. Given the node capacitance file of the extracted stages, with ``--capacitance
+xschem/rf_vga/node_capacitance.toml``, it takes each stage's own figures instead:
+``ground_ff``, the larger side's capacitance to AC ground, and ``coupling_ff``, the
+capacitance between the two outputs, which a differential signal sees twice. The hand
+model of each stage, the choice of the later pairs and the ladders then use that
+stage's figures. The sizes file carries them as ``stageK_wiring`` and
+``stageK_coupling`` in farads, and the decks of benches/sizing place the first from
+each output to ground and the second across the outputs. The input gates keep the
+assumed 20 fF (``input_wiring``), which the file does not cover. The first line of the
+sizes file names the capacitance file, or says that the assumed wiring was used, and
+names the plan when it is not the current one.
+
+The current plan holds the check's budgets only up to about 24 fF a side. ``--plan``
+takes a plan of the resize study instead, and ``--plan auto`` picks one by the stage
+with the most capacitance to ground, the coupling counted twice. Beyond 44 fF no plan
+is known to hold, and ``--plan auto`` fails.
+
+.. list-table:: Plans of the resize study
+   :header-rows: 1
+
+   * - Plan
+     - Node capacitance
+     - Sink units a half, stages 1 to 5
+     - Changes from the current plan
+   * - current
+     - up to 24 fF
+     - 32, 18, 8, 8, 10
+     -
+   * - resize30
+     - up to 34 fF
+     - 32, 12, 10, 10, 12
+     - every load drops 0.25 V, every pair is 0.25 um long, the ladders of stages 2
+       to 5 are 0.35 um long
+   * - resize40
+     - up to 44 fF
+     - 24, 14, 12, 12, 14
+     - as resize30
+
+The 0.25 V drop is the top of the range that the headroom allows, and raises the gain of
+the stages that sit near their load's limit. The figures of this section are from
+``benches/probes/sizing_review/resize.py`` on commit 695323b, whose options change one
+part of a plan. With its later pairs at 0.15 um, which the hand model prefers,
+resize40 at 40 fF reads 32.50 dB at ff_hot against 33.77 dB (``--pair-length 0.15``),
+because their output conductance in the chain lies 20 to 25 % over the table's. With
+stage 1 at 0.15 um, resize30 at 30 fF reads 31.08 dB with the hot drift and 22.86 dB
+of noise figure at tt, against 31.53 and 22.51 dB (``--first-length 0.15``). With its
+ladders at 0.5 um, resize40 at 40 fF reads 29.85 dB with the hot drift, under the
+budget (``--ladder-length 0.5``).
+
+Besides the rows of the Budgets section, the check holds the least gain of the four hot
+corners with the hot drift at 30.04 dB, that is 28 dB and the 2.04 dB that 40 mismatch
+samples took at ss_hot with the drift (section Mismatch), and the span at ss_cold with
+the cold drift at 23 dB.
+
+.. list-table:: The plans at a uniform node capacitance with 2 fF across (resize.py on commit 695323b)
+   :header-rows: 1
+
+   * - Plan
+     - Ground
+     - Gain, ff_hot
+     - Gain with the hot drift, ss_hot
+     - Span with the cold drift
+     - Supply, tt
+     - Recovery, sf_hot
+     - NF, tt
+   * - current
+     - 20 fF
+     - 34.08 dB
+     - 31.01 dB
+     - 27.53 dB
+     - 276.3 uA
+     - 30.3 ns
+     - 22.53 dB
+   * - current
+     - 30 fF
+     - 30.61 dB
+     - 27.80 dB
+     - 28.32 dB
+     - 276.3 uA
+     - 30.3 ns
+     - 22.62 dB
+   * - resize30
+     - 20 fF
+     - 38.67 dB
+     - 34.78 dB
+     - 24.68 dB
+     - 274.8 uA
+     - 30.3 ns
+     - 22.41 dB
+   * - resize30
+     - 30 fF
+     - 35.10 dB
+     - 31.53 dB
+     - 25.71 dB
+     - 274.8 uA
+     - 30.3 ns
+     - 22.51 dB
+   * - resize30
+     - 40 fF
+     - 31.60 dB
+     - 28.30 dB
+     - 26.49 dB
+     - 274.8 uA
+     - 30.4 ns
+     - 22.64 dB
+   * - resize40
+     - 40 fF
+     - 33.77 dB
+     - 30.15 dB
+     - 25.77 dB
+     - 274.1 uA
+     - 32.1 ns
+     - 23.59 dB
+
+Each row is ``resize.py --ground FF --coupling 2 --plan PLAN``, which sizes the plan at
+that capacitance and runs the whole check. The recovery stays a listed miss in every
+plan (design review, row W4), and resize40 lengthens it by 1.8 ns. S11 reads -12.42 dB
+in every row. Stage 2 adds 0.24 of stage 1's output noise at tt in resize30 at 30 fF
+and 0.21 in resize40 at 40 fF, over the fifth that the architecture keeps, but moving
+current from stage 1 to stage 2 raises the noise figure: resize30 with 30 and 14 units
+reads 22.63 dB at 30 fF (``--units 30,14,10,10,12``). At 40 fF stage 1 cannot keep
+more than 24 units: 26 units read 29.80 dB with the hot drift (``--units
+26,12,12,12,14``). Forty mismatch samples with the hot drift lowered the least gain at
+ss_hot by 2.00 dB in resize30 at 30 fF and by 1.99 dB in resize40 at 40 fF, to 29.53
+and 28.16 dB (``sizecheck.mismatch`` on those sizes, seeds 1 to 40). Four stages at
+40 fF, with 40, 28, 24 and 32 uA a half, read 29.89 dB at ff_hot, 26.95 dB with the
+hot drift and 20.02 dB of span with the cold drift (``--four --units 20,14,12,16``),
+under three budgets.
+
 Four stages
 -----------
 
