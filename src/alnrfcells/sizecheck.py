@@ -37,6 +37,12 @@ MEASURED_LADDER = {"ss_cold": (0.84, 46.74e3), "sf_cold": (0.95, 1.73 * 15.93e3)
 # budgets
 GAIN_MIN_DB = 31.0
 SPAN_MIN_DB = 23.0
+# the specification's least gain over mismatch samples, and what 40 samples took from the least gain with
+# the hot drift: 32.30 dB at ss_hot in the drift run against 30.26 dB for the least sample (Sizing of
+# rf_vga, section Mismatch, make sizing-check and make sizing-mismatch on commit 5df66b7)
+GAIN_SPEC_DB = 28.0
+MISMATCH_GAIN_DB = 32.30 - 30.26
+GAIN_DRIFT_MIN_DB = GAIN_SPEC_DB + MISMATCH_GAIN_DB
 STEP_MIN_DB = 0.0
 CURRENT_MAX_UA = 280.0
 CURRENT_ERROR_MAX = 0.02
@@ -324,7 +330,7 @@ def chain(corner_name, corner, folder, sizes=SIZES, drift=1.0, scale=None, seed=
     scale = ladder_scale(corner_name, corner, Path(folder) / "ladder", sizes) if scale is None else scale
     figures = run(CHAIN, corner, folder, chain_names(), sizes=sizes, drift=drift,
                   params={"ladder_scale": f"{scale:.5f}"}, seed=seed)
-    for name in ("vbn_v", "vb1_v"):
+    for name in ("vbn_v", "vb1_v", *(f"stage{k}_common_v" for k in STAGES)):
         if not 0 < figures[name] < corner["vdd"]:
             raise CheckError(f"{name} = {figures[name]:g} lies outside the supply, a spurious operating point")
     figures["reference_ratio"] = guard(figures["reference_ohm"], corner, drift, 0.01 if seed is None else 0.05)
@@ -337,13 +343,25 @@ def chain(corner_name, corner, folder, sizes=SIZES, drift=1.0, scale=None, seed=
     return figures
 
 
+def check_start(tails, final, share=0.01):
+    """The tails must be off before the edge; a run that starts with them on found a spurious operating point."""
+    if not tails or abs(tails[0]) > share * final:
+        start = tails[0] if tails else float("nan")
+        raise CheckError(f"the tails carry {start * 1e6:.1f} uA with ENCLK low, against {final * 1e6:.1f} uA on, "
+                         "a spurious operating point")
+
+
 def enable(corner, folder, sizes=SIZES):
     figures = run(ENABLE, corner, folder, ["tail_on_ua", "vbn_on_v", "tail_end_ua"], sizes=sizes,
                   params={"ladder_scale": 1})
     times, tails, _ = read_waveform(Path(folder) / "enable.txt", corner["vdd"])
     final = figures["tail_on_ua"] * 1e-6
-    figures["recovery_ns"] = 1e9 * recovery_time(times, tails, final)
-    figures["recovery_1pct_ns"] = 1e9 * recovery_time(times, tails, final, band=0.01)
+    try:
+        check_start(tails, final)
+        figures["recovery_ns"] = 1e9 * recovery_time(times, tails, final)
+        figures["recovery_1pct_ns"] = 1e9 * recovery_time(times, tails, final, band=0.01)
+    except CheckError as error:
+        raise CheckError(f"{Path(folder).name}: {error}") from None
     figures["tail_peak_ua"] = 1e6 * max(tails)
     return figures
 
@@ -460,11 +478,25 @@ def budgets(results, sizes):
         rows.append({"budget": budget, "figure": figure, "limit": limit, "corner": corner, "value": value,
                      "margin": margin, "met": margin > 0})
 
+    drifted = results.get("drift", {})
     if "ff_hot" in plain:
         row("gain", "gain_max_db at ff_hot", GAIN_MIN_DB, "ff_hot", plain["ff_hot"]["gain_g3_db"], False)
+    table = corners() if drifted else {}
+    hot = {}
+    for name, figures in drifted.items():
+        if name not in table:
+            raise CheckError(f"a drift run at {name}, which is no corner of the specification")
+        if table[name]["temp"] == HOT:
+            hot[name] = figures["gain_g3_db"]
+    if hot:
+        row("gain", "gain_max_db with the hot drift, least of the hot corners",
+            GAIN_DRIFT_MIN_DB, *least(hot), False)
     cold = {name: plain[name]["span_db"] for name in ("ss_cold", "sf_cold") if name in plain}
     if cold:
         row("span", "span_db at ss_cold and sf_cold", SPAN_MIN_DB, *least(cold), False)
+    if "ss_cold" in drifted:
+        row("span", "span_db with the cold drift at ss_cold", SPAN_MIN_DB, "ss_cold", drifted["ss_cold"]["span_db"],
+            False)
     row("span", "step_min_db at every corner", STEP_MIN_DB, *least({name: figures["step_min_db"]
                                                                      for name, figures in plain.items()}), False)
     if "ss_cold" in plain:
