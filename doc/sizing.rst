@@ -771,7 +771,9 @@ stage's figures. The sizes file carries them as ``stageK_wiring`` and
 each output to ground and the second across the outputs. The input gates keep the
 assumed 20 fF (``input_wiring``), which the file does not cover. The first line of the
 sizes file names the capacitance file, or says that the assumed wiring was used, and
-names the plan when it is not the current one.
+names the plan when it is not the current one. tests/test_sizing.py remakes the
+committed sizes file from the table, the capacitance file and the plan that this line
+names.
 
 The current plan holds the check's budgets only up to about 24 fF a side. ``--plan``
 takes a plan of the resize study instead, and ``--plan auto`` picks one by the stage

@@ -28,10 +28,23 @@ def sizes():
 
 
 def test_committed_sizes_match_the_table(tmp_path, table):
+    # a sizes file made from the node capacitance names the file and the plan, and is remade from them
+    table_name, capacitance, plan = sizing.sources(COMMITTED.read_text())
+    assert table_name == TABLE.relative_to(ROOT).as_posix()
     fresh = tmp_path / "sizes.spice"
-    sizing.write(TABLE.relative_to(ROOT), fresh)
+    sizing.write(TABLE.relative_to(ROOT), fresh, capacitance, plan)
     assert fresh.read_text() == COMMITTED.read_text(), \
         "xschem/rf_vga/sizes.spice differs from the sizes of build/gmid/table.csv; run make sizes and commit it"
+
+
+def test_sources_of_a_sizes_file(tmp_path):
+    assert sizing.sources(COMMITTED.read_text()) == ("build/gmid/table.csv", None, "current")
+    line = ("* written by python3 -m alnrfcells.sizing from build/gmid/table.csv and "
+            "xschem/rf_vga/node_capacitance.toml, plan resize40; do not edit, run make sizes\n")
+    assert sizing.sources(line) == ("build/gmid/table.csv", "xschem/rf_vga/node_capacitance.toml", "resize40")
+    for garbled in ("* hand\n", "", line.replace(", plan resize40", ", plan")):
+        with pytest.raises(sizing.SizingError, match="first line"):
+            sizing.sources(garbled)
 
 
 def test_committed_sizes_pass_the_primitives_checks(kit, sizes, magic_forbidden):

@@ -534,6 +534,17 @@ def render(stages, table_name, capacitance_name=None, plan_name="current"):
     return "\n".join(lines) + "\n"
 
 
+def sources(text):
+    """The table, the node capacitance file (None for the assumed wiring) and the plan named by a sizes file's first line."""
+    first = text.splitlines()[0] if text else ""
+    match = re.fullmatch(rf"\* written by {re.escape(GENERATOR)} from (\S+)(?: and (\S+)| with [0-9.]+ fF of assumed "
+                         r"wiring a node)(?:, plan (\w+))?; do not edit, run make sizes", first)
+    if not match:
+        raise SizingError(f"the first line {first!r} does not name a table, a capacitance and a plan")
+    table, capacitance, plan = match.groups()
+    return table, capacitance, plan or "current"
+
+
 def read_sizes(path=SIZES):
     """Every .param of a sizes file as a dict of name to number; fails on a line it cannot read."""
     path = Path(path)
