@@ -118,10 +118,12 @@ noise-bound: gmid | $(VENV)/installed
 signoff: views
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# sizes of rf_vga from the gm/ID table that make gmid writes; the file is committed, and
-# tests/test_sizing.py holds it to a fresh one
+# sizes of rf_vga from the gm/ID table that make gmid writes and the node capacitance of the drawn
+# stage cells; the file is committed, and tests/test_sizing.py holds it to a fresh one
+SIZE_PLAN := resize30
 sizes: gmid | $(VENV)/installed
-	$(PY) -m alnrfcells.sizing --table build/gmid/table.csv --out xschem/rf_vga/sizes.spice
+	$(PY) -m alnrfcells.sizing --table build/gmid/table.csv --capacitance xschem/rf_vga/node_capacitance.toml \
+	    --plan $(SIZE_PLAN) --out xschem/rf_vga/sizes.spice
 
 # capacitance of the stage outputs from the extracted stage cells at ff_hot; the file is committed
 node-capacitance: stage-netlists gmid | $(VENV)/installed

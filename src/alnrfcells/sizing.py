@@ -101,9 +101,11 @@ class Stage:
         return self.wiring + 2 * self.coupling
 
 
-# the current plan (sink units a half) and the parts that the table does not decide
+# the current plan (sink units a half) and the parts that the table does not decide; stage 1's load
+# takes four segments a half, because sixteen made a 45 um row whose output tracks carried 56 fF to
+# ground in the first drawing of stage1, against 38 fF with four (design review, row L3)
 PLAN = [
-    Stage(1, sink_units=32, fingers=16, load_segments=16, ladder_length=0.35, cj_units=24),
+    Stage(1, sink_units=32, fingers=16, load_segments=4, ladder_length=0.35, cj_units=24),
     Stage(2, sink_units=18, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
     Stage(3, sink_units=8, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
     Stage(4, sink_units=8, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
@@ -121,7 +123,7 @@ def resize_plan(units, first_length):
     stages = []
     for k, sink_units in enumerate(units, 1):
         first = k == 1
-        stages.append(Stage(k, sink_units=sink_units, fingers=16 if first else 4, load_segments=16 if first else 4,
+        stages.append(Stage(k, sink_units=sink_units, fingers=16 if first else 4, load_segments=4,
                             ladder_length=0.35, cj_units=24 if first else 6, drop=0.25,
                             pair_lengths=(first_length,) if first else (0.25,)))
     return stages

@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1 w=3.86 l=0.15 fingers=16 dummies=10"
+template="name=x1 w=4.75 l=0.25 fingers=16 dummies=10"
 schematic=pair_split.sch
 }
 V {}
