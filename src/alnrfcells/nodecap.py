@@ -308,7 +308,7 @@ def read(path, stages=STAGES):
 
 def format_table(found, wiring_ff):
     """A text table of every stage's two sides, beside the wiring that the sizer assumed."""
-    columns = ["stage", "side", "ground fF", "other fF", "pair drain fF", "next gate fF", "total fF", "sizer wiring fF"]
+    columns = ["stage", "side", "ground fF", "other fF", "pair drain fF", "next gate fF", "total fF", "assumed wiring fF"]
     rows = []
     for stage, values in found.items():
         for side in ("outp", "outn"):
@@ -382,7 +382,7 @@ def main(argv=None):
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
-    print(format_table(read(out), sizes.get("wiring", sizing.WIRING) / FEMTO), end="")
+    print(format_table(read(out), sizing.WIRING / FEMTO), end="")
     for k, netlist in enumerate(netlists, 1):
         for net, (count, total) in sorted(netlist.internal.items()):
             kind = "capacitor" if count == 1 else "capacitors"
