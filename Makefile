@@ -120,7 +120,7 @@ signoff: views
 
 # sizes of rf_vga from the gm/ID table that make gmid writes and the node capacitance of the drawn
 # stage cells; the file is committed, and tests/test_sizing.py holds it to a fresh one
-SIZE_PLAN := resize30
+SIZE_PLAN := resize32_18
 sizes: gmid | $(VENV)/installed
 	$(PY) -m alnrfcells.sizing --table build/gmid/table.csv --capacitance xschem/rf_vga/node_capacitance.toml \
 	    --plan $(SIZE_PLAN) --out xschem/rf_vga/sizes.spice

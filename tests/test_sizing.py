@@ -39,7 +39,7 @@ def test_committed_sizes_match_the_table(tmp_path, table):
 
 def test_sources_of_a_sizes_file(tmp_path):
     assert sizing.sources(COMMITTED.read_text()) == ("build/gmid/table.csv", "xschem/rf_vga/node_capacitance.toml",
-                                                     "resize30")
+                                                     "resize32_18")
     line = ("* written by python3 -m alnrfcells.sizing from build/gmid/table.csv and "
             "xschem/rf_vga/node_capacitance.toml, plan resize40; do not edit, run make sizes\n")
     assert sizing.sources(line) == ("build/gmid/table.csv", "xschem/rf_vga/node_capacitance.toml", "resize40")

@@ -133,6 +133,9 @@ PLANS = {
     "current": PLAN,
     "resize30": resize_plan((32, 12, 10, 10, 12), 0.25),
     "resize40": resize_plan((24, 14, 12, 12, 14), 0.25),
+    # the current split with the resize's rules: stage 2 keeps its 18 units, so that it adds less
+    # than a fifth of stage 1's output noise at tt (design review, row X2)
+    "resize32_18": resize_plan((32, 18, 8, 8, 10), 0.25),
 }
 # the largest node capacitance a side, to ground and twice the coupling, at which the resize study
 # found each plan to hold the sizing check's budgets

@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1 l=0.35 w1=1.27 nf1=1 w2=1.34 nf2=1 w3=1.5 nf3=1"
+template="name=x1 l=0.35 w1=1.47 nf1=1 w2=1.5 nf2=1 w3=1.67 nf3=1"
 schematic=ladder.sch
 }
 V {}

@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1 l=0.35 w1=0.53 nf1=1 w2=0.55 nf2=1 w3=0.61 nf3=1"
+template="name=x1 l=0.35 w1=0.62 nf1=1 w2=0.67 nf2=1 w3=0.76 nf3=1"
 schematic=ladder.sch
 }
 V {}

@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1 l=0.35 w1=0.53 nf1=1 w2=0.54 nf2=1 w3=0.57 nf3=1"
+template="name=x1 l=0.35 w1=0.55 nf1=1 w2=0.56 nf2=1 w3=0.57 nf3=1"
 schematic=ladder.sch
 }
 V {}

@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1 l=0.35 w1=0.78 nf1=1 w2=0.79 nf2=1 w3=0.8 nf3=1"
+template="name=x1 l=0.35 w1=0.83 nf1=1 w2=0.84 nf2=1 w3=0.85 nf3=1"
 schematic=ladder.sch
 }
 V {}

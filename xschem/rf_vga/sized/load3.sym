@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1 kind=res_xhigh_po w=0.35 l=8.16 segments=4 dummies=2"
+template="name=x1 kind=res_xhigh_po w=0.35 l=10.2 segments=4 dummies=2"
 schematic=resistors.sch
 extra="kind"
 }

@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1 w=2 l=0.5 diode=2 out1=24 out2=24 dummies=2 switch_w=1 switch_l=8 switch_nf=1"
+template="name=x1 w=2 l=0.5 diode=2 out1=36 out2=36 dummies=2 switch_w=1 switch_l=8 switch_nf=1"
 schematic=mirror_replica.sch
 }
 V {}

@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1 w=2.27 l=0.25 fingers=4 dummies=4"
+template="name=x1 w=4.26 l=0.25 fingers=4 dummies=4"
 schematic=pair_split.sch
 }
 V {}
