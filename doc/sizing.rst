@@ -2,31 +2,37 @@ Sizing of rf_vga
 ================
 
 rf_vga is sized as five differential common-source stages that draw 270.0 uA from
-VDD at nominal bias, IBIAS included. Stage 1 takes 106.7 uA for its noise and
-stage 2 takes 60 uA, so that stage 2 adds less than a fifth of stage 1's output
-noise at tt. Stages 3 and 4 run at 26.7 uA each and stage 5, which drives the 50 fF
-loads, at 33.3 uA. Every output sits 0.23 V below VDD at tt, the low end of the 0.2 to
-0.25 V range, so the sinks keep their headroom at ss_cold with the cold load drift.
+VDD at nominal bias, IBIAS included, by the sum of their mirror units. The sizes follow
+plan resize30 and the node capacitance measured on the extracted stage cells (section
+Node capacitance). Stage 1 takes 106.7 uA for its noise. Stages 2 and 5 take 40 uA
+each and stages 3 and 4 33.3 uA each. Against the earlier plan, 20 uA of stage 2's
+60 uA went to stages 3 to 5, whose gain at 315 MHz is set by their loads and their
+node capacitance. Every load drops 0.25 V at its design current, the top of the 0.2
+to 0.25 V range, and the sinks still keep their headroom at ss_cold with the cold
+load drift.
 
 Every tail current is a whole number of mirror units. Each stage has its own mirror
 with one diode unit and two equal outputs, one for each half of the split tail, and
 a sixth mirror, with one output of four units, feeds the VB1 replica. The six diodes
 share VBN, so IBIAS divides evenly between them and a unit carries 10/6 = 1.667 uA.
 A unit is two fingers of nfet_01v8, 2 um by 0.5 um. The width is the least that
-carries the mirror's four met2 tracks, and the length is the longest that still lets
-VBN recover from the ENCLK edge in time.
+carries the mirror's four met2 tracks, and the length was chosen for the recovery of
+VBN after the ENCLK edge (section Recovery after the ENCLK edge).
 
-The sizes are written by ``python3 -m alnrfcells.sizing`` (``make sizes``) from the
-gm/ID table that ``make gmid`` sweeps, to xschem/rf_vga/sizes.spice. The file is
-committed, and its ``.param`` names are read both by the schematic, through
-``.include``, and by the layout generator, through ``alnrfcells.sizing.primitives``,
-which gives each primitive its own parameters. ``alnrfcells.sizing.check`` runs
-every primitive's parameter checks that come before Magic.
+The sizes are written by ``python3 -m alnrfcells.sizing`` (``make sizes``) to
+xschem/rf_vga/sizes.spice from the gm/ID table that ``make gmid`` sweeps and the node
+capacitance file xschem/rf_vga/node_capacitance.toml, with ``--plan resize30``
+(``SIZE_PLAN`` in the Makefile). The first line of the sizes file names the table,
+the capacitance file and the plan. The file is committed, and its ``.param`` names
+are read both by the schematic, through ``.include``, and by the layout generator,
+through ``alnrfcells.sizing.primitives``, which gives each primitive its own
+parameters. ``alnrfcells.sizing.check`` runs every primitive's parameter checks that
+come before Magic.
 
 Current plan
 ------------
 
-.. list-table::
+.. list-table:: Current plan (plan resize30)
    :header-rows: 1
 
    * - Branch
@@ -42,35 +48,46 @@ Current plan
      - 32
      - 2 x 53.33 uA
    * - Stage 2
-     - 18
-     - 2 x 30.00 uA
+     - 12
+     - 2 x 20.00 uA
    * - Stages 3 and 4
-     - 8
-     - 2 x 13.33 uA each
-   * - Stage 5
      - 10
-     - 2 x 16.67 uA
+     - 2 x 16.67 uA each
+   * - Stage 5
+     - 12
+     - 2 x 20.00 uA
    * - Total
      -
      - 270.0 uA
 
+The sinks run above their design current at tt, and the check reads 274.8 uA there
+(section Budgets).
+
 Devices
 -------
 
-Stage 1 runs at gm/ID 22.4 /V at tt (0.15 um), near weak inversion, for its noise.
-The noise deck of the check read its least noise figure there: with 16 fingers of
-2.67, 3.3, 3.6, 4, 6 and 8 um a device it read 22.92, 22.76, 22.66, 22.55, 22.57 and
-22.77 dB at tt (runs of the check's noise deck on the sizes of commit dea92f4 with
-the stage-1 and replica widths changed). The table's gm/ID is flat above this point,
-and 24 /V would ask for a device ten times as wide.
+Stage 1 runs at gm/ID 22.4 /V at tt, near weak inversion, for its noise. The noise
+deck of the check read its least noise figure there on the earlier 0.15 um pair: with
+16 fingers of 2.67 to 8 um a device it read 22.55 dB at tt with 4 um and at most
+22.92 dB (runs of the check's noise deck on the sizes of commit dea92f4 with the
+stage-1 and replica widths changed). The table's gm/ID is flat above this point, and
+24 /V would ask for a device ten times as wide. Plan resize30 takes stage 1 at
+0.25 um, which gives 16 fingers of 4.75 um a device. At 0.15 um the resize study read
+0.45 dB less gain with the hot drift and 0.35 dB more noise figure (section Node
+capacitance).
 
-For stages 2 to 5 the sizer takes the length and gm/ID from the table that give the
-most gain at 315 MHz at ff_hot by a hand model of each output: gm over the admittance
-of the load at res low, gds, 20 fF of wiring, the drain's cdb and cgd and the next
-gate's cgg with its Miller cgd, or 50 fF on stage 5. It settled on 0.25 um at
-gm/ID 18 /V. The split pair's finger cannot be narrower than 1.84 um, which carries
-its four met2 tracks. The hand model gives 8.91, 6.54, 6.02 and 4.57 dB for stages 2
-to 5, and the check reads 8.98, 6.77, 6.46 and 4.64 dB at ff_hot.
+For stages 2 to 5 the sizer takes the gm/ID from the table that gives the most gain
+at 315 MHz at ff_hot by a hand model of each output: gm over the admittance of the
+load at res low, gds, the stage's own node capacitance from the capacitance file (to
+ground, and twice the coupling across the outputs), the drain's cdb and cgd and the
+next gate's cgg with its Miller cgd, or 50 fF on stage 5. Plan resize30 holds their
+length at 0.25 um, and the sizer settled on gm/ID 17.5 /V. The split pair's finger
+cannot be narrower than 1.84 um, which carries its four met2 tracks. The hand model
+gives 7.38, 6.63, 6.25 and 5.65 dB for stages 2 to 5 (``python3 -m alnrfcells.sizing``
+on commit eeea11d, which writes the committed file), and the check reads 7.54, 6.85,
+6.58 and 5.72 dB at ff_hot at code 111 (``make sizing-check`` on commit 78bd91b). The
+testbench of the extracted stages and its own hand comparison are given in *Stage
+cells of rf_vga*.
 
 .. list-table:: Pairs, loads and tails (a device, or a half)
    :header-rows: 1
@@ -81,61 +98,62 @@ to 5, and the check reads 8.98, 6.77, 6.46 and 4.64 dB at ff_hot.
      - Tail switches, nfet_01v8_lvt (split)
      - C_J, 10 x 10 um MIM units in antiparallel
    * - 1
-     - 16 x 3.86 / 0.15 um
-     - 16 x 9.38 um, 4.31 kohm
+     - 16 x 4.75 / 0.25 um
+     - 4 x 2.57 um, 4.69 kohm
      - 8 x 2 / 0.15 um
      - 12 + 12 (4.9 pF)
    * - 2
-     - 4 x 4.26 / 0.25 um
-     - 4 x 4.19 um, 7.67 kohm
+     - 4 x 2.27 / 0.25 um
+     - 4 x 6.81 um, 12.5 kohm
      - 4 x 2 / 0.15 um
      - 3 + 3 (1.24 pF)
    * - 3, 4
      - 4 x 1.89 / 0.25 um
-     - 4 x 9.38 um, 17.2 kohm
+     - 4 x 8.16 um, 15.0 kohm
      - 4 x 2 / 0.15 um
      - 3 + 3 (1.24 pF)
    * - 5
-     - 4 x 2.37 / 0.25 um
-     - 4 x 7.51 um, 13.8 kohm
+     - 4 x 2.27 / 0.25 um
+     - 4 x 6.81 um, 12.5 kohm
      - 4 x 2 / 0.15 um
      - 3 + 3 (1.24 pF)
 
-The load resistances are the kit's equations at nominal sheet resistance. A tail
-switch is sized by taking its on-resistance as 1/gm of the same device in saturation
-at its gate drive, at ss_cold, for a drop under 10 mV. The two switches of a stage
-are the two devices of one split pair, whose ABBA row takes fingers in fours, so the
-finger count is rounded up to a multiple of four. C_J is two equal capacitors in
-antiparallel across the sources, so each source carries one bottom plate.
+The load resistances are the kit's equations at nominal sheet resistance, each 0.25 V
+over its half's design current. Stage 1's load has four segments a half. The first
+drawing of stage1 (commit 6c724fe) held the earlier plan's sixteen, a 45 um row whose
+output node read 56.3 fF to ground, and a trial drawing of the same cell with four
+segments of 2.37 um read 38.5 fF (section Extracted node capacitance). A tail switch
+is sized by taking its on-resistance as 1/gm of the same device in saturation at its
+gate drive, at ss_cold, for a drop under 10 mV. The check reads at most 8.3 mV there
+(stage 1). The two switches of a stage are the two devices of one split pair, whose
+ABBA row takes fingers in fours, so the finger count is rounded up to a multiple of
+four. C_J is two equal capacitors in antiparallel across the sources, so each source
+carries one bottom plate.
 
 The ladders are sized at ss_cold for equal steps in dB, code 000 taking 5 dB of each
-stage by the hand model, 25.3 dB over the five stages. The check reads 32.43 dB there,
-and the difference is kept as margin for the extracted ladders. The on-resistance a
-micrometre is that of the extracted ladders of P2-6 (ladder_m read 46.74 kohm at
-ss_cold and 0.84 V, ladder_l 2.13 times its tt value), moved to this design's common
-mode at that corner (0.936 V) by the table's gm at the two gate drives.
+stage by the hand model (5.00 to 5.09 dB, 25.2 dB over the five stages). The check
+reads a span of 30.34 dB there, and 25.27 dB with the cold drift. Every ladder is
+0.35 um long in plan resize30, for less capacitance at the same on-resistance. The
+on-resistance a micrometre is that of the extracted ladder_l of P2-6 (0.35 um, 2.13
+times its tt value at ss_cold and 0.84 V), moved to this design's common mode at that
+corner (0.9125 V, VDD less 1.15 times the 0.25 V drop) by the table's gm at the two
+gate drives.
 
-.. list-table:: Ladders, pfet_01v8_lvt, one finger a segment
+.. list-table:: Ladders, pfet_01v8_lvt, 0.35 um, one finger a segment
    :header-rows: 1
 
    * - Stage
-     - Length
      - G1, G2, G3 widths
    * - 1
-     - 0.35 um
-     - 0.98, 1.13, 1.32 um
+     - 1.27, 1.34, 1.50 um
    * - 2
-     - 0.5 um
-     - 0.91, 1.02, 1.19 um
+     - 0.53, 0.55, 0.61 um
    * - 3
-     - 0.5 um
-     - 0.74, 0.75, 0.82 um
+     - 0.53, 0.54, 0.57 um
    * - 4
-     - 0.5 um
-     - 0.83, 0.84, 0.89 um
+     - 0.57, 0.58, 0.61 um
    * - 5
-     - 0.5 um
-     - 1.40, 1.41, 1.42 um
+     - 0.78, 0.79, 0.80 um
 
 .. list-table:: Input and bias network
    :header-rows: 1
@@ -162,13 +180,14 @@ mode at that corner (0.936 V) by the table's gm at the two gate drives.
      - 24 units of 10 x 10 um, the third capacitor of the input array
      - 4.9 pF, equal to CC
    * - VB1 replica load, res_xhigh_po_0p35
-     - both halves of a parallel array in parallel, each 2 segments of 18.73 um
-     - four segments of twice a stage-1 load segment (137.9 kohm), 34.5 kohm in all
+     - both halves of a parallel array in parallel, each 2 segments of 20.36 um
+     - four segments of eight times a stage-1 load segment (150.0 kohm), 37.5 kohm in
+       all
    * - VB1 replica device, nfet_01v8_lvt
-     - device 1 of a split pair, 4 x 1.93 / 0.15 um, gate and drain on VB1
+     - device 1 of a split pair, 4 x 2.38 / 0.25 um, gate and drain on VB1
      - an eighth of a stage-1 device
    * - VB1 replica switch, nfet_01v8_lvt
-     - device 2 of the same pair, 4 x 1.93 / 0.15 um, gate on VDD
+     - device 2 of the same pair, 4 x 2.38 / 0.25 um, gate on VDD
      -
    * - Mirror units, nfet_01v8
      - 2 fingers of 2 / 0.5 um
@@ -178,10 +197,11 @@ mode at that corner (0.936 V) by the table's gm at the two gate drives.
      - one in each of the six diode branches
 
 The VB1 replica carries four mirror units, an eighth of a stage-1 half, at the pair's
-current density. Each of its four load segments carries half a stage-1 segment's
-current through twice its resistance, so VB1 sits at the output common mode of every
-stage and stage 1's sources sit where the later stages' do. The load has no series
-joint, because the joint between two 4.7 um segments of the earlier load gave the
+current density. Each of its four load segments carries an eighth of a stage-1
+segment's current through eight times its resistance, so VB1 sits at the output common
+mode of every stage. The check reads VB1 at 0.944 V at tt and 0.911 V at ss_cold, with
+the stage outputs at 0.944 to 0.947 V and 0.911 to 0.915 V. The load has no series
+joint, because the joint between two 4.7 um segments of an earlier load gave the
 operating point a spurious root at sf_cold and fs_cold without a nodeset (design
 review, row V1).
 
@@ -196,28 +216,30 @@ The replica switch of each mirror is a long regular-threshold device rather than
 copy of the tail switch. A copy would drop about 0.2 V less than the sinks' drains
 sit below VBN, and the sinks at 0.5 um lose about 23 % of current a volt of drain
 voltage. The long switch puts the diode's drain at 0.224 V at ss_cold, beside the
-sinks' 0.23 to 0.25 V, which holds the sink currents within 0.7 % of their design
+sinks' 0.20 to 0.25 V, which holds the sink currents within 0.84 % of their design
 values there (P2-1). At tt and the hot corners the sinks' drains sit higher than the
-diodes', so the sinks run up to 3.0 % (tt) and 5.2 % (ff_hot) above design, and the
-nominal total reads 276.3 uA rather than 270.0 uA. The largest error at ff_hot rose
-from 4.8 % on commit be0ca51 to 5.2 % because it is now that of the VB1 replica's
-sink, whose switch is now as wide as its device, while the stages' own sinks read at
-most 4.83 %. A replica with its gate on VB1 tracks the sinks at every corner,
-but the bias loop then has a second operating point with VB1 low and VBN high, which
-an ss_cold run found, so it was not taken.
+diodes' (0.29 to 0.34 V against 0.242 V at tt), so the sinks run up to 2.56 % (tt)
+and 4.11 % (ff_hot) above design, and the nominal total reads 274.8 uA rather than
+270.0 uA. The largest error at both corners is that of the VB1 replica's sink, and
+the stages' own sinks read at most 2.49 % and 3.95 %. A replica with its gate on VB1
+tracks the sinks at every corner, but the bias loop then has a second operating
+point with VB1 low and VBN high, which an ss_cold run found, so it was not taken.
 
 Budgets
 -------
 
 The schematic-level check runs the decks of benches/sizing on the sized stages with
 their mirrors, switches and ladders, the input network with stage 1's reference gate
-and the VB1 replica, all from kit devices, with 20 fF of wiring on every output and
-50 fF on each final output. Each deck takes its corner's process section with the res
-and cap cards of that corner. At ss_cold and sf_cold the ladders' widths are scaled so
-that ladder_m's on-resistance matches the extracted figure of P2-6 (factors 0.991 and
-0.986). The figures below are from ``make sizing-check`` on commit 5df66b7.
+and the VB1 replica, all from kit devices. Each stage output carries that stage's
+capacitance to ground from the sizes file (``stageK_wiring``), and a capacitor of its
+coupling (``stageK_coupling``) joins the two outputs. Stage 1's two gates carry 20 fF
+each (``input_wiring``) and each final output 50 fF. Each deck takes its corner's
+process section with the res and cap cards of that corner. At ss_cold and sf_cold the
+ladders' widths are scaled so that ladder_m's on-resistance matches the extracted
+figure of P2-6 (factors 0.991 and 0.986). The figures below are from ``make
+sizing-check`` on commit 78bd91b, on the committed sizes.
 
-.. list-table:: Budgets at their worst corners
+.. list-table:: Budgets at their worst corners (make sizing-check on commit 78bd91b)
    :header-rows: 1
 
    * - Budget
@@ -230,65 +252,78 @@ that ladder_m's on-resistance matches the extracted figure of P2-6 (factors 0.99
      - gain at code 111, ff_hot, res low
      - at least 31 dB
      - ff_hot
-     - 35.49 dB
-     - 4.49 dB
+     - 36.48 dB
+     - 5.48 dB
+   * - Gain (R3)
+     - gain at code 111 with the hot drift, least of the four hot corners
+     - at least 30.04 dB
+     - ss_hot
+     - 32.83 dB
+     - 2.79 dB
    * - Span (R2, P2-6)
-     - gain of 111 less 000
+     - gain of 111 less 000, ss_cold and sf_cold
      - at least 23 dB
      - ss_cold
-     - 32.43 dB
-     - 9.43 dB
+     - 30.34 dB
+     - 7.34 dB
+   * - Span (R2)
+     - the same with the cold drift
+     - at least 23 dB
+     - ss_cold
+     - 25.27 dB
+     - 2.27 dB
    * - Steps (R2)
      - least of the three steps, nine corners
      - positive
      - ss_cold
-     - 10.26 dB
-     - 10.26 dB
+     - 9.67 dB
+     - 9.67 dB
    * - Headroom (R4)
      - least sink VDS - VDSAT
      - positive
      - ss_cold
-     - 0.180 V
-     - 0.180 V
+     - 0.153 V
+     - 0.153 V
    * - Headroom (R4)
      - largest sink current error
      - 2 %
      - ss_cold
-     - 0.65 %
-     - 1.35 %
+     - 0.84 %
+     - 1.16 %
    * - Current (R8)
      - supply current, IBIAS included
      - at most 280 uA
      - tt
-     - 276.3 uA
-     - 3.7 uA
+     - 274.8 uA
+     - 5.2 uA
    * - Recovery (R8)
      - tail current within 3 % after the ENCLK edge
      - under 30 ns
      - sf_hot
-     - 30.3 ns
-     - -0.3 ns, missed
+     - 30.33 ns
+     - -0.33 ns, missed
    * - S11 (R1)
      - largest from 300 to 330 MHz, every code
      - under -11 dB
-     - fs_hot, sf_hot
+     - fs_hot
      - -12.42 dB
      - 1.42 dB
 
-Every budget but the recovery is met. The tail currents at sf_hot take 30.3 ns to
-settle within 3 %, where commit 2548198 read at most 26.7 ns (fs_hot). This is a
-listed miss (design review, row W4), because the enable row's envelope settles sooner
-than the tails. The check prints NO on that row, so ``make sizing-check`` ends with an
-error after it has written its report.
+The hot-drift row is the specification's 28 dB plus the 2.04 dB that 40 mismatch
+samples took from the gain at ss_hot with the drift on commit 5df66b7 (32.30 to
+30.26 dB, ``make sizing-mismatch``). Every budget but the recovery is met. The tail
+currents at sf_hot take 30.33 ns to settle within 3 %. This is a listed miss (design
+review, row W4), because the enable row's envelope settles sooner than the tails. The
+check prints NO on that row, so ``make sizing-check`` ends with an error after it has
+written its report.
 
-Of the budgets that are met, the supply current and S11 have the least margin. The
-supply current at tt rose from 272.7 uA on commit be0ca51 to 276.3 uA, of which 3.3 uA
-is the replica's two more units, and ff_hot now reads 280.6 uA, over the figure that
-the budget holds at tt. S11 is worst at the hot corners with res high, where RSH is at
-its highest. The smallest step is far above the specification's 0.1 dB at every
-corner.
+Of the budgets that are met, the two drift rows have the least margin, 2.27 dB of span
+and 2.79 dB of gain. The supply current reads 274.8 uA at tt and 278.9 uA at ff_hot,
+its highest corner, both under 280 uA. S11 is worst at the hot corners with res high,
+where RSH is at its highest. The smallest step is far above the specification's
+0.1 dB at every corner.
 
-.. list-table:: Every corner (make sizing-check on commit 5df66b7)
+.. list-table:: Every corner (make sizing-check on commit 78bd91b)
    :header-rows: 1
 
    * - Corner
@@ -299,81 +334,81 @@ corner.
      - Sink margin (V)
      - Current error
    * - ff_cold
-     - 51.24, 31.06, 14.39, 0.85
-     - 50.39
+     - 51.42, 31.24, 14.52, 1.22
+     - 50.20
      - -13.24
-     - 273.1
-     - 0.242
-     - 1.95 %
+     - 270.9
+     - 0.213
+     - 1.01 %
    * - ff_hot
-     - 35.49, 13.73, -3.03, -16.38
-     - 51.87
-     - -19.61
-     - 280.6
-     - 0.328
-     - 5.21 %
+     - 36.48, 14.82, -1.96, -15.12
+     - 51.60
+     - -19.59
+     - 278.9
+     - 0.308
+     - 4.11 %
    * - fs_cold
-     - 45.22, 22.31, 4.87, -8.97
-     - 54.20
-     - -22.10
-     - 275.1
-     - 0.225
+     - 45.34, 23.34, 6.25, -7.19
+     - 52.53
+     - -22.06
+     - 274.1
+     - 0.203
      - 2.29 %
    * - fs_hot
-     - 40.41, 20.56, 4.07, -9.39
-     - 49.80
+     - 39.99, 21.39, 5.45, -7.58
+     - 47.58
      - -12.42
-     - 276.0
-     - 0.202
-     - 2.92 %
+     - 274.3
+     - 0.173
+     - 2.53 %
    * - sf_cold
-     - 45.98, 33.12, 21.41, 10.86
-     - 35.11
-     - -22.11
-     - 276.6
-     - 0.309
-     - 3.10 %
+     - 46.22, 33.58, 22.11, 11.85
+     - 34.37
+     - -22.08
+     - 275.3
+     - 0.285
+     - 2.59 %
    * - sf_hot
-     - 41.55, 27.85, 15.18, 3.89
-     - 37.66
-     - -12.43
-     - 277.7
-     - 0.280
-     - 3.82 %
+     - 41.30, 28.47, 16.41, 5.61
+     - 35.69
+     - -12.42
+     - 275.9
+     - 0.253
+     - 2.99 %
    * - ss_cold
-     - 50.59, 39.37, 28.42, 18.16
-     - 32.43
+     - 49.50, 39.08, 28.83, 19.16
+     - 30.34
      - -13.39
-     - 271.0
-     - 0.180
-     - 0.65 %
+     - 269.7
+     - 0.153
+     - 0.84 %
    * - ss_hot
-     - 35.17, 18.97, 5.14, -6.70
-     - 41.86
-     - -19.93
-     - 279.3
-     - 0.264
-     - 4.07 %
+     - 35.28, 20.30, 7.20, -4.15
+     - 39.43
+     - -19.91
+     - 278.3
+     - 0.242
+     - 4.00 %
    * - tt
-     - 43.32, 25.19, 9.91, -2.84
-     - 46.16
-     - -15.62
-     - 276.3
-     - 0.258
-     - 3.00 %
+     - 43.27, 25.89, 10.99, -1.39
+     - 44.66
+     - -15.61
+     - 274.8
+     - 0.232
+     - 2.56 %
 
 The DC balance of every stage is zero in these runs, which carry no mismatch.
 
 Headroom at ss_cold
 ~~~~~~~~~~~~~~~~~~~
 
-At ss_cold the outputs sit at 0.934 to 0.936 V and VB1 at 0.935 V, and the pairs'
-sources at 0.23 to 0.25 V. With the loads scaled by the cold drift of 1.17 (the drift
-runs below) the outputs fall to 0.893 to 0.894 V. Every tail switch works in its
-linear region, as a switch should, so its VDS - VDSAT is negative (-0.14 to -0.13 V).
+At ss_cold the outputs sit at 0.911 to 0.915 V and VB1 at 0.911 V, and the pairs'
+sources at 0.205 to 0.256 V. With the loads scaled by the cold drift of 1.17 (section
+Load drift) the outputs fall to 0.866 to 0.872 V. Every tail switch works in its
+linear region, as a switch should, so its VDS - VDSAT is negative (-0.15 to -0.13 V).
 Its drop is what it costs the sink.
 
-.. list-table:: One half of each stage at ss_cold
+.. list-table:: One half of each stage at ss_cold (make sizing-check on commit 78bd91b)
    :header-rows: 1
 
    * - Stage
@@ -382,85 +417,87 @@ Its drop is what it costs the sink.
      - The same with the cold drift
      - Switch drop
    * - 1
-     - 53.68 uA
-     - 0.198 V
-     - 0.163 V
-     - 8.0 mV
+     - 53.73 uA
+     - 0.201 V
+     - 0.164 V
+     - 8.3 mV
    * - 2
-     - 30.10 uA
-     - 0.187 V
+     - 19.83 uA
      - 0.153 V
-     - 8.5 mV
+     - 0.116 V
+     - 4.6 mV
    * - 3
-     - 13.34 uA
-     - 0.180 V
-     - 0.145 V
-     - 3.5 mV
+     - 16.53 uA
+     - 0.154 V
+     - 0.118 V
+     - 3.8 mV
    * - 4
-     - 13.35 uA
-     - 0.180 V
-     - 0.146 V
-     - 3.6 mV
+     - 16.53 uA
+     - 0.154 V
+     - 0.118 V
+     - 3.9 mV
    * - 5
-     - 16.70 uA
-     - 0.183 V
-     - 0.149 V
-     - 4.5 mV
+     - 19.86 uA
+     - 0.156 V
+     - 0.120 V
+     - 4.7 mV
    * - VB1 replica
-     - 6.69 uA
-     - 0.189 V
-     - 0.153 V
-     - 1.9 mV
+     - 6.71 uA
+     - 0.196 V
+     - 0.158 V
+     - 2.0 mV
+
+Stages 2 to 5 keep less saturation margin than stage 1, because their pairs run
+further from weak inversion (gm/ID 22.1 to 22.2 /V against 26.1 /V at ss_cold in the
+same run) and their sources sit about 50 mV lower.
 
 Recovery after the ENCLK edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The enable deck starts from the operating point with ENCLK low, raises ENCLK in 1 ns
 at 5 ns and runs to 105 ns at a 50 ps step. The sinks' drains rise from 0 V at the
-edge and kick VBN up by about 50 mV, so the tails overshoot to 672 to 741 uA, and
-the six diodes discharge VBN. The recovery is the time from the edge until the sum
-of the tail currents stays within the band of its value with ENCLK held high.
+edge and kick VBN up, so the tails overshoot to 664 to 752 uA, and the six diodes
+discharge VBN. The recovery is the time from the edge until the sum of the tail
+currents stays within the band of its value with ENCLK held high.
 
-.. list-table:: Recovery (make sizing-check on commit 5df66b7)
+.. list-table:: Recovery (make sizing-check on commit 78bd91b)
    :header-rows: 1
 
    * - Corner
      - Within 3 %
      - Within 1 %
    * - ff_cold
-     - 24.4 ns
-     - 29.9 ns
+     - 23.6 ns
+     - 29.3 ns
    * - ff_hot
-     - 27.6 ns
-     - 32.8 ns
+     - 27.8 ns
+     - 33.3 ns
    * - fs_cold
-     - 21.7 ns
-     - 25.1 ns
+     - 22.1 ns
+     - 25.9 ns
    * - fs_hot
-     - 29.6 ns
-     - 34.4 ns
+     - 29.5 ns
+     - 34.8 ns
    * - sf_cold
-     - 21.1 ns
-     - 24.6 ns
+     - 21.5 ns
+     - 25.3 ns
    * - sf_hot
      - 30.3 ns
-     - 37.2 ns
+     - 37.6 ns
    * - ss_cold
-     - 23.5 ns
-     - 28.1 ns
+     - 23.0 ns
+     - 28.2 ns
    * - ss_hot
-     - 26.9 ns
-     - 30.0 ns
+     - 27.2 ns
+     - 30.6 ns
    * - tt
-     - 24.1 ns
-     - 27.7 ns
+     - 24.3 ns
+     - 28.2 ns
 
-With stage 1's reference gate behind its own RB and capacitor and the replica's new
-load, the recovery to 3 % is 1.1 to 3.7 ns longer at every corner than on commit
-2548198, most at sf_hot, which now misses the budget. The recovery to 1 %, which has
-no budget of its own, now takes at most 37.2 ns (sf_hot), where it took up to 47.9 ns
-(ff_cold). It is shorter at tt, ss_hot and the four cold corners, and longer at
-ff_hot, fs_hot and sf_hot.
+Against the earlier plan (``make sizing-check`` on commit 5df66b7, 30.3 ns at sf_hot)
+the resize moved the recovery to 3 % by at most 0.8 ns at any corner, and sf_hot
+still misses the budget. The recovery to 1 %, which has no budget of its own, takes at
+most 37.6 ns (sf_hot).
 
 On an earlier current plan (40 units in stage 1, 8 in stage 2) the same deck read a
 worst recovery to 3 % of 32.9 ns with 0.4 um sinks and 29.5 ns with 0.45 um sinks,
@@ -478,7 +515,7 @@ Every run measures a 100 um reference segment and stops unless it reads nominal
 times the res corner times the drift within 1 %. The runs read 1.000, 0.850, 1.150,
 0.731 and 1.345 at tt, ff_hot, ss_cold, ff_hot with drift and ss_cold with drift.
 
-.. list-table:: With the load drift (make sizing-check on commit 5df66b7)
+.. list-table:: With the load drift (make sizing-check on commit 78bd91b)
    :header-rows: 1
 
    * - Corner
@@ -488,50 +525,53 @@ times the res corner times the drift within 1 %. The runs read 1.000, 0.850, 1.1
      - Least step, drifted (dB)
    * - ss_cold
      - 1.17
-     - 50.59, 52.15
-     - 32.43, 27.19
-     - 8.94
+     - 49.50, 50.61
+     - 30.34, 25.27
+     - 8.27
    * - sf_cold
      - 1.17
-     - 45.97, 48.45
-     - 35.11, 31.75
-     - 9.93
+     - 46.22, 48.31
+     - 34.37, 30.96
+     - 9.64
    * - ff_cold
      - 1.17
-     - 51.24, 52.86
-     - 50.39, 47.11
-     - 13.19
+     - 51.42, 52.65
+     - 50.20, 46.94
+     - 12.97
    * - fs_cold
      - 1.17
-     - 45.22, 47.59
-     - 54.20, 53.16
-     - 13.88
+     - 45.34, 47.28
+     - 52.53, 51.30
+     - 13.45
    * - ff_hot
      - 0.86
-     - 35.49, 32.61
-     - 51.86, 51.67
-     - 13.16
+     - 36.48, 33.97
+     - 51.60, 51.66
+     - 13.00
    * - ss_hot
      - 0.86
-     - 35.17, 32.30
-     - 41.86, 42.23
-     - 11.74
+     - 35.28, 32.83
+     - 39.43, 40.12
+     - 11.31
    * - sf_hot
      - 0.86
-     - 41.55, 39.44
-     - 37.66, 39.78
-     - 11.56
+     - 41.30, 39.63
+     - 35.69, 38.11
+     - 11.15
    * - fs_hot
      - 0.86
-     - 40.41, 38.43
-     - 49.80, 50.77
-     - 13.43
+     - 39.99, 38.46
+     - 47.58, 48.86
+     - 13.06
 
-The drift costs 2.9 dB of gain at ff_hot, which leaves 32.61 dB, 4.6 dB over the
-specification's 28 dB before mismatch. The cold drift lowers the common mode, which
-weakens the ladders, so the span at ss_cold falls to 27.19 dB, still over 23 dB. At
-ss_cold with the drift every sink keeps 0.145 V or more of saturation margin and
-every current is within 1.2 % of design.
+The hot drift costs 2.5 dB of gain at ff_hot and ss_hot, which leaves 32.83 dB at
+ss_hot, the least of the hot corners, 4.83 dB over the specification's 28 dB before
+mismatch. The cold drift lowers the common mode, which weakens the ladders, so the
+span at ss_cold falls to 25.27 dB, 2.27 dB over 23 dB. At ss_cold with the drift every
+sink keeps 0.116 V or more of saturation margin, and the sinks read up to 2.36 % under
+their design current (stage 2, 19.53 uA). That is more than the 2 % that the
+headroom budget holds without the drift, and no row of the check holds the current
+error with the drift.
 
 Mismatch
 --------
@@ -541,9 +581,9 @@ kit's mismatch drawn with ``.options seed``) at tt, at ff_hot and ss_hot with th
 scaled by the hot drift of 0.86, where the gain is least, and at ss_cold with the cold
 drift of 1.17, where the span and the steps are least. It runs outside ``make test``.
 Its report, doc/sizing/mismatch.txt, and the figures below are from
-``make sizing-mismatch`` on commit 5df66b7.
+``make sizing-mismatch`` on commit 487f23c, whose sizes are the committed ones.
 
-.. list-table::
+.. list-table:: 40 mismatch samples (make sizing-mismatch on commit 487f23c)
    :header-rows: 1
 
    * - Figure
@@ -553,54 +593,49 @@ Its report, doc/sizing/mismatch.txt, and the figures below are from
      - ss_cold, drift 1.17
      - Limit
    * - Supply current, mean and sigma
-     - 276.3 uA, 5.2 uA
-     - 281.8 uA, 4.8 uA
-     - 280.5 uA, 4.7 uA
-     - 267.9 uA, 5.6 uA
+     - 274.85 uA, 5.15 uA
+     - 280.19 uA, 4.70 uA
+     - 279.61 uA, 4.66 uA
+     - 266.13 uA, 5.45 uA
      -
    * - Supply current, largest
-     - 290.1 uA
-     - 294.3 uA
-     - 292.8 uA
-     - 282.6 uA
+     - 288.39 uA
+     - 292.53 uA
+     - 291.86 uA
+     - 280.39 uA
      - 300 uA
    * - DC balance, largest of any stage
-     - 24.4 mV
-     - 17.3 mV
-     - 17.2 mV
-     - 33.5 mV
+     - 25.78 mV
+     - 18.38 mV
+     - 18.27 mV
+     - 34.68 mV
      - 50 mV
    * - Gain at code 111, least
-     - 41.15 dB
-     - 30.57 dB
-     - 30.26 dB
-     - 49.85 dB
+     - 41.10 dB
+     - 31.94 dB
+     - 30.83 dB
+     - 48.30 dB
      - 28 dB
    * - Span, least
-     - 45.33 dB
-     - 51.19 dB
-     - 41.61 dB
-     - 25.56 dB
+     - 43.85 dB
+     - 51.18 dB
+     - 39.46 dB
+     - 23.82 dB
      - 20 dB
    * - Least step
-     - 12.55 dB
-     - 13.06 dB
-     - 11.60 dB
-     - 8.15 dB
+     - 12.18 dB
+     - 12.89 dB
+     - 11.11 dB
+     - 7.46 dB
      - 0.1 dB
 
-Commit 9898a69 added the reference gate's RB and capacitor, five devices that draw the
-kit's mismatch, and made the replica's load one instance of four segments. A seed
-therefore no longer draws the sample it drew on commit 2548198 (the largest supply
-current moved from seed 31 to seed 10), and the two runs compare as separate sets of
-40 samples. The supply current's sigma is 1.9 % at tt. Its largest sample lies 9.9 uA
-under the row at tt and 5.8 uA under it at ff_hot. With the hot drift and mismatch
-together the gain keeps 2.26 dB over the specification's 28 dB, least at ss_hot and
-0.62 dB less than on commit 2548198. The span keeps 5.56 dB over 20 dB at ss_cold with
-the cold drift, 1.52 dB more than on commit 2548198. These samples carry 20 fF of
-wiring a node, and the review of the sized design (case S1 of the project's design
-review) shows the gain at 315 MHz falling by about 3.2 dB for each 10 fF more, so the
-margins hold only if the extracted node capacitance stays near that budget.
+With the hot drift and mismatch together the least gain is 30.83 dB at ss_hot, 2.00 dB
+under the nominal 32.83 dB and inside the 2.04 dB that the hot-drift budget allows,
+which leaves 2.83 dB over the specification's 28 dB. The span keeps 3.82 dB over
+20 dB at ss_cold with the cold drift (23.82 dB), and the DC balance reaches 34.68 mV
+there, the largest of the four sets. The supply current's sigma is 1.9 % at tt, and
+its largest sample lies 11.6 uA under the row at tt and 7.5 uA under it at ff_hot.
+These samples carry the measured node capacitance of the sizes file.
 
 Noise
 -----
@@ -609,7 +644,7 @@ The check's noise deck runs ``.noise`` on the sized chain at 315 MHz, code 111, 
 the source resistor noiseless. The kit leaves the loads' thermal noise out (R10), so
 the figure reads low by that part.
 
-.. list-table:: Noise of the sized chain (make sizing-check on commit 5df66b7)
+.. list-table:: Noise of the sized chain (make sizing-check on commit 78bd91b)
    :header-rows: 1
 
    * - Corner
@@ -617,26 +652,34 @@ the figure reads low by that part.
      - Stage 2 over stage 1
      - Stage 3 over stage 1
    * - ff_hot
-     - 25.12 dB
-     - 0.310
-     - 0.087
+     - 25.20 dB
+     - 0.402
+     - 0.080
    * - tt
-     - 22.51 dB
-     - 0.187
-     - 0.036
+     - 22.65 dB
+     - 0.282
+     - 0.042
+
+The shares are each stage's output noise power over that of stage 1's devices. Stage 2
+adds 0.28 of stage 1's output noise at tt and 0.40 at ff_hot, over the fifth that the
+architecture keeps at both corners. This is a figure of the resized design, in which
+stage 2 carries 40 uA where the earlier plan gave it 60 uA (0.187 at tt and 0.310 at
+ff_hot, ``make sizing-check`` on commit 5df66b7). The share is kept, because moving
+current from stage 1 to stage 2 raises the noise figure: resize30 with 30 and 14 units
+read 22.63 dB at 30 fF against 22.51 dB with 32 and 12 (section Node capacitance).
+Against the earlier plan the noise figure at tt rose from 22.51 to 22.65 dB.
+
+On the schematic of rf_vga at the committed sizes, ``signoff sim signoff/rf_vga.toml
+ac noise --schematic --corner tt`` reads a noise figure of 22.18 dB and a gain at code
+111 of 55.07 dB (sizes of commit 78bd91b). The testbenches of the schematic are given
+in *Schematic of rf_vga*.
 
 With the res_xhigh_po loads replaced by ideal resistors of the kit's value, which
-carry thermal noise and keep the gain within 0.3 dB, the chain reads 23.05 dB at tt
-and 25.81 dB at ff_hot (benches/probes/sizing_review, ``noise_loads.py tt`` and
-``noise_loads.py ff_hot``, on the sizes of commit 31fa67b), 0.54 and 0.69 dB above
-the figures from .noise alone.
-
-The shares are each stage's output noise power over that of stage 1's devices. The
-split of current between stages 1 and 2 moves the noise figure little. The same
-noise and chain decks on the sizes of commit 8e822f8, with 133.3 uA in stage 1 at
-gm/ID 22 /V and 26.7 uA in stage 2, read 22.80 dB at tt and 25.98 dB at ff_hot, with
-stage 2 at 0.43 and 0.74 of stage 1, and 34.06 dB of gain at ff_hot. At ff_hot
-stage 1's gain falls to 8.0 dB, so stage 2 still adds 0.31 of stage 1's noise there.
+carry thermal noise and keep the gain within 0.3 dB, the chain of the earlier plan
+read 23.05 dB at tt and 25.81 dB at ff_hot (benches/probes/sizing_review,
+``noise_loads.py tt`` and ``noise_loads.py ff_hot``, on the sizes of commit 31fa67b),
+0.54 and 0.69 dB above the figures from .noise alone. This probe was not run on the
+resized design.
 
 Noise bound
 ~~~~~~~~~~~
@@ -703,7 +746,7 @@ in a current-reuse input on its own to reach 9 dB at 85 C, or 0.85 to 0.92 mA wi
 second stage of about 0.43 mA held to a fifth of its noise. A single common-source
 device needs 1.48 to 1.55 mA and the split pair 6.8 to 7.3 mA. The cheapest of these
 is more than twice the 300 uA row, so the nf row stays unmet, and the design takes the
-lowest figure that the other rows allow, 22.51 dB from .noise at tt in the check above.
+figure that the other rows leave, 22.65 dB from .noise at tt in the check above.
 
 Notes for the benches
 ---------------------
@@ -760,12 +803,13 @@ three) and the mirror's replica switch at least 0.98 um.
 Extracted node capacitance
 --------------------------
 
-The sizer takes 20 fF of wiring on every output. Once the stage cells are drawn,
 ``make node-capacitance`` extracts stage1 to stage5 with ``signoff extract
 signoff/stages.toml`` and runs ``python3 -m alnrfcells.nodecap``, which reads the flat
 netlists in build/extracted with the sizes and the gm/ID table and writes
-xschem/rf_vga/node_capacitance.toml at ff_hot. The file is committed and read back by
-``alnrfcells.nodecap.read``.
+xschem/rf_vga/node_capacitance.toml at ff_hot. The file is committed, the committed
+sizes were made from it, and ``alnrfcells.nodecap.read`` reads it back. ``make
+node-capacitance-check`` extracts the cells again and fails unless every stage's
+figures lie within 10 % of those that the sizes file was made for.
 
 An output node of stage k is its OUTP (or OUTN) net with, for k under 5, the INP (or
 INN) net of stage k+1 as extracted in that stage's own cell. The pieces of a net
@@ -798,16 +842,82 @@ twice in the total, because the two sides swing in opposite directions.
 The two device parts are those of the sizer's hand model, taken from the table at the
 corner and at stage k's own current density. The reader fails on a missing netlist,
 file or net, a netlist without ``.subckt``, an element other than X, R or C, and a
-capacitor value that is not a number. No stage cell has been extracted yet, so the
-file has not been written and no figure is given here. tests/test_nodecap.py reads
-the extracted split pair of the edge sizes and hand-made netlists in
-tests/cases/nodecap.
+capacitor value that is not a number. tests/test_nodecap.py reads the extracted split
+pair of the edge sizes and hand-made netlists in tests/cases/nodecap.
+
+The sizer used to assume 20 fF to ground on every output and nothing across. The first
+drawing of the cells, at the sizes of the earlier plan, read more than that on every
+node, and most on stage 1, whose load was then a 45 um row of sixteen segments a half.
+A trial drawing of stage1 with four segments of 2.37 um a half read 38.5 fF to ground
+in place of 56.3 fF. It was not committed. The cells drawn at the committed sizes read
+55.0 fF on stage 1 and 20.2 to 30.6 fF on stages 2 to 5, counting the coupling twice.
+
+.. list-table:: Node capacitance of the stage outputs at ff_hot, in fF
+   :header-rows: 1
+
+   * - Stage
+     - Assumed
+     - First drawing, to ground
+     - First drawing, coupling
+     - First drawing, node
+     - Final cells, to ground
+     - Final cells, coupling
+     - Final cells, node
+   * - 1
+     - 20
+     - 56.3
+     - 6.3
+     - 68.8
+     - 41.6
+     - 6.7
+     - 55.0
+   * - 2
+     - 20
+     - 23.9
+     - 5.3
+     - 34.5
+     - 20.9
+     - 4.8
+     - 30.6
+   * - 3
+     - 20
+     - 20.7
+     - 4.9
+     - 30.6
+     - 20.4
+     - 4.8
+     - 30.1
+   * - 4
+     - 20
+     - 20.9
+     - 5.0
+     - 30.9
+     - 20.6
+     - 4.8
+     - 30.3
+   * - 5
+     - 20
+     - 16.4
+     - 2.5
+     - 21.4
+     - 15.9
+     - 2.2
+     - 20.2
+
+A node is the ground figure plus twice the coupling, as a differential signal sees it,
+and the assumed 20 fF had no coupling. The first drawing's columns are from ``make
+node-capacitance`` on commit 6c724fe, with the sizes of the earlier plan. The final
+cells' columns are from ``make node-capacitance`` on commit 78bd91b, with the
+committed sizes, and that file was not committed. They differ from the committed file,
+which was read from the cells of the first resize (section Resize from the drawn
+stages), by at most 0.6 % (``make node-capacitance-check`` on commit 78bd91b, 10 of 10
+figures within 10 %).
 
 Node capacitance
 ----------------
 
-Until the stages are extracted, the sizer assumes 20 fF of wiring on every stage
-output. Given the node capacitance file of the extracted stages, with ``--capacitance
+Without a capacitance file the sizer assumes 20 fF of wiring on every stage output.
+Given the node capacitance file of the extracted stages, with ``--capacitance
 xschem/rf_vga/node_capacitance.toml``, it takes each stage's own figures instead:
 ``ground_ff``, the larger side's capacitance to AC ground, and ``coupling_ff``, the
 capacitance between the two outputs, which a differential signal sees twice. The hand
@@ -821,10 +931,17 @@ names the plan when it is not the current one. tests/test_sizing.py remakes the
 committed sizes file from the table, the capacitance file and the plan that this line
 names.
 
+Plans of the resize study
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
 The current plan holds the check's budgets only up to about 24 fF a side. ``--plan``
 takes a plan of the resize study instead, and ``--plan auto`` picks one by the stage
 with the most capacitance to ground, the coupling counted twice. Beyond 44 fF no plan
-is known to hold, and ``--plan auto`` fails.
+is known to hold, and ``--plan auto`` fails. It fails on the committed capacitance file,
+whose stage 1 node reads 54.9 fF (41.58 fF and twice 6.67 fF), so the Makefile names
+resize30 (``SIZE_PLAN``). The plans' limits are those of a uniform capacitance on every
+node. The committed sizes carry 54.9 fF on stage 1's node and at most 30.6 fF on the
+others, and hold every budget but the recovery in resize30 (section Budgets).
 
 .. list-table:: Plans of the resize study
    :header-rows: 1
@@ -847,21 +964,18 @@ is known to hold, and ``--plan auto`` fails.
      - 24, 14, 12, 12, 14
      - as resize30
 
-The 0.25 V drop is the top of the range that the headroom allows, and raises the gain of
-the stages that sit near their load's limit. The figures of this section are from
-``benches/probes/sizing_review/resize.py`` on commit 695323b, whose options change one
-part of a plan. With its later pairs at 0.15 um, which the hand model prefers,
-resize40 at 40 fF reads 32.50 dB at ff_hot against 33.77 dB (``--pair-length 0.15``),
-because their output conductance in the chain lies 20 to 25 % over the table's. With
-stage 1 at 0.15 um, resize30 at 30 fF reads 31.08 dB with the hot drift and 22.86 dB
-of noise figure at tt, against 31.53 and 22.51 dB (``--first-length 0.15``). With its
-ladders at 0.5 um, resize40 at 40 fF reads 29.85 dB with the hot drift, under the
-budget (``--ladder-length 0.5``).
-
-Besides the rows of the Budgets section, the check holds the least gain of the four hot
-corners with the hot drift at 30.04 dB, that is 28 dB and the 2.04 dB that 40 mismatch
-samples took at ss_hot with the drift (section Mismatch), and the span at ss_cold with
-the cold drift at 23 dB.
+Every plan now takes stage 1's load in four segments a half. The 0.25 V drop is the
+top of the range that the headroom allows, and raises the gain of the stages that sit
+near their load's limit. The figures of this section are from
+``benches/probes/sizing_review/resize.py`` on commit 695323b, when stage 1's load had
+sixteen segments a half in every plan, and its options change one part of a plan. With
+its later pairs at 0.15 um, which the hand model prefers, resize40 at 40 fF reads
+32.50 dB at ff_hot against 33.77 dB (``--pair-length 0.15``), because their output
+conductance in the chain lies 20 to 25 % over the table's. With stage 1 at 0.15 um,
+resize30 at 30 fF reads 31.08 dB with the hot drift and 22.86 dB of noise figure at
+tt, against 31.53 and 22.51 dB (``--first-length 0.15``). With its ladders at 0.5 um,
+resize40 at 40 fF reads 29.85 dB with the hot drift, under the budget
+(``--ladder-length 0.5``).
 
 .. list-table:: The plans at a uniform node capacitance with 2 fF across (resize.py on commit 695323b)
    :header-rows: 1
@@ -938,15 +1052,74 @@ and 28.16 dB (``sizecheck.mismatch`` on those sizes, seeds 1 to 40). Four stages
 hot drift and 20.02 dB of span with the cold drift (``--four --units 20,14,12,16``),
 under three budgets.
 
+Resize from the drawn stages
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The committed sizes took two passes of drawing the cells (``make stages``), reading
+their node capacitance (``make node-capacitance``) and sizing from it (``make
+sizes``). With the first drawing's capacitance the earlier plan misses the gain with
+the hot drift (table below), so the design moved to resize30, and stage 1's load went
+to four segments a half. The first resize was made from the capacitance of a trial
+drawing, the cells of the earlier plan with stage 1's load in four segments of
+2.37 um. The cells drawn at its sizes read stage 2's ground 12 % and stage 5's
+coupling 13 % off the figures that the sizes were made for, outside the 10 % of ``make
+node-capacitance-check``. The second resize, made from those cells (the committed
+capacitance file), converged, and the cells drawn at its sizes read every figure
+within 0.6 % of the sizes file's (section Extracted node capacitance).
+
+.. list-table:: Budgets through the resize
+   :header-rows: 1
+
+   * - Budget
+     - Limit
+     - Earlier plan, 20 fF assumed
+     - Earlier plan, first drawing's capacitance
+     - resize30, committed sizes
+   * - Gain at code 111, ff_hot
+     - at least 31 dB
+     - 35.49 dB
+     - 31.46 dB
+     - 36.48 dB
+   * - Gain with the hot drift, least of the hot corners
+     - at least 30.04 dB
+     - 32.30 dB
+     - 28.56 dB, missed
+     - 32.83 dB
+   * - Span with the cold drift, ss_cold
+     - at least 23 dB
+     - 27.19 dB
+     - 28.01 dB
+     - 25.27 dB
+   * - Supply current, tt
+     - at most 280 uA
+     - 276.3 uA
+     - 276.3 uA
+     - 274.8 uA
+   * - Recovery to 3 %, sf_hot
+     - under 30 ns
+     - 30.3 ns, missed
+     - 30.28 ns, missed
+     - 30.33 ns, missed
+
+The first column is from ``make sizing-check`` on commit 5df66b7, whose report had no
+drift rows, so its two drift figures are from the drift runs of that check. The second
+column was made by ``python3 -m alnrfcells.sizing --capacitance`` on the first
+drawing's capacitance file with the current plan, on the sizing code of commit
+695323b, and the check on those sizes. Neither its sizes nor its report is committed.
+The third column is from ``make sizing-check`` on commit 78bd91b. The resize gives up
+span with the cold drift for gain, as the study's rows also show, and leaves it
+2.27 dB over its limit.
+
 Four stages
 -----------
 
 Four stages do not hold the budgets with their margins. benches/probes/four_stages.py
-sizes a chain without stage 4, with five mirrors (2 uA a unit), 56, 28, 20 and 24 uA
-a half in stages 1, 2, 3 and 5 and 270 uA in all. Run on commit 0a8ac19, it reads
-31.54 dB at ff_hot, 0.54 dB over the budget where five stages keep 4.49 dB, and
-25.21 dB of span at ss_cold. The hot drift, which costs the five-stage chain 2.9 dB,
-was not run on it, and would leave it near 28.6 dB with nothing for mismatch.
+sizes a chain without stage 4, with five mirrors (2 uA a unit), 56, 28, 20 and 24 uA a
+half in stages 1, 2, 3 and 5 and 270 uA in all. Run on commit 0a8ac19, it reads
+31.54 dB at ff_hot, 0.54 dB over the budget, and 25.21 dB of span at ss_cold, with
+20 fF of wiring a node. The hot drift was not run on it. At the 2.9 dB that the drift
+cost the five-stage chain of the earlier plan, it would leave about 28.6 dB, with
+nothing for mismatch.
 
 Cost
 ----
@@ -977,7 +1150,8 @@ other jobs were also using.
 Tests
 -----
 
-tests/test_sizing.py holds the committed sizes equal to those of the build's table,
+tests/test_sizing.py holds the committed sizes equal to those that the sizer makes
+from the build's table and the capacitance file and plan that their first line names,
 runs every primitive's checks on them and one size just past each limit, and reads
 garbled, doubled and missing sizes files. tests/test_sizecheck.py holds each budget
 at its corner and the sinks' saturation at ss_cold with the cold drift. Its hand
@@ -996,6 +1170,14 @@ comparisons are:
   density equal to the source's own (3.01 dB).
 
 Three tests are strict expected failures: the recovery to 3 % at sf_hot, which reads
-30.3 ns against 30 ns (design review, row W4), stage 2's share of the noise at ff_hot
-(0.31, over a fifth), and the gain at ff_hot with 40 fF of wiring a node, which falls
-under 31 dB (design review, row S1).
+30.33 ns against 30 ns (design review, row W4), stage 2's share of the noise at ff_hot
+(0.40, over a fifth), and the gain at ff_hot with 40 fF of wiring a node (design
+review, row S1).
+
+On the committed sizes three tests of tests/test_sizecheck.py fail (pytest with ``-k
+"noise_share or 40_ff or coupling_counts"`` on commit eeea11d).
+test_stage2_noise_share_at_tt holds stage 2's share at tt under a fifth and reads 0.28
+(section Noise). test_gain_at_ff_hot_with_40_ff_a_node, the expected failure of row
+S1, and test_coupling_counts_twice stop with an error before any deck runs. Each
+rewrites a line of the sizes file (20 fF of wiring, or no coupling) that the measured
+figures have replaced.
