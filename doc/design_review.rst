@@ -615,9 +615,12 @@ that folder with PDK_ROOT set). No limit and no budget was changed.
        current, or less capacitance from the next gate and the ladder), with the
        span at ss_cold rechecked at the same capacitance. This is the first task of
        the schematic (part 4).
-     - tests/test_sizecheck.py, test_gain_at_ff_hot_with_40_ff_a_node, a strict
-       expected failure (28.70 dB against the 31 dB budget) that is a listed
-       miss. spec:gain_max and gain_max_mc after the layout (parts 5 and 6).
+     - Closed by the resize from the extracted stage cells (section Changes to the
+       plan of the stage cells): ``make sizing-check`` on commit 78bd91b reads
+       36.48 dB at ff_hot and 32.83 dB with the hot drift.
+       tests/test_sizecheck.py, test_gain_at_ff_hot_with_40_ff_a_node, holds
+       the resized design at 40 fF a node. spec:gain_max and gain_max_mc after
+       the block's layout (parts 5 and 6).
    * - S2
      - The mismatch study ran only at tt and at ff_hot with the hot drift, but with
        the drift ss_hot has the least gain (32.25 dB against 32.57 dB), and no cold
@@ -1102,3 +1105,179 @@ or gain, p1db, and the load drift.
      - low
      - The settling holds for a 50 ohm source, as the testbench drives it.
      - spec:settle on the schematic.
+
+Findings of the stage cells
+---------------------------
+
+Rows L1 to L7 came up while the stage cells were drawn, extracted and put through
+``signoff run signoff/stages.toml`` (manual *Stage cells of rf_vga*). The figures of
+the first drawing are from ``make node-capacitance`` on commit e69539e and its
+predecessor 1d5b1ba, at the sizes before the resize.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Case
+     - Severity
+     - Action
+     - Test or run
+   * - L1
+     - In the first drawing both halves of each load had their outputs (A2, B2) at
+       the array's lower end, on two tracks side by side over the whole row. In
+       stage3 the two outputs coupled 9.58 fF, of which 5.5 fF lay in those
+       tracks, and a differential signal sees a coupling twice.
+     - high
+     - Half B is connected the other way round (B1 is OUTN, B2 is VDD), so each
+       output track lies beside a VDD track. stage3's coupling fell to 4.85 fF and
+       its ground rose by 4.4 fF, 30.4 fF a side in all against 35.7 fF.
+     - ``make node-capacitance-check``; stage.sch and the LVS of the stage cells.
+   * - L2
+     - The output trunks stood side by side at 0.8 um pitch over about 17 um and
+       coupled 1.3 fF in stage3.
+     - medium
+     - The two trunks stand 2.5 um apart, 0.4 um wide, and span the same height.
+     - tests/test_stage_layout.py, test_output_trunks_are_alike.
+   * - L3
+     - Stage 1's load of sixteen segments a half was a 45 um row, and its output
+       read 56.3 fF to ground, against 20 fF assumed. With the old sizes and that
+       capacitance the sizing check read 28.56 dB with the hot drift, under its
+       30.04 dB budget.
+     - high
+     - Stage 1's load takes four segments a half. A trial drawing read 38.5 fF,
+       and the resize below holds every budget.
+     - ``make node-capacitance-check`` and ``make sizing-check``.
+   * - L4
+     - Magic's rc netlist of a stage makes VSS a mesh of 9,424 of stage3's 9,850
+       resistors, from the rings and the MIM dummies. The chain of the five cells
+       took 8.4 minutes at tt on two cores.
+     - high
+     - The stage testbench runs Magic's netlist with VSS and VDD joined into one
+       node each (``python3 -m alnrfcells.reduce``), in 82 s. The two netlists gave
+       the same gains within 0.004 dB at tt.
+     - tests/test_reduce.py, and the run named in *Stage cells of rf_vga*, section
+       Build and sign-off.
+   * - L5
+     - The ring check counted the labels of the placed primitives on the stage's
+       nets, so the ladder's n ring read "tied to A1 and B2 and VDD".
+     - low
+     - A cell's ports are the labels of its own top cell; the labels of placed
+       cells are left out before the layout is flattened.
+     - tests/test_ringcheck.py, the two tests of a placed cell; ``make rings`` on
+       the stage cells.
+   * - L6
+     - OUTP carries 1.4 to 1.6 fF more to ground than OUTN in every stage (stage3:
+       20.43 against 18.98 fF), because OUTP's stubs are 2.5 um longer and cross
+       under the OUTN trunk.
+     - low
+     - None yet. The sizer takes the larger side.
+     - The node capacitance report, outp_ground_ff and outn_ground_ff.
+   * - L7
+     - The node reader takes every net but the other output as AC ground at unit
+       weight, so the next stage's coupling from its input to its own outputs,
+       which that stage's gain multiplies, is undercounted (0.83 fF from stage4's
+       INP to its OUTN).
+     - low
+     - None in the reader. The stage testbench simulates the extracted chain,
+       which holds that coupling, and the sizing check does not.
+     - The stage testbench on the extracted cells.
+
+Changes to the plan of the stage cells
+--------------------------------------
+
+The sizer now takes each stage's measured capacitance to ground and across the
+outputs in place of 20 fF, and the design was resized to plan resize30: sink units a
+half of 32, 12, 10, 10 and 12, a load drop of 0.25 V, every pair 0.25 um long, every
+ladder 0.35 um long, and stage 1's load in four segments a half. The loop took two
+passes. The cells of the first resize left stage 2's ground 12 % and stage 5's
+coupling 13 % off the capacitance they were sized for, and the cells of the second
+gave every figure within 0.6 % (``make node-capacitance-check`` on commit 78bd91b).
+With the cells' capacitance, ``make sizing-check`` on commit 78bd91b reads 36.48 dB
+at ff_hot (at least 31), 32.83 dB with the hot drift at ss_hot (at least 30.04),
+25.27 dB of span at ss_cold with the cold drift (at least 23) and 274.8 uA at tt
+(under 280). This closes row S1. The held figures of input_pair_shrunk follow the
+new design: 22.183 dB and 55.071 dB at tt on the schematic, and the fault moves them
+by +0.242 and +0.171 dB.
+
+Findings of the review of the resize
+------------------------------------
+
+The stage cells and the resize to plan resize30 were given, with the specification
+and the architecture, to a reviewer who had no part in them, with the tree of commit
+78bd91b. The reviewer ran the sizing check at every corner, the rf_vga testbenches on
+the schematic at tt (with the input_pair_shrunk patch as well), the stage testbench on
+the extracted cells at ff_hot and ss_cold (on Magic's full netlist as well as on the
+reduced one), and copies of the stage testbench with the couplings between each stage's
+input and outputs grounded, and with each side's gain printed. The gains with the hot
+drift (32.83 dB at ss_hot), the span with the cold drift (25.27 dB), the headroom at
+ss_cold (0.153 V, 0.116 V with the drift), S11 (-13.39 dB at ss_cold in the check) and
+enable settling (29.92 ns at ss_cold) held, and the reduced netlist gave the chain's
+gain within 0.008 dB at code 111 and 0.031 dB at code 000 at ss_cold. Not run: mismatch
+samples on the extracted cells, the p1db testbench, and any layout of the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Case
+     - Severity
+     - Action
+     - Test or run
+   * - X1
+     - On the tree reviewed the held figures still named the design before the
+       resize (nf_held at most 22.55 dB), and the shrunk input pair read 22.425 dB
+       at tt against 22.183 dB, so the fault could not fail its row.
+     - high
+     - The held figures follow the resized design (commit edd0883 for resize30,
+       and again for the final plan), with tolerances of half the fault's noise
+       shift.
+     - The input_pair_shrunk entry of signoff/rf_vga.toml.
+   * - X2
+     - Stage 2 added 0.282 of stage 1's output noise at tt after resize30 (0.187
+       before), over the fifth that the architecture keeps, because stage 2 went
+       from 60 to 40 uA.
+     - medium
+     - Plan resize32_18 keeps the current split (32, 18, 8, 8 and 10 units) with
+       the resize's rules. Its share reads 0.196 at tt, and every budget holds
+       (section Changes to the plan of the stage cells).
+     - tests/test_sizecheck.py, test_stage2_noise_share_at_tt.
+   * - X3
+     - The next stage's coupling from its input to its own outputs (0.83 to
+       0.88 fF a side in stages 2 to 5, 3.53 fF in stage 1) is taken by the node
+       reader as ground at unit weight. Grounding those couplings in a copy of the
+       stage testbench at ff_hot raised stages 2 to 4 by 0.24 to 0.26 dB each and
+       the chain by 0.91 dB, so the sizer's model reads a little high.
+     - medium
+     - Listed, as row L7. The ff_hot budget keeps 3.5 dB of margin, and the block's
+       rows run on its extracted netlist, which holds the coupling.
+     - The stage testbench on the extracted cells; spec:gain_max after the block's
+       layout (part 5).
+   * - X4
+     - With no mismatch the schematic's outputs part by 0.036 to 0.048 mV, because
+       the load's halves are joined end for end, and signoff refused the figure as
+       one that seemed to lack its unit prefix, so dc_balance was not judged.
+     - medium
+     - The supply testbench's entry gives as_printed = ["balance_mv"]. The largest
+       of 40 samples reads 24.80 mV at tt, against the 20 mV that the plan took.
+     - spec:dc_balance and dc_balance_mc on the schematic.
+   * - X5
+     - The headroom budget's current error is judged at ss_cold without the cold
+       drift only. With the drift stage 2's sink reads -2.36 % (19.53 against
+       20 uA), and the hot corners +4.0 to +4.6 %.
+     - low
+     - Listed. The error comes from the sinks' channel-length modulation, and the
+       supply and gain rows hold with it.
+     - ``make sizing-check``, the drift table of its report.
+   * - X6
+     - OUTP carries about 1.2 fF more than OUTN in stages 2 to 5, most of it
+       beside the opposite source (3.91 against 3.19 fF in stage 2). At ff_hot the
+       two sides' gains differ by 0.09 to 0.14 dB at code 111 and by up to 1.83 dB
+       at code 000, where stage 5's common mode lies only 8.8 dB under its
+       differential output.
+     - low
+     - Listed with row L6, for the block's layout, where the stages are driven
+       single-ended at the input and the source trunks can be drawn alike.
+     - The stage testbench on the extracted cells; spec:span after the block's
+       layout (part 5).
