@@ -99,7 +99,17 @@ def test_committed_lef_is_the_built_one(cell):
 
 
 def test_committed_lefs_are_the_library_cells():
-    assert sorted(path.stem for path in COMMITTED.glob("*.lef")) == sorted(CELLS), "run make lef-update"
+    expected = list(CELLS) + list(lef.STAGE_CELLS)
+    assert sorted(path.stem for path in COMMITTED.glob("*.lef")) == sorted(expected), "run make lef-update"
+
+
+def test_stage_lef_gives_the_stage_directions():
+    text = (COMMITTED / "stage3.lef").read_text()
+    assert text.splitlines()[0].startswith("# written by make lef") and "stage3.gds" in text.splitlines()[0]
+    assert lef.direction("stage3", "INP") == ("INPUT", "ANALOG")
+    assert lef.direction("stage3", "GAIN0") == ("INPUT", "SIGNAL")
+    assert lef.direction("stage3", "OUTN") == ("OUTPUT", "ANALOG")
+    assert lef.direction("stage30", "INP") is None
 
 
 def test_lef_names_its_generator():

@@ -133,7 +133,8 @@ def test_block_wiring():
     # the pair's drains cross to the other side's load; C_J sits in antiparallel across the sources
     stage = instances("stage3")
     assert stage["xpair"][:6] == ["OUTN", "OUTP", "INP", "INN", "SOURCEP", "SOURCEN"]
-    assert stage["xload"][:4] == ["VDD", "OUTP", "VDD", "OUTN"]
+    # half B is joined end for end, so each output track of the layout lies beside a VDD track
+    assert stage["xload"][:4] == ["VDD", "OUTP", "OUTN", "VDD"]
     assert stage["xswitch"][:6] == ["SOURCEP", "SOURCEN", "ENCLK", "ENCLK", "TAILP", "TAILN"]
     assert stage["xcj"][:4] == ["SOURCEP", "SOURCEN", "SOURCEN", "SOURCEP"]
     assert stage["xmirror"][:3] == ["VBN", "TAILP", "TAILN"]

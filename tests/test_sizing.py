@@ -54,8 +54,8 @@ def test_committed_sizes_pass_the_primitives_checks(kit, sizes, magic_forbidden)
 
 def test_first_line_names_generator_and_table():
     first = COMMITTED.read_text().splitlines()[0]
-    assert first == ("* written by python3 -m alnrfcells.sizing from build/gmid/table.csv with 20 fF of assumed "
-                     "wiring a node; do not edit, run make sizes")
+    assert first == ("* written by python3 -m alnrfcells.sizing from build/gmid/table.csv and "
+                     "xschem/rf_vga/node_capacitance.toml, plan resize32_18; do not edit, run make sizes")
 
 
 def test_every_name_is_a_whole_word(sizes):
@@ -98,15 +98,17 @@ def test_shunt_is_seventy_ohm(sizes):
 
 
 def test_load_drop_is_the_design_drop(sizes):
+    plan = sizing.PLANS[sizing.sources(COMMITTED.read_text())[2]]
     for k in range(1, 6):
         resistance = sizing.xhigh_segment(sizes[f"stage{k}_load_length"]) / sizes[f"stage{k}_load_segments"]
-        assert resistance * sizes[f"stage{k}_sink_current"] == pytest.approx(sizing.DROP, abs=0.002)
+        assert resistance * sizes[f"stage{k}_sink_current"] == pytest.approx(plan[k - 1].drop, abs=0.002)
 
 
 def test_replica_load_carries_four_units_at_the_stage1_drop(sizes):
-    # four segments in parallel, against a stage-1 segment that carries two units
-    replica = sizing.xhigh_segment(sizes["replica_load_length"]) / 4
-    assert replica == pytest.approx(sizing.xhigh_segment(sizes["stage1_load_length"]) / 2, rel=0.003)
+    # four segments in parallel carry the replica's units at the drop of a stage-1 half
+    replica = sizing.xhigh_segment(sizes["replica_load_length"]) / 4 * sizes["replica_sink_units"]
+    half = sizing.xhigh_segment(sizes["stage1_load_length"]) / sizes["stage1_load_segments"] * sizes["stage1_sink_units"]
+    assert replica == pytest.approx(half, rel=0.003)
 
 
 # picking the worst
@@ -162,7 +164,7 @@ def test_primitives_parameters(sizes):
     ("stage2_pair_width", 1.83, "tracks"),
     ("stage2_pair_fingers", 6, "multiple of 4"),
     ("stage2_sink_units", 9, "odd"),
-    ("stage2_ladder_width2", 0.74, "increase"),
+    ("stage2_ladder_width2", 0.6, "increase"),
     ("stage2_ladder_length", 0.34, "least length"),
     ("stage2_load_segments", 3, "even"),
     ("sink_width", 1.95, "tracks"),
