@@ -15,7 +15,8 @@ benches/probes, and every figure in them names its deck. Rows P2-1 to P2-6 came 
 while the primitives were built, and rows S1 to S4 are the findings of a review of
 the sized design of part 3. Rows N1 to N5 came up while the schematic was drawn, rows
 V1 to V8 are the findings of a review of the schematic, and rows W1 to W8 those of a
-review of its repair. A test or run that belongs
+review of its repair. Rows L1 to L7 came up while the stage cells were drawn, and rows
+X1 to X6 are the findings of a review of the resize. A test or run that belongs
 to a later part of the work names that part, numbered as in the architecture,
 section Order of work.
 
@@ -616,8 +617,8 @@ that folder with PDK_ROOT set). No limit and no budget was changed.
        span at ss_cold rechecked at the same capacitance. This is the first task of
        the schematic (part 4).
      - Closed by the resize from the extracted stage cells (section Changes to the
-       plan of the stage cells): ``make sizing-check`` on commit 78bd91b reads
-       36.48 dB at ff_hot and 32.83 dB with the hot drift.
+       plan of the stage cells): ``make sizing-check`` on commit dbe1045 reads
+       34.28 dB at ff_hot and 30.97 dB with the hot drift.
        tests/test_sizecheck.py, test_gain_at_ff_hot_with_40_ff_a_node, holds
        the resized design at 40 fF a node. spec:gain_max and gain_max_mc after
        the block's layout (parts 5 and 6).
@@ -1187,18 +1188,63 @@ Changes to the plan of the stage cells
 --------------------------------------
 
 The sizer now takes each stage's measured capacitance to ground and across the
-outputs in place of 20 fF, and the design was resized to plan resize30: sink units a
-half of 32, 12, 10, 10 and 12, a load drop of 0.25 V, every pair 0.25 um long, every
-ladder 0.35 um long, and stage 1's load in four segments a half. The loop took two
-passes. The cells of the first resize left stage 2's ground 12 % and stage 5's
-coupling 13 % off the capacitance they were sized for, and the cells of the second
-gave every figure within 0.6 % (``make node-capacitance-check`` on commit 78bd91b).
-With the cells' capacitance, ``make sizing-check`` on commit 78bd91b reads 36.48 dB
-at ff_hot (at least 31), 32.83 dB with the hot drift at ss_hot (at least 30.04),
-25.27 dB of span at ss_cold with the cold drift (at least 23) and 274.8 uA at tt
-(under 280). This closes row S1. The held figures of input_pair_shrunk follow the
-new design: 22.183 dB and 55.071 dB at tt on the schematic, and the fault moves them
-by +0.242 and +0.171 dB.
+outputs in place of 20 fF. Stage 1's load takes four segments a half (row L3), every
+load drops 0.25 V, every pair is 0.25 um long and every ladder 0.35 um long. The first
+resize, plan resize30, moved current from stage 2 to stages 3 to 5 (sink units a half
+of 32, 12, 10, 10 and 12), and its review found stage 2's noise share over a fifth (row
+X2). The design is now plan resize32_18, which keeps the split of 32, 18, 8, 8 and 10
+units with the same rules. The loop took four passes, two for each plan. In each
+plan's first pass stage 2's ground lay 12 to 13 % off the capacitance it was sized
+for, and the second gave every figure within 0.6 % (resize30, commit 78bd91b) and 0.3 %
+(resize32_18, ``make node-capacitance-check`` on commit dbe1045).
+
+.. list-table:: Budgets of the sizing check, ``make sizing-check``
+   :header-rows: 1
+
+   * - Budget
+     - Limit
+     - 20 fF assumed, plan before (5df66b7)
+     - First drawing, plan before
+     - resize30 (78bd91b)
+     - resize32_18 (dbe1045)
+   * - gain at 315 MHz, ff_hot
+     - 31 dB
+     - 35.49 dB
+     - 31.46 dB
+     - 36.48 dB
+     - 34.28 dB
+   * - least gain of the hot corners with the hot drift
+     - 30.04 dB
+     - 32.30 dB
+     - 28.56 dB
+     - 32.83 dB
+     - 30.97 dB
+   * - span at ss_cold with the cold drift
+     - 23 dB
+     - 27.19 dB
+     - 28.01 dB
+     - 25.27 dB
+     - 25.91 dB
+   * - supply current at tt
+     - 280 uA
+     - 276.3 uA
+     - 276.3 uA
+     - 274.8 uA
+     - 275.2 uA
+   * - stage 2's noise over stage 1's at tt
+     - 0.2
+     - 0.187
+     - 0.250
+     - 0.282
+     - 0.196
+
+The first-drawing column is the sizer run with that drawing's capacitance file on the
+sizer of commit 695323b, which was not committed. Forty mismatch samples with the hot
+drift take the least gain at ss_hot to 28.93 dB, 2.04 dB under nominal, and the span
+at ss_cold with the cold drift to 24.37 dB (``make sizing-mismatch`` on commit 4485960).
+This closes row S1. The held figures of input_pair_shrunk follow the new design:
+21.982 dB and 53.508 dB at tt on the schematic, and the fault moves them by +0.254 and
++0.226 dB.
 
 Findings of the review of the resize
 ------------------------------------
@@ -1231,7 +1277,7 @@ samples on the extracted cells, the p1db testbench, and any layout of the block.
        at tt against 22.183 dB, so the fault could not fail its row.
      - high
      - The held figures follow the resized design (commit edd0883 for resize30,
-       and again for the final plan), with tolerances of half the fault's noise
+       commit c4d1898 for resize32_18), with tolerances of half the fault's noise
        shift.
      - The input_pair_shrunk entry of signoff/rf_vga.toml.
    * - X2

@@ -118,7 +118,9 @@ MIM array's dummy units make VSS a mesh of 9,424 resistors out of 9,850 in stage
 the chain of the five cells took 8.4 minutes at tt on Magic's netlists against 82 s on
 the reduced ones. The two gave the same gains to within 0.004 dB at tt at every code
 (``signoff sim signoff/stages.toml stage --corner tt`` with and without the reduction,
-on commit 05dbc9c). signoff checks the reduced netlists against the schematic and
+on commit 05dbc9c), and the chain's gain to within 0.008 dB at code 111 and 0.031 dB
+at code 000 at ss_cold in the review of the resize (design review, section Findings of
+the review of the resize). signoff checks the reduced netlists against the schematic and
 against Magic's capacitance before the testbench runs.
 
 Stage testbench
@@ -131,3 +133,130 @@ ideal source. Stage 1's input common mode is set to its own output level by thre
 operating points, since VB1 sits at the level of a replica of stage 1's half circuit.
 For each code the deck checks the operating point (every output between 0.6 V and VDD)
 and prints each stage's gain at 315 MHz, with its span and least step.
+
+Figures
+-------
+
+The five cells at the sizes of plan resize32_18 (commit dbe1045) pass every check of
+``signoff run signoff/stages.toml``, whose verdict was ``SIGNOFF PASS stages: 7
+passed; not applicable: goals, faults`` in 3 min 9 s on two cores.
+
+.. list-table:: Cells and output nodes (make node-capacitance on commit dbe1045)
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - OUTP to ground
+     - OUTN to ground
+     - Across
+     - A side in all, the coupling twice
+   * - stage1
+     - 18,155 um2
+     - 42.4 fF
+     - 40.8 fF
+     - 6.8 fF
+     - 56.0 fF
+   * - stage2
+     - 8,937 um2
+     - 23.6 fF
+     - 22.1 fF
+     - 5.2 fF
+     - 34.0 fF
+   * - stage3
+     - 7,742 um2
+     - 20.6 fF
+     - 19.1 fF
+     - 4.9 fF
+     - 30.3 fF
+   * - stage4
+     - 7,752 um2
+     - 20.8 fF
+     - 19.3 fF
+     - 4.9 fF
+     - 30.6 fF
+   * - stage5
+     - 7,899 um2
+     - 16.2 fF
+     - 14.9 fF
+     - 2.3 fF
+     - 20.7 fF
+
+A node's capacitance is its extracted wiring and the primitives' own tracks, with the
+next stage's input wiring, and leaves out the devices' junctions and gates, which the
+sizer and the testbenches take from the kit's models. The sizer assumed 20 fF to
+ground a node before the cells were drawn. The MIM arrays of C_J take most of each
+cell's area.
+
+.. list-table:: Gain at 315 MHz of each extracted stage, code 111 / code 000, dB (the stages run above)
+   :header-rows: 1
+
+   * - Corner
+     - stage1
+     - stage2
+     - stage3
+     - stage4
+     - stage5
+   * - tt
+     - 10.14 / 1.55
+     - 10.27 / 2.02
+     - 7.04 / -2.07
+     - 6.61 / -2.92
+     - 5.97 / -3.36
+   * - ss_cold
+     - 11.52 / 5.39
+     - 11.74 / 5.85
+     - 8.15 / 2.00
+     - 7.71 / 1.17
+     - 7.11 / 0.59
+   * - ss_hot
+     - 8.64 / 0.81
+     - 8.65 / 1.42
+     - 5.79 / -2.36
+     - 5.39 / -3.21
+     - 4.69 / -3.76
+   * - ff_cold
+     - 11.59 / 2.23
+     - 11.76 / 2.54
+     - 8.29 / -1.79
+     - 7.84 / -2.64
+     - 7.32 / -2.94
+   * - ff_hot
+     - 8.64 / -1.00
+     - 8.63 / -0.58
+     - 5.86 / -4.68
+     - 5.45 / -5.56
+     - 4.83 / -5.92
+   * - sf_cold
+     - 10.92 / 3.99
+     - 10.63 / 4.34
+     - 7.80 / 0.77
+     - 7.36 / -0.06
+     - 6.94 / -0.63
+   * - sf_hot
+     - 9.64 / 2.56
+     - 9.97 / 3.16
+     - 6.41 / -0.79
+     - 5.98 / -1.64
+     - 5.18 / -2.19
+   * - fs_cold
+     - 10.71 / 0.70
+     - 10.54 / 1.14
+     - 7.71 / -2.99
+     - 7.28 / -3.88
+     - 6.84 / -4.25
+   * - fs_hot
+     - 9.32 / 0.22
+     - 9.81 / 0.82
+     - 6.27 / -3.44
+     - 5.84 / -4.33
+     - 5.03 / -4.76
+
+The least step of any stage is 1.92 dB (stage3 at ss_cold), against the 0.1 dB of the
+stage_monotonic row. At ff_hot the sizer's hand model, with each node's measured
+capacitance, gives 8.84, 5.62, 5.08 and 4.72 dB for stages 2 to 5 (``make sizes`` on
+commit dbe1045), within 0.4 dB of the extracted cells. The five stages sum to
+33.41 dB at ff_hot, and the sizing check's chain of kit devices with the same node
+capacitance reads 34.28 dB. Most of the difference is the coupling from each stage's
+input to its own outputs, which the gain multiplies and the node capacitance counts
+once (design review, rows L7 and X3). tests/test_stage_bench.py compares the
+testbench on the schematic with the hand model at ff_hot within 0.5 dB a stage.
