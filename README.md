@@ -273,6 +273,25 @@ signoff/rf_vga.toml holds the amplifier to its specification on the schematic un
     make netlists            # the sized views and build/xschem/rf_vga.spice
     make schematic-update    # copies the sized views to xschem/rf_vga/sized
 
+## Stage cells
+
+Each of rf_vga's five stages is a layout cell, stage1 to stage5, drawn by `python3 -m alnrfcells.stage` from the primitives at the sizes of xschem/rf_vga/sizes.spice: the split pair, the load array, the ladder, the tail switches, the mirror and C_J, each in its own guard ring, with the routes between them. signoff/stages.toml signs them off with DRC on both decks, LVS against the sized stage schematics, rc extraction, LEF (committed in lef/) and the stage testbench, benches/stages/stage.sp, which chains the five extracted cells and prints each stage's gain at 315 MHz for every code at the nine corners. Its signoff run on commit dbe1045 ended `SIGNOFF PASS stages: 7 passed; not applicable: goals, faults`. The manual *Stage cells of rf_vga*, in doc/, gives the floorplan, the ports and the figures.
+
+`python3 -m alnrfcells.nodecap` reads the extracted cells and writes each output node's capacitance, to ground and across, to xschem/rf_vga/node_capacitance.toml, which the sizer takes in place of the 20 fF a node it assumed before. The design was resized from it, and the check below holds the drawn cells to the sizes:
+
+| stage | to ground, larger side | across | assumed before |
+| --- | --- | --- | --- |
+| 1 | 42.4 fF | 6.8 fF | 20 fF |
+| 2 | 23.6 fF | 5.2 fF | 20 fF |
+| 3 | 20.6 fF | 4.9 fF | 20 fF |
+| 4 | 20.8 fF | 4.9 fF | 20 fF |
+| 5 | 16.2 fF | 2.3 fF | 20 fF |
+
+    make stages                  # build/stages/gds/stage1.gds to stage5.gds
+    make stage-netlists          # Magic's rc netlists, and the copies with the supplies joined
+    make node-capacitance        # xschem/rf_vga/node_capacitance.toml
+    make node-capacitance-check  # fails unless the drawn cells give the sizes' capacitance within 10 %
+
 ## Set-up
 
 The machine needs Magic, netgen, xschem, ngspice, KLayout and the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`, which this project does not provide. Python 3.11 or newer, with its venv module, installs the rest.
@@ -291,7 +310,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## Views
 
-Every sized cell has a LEF abstract in lef/, written from its layout by `make lef` (part of `make views`), which runs `python3 -m alnrfcells.lef`. The writer reads build/gds/CELL.gds into Magic with the kit's magicrc and writes build/lef/CELL.lef with `lef write -pinonly -nomaster`. `make lef-update` copies the built LEF files to lef/, where they are committed, and CI never refreshes them. The rebuilt check of signoff holds every committed LEF to the one just built, so a change to a layout must be committed with its refreshed LEF.
+Every sized cell, and each of the stage cells stage1 to stage5, has a LEF abstract in lef/, written from its layout by `make lef` (part of `make views`), which runs `python3 -m alnrfcells.lef`. The writer reads build/gds/CELL.gds into Magic with the kit's magicrc and writes build/lef/CELL.lef with `lef write -pinonly -nomaster`. `make lef-update` copies the built LEF files to lef/, where they are committed, and CI never refreshes them. The rebuilt check of signoff holds every committed LEF to the one just built, so a change to a layout must be committed with its refreshed LEF.
 
 Each LEF is a CLASS BLOCK macro whose ORIGIN and SIZE are the bounding box of the GDS. A port is a PIN whose geometry is its pin shape alone, so the level above must join it there (the mirror's VSS at the centre of its plate, for example), and the rest of the metal from li1 to met5 is covered by OBS. The wells are left out, because Magic grows pwell 5 nm past the layout's box. PINs follow the port order of the schematic's subcircuit, and each one takes its DIRECTION and USE from the table in `alnrfcells.lef`:
 
@@ -313,10 +332,10 @@ No release is tagged yet. `signoff run signoff/primitives.toml --release`, run i
 
 | folder | holds |
 | --- | --- |
-| src/alnrfcells | device generation, drawing helpers, rings, primitives, the cell catalogue, case files and their wrapper symbols, sizing, and the amplifier's sized schematic views |
+| src/alnrfcells | device generation, drawing helpers, rings, primitives, the cell catalogue, case files and their wrapper symbols, sizing, the amplifier's sized schematic views, the stage cells, and the readers of their extracted netlists |
 | xschem | schematics and symbols; primitives/primitives.sch netlists every sized cell, and rf_vga/ holds the amplifier |
-| benches | ngspice testbenches run by signoff (those of the edge-size cells in benches/edge_sizes and of the amplifier in benches/rf_vga), the sizing check's decks, and the gm/ID sweep in benches/gmid |
+| benches | ngspice testbenches run by signoff (those of the edge-size cells in benches/edge_sizes, of the stage cells in benches/stages and of the amplifier in benches/rf_vga), the sizing check's decks, and the gm/ID sweep in benches/gmid |
 | signoff | configurations, the locked limits copied from the specification, pending |
-| lef | LEF views of the sized cells, generated by `make lef` and copied here by `make lef-update` |
-| doc | the manuals of the primitives, the sizing and the schematic, the design review, records of attempts |
+| lef | LEF views of the sized cells and the stage cells, generated by `make lef` and copied here by `make lef-update` |
+| doc | the manuals of the primitives, the sizing, the schematic and the stage cells, the design review, records of attempts |
 | tests | pytest; tests/cases are inputs written here, tests/fixtures are files taken from elsewhere |
