@@ -1272,7 +1272,7 @@ samples on the extracted cells, the p1db testbench, and any layout of the block.
      - Action
      - Test or run
    * - X1
-     - On the tree reviewed the held figures still named the design before the
+     - On the tree given to the reviewer the held figures still named the design before the
        resize (nf_held at most 22.55 dB), and the shrunk input pair read 22.425 dB
        at tt against 22.183 dB, so the fault could not fail its row.
      - high

@@ -471,3 +471,20 @@ def test_mismatch_sample_follows_its_seed(tmp_path):
     assert runs[0]["stage2_balance_mv"] == runs[1]["stage2_balance_mv"]
     assert runs[0]["stage2_balance_mv"] != runs[2]["stage2_balance_mv"]
     assert runs[0]["stage2_balance_mv"] != 0
+
+
+def test_report_gives_each_nodes_wiring_beside_the_assumed(results):
+    sizes = read_sizes_for_report()
+    lines = sizecheck.report(results, sizes, "test").splitlines()
+    start = lines.index("stage | wiring to ground (fF) | coupling across (fF) | assumed before the layout (fF)")
+    rows = [line.split(" | ") for line in lines[start + 1:start + 6]]
+    assert [row[0] for row in rows] == ["1", "2", "3", "4", "5"]
+    for k, row in enumerate(rows, 1):
+        assert float(row[1]) == pytest.approx(sizes[f"stage{k}_wiring"] * 1e15, abs=0.005)
+        assert float(row[2]) == pytest.approx(sizes[f"stage{k}_coupling"] * 1e15, abs=0.005)
+        assert row[3] == "20"
+
+
+def read_sizes_for_report():
+    from alnrfcells.sizing import read_sizes
+    return read_sizes(sizecheck.SIZES)

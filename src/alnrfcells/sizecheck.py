@@ -8,6 +8,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from .sizing import WIRING
+
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "rf_vga.limits.toml"
 DECKS = ROOT / "benches" / "sizing"
@@ -522,6 +524,10 @@ def report(results, sizes, run_name):
     for item in budgets(results, sizes):
         lines.append(f"{item['budget']} | {item['figure']} | {item['limit']:g} | {item['corner']} | "
                      f"{item['value']:.4g} | {item['margin']:.4g} | {'yes' if item['met'] else 'NO'}")
+    lines += ["", "stage | wiring to ground (fF) | coupling across (fF) | assumed before the layout (fF)"]
+    for k in STAGES:
+        lines.append(f"{k} | {sizes.get(f'stage{k}_wiring', WIRING) * 1e15:.2f} | "
+                     f"{sizes.get(f'stage{k}_coupling', 0.0) * 1e15:.2f} | {WIRING * 1e15:g}")
     lines += ["", "corner | gain_g3 | g2 | g1 | g0 | span | step_min | s11 | idd_ua | sink margin | "
               "current error | switch drop | balance_mv"]
     for name, figures in results["plain"].items():
