@@ -3,13 +3,16 @@ Sizing of rf_vga
 
 rf_vga is sized as five differential common-source stages that draw 270.0 uA from
 VDD at nominal bias, IBIAS included, by the sum of their mirror units. The sizes follow
-plan resize30 and the node capacitance measured on the extracted stage cells (section
-Node capacitance). Stage 1 takes 106.7 uA for its noise. Stages 2 and 5 take 40 uA
-each and stages 3 and 4 33.3 uA each. Against the earlier plan, 20 uA of stage 2's
-60 uA went to stages 3 to 5, whose gain at 315 MHz is set by their loads and their
-node capacitance. Every load drops 0.25 V at its design current, the top of the 0.2
-to 0.25 V range, and the sinks still keep their headroom at ss_cold with the cold
-load drift.
+plan resize32_18 and the node capacitance measured on the extracted stage cells (section
+Node capacitance). Stage 1 takes 106.7 uA for its noise and stage 2 60 uA, so that
+stage 2 adds less than a fifth of stage 1's output noise at tt. Stages 3 and 4 take
+26.7 uA each and stage 5 33.3 uA. This is the split of the earlier plan, sized by the
+rules of the resize study. Every load drops 0.25 V at its design current, the top of
+the 0.2 to 0.25 V range, every pair is 0.25 um long, every ladder 0.35 um long, and
+stage 1's load has four segments a half. The sinks still keep their headroom at
+ss_cold with the cold load drift. Plan resize30, an earlier step of the resize, moved
+20 uA of stage 2's current to stages 3 to 5 and left stage 2 with 0.282 of stage 1's
+output noise at tt (section Noise).
 
 Every tail current is a whole number of mirror units. Each stage has its own mirror
 with one diode unit and two equal outputs, one for each half of the split tail, and
@@ -21,18 +24,19 @@ VBN after the ENCLK edge (section Recovery after the ENCLK edge).
 
 The sizes are written by ``python3 -m alnrfcells.sizing`` (``make sizes``) to
 xschem/rf_vga/sizes.spice from the gm/ID table that ``make gmid`` sweeps and the node
-capacitance file xschem/rf_vga/node_capacitance.toml, with ``--plan resize30``
+capacitance file xschem/rf_vga/node_capacitance.toml, with ``--plan resize32_18``
 (``SIZE_PLAN`` in the Makefile). The first line of the sizes file names the table,
 the capacitance file and the plan. The file is committed, and its ``.param`` names
 are read both by the schematic, through ``.include``, and by the layout generator,
 through ``alnrfcells.sizing.primitives``, which gives each primitive its own
 parameters. ``alnrfcells.sizing.check`` runs every primitive's parameter checks that
-come before Magic.
+come before Magic. Figures of the sizing check in this manual are from ``make
+sizing-check`` on commit dbe1045, on the committed sizes, unless another run is named.
 
 Current plan
 ------------
 
-.. list-table:: Current plan (plan resize30)
+.. list-table:: Current plan (plan resize32_18)
    :header-rows: 1
 
    * - Branch
@@ -48,19 +52,19 @@ Current plan
      - 32
      - 2 x 53.33 uA
    * - Stage 2
-     - 12
-     - 2 x 20.00 uA
+     - 18
+     - 2 x 30.00 uA
    * - Stages 3 and 4
-     - 10
-     - 2 x 16.67 uA each
+     - 8
+     - 2 x 13.33 uA each
    * - Stage 5
-     - 12
-     - 2 x 20.00 uA
+     - 10
+     - 2 x 16.67 uA
    * - Total
      -
      - 270.0 uA
 
-The sinks run above their design current at tt, and the check reads 274.8 uA there
+The sinks run above their design current at tt, and the check reads 275.2 uA there
 (section Budgets).
 
 Devices
@@ -71,23 +75,22 @@ deck of the check read its least noise figure there on the earlier 0.15 um pair:
 16 fingers of 2.67 to 8 um a device it read 22.55 dB at tt with 4 um and at most
 22.92 dB (runs of the check's noise deck on the sizes of commit dea92f4 with the
 stage-1 and replica widths changed). The table's gm/ID is flat above this point, and
-24 /V would ask for a device ten times as wide. Plan resize30 takes stage 1 at
-0.25 um, which gives 16 fingers of 4.75 um a device. At 0.15 um the resize study read
-0.45 dB less gain with the hot drift and 0.35 dB more noise figure (section Node
-capacitance).
+24 /V would ask for a device ten times as wide. Plan resize32_18 takes stage 1 at
+0.25 um, as resize30 did, which gives 16 fingers of 4.75 um a device. At 0.15 um the
+resize study read 0.45 dB less gain with the hot drift and 0.35 dB more noise figure
+in resize30 (section Node capacitance).
 
 For stages 2 to 5 the sizer takes the gm/ID from the table that gives the most gain
 at 315 MHz at ff_hot by a hand model of each output: gm over the admittance of the
 load at res low, gds, the stage's own node capacitance from the capacitance file (to
 ground, and twice the coupling across the outputs), the drain's cdb and cgd and the
-next gate's cgg with its Miller cgd, or 50 fF on stage 5. Plan resize30 holds their
-length at 0.25 um, and the sizer settled on gm/ID 17.5 /V. The split pair's finger
+next gate's cgg with its Miller cgd, or 50 fF on stage 5. Plan resize32_18 holds
+their length at 0.25 um, and the sizer settled on gm/ID 18 /V. The split pair's finger
 cannot be narrower than 1.84 um, which carries its four met2 tracks. The hand model
-gives 7.38, 6.63, 6.25 and 5.65 dB for stages 2 to 5 (``python3 -m alnrfcells.sizing``
-on commit eeea11d, which writes the committed file), and the check reads 7.54, 6.85,
-6.58 and 5.72 dB at ff_hot at code 111 (``make sizing-check`` on commit 78bd91b). The
-testbench of the extracted stages and its own hand comparison are given in *Stage
-cells of rf_vga*.
+gives 8.66, 5.59, 5.04 and 4.69 dB for stages 2 to 5 (``python3 -m alnrfcells.sizing``
+on commit dbe1045, which writes the committed file), and the check reads 8.80, 5.97,
+5.55 and 4.79 dB at ff_hot at code 111. The testbench of the extracted stages and its
+own hand comparison are given in *Stage cells of rf_vga*.
 
 .. list-table:: Pairs, loads and tails (a device, or a half)
    :header-rows: 1
@@ -103,18 +106,18 @@ cells of rf_vga*.
      - 8 x 2 / 0.15 um
      - 12 + 12 (4.9 pF)
    * - 2
-     - 4 x 2.27 / 0.25 um
-     - 4 x 6.81 um, 12.5 kohm
+     - 4 x 4.26 / 0.25 um
+     - 4 x 4.55 um, 8.34 kohm
      - 4 x 2 / 0.15 um
      - 3 + 3 (1.24 pF)
    * - 3, 4
      - 4 x 1.89 / 0.25 um
-     - 4 x 8.16 um, 15.0 kohm
+     - 4 x 10.2 um, 18.8 kohm
      - 4 x 2 / 0.15 um
      - 3 + 3 (1.24 pF)
    * - 5
-     - 4 x 2.27 / 0.25 um
-     - 4 x 6.81 um, 12.5 kohm
+     - 4 x 2.37 / 0.25 um
+     - 4 x 8.16 um, 15.0 kohm
      - 4 x 2 / 0.15 um
      - 3 + 3 (1.24 pF)
 
@@ -131,9 +134,9 @@ four. C_J is two equal capacitors in antiparallel across the sources, so each so
 carries one bottom plate.
 
 The ladders are sized at ss_cold for equal steps in dB, code 000 taking 5 dB of each
-stage by the hand model (5.00 to 5.09 dB, 25.2 dB over the five stages). The check
-reads a span of 30.34 dB there, and 25.27 dB with the cold drift. Every ladder is
-0.35 um long in plan resize30, for less capacitance at the same on-resistance. The
+stage by the hand model (4.99 to 5.30 dB, 25.7 dB over the five stages). The check
+reads a span of 31.28 dB there, and 25.91 dB with the cold drift. Every ladder is
+0.35 um long in plan resize32_18, for less capacitance at the same on-resistance. The
 on-resistance a micrometre is that of the extracted ladder_l of P2-6 (0.35 um, 2.13
 times its tt value at ss_cold and 0.84 V), moved to this design's common mode at that
 corner (0.9125 V, VDD less 1.15 times the 0.25 V drop) by the table's gm at the two
@@ -145,15 +148,15 @@ gate drives.
    * - Stage
      - G1, G2, G3 widths
    * - 1
-     - 1.27, 1.34, 1.50 um
+     - 1.47, 1.50, 1.67 um
    * - 2
-     - 0.53, 0.55, 0.61 um
+     - 0.62, 0.67, 0.76 um
    * - 3
-     - 0.53, 0.54, 0.57 um
+     - 0.55, 0.56, 0.57 um
    * - 4
-     - 0.57, 0.58, 0.61 um
+     - 0.62, 0.63, 0.64 um
    * - 5
-     - 0.78, 0.79, 0.80 um
+     - 0.83, 0.84, 0.85 um
 
 .. list-table:: Input and bias network
    :header-rows: 1
@@ -200,7 +203,7 @@ The VB1 replica carries four mirror units, an eighth of a stage-1 half, at the p
 current density. Each of its four load segments carries an eighth of a stage-1
 segment's current through eight times its resistance, so VB1 sits at the output common
 mode of every stage. The check reads VB1 at 0.944 V at tt and 0.911 V at ss_cold, with
-the stage outputs at 0.944 to 0.947 V and 0.911 to 0.915 V. The load has no series
+the stage outputs at 0.944 to 0.946 V and 0.911 to 0.914 V. The load has no series
 joint, because the joint between two 4.7 um segments of an earlier load gave the
 operating point a spurious root at sf_cold and fs_cold without a nodeset (design
 review, row V1).
@@ -216,10 +219,10 @@ The replica switch of each mirror is a long regular-threshold device rather than
 copy of the tail switch. A copy would drop about 0.2 V less than the sinks' drains
 sit below VBN, and the sinks at 0.5 um lose about 23 % of current a volt of drain
 voltage. The long switch puts the diode's drain at 0.224 V at ss_cold, beside the
-sinks' 0.20 to 0.25 V, which holds the sink currents within 0.84 % of their design
+sinks' 0.21 to 0.25 V, which holds the sink currents within 0.74 % of their design
 values there (P2-1). At tt and the hot corners the sinks' drains sit higher than the
-diodes' (0.29 to 0.34 V against 0.242 V at tt), so the sinks run up to 2.56 % (tt)
-and 4.11 % (ff_hot) above design, and the nominal total reads 274.8 uA rather than
+diodes' (0.30 to 0.34 V against 0.242 V at tt), so the sinks run up to 2.56 % (tt)
+and 4.11 % (ff_hot) above design, and the nominal total reads 275.2 uA rather than
 270.0 uA. The largest error at both corners is that of the VB1 replica's sink, and
 the stages' own sinks read at most 2.49 % and 3.95 %. A replica with its gate on VB1
 tracks the sinks at every corner, but the bias loop then has a second operating
@@ -236,10 +239,9 @@ coupling (``stageK_coupling``) joins the two outputs. Stage 1's two gates carry 
 each (``input_wiring``) and each final output 50 fF. Each deck takes its corner's
 process section with the res and cap cards of that corner. At ss_cold and sf_cold the
 ladders' widths are scaled so that ladder_m's on-resistance matches the extracted
-figure of P2-6 (factors 0.991 and 0.986). The figures below are from ``make
-sizing-check`` on commit 78bd91b, on the committed sizes.
+figure of P2-6 (factors 0.991 and 0.986).
 
-.. list-table:: Budgets at their worst corners (make sizing-check on commit 78bd91b)
+.. list-table:: Budgets at their worst corners (make sizing-check on commit dbe1045)
    :header-rows: 1
 
    * - Budget
@@ -252,56 +254,56 @@ sizing-check`` on commit 78bd91b, on the committed sizes.
      - gain at code 111, ff_hot, res low
      - at least 31 dB
      - ff_hot
-     - 36.48 dB
-     - 5.48 dB
+     - 34.28 dB
+     - 3.28 dB
    * - Gain (R3)
      - gain at code 111 with the hot drift, least of the four hot corners
      - at least 30.04 dB
      - ss_hot
-     - 32.83 dB
-     - 2.79 dB
+     - 30.97 dB
+     - 0.93 dB
    * - Span (R2, P2-6)
      - gain of 111 less 000, ss_cold and sf_cold
      - at least 23 dB
      - ss_cold
-     - 30.34 dB
-     - 7.34 dB
+     - 31.28 dB
+     - 8.28 dB
    * - Span (R2)
      - the same with the cold drift
      - at least 23 dB
      - ss_cold
-     - 25.27 dB
-     - 2.27 dB
+     - 25.91 dB
+     - 2.91 dB
    * - Steps (R2)
      - least of the three steps, nine corners
      - positive
      - ss_cold
-     - 9.67 dB
-     - 9.67 dB
+     - 9.91 dB
+     - 9.91 dB
    * - Headroom (R4)
      - least sink VDS - VDSAT
      - positive
      - ss_cold
-     - 0.153 V
-     - 0.153 V
+     - 0.162 V
+     - 0.162 V
    * - Headroom (R4)
      - largest sink current error
      - 2 %
      - ss_cold
-     - 0.84 %
-     - 1.16 %
+     - 0.74 %
+     - 1.26 %
    * - Current (R8)
      - supply current, IBIAS included
      - at most 280 uA
      - tt
-     - 274.8 uA
-     - 5.2 uA
+     - 275.2 uA
+     - 4.8 uA
    * - Recovery (R8)
      - tail current within 3 % after the ENCLK edge
      - under 30 ns
      - sf_hot
-     - 30.33 ns
-     - -0.33 ns, missed
+     - 30.68 ns
+     - -0.68 ns, missed
    * - S11 (R1)
      - largest from 300 to 330 MHz, every code
      - under -11 dB
@@ -312,18 +314,18 @@ sizing-check`` on commit 78bd91b, on the committed sizes.
 The hot-drift row is the specification's 28 dB plus the 2.04 dB that 40 mismatch
 samples took from the gain at ss_hot with the drift on commit 5df66b7 (32.30 to
 30.26 dB, ``make sizing-mismatch``). Every budget but the recovery is met. The tail
-currents at sf_hot take 30.33 ns to settle within 3 %. This is a listed miss (design
-review, row W4), because the enable row's envelope settles sooner than the tails. The
-check prints NO on that row, so ``make sizing-check`` ends with an error after it has
-written its report.
+currents take 30.68 ns at sf_hot and 30.03 ns at fs_hot to settle within 3 %. This is
+a listed miss (design review, row W4), because the enable row's envelope settles
+sooner than the tails. The check prints NO on that row, so ``make sizing-check`` ends
+with an error after it has written its report.
 
-Of the budgets that are met, the two drift rows have the least margin, 2.27 dB of span
-and 2.79 dB of gain. The supply current reads 274.8 uA at tt and 278.9 uA at ff_hot,
-its highest corner, both under 280 uA. S11 is worst at the hot corners with res high,
-where RSH is at its highest. The smallest step is far above the specification's
-0.1 dB at every corner.
+Of the budgets that are met, the gain with the hot drift has the least margin,
+0.93 dB, and the span with the cold drift keeps 2.91 dB. The supply current reads
+275.2 uA at tt and 279.2 uA at ff_hot, its highest corner, both under 280 uA. S11 is
+worst at the hot corners with res high, where RSH is at its highest. The smallest step
+is far above the specification's 0.1 dB at every corner.
 
-.. list-table:: Every corner (make sizing-check on commit 78bd91b)
+.. list-table:: Every corner (make sizing-check on commit dbe1045)
    :header-rows: 1
 
    * - Corner
@@ -334,67 +336,67 @@ where RSH is at its highest. The smallest step is far above the specification's
      - Sink margin (V)
      - Current error
    * - ff_cold
-     - 51.42, 31.24, 14.52, 1.22
-     - 50.20
+     - 48.99, 28.42, 11.31, -2.19
+     - 51.18
      - -13.24
-     - 270.9
-     - 0.213
+     - 271.3
+     - 0.223
      - 1.01 %
    * - ff_hot
-     - 36.48, 14.82, -1.96, -15.12
-     - 51.60
+     - 34.28, 11.93, -5.38, -18.78
+     - 53.05
      - -19.59
-     - 278.9
-     - 0.308
+     - 279.2
+     - 0.315
      - 4.11 %
    * - fs_cold
-     - 45.34, 23.34, 6.25, -7.19
-     - 52.53
+     - 43.33, 20.52, 2.83, -10.81
+     - 54.13
      - -22.06
-     - 274.1
-     - 0.203
+     - 274.6
+     - 0.211
      - 2.29 %
    * - fs_hot
-     - 39.99, 21.39, 5.45, -7.58
-     - 47.58
+     - 37.35, 18.28, 1.83, -11.39
+     - 48.73
      - -12.42
-     - 274.3
-     - 0.173
+     - 274.8
+     - 0.184
      - 2.53 %
    * - sf_cold
-     - 46.22, 33.58, 22.11, 11.85
-     - 34.37
+     - 44.27, 31.15, 19.11, 8.55
+     - 35.72
      - -22.08
-     - 275.3
-     - 0.285
+     - 275.6
+     - 0.295
      - 2.59 %
    * - sf_hot
-     - 41.30, 28.47, 16.41, 5.61
-     - 35.69
+     - 38.74, 25.60, 13.06, 2.01
+     - 36.73
      - -12.42
-     - 275.9
-     - 0.253
+     - 276.3
+     - 0.262
      - 2.99 %
    * - ss_cold
-     - 49.50, 39.08, 28.83, 19.16
-     - 30.34
+     - 47.11, 36.43, 25.73, 15.82
+     - 31.28
      - -13.39
-     - 269.7
-     - 0.153
-     - 0.84 %
+     - 270.2
+     - 0.162
+     - 0.74 %
    * - ss_hot
-     - 35.28, 20.30, 7.20, -4.15
-     - 39.43
+     - 33.15, 17.56, 3.80, -7.80
+     - 40.95
      - -19.91
-     - 278.3
-     - 0.242
+     - 278.7
+     - 0.251
      - 4.00 %
    * - tt
-     - 43.27, 25.89, 10.99, -1.39
-     - 44.66
+     - 40.96, 23.07, 7.64, -4.97
+     - 45.92
      - -15.61
-     - 274.8
-     - 0.232
+     - 275.2
+     - 0.242
      - 2.56 %
 
 The DC balance of every stage is zero in these runs, which carry no mismatch.
@@ -402,13 +404,13 @@ The DC balance of every stage is zero in these runs, which carry no mismatch.
 Headroom at ss_cold
 ~~~~~~~~~~~~~~~~~~~
 
-At ss_cold the outputs sit at 0.911 to 0.915 V and VB1 at 0.911 V, and the pairs'
-sources at 0.205 to 0.256 V. With the loads scaled by the cold drift of 1.17 (section
-Load drift) the outputs fall to 0.866 to 0.872 V. Every tail switch works in its
+At ss_cold the outputs sit at 0.911 to 0.914 V and VB1 at 0.911 V, and the pairs'
+sources at 0.212 to 0.257 V. With the loads scaled by the cold drift of 1.17 (section
+Load drift) the outputs fall to 0.866 to 0.870 V. Every tail switch works in its
 linear region, as a switch should, so its VDS - VDSAT is negative (-0.15 to -0.13 V).
 Its drop is what it costs the sink.
 
-.. list-table:: One half of each stage at ss_cold (make sizing-check on commit 78bd91b)
+.. list-table:: One half of each stage at ss_cold (make sizing-check on commit dbe1045)
    :header-rows: 1
 
    * - Stage
@@ -422,25 +424,25 @@ Its drop is what it costs the sink.
      - 0.164 V
      - 8.3 mV
    * - 2
-     - 19.83 uA
-     - 0.153 V
-     - 0.116 V
-     - 4.6 mV
+     - 29.91 uA
+     - 0.168 V
+     - 0.131 V
+     - 7.6 mV
    * - 3
-     - 16.53 uA
-     - 0.154 V
-     - 0.118 V
-     - 3.8 mV
+     - 13.26 uA
+     - 0.162 V
+     - 0.125 V
+     - 3.2 mV
    * - 4
-     - 16.53 uA
-     - 0.154 V
-     - 0.118 V
-     - 3.9 mV
+     - 13.27 uA
+     - 0.162 V
+     - 0.126 V
+     - 3.2 mV
    * - 5
-     - 19.86 uA
-     - 0.156 V
-     - 0.120 V
-     - 4.7 mV
+     - 16.60 uA
+     - 0.165 V
+     - 0.128 V
+     - 4.1 mV
    * - VB1 replica
      - 6.71 uA
      - 0.196 V
@@ -448,56 +450,57 @@ Its drop is what it costs the sink.
      - 2.0 mV
 
 Stages 2 to 5 keep less saturation margin than stage 1, because their pairs run
-further from weak inversion (gm/ID 22.1 to 22.2 /V against 26.1 /V at ss_cold in the
-same run) and their sources sit about 50 mV lower.
+further from weak inversion (gm/ID 23.0 to 23.2 /V against 26.1 /V at ss_cold in the
+same run) and their sources sit 34 to 44 mV lower.
 
 Recovery after the ENCLK edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The enable deck starts from the operating point with ENCLK low, raises ENCLK in 1 ns
 at 5 ns and runs to 105 ns at a 50 ps step. The sinks' drains rise from 0 V at the
-edge and kick VBN up, so the tails overshoot to 664 to 752 uA, and the six diodes
+edge and kick VBN up, so the tails overshoot to 687 to 764 uA, and the six diodes
 discharge VBN. The recovery is the time from the edge until the sum of the tail
 currents stays within the band of its value with ENCLK held high.
 
-.. list-table:: Recovery (make sizing-check on commit 78bd91b)
+.. list-table:: Recovery (make sizing-check on commit dbe1045)
    :header-rows: 1
 
    * - Corner
      - Within 3 %
      - Within 1 %
    * - ff_cold
-     - 23.6 ns
-     - 29.3 ns
+     - 24.5 ns
+     - 30.3 ns
    * - ff_hot
      - 27.8 ns
      - 33.3 ns
    * - fs_cold
-     - 22.1 ns
-     - 25.9 ns
+     - 22.2 ns
+     - 26.0 ns
    * - fs_hot
-     - 29.5 ns
-     - 34.8 ns
+     - 30.0 ns
+     - 35.3 ns
    * - sf_cold
-     - 21.5 ns
-     - 25.3 ns
+     - 21.6 ns
+     - 25.4 ns
    * - sf_hot
-     - 30.3 ns
-     - 37.6 ns
+     - 30.7 ns
+     - 38.0 ns
    * - ss_cold
-     - 23.0 ns
-     - 28.2 ns
+     - 24.1 ns
+     - 29.2 ns
    * - ss_hot
      - 27.2 ns
      - 30.6 ns
    * - tt
-     - 24.3 ns
-     - 28.2 ns
+     - 24.6 ns
+     - 28.5 ns
 
 Against the earlier plan (``make sizing-check`` on commit 5df66b7, 30.3 ns at sf_hot)
-the resize moved the recovery to 3 % by at most 0.8 ns at any corner, and sf_hot
-still misses the budget. The recovery to 1 %, which has no budget of its own, takes at
-most 37.6 ns (sf_hot).
+the recovery to 3 % is 0.1 to 0.6 ns longer at every corner. sf_hot misses the budget
+by 0.68 ns, and fs_hot, which reads 30.0 ns in the table, misses it by 0.03 ns
+(30.03 ns). The recovery to 1 %, which has no budget of its own, takes at most 38.0 ns
+(sf_hot).
 
 On an earlier current plan (40 units in stage 1, 8 in stage 2) the same deck read a
 worst recovery to 3 % of 32.9 ns with 0.4 um sinks and 29.5 ns with 0.45 um sinks,
@@ -515,7 +518,7 @@ Every run measures a 100 um reference segment and stops unless it reads nominal
 times the res corner times the drift within 1 %. The runs read 1.000, 0.850, 1.150,
 0.731 and 1.345 at tt, ff_hot, ss_cold, ff_hot with drift and ss_cold with drift.
 
-.. list-table:: With the load drift (make sizing-check on commit 78bd91b)
+.. list-table:: With the load drift (make sizing-check on commit dbe1045)
    :header-rows: 1
 
    * - Corner
@@ -525,53 +528,53 @@ times the res corner times the drift within 1 %. The runs read 1.000, 0.850, 1.1
      - Least step, drifted (dB)
    * - ss_cold
      - 1.17
-     - 49.50, 50.61
-     - 30.34, 25.27
-     - 8.27
+     - 47.11, 48.05
+     - 31.28, 25.91
+     - 8.39
    * - sf_cold
      - 1.17
-     - 46.22, 48.31
-     - 34.37, 30.96
-     - 9.64
+     - 44.27, 46.11
+     - 35.72, 32.06
+     - 9.92
    * - ff_cold
      - 1.17
-     - 51.42, 52.65
-     - 50.20, 46.94
-     - 12.97
+     - 48.99, 50.04
+     - 51.18, 47.70
+     - 13.15
    * - fs_cold
      - 1.17
-     - 45.34, 47.28
-     - 52.53, 51.30
-     - 13.45
+     - 43.33, 45.03
+     - 54.13, 52.67
+     - 13.63
    * - ff_hot
      - 0.86
-     - 36.48, 33.97
-     - 51.60, 51.66
-     - 13.00
+     - 34.28, 32.03
+     - 53.05, 53.32
+     - 13.26
    * - ss_hot
      - 0.86
-     - 35.28, 32.83
-     - 39.43, 40.12
-     - 11.31
+     - 33.15, 30.97
+     - 40.95, 41.84
+     - 11.59
    * - sf_hot
      - 0.86
-     - 41.30, 39.63
-     - 35.69, 38.11
-     - 11.15
+     - 38.74, 37.28
+     - 36.73, 39.34
+     - 11.41
    * - fs_hot
      - 0.86
-     - 39.99, 38.46
-     - 47.58, 48.86
-     - 13.06
+     - 37.35, 36.01
+     - 48.73, 50.19
+     - 13.25
 
-The hot drift costs 2.5 dB of gain at ff_hot and ss_hot, which leaves 32.83 dB at
-ss_hot, the least of the hot corners, 4.83 dB over the specification's 28 dB before
+The hot drift costs 2.2 dB of gain at ff_hot and ss_hot, which leaves 30.97 dB at
+ss_hot, the least of the hot corners, 2.97 dB over the specification's 28 dB before
 mismatch. The cold drift lowers the common mode, which weakens the ladders, so the
-span at ss_cold falls to 25.27 dB, 2.27 dB over 23 dB. At ss_cold with the drift every
-sink keeps 0.116 V or more of saturation margin, and the sinks read up to 2.36 % under
-their design current (stage 2, 19.53 uA). That is more than the 2 % that the
-headroom budget holds without the drift, and no row of the check holds the current
-error with the drift.
+span at ss_cold falls to 25.91 dB, 2.91 dB over 23 dB. At ss_cold with the drift every
+sink keeps 0.125 V or more of saturation margin, and the sinks read up to 1.94 % under
+their design current (stage 3, 13.08 uA). At the hot corners with the drift they read
+up to 4.59 % over it (ff_hot, the VB1 replica's sink). No row of the check holds the
+current error with the drift (design review, row X5).
 
 Mismatch
 --------
@@ -581,9 +584,10 @@ kit's mismatch drawn with ``.options seed``) at tt, at ff_hot and ss_hot with th
 scaled by the hot drift of 0.86, where the gain is least, and at ss_cold with the cold
 drift of 1.17, where the span and the steps are least. It runs outside ``make test``.
 Its report, doc/sizing/mismatch.txt, and the figures below are from
-``make sizing-mismatch`` on commit 487f23c, whose sizes are the committed ones.
+``make sizing-mismatch`` on the committed sizes, on the tree of commit 4485960 with
+local changes, as the report's first line says.
 
-.. list-table:: 40 mismatch samples (make sizing-mismatch on commit 487f23c)
+.. list-table:: 40 mismatch samples (make sizing-mismatch on commit 4485960)
    :header-rows: 1
 
    * - Figure
@@ -593,49 +597,49 @@ Its report, doc/sizing/mismatch.txt, and the figures below are from
      - ss_cold, drift 1.17
      - Limit
    * - Supply current, mean and sigma
-     - 274.85 uA, 5.15 uA
-     - 280.19 uA, 4.70 uA
-     - 279.61 uA, 4.66 uA
-     - 266.13 uA, 5.45 uA
+     - 275.25 uA, 5.20 uA
+     - 280.48 uA, 4.74 uA
+     - 279.94 uA, 4.70 uA
+     - 266.85 uA, 5.54 uA
      -
    * - Supply current, largest
-     - 288.39 uA
-     - 292.53 uA
-     - 291.86 uA
-     - 280.39 uA
+     - 288.89 uA
+     - 292.91 uA
+     - 292.28 uA
+     - 281.30 uA
      - 300 uA
    * - DC balance, largest of any stage
-     - 25.78 mV
-     - 18.38 mV
-     - 18.27 mV
-     - 34.68 mV
+     - 25.84 mV
+     - 18.29 mV
+     - 18.20 mV
+     - 35.15 mV
      - 50 mV
    * - Gain at code 111, least
-     - 41.10 dB
-     - 31.94 dB
-     - 30.83 dB
-     - 48.30 dB
+     - 38.75 dB
+     - 29.97 dB
+     - 28.93 dB
+     - 45.70 dB
      - 28 dB
    * - Span, least
-     - 43.85 dB
-     - 51.18 dB
-     - 39.46 dB
-     - 23.82 dB
+     - 45.14 dB
+     - 52.85 dB
+     - 41.18 dB
+     - 24.37 dB
      - 20 dB
    * - Least step
-     - 12.18 dB
-     - 12.89 dB
-     - 11.11 dB
-     - 7.46 dB
+     - 12.39 dB
+     - 13.14 dB
+     - 11.39 dB
+     - 7.59 dB
      - 0.1 dB
 
-With the hot drift and mismatch together the least gain is 30.83 dB at ss_hot, 2.00 dB
-under the nominal 32.83 dB and inside the 2.04 dB that the hot-drift budget allows,
-which leaves 2.83 dB over the specification's 28 dB. The span keeps 3.82 dB over
-20 dB at ss_cold with the cold drift (23.82 dB), and the DC balance reaches 34.68 mV
-there, the largest of the four sets. The supply current's sigma is 1.9 % at tt, and
-its largest sample lies 11.6 uA under the row at tt and 7.5 uA under it at ff_hot.
-These samples carry the measured node capacitance of the sizes file.
+With the hot drift and mismatch together the least gain is 28.93 dB at ss_hot, 2.04 dB
+under the nominal 30.97 dB, which uses the whole of the 2.04 dB that the hot-drift
+budget allows and leaves 0.93 dB over the specification's 28 dB. The span keeps
+4.37 dB over 20 dB at ss_cold with the cold drift (24.37 dB), and the DC balance
+reaches 35.15 mV there, the largest of the four sets. The supply current's sigma is
+1.9 % at tt, and its largest sample lies 11.1 uA under the row at tt and 7.1 uA under
+it at ff_hot. These samples carry the measured node capacitance of the sizes file.
 
 Noise
 -----
@@ -644,7 +648,7 @@ The check's noise deck runs ``.noise`` on the sized chain at 315 MHz, code 111, 
 the source resistor noiseless. The kit leaves the loads' thermal noise out (R10), so
 the figure reads low by that part.
 
-.. list-table:: Noise of the sized chain (make sizing-check on commit 78bd91b)
+.. list-table:: Noise of the sized chain (make sizing-check on commit dbe1045)
    :header-rows: 1
 
    * - Corner
@@ -652,34 +656,36 @@ the figure reads low by that part.
      - Stage 2 over stage 1
      - Stage 3 over stage 1
    * - ff_hot
-     - 25.20 dB
-     - 0.402
-     - 0.080
+     - 24.86 dB
+     - 0.278
+     - 0.084
    * - tt
-     - 22.65 dB
-     - 0.282
-     - 0.042
+     - 22.38 dB
+     - 0.197
+     - 0.043
 
 The shares are each stage's output noise power over that of stage 1's devices. Stage 2
-adds 0.28 of stage 1's output noise at tt and 0.40 at ff_hot, over the fifth that the
-architecture keeps at both corners. This is a figure of the resized design, in which
-stage 2 carries 40 uA where the earlier plan gave it 60 uA (0.187 at tt and 0.310 at
-ff_hot, ``make sizing-check`` on commit 5df66b7). The share is kept, because moving
-current from stage 1 to stage 2 raises the noise figure: resize30 with 30 and 14 units
-read 22.63 dB at 30 fF against 22.51 dB with 32 and 12 (section Node capacitance).
-Against the earlier plan the noise figure at tt rose from 22.51 to 22.65 dB.
+adds 0.197 of stage 1's output noise at tt, under the fifth that the architecture
+keeps. At ff_hot, where stage 1's gain falls to 8.65 dB (10.02 dB at tt), it adds
+0.278, over the fifth, and the test of that corner is a strict expected failure
+(section Tests). Plan resize30 gave stage 2 40 uA, and its sizes read 0.282 at tt and
+0.402 at ff_hot, with 22.65 and 25.20 dB of noise figure (``make sizing-check`` on
+commit 78bd91b). That finding (design review, row X2) moved the design to plan
+resize32_18, which keeps the earlier plan's 60 uA in stage 2. The earlier plan read
+0.187 at tt, 0.310 at ff_hot and 22.51 dB at tt (``make sizing-check`` on commit
+5df66b7).
 
 On the schematic of rf_vga at the committed sizes, ``signoff sim signoff/rf_vga.toml
-ac noise --schematic --corner tt`` reads a noise figure of 22.18 dB and a gain at code
-111 of 55.07 dB (sizes of commit 78bd91b). The testbenches of the schematic are given
-in *Schematic of rf_vga*.
+ac noise --schematic --corner tt --samples 0`` reads a noise figure of 21.98 dB and a
+gain at code 111 of 53.51 dB (commit 4485960). The testbenches of the schematic are
+given in *Schematic of rf_vga*.
 
 With the res_xhigh_po loads replaced by ideal resistors of the kit's value, which
 carry thermal noise and keep the gain within 0.3 dB, the chain of the earlier plan
 read 23.05 dB at tt and 25.81 dB at ff_hot (benches/probes/sizing_review,
 ``noise_loads.py tt`` and ``noise_loads.py ff_hot``, on the sizes of commit 31fa67b),
-0.54 and 0.69 dB above the figures from .noise alone. This probe was not run on the
-resized design.
+0.54 and 0.69 dB above the figures from .noise alone. This probe was not run on
+resize30 or resize32_18.
 
 Noise bound
 ~~~~~~~~~~~
@@ -746,7 +752,7 @@ in a current-reuse input on its own to reach 9 dB at 85 C, or 0.85 to 0.92 mA wi
 second stage of about 0.43 mA held to a fifth of its noise. A single common-source
 device needs 1.48 to 1.55 mA and the split pair 6.8 to 7.3 mA. The cheapest of these
 is more than twice the 300 uA row, so the nf row stays unmet, and the design takes the
-figure that the other rows leave, 22.65 dB from .noise at tt in the check above.
+figure that the other rows leave, 22.38 dB from .noise at tt in the check above.
 
 Notes for the benches
 ---------------------
@@ -850,7 +856,7 @@ drawing of the cells, at the sizes of the earlier plan, read more than that on e
 node, and most on stage 1, whose load was then a 45 um row of sixteen segments a half.
 A trial drawing of stage1 with four segments of 2.37 um a half read 38.5 fF to ground
 in place of 56.3 fF. It was not committed. The cells drawn at the committed sizes read
-55.0 fF on stage 1 and 20.2 to 30.6 fF on stages 2 to 5, counting the coupling twice.
+56.0 fF on stage 1 and 20.7 to 34.0 fF on stages 2 to 5, counting the coupling twice.
 
 .. list-table:: Node capacitance of the stage outputs at ff_hot, in fF
    :header-rows: 1
@@ -868,50 +874,50 @@ in place of 56.3 fF. It was not committed. The cells drawn at the committed size
      - 56.3
      - 6.3
      - 68.8
-     - 41.6
-     - 6.7
-     - 55.0
+     - 42.4
+     - 6.8
+     - 56.0
    * - 2
      - 20
      - 23.9
      - 5.3
      - 34.5
-     - 20.9
-     - 4.8
-     - 30.6
+     - 23.6
+     - 5.2
+     - 34.0
    * - 3
      - 20
      - 20.7
      - 4.9
      - 30.6
-     - 20.4
-     - 4.8
-     - 30.1
+     - 20.6
+     - 4.9
+     - 30.3
    * - 4
      - 20
      - 20.9
      - 5.0
      - 30.9
-     - 20.6
-     - 4.8
-     - 30.3
+     - 20.8
+     - 4.9
+     - 30.6
    * - 5
      - 20
      - 16.4
      - 2.5
      - 21.4
-     - 15.9
-     - 2.2
-     - 20.2
+     - 16.2
+     - 2.3
+     - 20.7
 
 A node is the ground figure plus twice the coupling, as a differential signal sees it,
 and the assumed 20 fF had no coupling. The first drawing's columns are from ``make
 node-capacitance`` on commit 6c724fe, with the sizes of the earlier plan. The final
-cells' columns are from ``make node-capacitance`` on commit 78bd91b, with the
+cells' columns are from ``make node-capacitance`` on commit dbe1045, with the
 committed sizes, and that file was not committed. They differ from the committed file,
-which was read from the cells of the first resize (section Resize from the drawn
-stages), by at most 0.6 % (``make node-capacitance-check`` on commit 78bd91b, 10 of 10
-figures within 10 %).
+which was read from the cells of the previous pass of the loop (section Resize from
+the drawn stages), by at most 0.3 % (``make node-capacitance-check`` on commit
+dbe1045, 10 of 10 figures within 10 %).
 
 Node capacitance
 ----------------
@@ -934,14 +940,17 @@ names.
 Plans of the resize study
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The current plan holds the check's budgets only up to about 24 fF a side. ``--plan``
-takes a plan of the resize study instead, and ``--plan auto`` picks one by the stage
-with the most capacitance to ground, the coupling counted twice. Beyond 44 fF no plan
-is known to hold, and ``--plan auto`` fails. It fails on the committed capacitance file,
-whose stage 1 node reads 54.9 fF (41.58 fF and twice 6.67 fF), so the Makefile names
-resize30 (``SIZE_PLAN``). The plans' limits are those of a uniform capacitance on every
-node. The committed sizes carry 54.9 fF on stage 1's node and at most 30.6 fF on the
-others, and hold every budget but the recovery in resize30 (section Budgets).
+The earlier plan (``--plan current``, the sizer's default) holds the check's budgets
+only up to about 24 fF a side. ``--plan`` takes a plan of the resize study instead,
+and ``--plan auto`` picks one by the stage with the most capacitance to ground, the
+coupling counted twice. Beyond 44 fF no plan is known to hold, and ``--plan auto``
+fails. It fails on the committed capacitance file,
+whose stage 1 node reads 56.0 fF (42.44 fF and twice 6.79 fF). The plans' limits are
+those of a uniform capacitance on every node, and ``--plan auto`` never picks
+resize32_18, which was not run at a uniform capacitance. The Makefile names it
+(``SIZE_PLAN``). The committed sizes carry 56.0 fF on stage 1's node and at most
+34.0 fF on the others (stage 2), and hold every budget but the recovery (section
+Budgets).
 
 .. list-table:: Plans of the resize study
    :header-rows: 1
@@ -949,7 +958,7 @@ others, and hold every budget but the recovery in resize30 (section Budgets).
    * - Plan
      - Node capacitance
      - Sink units a half, stages 1 to 5
-     - Changes from the current plan
+     - Changes from plan current
    * - current
      - up to 24 fF
      - 32, 18, 8, 8, 10
@@ -962,6 +971,10 @@ others, and hold every budget but the recovery in resize30 (section Budgets).
    * - resize40
      - up to 44 fF
      - 24, 14, 12, 12, 14
+     - as resize30
+   * - resize32_18
+     - not run at a uniform capacitance
+     - 32, 18, 8, 8, 10
      - as resize30
 
 Every plan now takes stage 1's load in four segments a half. The 0.25 V drop is the
@@ -1052,20 +1065,53 @@ and 28.16 dB (``sizecheck.mismatch`` on those sizes, seeds 1 to 40). Four stages
 hot drift and 20.02 dB of span with the cold drift (``--four --units 20,14,12,16``),
 under three budgets.
 
+Plan resize32_18 does not move current from stage 1 to stage 2. It gives stage 2 back
+the units that resize30 moved to stages 3 to 5, so it has the units of plan current
+with the rules of resize30. It was run on the measured capacitance of the drawn cells
+only (section Resize from the drawn stages).
+
 Resize from the drawn stages
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The committed sizes took two passes of drawing the cells (``make stages``), reading
+The committed sizes took four passes of drawing the cells (``make stages``), reading
 their node capacitance (``make node-capacitance``) and sizing from it (``make
-sizes``). With the first drawing's capacitance the earlier plan misses the gain with
-the hot drift (table below), so the design moved to resize30, and stage 1's load went
-to four segments a half. The first resize was made from the capacitance of a trial
-drawing, the cells of the earlier plan with stage 1's load in four segments of
-2.37 um. The cells drawn at its sizes read stage 2's ground 12 % and stage 5's
-coupling 13 % off the figures that the sizes were made for, outside the 10 % of ``make
-node-capacitance-check``. The second resize, made from those cells (the committed
-capacitance file), converged, and the cells drawn at its sizes read every figure
-within 0.6 % of the sizes file's (section Extracted node capacitance).
+sizes``). Each pass sizes from the cells of the pass before, and the loop stops when
+``make node-capacitance-check`` finds every figure of the new cells within 10 % of
+those that their sizes were made for. With the first drawing's capacitance the earlier
+plan misses the gain with the hot drift (table below), so the design moved to
+resize30, and stage 1's load went to four segments a half. The first pass sized
+resize30 from a trial drawing, the cells of the earlier plan with stage 1's load in
+four segments of 2.37 um. resize30 converged in the second pass, and its stage 2 then
+read over a fifth of stage 1's noise (section Noise), so the third pass sized
+resize32_18 from the second pass's cells.
+
+.. list-table:: Passes of the loop
+   :header-rows: 1
+
+   * - Pass
+     - Plan
+     - Sized from
+     - Cells drawn at its sizes
+   * - 1
+     - resize30
+     - the trial drawing
+     - stage 2's ground 12 % and stage 5's coupling 13 % off
+   * - 2
+     - resize30
+     - the cells of pass 1
+     - every figure within 0.6 % (``make node-capacitance-check`` on commit 78bd91b)
+   * - 3
+     - resize32_18
+     - the cells of pass 2
+     - stage 2's ground 13 % off (23.62 against 20.90 fF)
+   * - 4
+     - resize32_18
+     - the cells of pass 3, the committed capacitance file
+     - every figure within 0.3 % (``make node-capacitance-check`` on commit dbe1045)
+
+Stage 2's ground in pass 3 is that of the committed capacitance file, which ``make
+node-capacitance`` wrote on the cells of pass 3 and commit 4485960 holds, against the
+20.90 fF of the cells of pass 2 (``make node-capacitance`` on commit 78bd91b).
 
 .. list-table:: Budgets through the resize
    :header-rows: 1
@@ -1074,41 +1120,49 @@ within 0.6 % of the sizes file's (section Extracted node capacitance).
      - Limit
      - Earlier plan, 20 fF assumed
      - Earlier plan, first drawing's capacitance
-     - resize30, committed sizes
+     - resize30, pass 2
+     - resize32_18, committed sizes
    * - Gain at code 111, ff_hot
      - at least 31 dB
      - 35.49 dB
      - 31.46 dB
      - 36.48 dB
+     - 34.28 dB
    * - Gain with the hot drift, least of the hot corners
      - at least 30.04 dB
      - 32.30 dB
      - 28.56 dB, missed
      - 32.83 dB
+     - 30.97 dB
    * - Span with the cold drift, ss_cold
      - at least 23 dB
      - 27.19 dB
      - 28.01 dB
      - 25.27 dB
+     - 25.91 dB
    * - Supply current, tt
      - at most 280 uA
      - 276.3 uA
      - 276.3 uA
      - 274.8 uA
+     - 275.2 uA
    * - Recovery to 3 %, sf_hot
      - under 30 ns
      - 30.3 ns, missed
      - 30.28 ns, missed
      - 30.33 ns, missed
+     - 30.68 ns, missed
 
 The first column is from ``make sizing-check`` on commit 5df66b7, whose report had no
 drift rows, so its two drift figures are from the drift runs of that check. The second
 column was made by ``python3 -m alnrfcells.sizing --capacitance`` on the first
-drawing's capacitance file with the current plan, on the sizing code of commit
-695323b, and the check on those sizes. Neither its sizes nor its report is committed.
-The third column is from ``make sizing-check`` on commit 78bd91b. The resize gives up
-span with the cold drift for gain, as the study's rows also show, and leaves it
-2.27 dB over its limit.
+drawing's capacitance file with plan current, on the sizing code of commit 695323b,
+and the check on those sizes. Neither its sizes nor its report is committed. The third
+column is from ``make sizing-check`` on commit 78bd91b and the fourth from ``make
+sizing-check`` on commit dbe1045. Both resizes give up span with the cold drift for
+gain, as the study's rows also show. With less current in stages 3 to 5, resize32_18
+reads 2.20 dB less gain at ff_hot and 1.86 dB less with the hot drift than resize30,
+and 0.64 dB more span with the cold drift.
 
 Four stages
 -----------
@@ -1169,15 +1223,15 @@ comparisons are:
 - the recovery of an exponential of known time constant, and the noise figure of a
   density equal to the source's own (3.01 dB).
 
-Three tests are strict expected failures: the recovery to 3 % at sf_hot, which reads
-30.33 ns against 30 ns (design review, row W4), stage 2's share of the noise at ff_hot
-(0.40, over a fifth), and the gain at ff_hot with 40 fF of wiring a node (design
-review, row S1).
+Two tests are strict expected failures: the recovery to 3 % at sf_hot, which reads
+30.68 ns against 30 ns (design review, row W4), and stage 2's share of the noise at
+ff_hot (0.278, over a fifth). test_stage2_noise_share_at_tt holds the share at tt
+under a fifth (0.197).
 
-On the committed sizes three tests of tests/test_sizecheck.py fail (pytest with ``-k
-"noise_share or 40_ff or coupling_counts"`` on commit eeea11d).
-test_stage2_noise_share_at_tt holds stage 2's share at tt under a fifth and reads 0.28
-(section Noise). test_gain_at_ff_hot_with_40_ff_a_node, the expected failure of row
-S1, and test_coupling_counts_twice stop with an error before any deck runs. Each
-rewrites a line of the sizes file (20 fF of wiring, or no coupling) that the measured
-figures have replaced.
+test_gain_at_ff_hot_with_40_ff_a_node puts 40 fF to ground and no coupling on every
+stage output and holds the gain at ff_hot to its 31 dB budget. On the sizes made for
+20 fF the same deck read 28.70 dB (design review, row S1). test_coupling_counts_twice
+holds 8 fF across stage 3's outputs equal to 16 fF more to ground, within 0.05 dB of
+stage 3's gain at tt. Both rewrite the wiring and coupling lines of the sizes file
+whatever their values, and both pass on the committed sizes (pytest with ``-k "40_ff
+or coupling_counts"`` on commit dbe1045).

@@ -103,7 +103,7 @@ class Stage:
 
 # the current plan (sink units a half) and the parts that the table does not decide; stage 1's load
 # takes four segments a half, because sixteen made a 45 um row whose output tracks carried 56 fF to
-# ground in the first drawing of stage1, against 38 fF with four (design review, row L3)
+# ground in the first drawing of stage1, against 38.5 fF with four (design review, row L3)
 PLAN = [
     Stage(1, sink_units=32, fingers=16, load_segments=4, ladder_length=0.35, cj_units=24),
     Stage(2, sink_units=18, fingers=4, load_segments=4, ladder_length=0.5, cj_units=6),
@@ -489,8 +489,9 @@ def parameters(stages):
         ("coupling_units", COUPLING_UNITS),
         ("decoupling_units", DECOUPLING_UNITS),
         # the replica's load is four segments in parallel, each carrying a quarter of the replica's
-        # units at the stage-1 drop (twice a stage-1 segment's resistance in the current plan); a series
-        # joint between segments gave the operating point a spurious root at sf_cold and fs_cold
+        # units at the stage-1 drop (eight times a stage-1 segment's resistance with 32 units in four
+        # segments a half); a series joint between segments gave the operating point a spurious root
+        # at sf_cold and fs_cold
         ("replica_load_length", grid(xhigh_length(xhigh_segment(first.load_length) * first.sink_units
                                                   / first.load_segments / (REPLICA_UNITS / 4)))),
         ("replica_device_width", grid(first.pair_width * first.fingers * REPLICA_UNITS

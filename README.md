@@ -227,26 +227,26 @@ tests/fixtures/gmid/table.csv is a reduced table (two corners, two temperatures,
 
 ### Sizes and the schematic-level check
 
-`make sizes` runs `python3 -m alnrfcells.sizing` on the gm/ID table and the node capacitance of the drawn stage cells, with plan resize30 (`SIZE_PLAN` in the Makefile), and writes xschem/rf_vga/sizes.spice, the one file of device sizes that the amplifier's schematic includes and its layout generator reads through `alnrfcells.sizing.primitives`, in each primitive's own parameters. The file is committed, its first line names the table, the capacitance file and the plan, and pytest holds it equal to a fresh one made from them. Plan resize30 gives stages 1 to 5 32, 12, 10, 10 and 12 sink units a half (106.7, 40, 33.3, 33.3 and 40 uA a stage), 270.0 uA in all with IBIAS and the VB1 replica, drops 0.25 V across every load, makes every pair 0.25 um and every ladder 0.35 um long, and draws stage 1's load in four segments a half.
+`make sizes` runs `python3 -m alnrfcells.sizing` on the gm/ID table and the node capacitance of the drawn stage cells, with plan resize32_18 (`SIZE_PLAN` in the Makefile), and writes xschem/rf_vga/sizes.spice, the one file of device sizes that the amplifier's schematic includes and its layout generator reads through `alnrfcells.sizing.primitives`, in each primitive's own parameters. The file is committed, its first line names the table, the capacitance file and the plan, and pytest holds it equal to a fresh one made from them. Plan resize32_18 gives stages 1 to 5 32, 18, 8, 8 and 10 sink units a half (106.7, 60, 26.7, 26.7 and 33.3 uA a stage), 270.0 uA in all with IBIAS and the VB1 replica, drops 0.25 V across every load, makes every pair 0.25 um and every ladder 0.35 um long, and draws stage 1's load in four segments a half. It keeps the split of the earlier plan, so that stage 2 adds less than a fifth of stage 1's output noise at tt. Plan resize30, a step of the resize with 12, 10, 10 and 12 units in stages 2 to 5, left stage 2 with 0.282 of that noise (`make sizing-check` on commit 78bd91b).
 
-`make node-capacitance` extracts the five stage cells and writes the capacitance of every stage output at ff_hot to xschem/rf_vga/node_capacitance.toml, which is committed and from which the sizes were made. `make node-capacitance-check` fails unless the drawn cells give every figure within 10 % of those that the sizes were made for. The sizes took two passes of drawing, extraction and sizing. The cells drawn at the committed sizes read 55.0 fF on stage 1's node (ground and twice the coupling) and 20.2 to 30.6 fF on those of stages 2 to 5, where the sizer used to assume 20 fF, and every figure lies within 0.6 % of the sizes file's (`make node-capacitance-check` on commit 78bd91b).
+`make node-capacitance` extracts the five stage cells and writes the capacitance of every stage output at ff_hot to xschem/rf_vga/node_capacitance.toml, which is committed and from which the sizes were made. `make node-capacitance-check` fails unless the drawn cells give every figure within 10 % of those that the sizes were made for. The sizes took four passes of drawing, extraction and sizing, two for resize30 and two for resize32_18. The cells drawn at the committed sizes read 56.0 fF on stage 1's node (ground and twice the coupling) and 20.7 to 34.0 fF on those of stages 2 to 5, where the sizer used to assume 20 fF, and every figure lies within 0.3 % of the sizes file's (`make node-capacitance-check` on commit dbe1045).
 
 `make sizing-check` runs the plain ngspice decks of benches/sizing on the sized stages with their mirrors and switches at every corner, each output loaded by its stage's measured capacitance, and pytest holds each budget of the sizing step. The sized design, the node capacitance and the resize, the budgets at their worst corners, the load-drift and mismatch studies and the noise bound of the input stage are in *Sizing of rf_vga*, in doc/, and the three attempts at the noise bound in doc/attempts.
 
-| budget | limit | worst in `make sizing-check` on commit 78bd91b | corner |
+| budget | limit | worst in `make sizing-check` on commit dbe1045 | corner |
 | --- | --- | --- | --- |
-| gain at code 111 | at least 31 dB | 36.48 dB | ff_hot |
-| gain at code 111 with the hot load drift, least of the hot corners | at least 30.04 dB | 32.83 dB | ss_hot |
-| span | at least 23 dB | 30.34 dB | ss_cold |
-| span with the cold load drift | at least 23 dB | 25.27 dB | ss_cold |
-| least step, nine corners | positive | 9.67 dB | ss_cold |
-| sink VDS - VDSAT | positive | 0.153 V | ss_cold |
-| sink current error | at most 2 % | 0.84 % | ss_cold |
-| supply current, IBIAS included | at most 280 uA | 274.8 uA | tt |
-| tail recovery after ENCLK to 3 % | under 30 ns | 30.33 ns, missed (design review W4) | sf_hot |
+| gain at code 111 | at least 31 dB | 34.28 dB | ff_hot |
+| gain at code 111 with the hot load drift, least of the hot corners | at least 30.04 dB | 30.97 dB | ss_hot |
+| span | at least 23 dB | 31.28 dB | ss_cold |
+| span with the cold load drift | at least 23 dB | 25.91 dB | ss_cold |
+| least step, nine corners | positive | 9.91 dB | ss_cold |
+| sink VDS - VDSAT | positive | 0.162 V | ss_cold |
+| sink current error | at most 2 % | 0.74 % | ss_cold |
+| supply current, IBIAS included | at most 280 uA | 275.2 uA | tt |
+| tail recovery after ENCLK to 3 % | under 30 ns | 30.68 ns, missed (design review W4) | sf_hot |
 | S11, 300 to 330 MHz, every code | under -11 dB | -12.42 dB | fs_hot |
 
-In the same run the check's noise deck reads 22.65 dB of noise figure at tt from .noise, with stage 2 adding 0.28 of stage 1's output noise, over the fifth that the architecture keeps. The share is kept, because the resize study found that moving current from stage 1 to stage 2 raises the noise figure (*Sizing of rf_vga*, section Node capacitance). On the schematic at these sizes, `signoff sim signoff/rf_vga.toml ac noise --schematic --corner tt` reads a noise figure of 22.18 dB and 55.07 dB of gain at code 111 (sizes of commit 78bd91b). Forty mismatch samples with the hot drift (`make sizing-mismatch` on commit 487f23c) give a least gain of 30.83 dB at ss_hot, 2.00 dB under nominal and inside the 2.04 dB that the hot-drift row allows.
+In the same run the check's noise deck reads 22.38 dB of noise figure at tt from .noise, with stage 2 adding 0.197 of stage 1's output noise, under the fifth that the architecture keeps, and 0.278 at ff_hot, over it (a strict expected failure of tests/test_sizecheck.py). On the schematic at these sizes, `signoff sim signoff/rf_vga.toml ac noise --schematic --corner tt --samples 0` reads a noise figure of 21.98 dB and 53.51 dB of gain at code 111 (commit 4485960). Forty mismatch samples with the hot drift (`make sizing-mismatch` on commit 4485960 with local changes, on the committed sizes) give a least gain of 28.93 dB at ss_hot, 2.04 dB under nominal, which is the whole of the 2.04 dB that the hot-drift row allows and 0.93 dB over the specification's 28 dB.
 
     make sizes                  # xschem/rf_vga/sizes.spice from build/gmid/table.csv and the node capacitance
     make sizing-check           # the schematic-level check, report in build/sizing
