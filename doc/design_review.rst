@@ -1236,7 +1236,7 @@ for, and the second gave every figure within 0.6 % (resize30, commit 78bd91b) an
      - 0.187
      - 0.250
      - 0.282
-     - 0.196
+     - 0.197
 
 The first-drawing column is the sizer run with that drawing's capacitance file on the
 sizer of commit 695323b, which was not committed. Forty mismatch samples with the hot
@@ -1286,7 +1286,7 @@ samples on the extracted cells, the p1db testbench, and any layout of the block.
        from 60 to 40 uA.
      - medium
      - Plan resize32_18 keeps the current split (32, 18, 8, 8 and 10 units) with
-       the resize's rules. Its share reads 0.196 at tt, and every budget holds
+       the resize's rules. Its share reads 0.197 at tt (make sizing-check on commit dbe1045), and every budget holds
        (section Changes to the plan of the stage cells).
      - tests/test_sizecheck.py, test_stage2_noise_share_at_tt.
    * - X3

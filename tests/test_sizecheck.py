@@ -87,7 +87,8 @@ def test_span_with_the_cold_drift(rows):
 
 
 @pytest.mark.xfail(strict=True, reason="with stage 1's reference gate behind its own RB and capacitor, the tails "
-                   "read 30.3 ns to 3 % at sf_hot against the 30 ns budget, while the enable row settles faster")
+                   "read 30.68 ns to 3 % at sf_hot against the 30 ns budget on plan resize32_18 (30.3 ns "
+                   "before the resize), while the enable row settles faster")
 def test_tail_recovery_after_the_edge(rows):
     assert budget(rows, "recovery_ns")["value"] < sizecheck.RECOVERY_MAX_NS
 
@@ -393,8 +394,8 @@ def test_stage2_noise_share_at_tt(results):
     assert results["noise"]["tt"]["stage2_share"] < 0.2
 
 
-@pytest.mark.xfail(strict=True, reason="stage 2 adds 0.31 of stage 1's output noise at ff_hot, over a fifth; "
-                                       "stage 1's gain falls to 8.0 dB there")
+@pytest.mark.xfail(strict=True, reason="stage 2 adds 0.278 of stage 1's output noise at ff_hot on plan "
+                                       "resize32_18, over a fifth; stage 1's gain falls to 8.65 dB there")
 def test_stage2_noise_share_at_ff_hot(results):
     assert results["noise"]["ff_hot"]["stage2_share"] < 0.2
 
