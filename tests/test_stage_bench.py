@@ -295,7 +295,9 @@ def table():
 def stages(table):
     """The sizer's stages, held equal to the sizes in the netlist that the bench simulates."""
     netlist = netlist_text()
-    found = sizing.size(table)
+    # the sizer's plan and node capacitance, as the committed sizes file's first line names them
+    _, capacitance, plan = sizing.sources(sizing.SIZES.read_text())
+    found = sizing.size(table, sizing.PLANS[plan], capacitance and sizing.read_capacitance(capacitance))
     for stage in found:
         k = stage.index
         header = subcircuit(netlist, f"pair{k}")[0].split("\n")[0]
@@ -346,16 +348,16 @@ def test_gain_against_the_hand_model(table, stages, schematic_ff_hot, k):
 
 
 def test_hand_model_keeps_its_wiring(table, stages):
-    # wiring=None is the sizer's own 20 fF, which its budget of stage 3 used
+    # wiring=None is the stage's own node capacitance, which its budget of stage 3 used
     stage, following = stages[2], stages[3]
     width, next_width = stage.pair_width * stage.fingers, following.pair_width * following.fingers
     default = sizing.stage_gain(table, stage, next_width, 3.0, width, stage.pair_length, stage.gm_id)
     given = sizing.stage_gain(table, stage, next_width, 3.0, width, stage.pair_length, stage.gm_id,
-                              wiring=sizing.WIRING)
+                              wiring=stage.node())
     assert default == given
     assert 20 * math.log10(default) == pytest.approx(stage.estimate["gain_db"], abs=1e-9)
     assert sizing.output_admittance(table, stage, following, "ff_hot") == \
-        sizing.output_admittance(table, stage, following, "ff_hot", wiring=sizing.WIRING)
+        sizing.output_admittance(table, stage, following, "ff_hot", wiring=stage.node())
 
 
 def test_guard_voids_a_schematic_with_a_long_load(tmp_path):
