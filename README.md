@@ -258,17 +258,17 @@ In the same run the check's noise deck reads 22.38 dB of noise figure at tt from
 
 rf_vga is drawn in xschem from the primitives' own schematics: the stage once, in xschem/rf_vga/stage.sch, and the block in xschem/rf_vga/rf_vga.sch, with the ports of the architecture (GAIN[2:0] as GAIN2, GAIN1 and GAIN0). `make netlists` writes the sized views from sizes.spice with `python3 -m alnrfcells.schematic` (a wrapper symbol of every primitive at its sizes, and stage1 to stage5) and netlists the block into build/xschem/rf_vga.spice. The committed copies in xschem/rf_vga/sized are refreshed by `make schematic-update`. The manual *Schematic of rf_vga*, in doc/, gives the stage, the input network and bias, the testbenches and the figures.
 
-signoff/rf_vga.toml holds the amplifier to its specification on the schematic until the layout exists. Its testbenches are plain ngspice decks in benches/rf_vga (ac, s11, supply, noise, enable, enable_weak and p1db) with their post scripts, and tests/test_rf_vga_*.py hold each figure's arithmetic, its limits and its hand comparison. The signoff run of commit 977d368 ended SIGNOFF OPEN, with every row met on the schematic at the nine corners and over its samples except the noise figure, which is out of reach for this topology (24.90 dB at ff_hot against 9 dB), and every layout item open until the layout is drawn.
+signoff/rf_vga.toml holds the amplifier to its specification on the schematic until the layout exists. Its testbenches are plain ngspice decks in benches/rf_vga (ac, s11, supply, noise, enable, enable_weak and p1db) with their post scripts, and tests/test_rf_vga_*.py hold each figure's arithmetic, its limits and its hand comparison. On the sizes of the resize from the extracted stage cells, the signoff run of commit c4d1898 ended SIGNOFF OPEN, with every row met on the schematic at the nine corners and over its samples except the noise figure, which is out of reach for this topology (24.44 dB at ss_hot against 9 dB), and every layout item open until the block's layout is drawn. The schematic has no wiring capacitance, which the stage cells measure (section Stage cells).
 
 | row | limit | worst on the schematic | corner |
 | --- | --- | --- | --- |
-| gain_max | at least 28 dB | 41.83 dB | ff_hot |
-| span | at least 20 dB | 38.67 dB | ss_cold |
-| monotonic | at least 0.1 dB | 11.27 dB | sf_cold |
-| s11 | at most -10 dB | -12.42 dB | fs_hot |
-| idd_on_mc | at most 300 uA | 283.81 uA | tt, a sample |
+| gain_max | at least 28 dB | 44.92 dB | ss_hot |
+| span | at least 20 dB | 41.47 dB | ss_cold |
+| monotonic | at least 0.1 dB | 11.54 dB | ss_cold |
+| s11 | at most -10 dB | -12.41 dB | fs_hot |
+| idd_on_mc | at most 300 uA | 282.61 uA | tt, a sample |
 | settle | at most 150 ns | 36.27 ns | sf_hot |
-| dc_balance_mc | at most 50 mV | 24.58 mV | tt, a sample |
+| dc_balance_mc | at most 50 mV | 26.22 mV | tt, a sample |
 
     make netlists            # the sized views and build/xschem/rf_vga.spice
     make schematic-update    # copies the sized views to xschem/rf_vga/sized
