@@ -197,12 +197,16 @@ nodeset on VB1, GATE and the stage outputs, and stops with a line starting
 Figures on the schematic
 ------------------------
 
-``signoff run signoff/rf_vga.toml`` on commit 977d368 ended SIGNOFF OPEN. Every row
-passes on the schematic at the nine corners and over its samples, except the noise
-figure, which is out of reach for this topology within the supply row (*Noise bound
-of the input stage*). The schematic has no wiring capacitance, so the gains read about
-7 dB above those of the sizing check, which puts 20 fF on every node. Each layout
-item fails until the layout is drawn, and stands in signoff/pending.
+``signoff run signoff/rf_vga.toml`` on commit c4d1898, at the sizes of the resize from
+the extracted stage cells (plan resize32_18, *Sizing of rf_vga*), ended SIGNOFF OPEN.
+Every row passes on the schematic at the nine corners and over its samples, except the
+noise figure, which is out of reach for this topology within the supply row (*Noise
+bound of the input stage*). The schematic has no wiring capacitance, so its gains read
+above those of the sizing check, which puts each stage cell's measured capacitance on
+its node (34.28 dB at ff_hot there). Each layout item fails until the block's layout is
+drawn, and stands in signoff/pending. With no mismatch the outputs part by 0.048 mV,
+because each load's half B is joined end for end (design review, row L1), so the
+supply testbench's entry gives balance_mv as printed.
 
 .. list-table::
    :header-rows: 1
@@ -213,47 +217,47 @@ item fails until the layout is drawn, and stands in signoff/pending.
      - Corner
    * - gain_max
      - at least 28 dB
-     - 41.83 dB
-     - ff_hot
+     - 44.92 dB
+     - ss_hot
    * - gain_max_mc
      - at least 28 dB
-     - 40.20 dB
-     - ff_hot, a sample
+     - 43.34 dB
+     - ss_hot, a sample
    * - span
      - at least 20 dB
-     - 38.67 dB
+     - 41.47 dB
      - ss_cold
    * - span_mc
      - at least 20 dB
-     - 36.63 dB
+     - 39.22 dB
      - ss_cold, a sample
    * - monotonic
      - at least 0.1 dB
-     - 11.27 dB
-     - sf_cold
+     - 11.54 dB
+     - ss_cold
    * - monotonic_mc
      - at least 0.1 dB
-     - 10.59 dB
+     - 10.76 dB
      - ss_cold, a sample
    * - nf
      - at most 9 dB
-     - 24.90 dB, unmet
-     - ff_hot
+     - 24.44 dB, unmet
+     - ss_hot
    * - nf_mc
      - at most 9 dB
-     - 22.60 dB, unmet
+     - 22.21 dB, unmet
      - tt, a sample
    * - s11
      - at most -10 dB
-     - -12.42 dB
+     - -12.41 dB
      - fs_hot
    * - idd_on
      - at most 300 uA
-     - 280.33 uA
-     - ff_hot
+     - 279.02 uA
+     - ss_hot
    * - idd_on_mc
      - at most 300 uA
-     - 283.81 uA
+     - 282.61 uA
      - tt, a sample
    * - settle
      - at most 150 ns
@@ -265,28 +269,26 @@ item fails until the layout is drawn, and stands in signoff/pending.
      - tt, a sample
    * - dc_balance
      - at most 50 mV
-     - under 1e-9 mV
-     - every corner
+     - 0.048 mV
+     - sf_hot
    * - dc_balance_mc
      - at most 50 mV
-     - 24.58 mV
+     - 26.22 mV
      - tt, a sample
 
-Of the stretch rows, idd_off reads 17.04 uA against 1 uA, because with ENCLK low
+Of the stretch rows, idd_off reads 16.96 uA against 1 uA, because with ENCLK low
 IBIAS and the VB1 replica still draw their current, as the architecture intends.
-ip1db reads -37.65 dBm at ss_cold, where the lowest code still has 20.4 dB of gain,
-against -30 dBm, and settle_weak reads 29.92 ns at -90 dBm at sf_hot. The noise
-testbench's figure with the loads' thermal noise added reads 0.55 dB above nf_db at
-tt.
+ip1db reads -35.84 dBm at ss_cold against -30 dBm, and settle_weak reads 33.10 ns at
+-90 dBm at sf_hot.
 
 Held figures and faults
 -----------------------
 
 The typical figures that the datasheet will print are held at tt by the rows nf_held
-(at most 22.55 dB, against 22.36 dB) and gain_held (at least 50.67 dB, against
-50.86 dB) of signoff/rf_vga.toml, and by goals on the same figures. Each tolerance is
-about 0.19 dB, half the noise figure's shift under input_pair_shrunk. signoff's faults
-cannot name goals, so the faults name the rows.
+(at most 22.11 dB, against 21.98 dB) and gain_held (at least 53.38 dB, against
+53.51 dB) of signoff/rf_vga.toml, and by goals on the same figures. Each tolerance is
+about 0.13 dB, half the noise figure's shift under input_pair_shrunk. signoff's faults
+cannot name goals, so the faults name the rows. The same run gives:
 
 .. list-table::
    :header-rows: 1
@@ -295,15 +297,15 @@ cannot name goals, so the faults name the rows.
      - Patch
      - Caught by, on the schematic
    * - input_pair_shrunk
-     - stage 1's pair width from 3.86 to 2.57 um in sizes.spice
-     - nf_held: 22.73 dB against 22.55 dB at tt
+     - stage 1's pair width from 4.75 to 3.17 um in sizes.spice
+     - nf_held: 22.24 dB against 22.11 dB at tt
    * - input_pair_shrunk_gain
      - the same patch
-     - not caught, a listed miss: gain_max_db moves by +0.006 dB at tt
+     - not caught, a listed miss: gain_max_db moves by +0.226 dB at tt
    * - load_segment_shorted
      - a 0 V source from VDD to OUT3P, for a strap across one parallel segment of
        stage 3's load
-     - dc_balance: 270.8 mV at sf_hot
+     - dc_balance: 293.4 mV at sf_hot
 
 shunt_resistor_open comes with the layout, because the specification opens RSH in
 the layout.
