@@ -15,10 +15,10 @@ benches/probes, and every figure in them names its deck. Rows P2-1 to P2-6 came 
 while the primitives were built, and rows S1 to S4 are the findings of a review of
 the sized design of part 3. Rows N1 to N5 came up while the schematic was drawn, rows
 V1 to V8 are the findings of a review of the schematic, and rows W1 to W8 those of a
-review of its repair. Rows L1 to L7 came up while the stage cells were drawn, and rows
-X1 to X6 are the findings of a review of the resize. A test or run that belongs
-to a later part of the work names that part, numbered as in the architecture,
-section Order of work.
+review of its repair. Rows L1 to L8 came up with the stage cells, and rows X1 to X6
+are the findings of a review of the resize. A test or run that belongs to a later
+part of the work names that part, numbered as in the architecture, section Order of
+work.
 
 Findings
 --------
@@ -1110,10 +1110,10 @@ or gain, p1db, and the load drift.
 Findings of the stage cells
 ---------------------------
 
-Rows L1 to L7 came up while the stage cells were drawn, extracted and put through
-``signoff run signoff/stages.toml`` (manual *Stage cells of rf_vga*). The figures of
-the first drawing are from ``make node-capacitance`` on commit e69539e and its
-predecessor 1d5b1ba, at the sizes before the resize.
+Rows L1 to L8 came up with the stage cells, as they were drawn, extracted and put
+through ``signoff run signoff/stages.toml`` (manual *Stage cells of rf_vga*). The
+figures of the first drawing are from ``make node-capacitance`` on commit e69539e and
+its predecessor 1d5b1ba, at the sizes before the resize.
 
 .. list-table::
    :header-rows: 1
@@ -1183,6 +1183,12 @@ predecessor 1d5b1ba, at the sizes before the resize.
      - None in the reader. The stage testbench simulates the extracted chain,
        which holds that coupling, and the sizing check does not.
      - The stage testbench on the extracted cells.
+   * - L8
+     - *Schematic of rf_vga* gave its ports no conditions. VDD at 1.08 V, IBIAS at
+       11 uA or loaded test points each fail a row. The stage cells exceed the area row.
+     - medium
+     - Its Ports table names them.
+     - alnrfcells:study:crossings (pending).
 
 Changes to the plan of the stage cells
 --------------------------------------

@@ -29,7 +29,8 @@ Ports
      - differential output of stage 5
    * - OUT1P to OUT4N
      - output
-     - outputs of stages 1 to 4, test points
+     - outputs of stages 1 to 4, test points, to be left unloaded. A load adds to
+       the stage's output node, and 50 fF on each fails the gain row at ss_hot.
    * - ENCLK
      - input
      - high enables every stage
@@ -38,11 +39,13 @@ Ports
      - the bits of GAIN[2:0], thermometer code, 111 the highest gain
    * - IBIAS
      - input
-     - reference current sunk by the cell, 10 uA nominal; this net is the VBN line
-       of the six mirrors
+     - reference current sunk by the cell, 10 uA. This net is the VBN line of the
+       six mirrors. The rows are held at 10 uA. The supply current scales with
+       IBIAS, and at 11 uA the 300 uA row fails at ss_hot.
    * - VDD, VSS
      - supply
-     - 1.2 V and ground
+     - 1.2 V and ground. The rows are held at 1.2 V. With VDD at 1.08 V, the span
+       falls below 20 dB at ss_cold.
 
 The subcircuit's ports come in the order RFIN, OUTP, OUTN, OUT1P to OUT4N, ENCLK,
 GAIN2, GAIN1, GAIN0, IBIAS, VDD, VSS. Three inner nets are named at the top: VB1, the

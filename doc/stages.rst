@@ -181,6 +181,10 @@ passed; not applicable: goals, faults`` in 3 min 9 s on two cores.
      - 2.3 fF
      - 20.7 fF
 
+The five cells take 50,485 um2 together, which already exceeds the 0.05 mm2 of the
+specification's stretch area row before the input network, the bias and the block's
+wiring are added, so the block misses that row.
+
 A node's capacitance is its extracted wiring and the primitives' own tracks, with the
 next stage's input wiring, and leaves out the devices' junctions and gates, which the
 sizer and the testbenches take from the kit's models. The sizer assumed 20 fF to
